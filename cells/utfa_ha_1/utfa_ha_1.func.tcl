@@ -1,0 +1,8 @@
+# utfa_ha_1: what the cell does, read by characterization, Liberty, LEF and tests.
+# Functions use Liberty syntax, which Tcl's expr also evaluates on 0/1 values.
+dict set cell_func utfa_ha_1 {
+    inputs    {A B}
+    outputs   {COUT SUM}
+    functions {COUT {A&B} SUM {A^B}}
+    devices   16
+}

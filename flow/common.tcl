@@ -1,0 +1,91 @@
+# Shared by every flow script and test: project paths, the spec, kit checks, tool runners.
+# Source it from tclsh (or any Tcl tool) as:  source [file join [file dirname [info script]] common.tcl]
+namespace eval ::utfa {
+    variable root  [file normalize [file join [file dirname [info script]] ..]]
+    variable build [file join $root build]
+}
+
+source [file join $::utfa::root spec utfa_spec.tcl]
+
+# spec key ?key ...? -> value from the one spec file
+proc spec {args} { dict get $::utfa_spec {*}$args }
+
+# Fail with a message that names the file (and line, if known); exit code 2 = bad input.
+proc utfa_die {msg {file ""} {line ""}} {
+    set where [expr {$file eq "" ? "" : ($line eq "" ? "$file: " : "$file:$line: ")}]
+    puts stderr "utfa: ${where}$msg"
+    exit 2
+}
+
+# The kit must be there before any tool runs; an unknown or empty kit is "nokit".
+proc utfa_kit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        utfa_die "nokit: PDK_ROOT is not set"
+    }
+    set k [file join $::env(PDK_ROOT) sky130A]
+    foreach f {libs.tech/magic/sky130A.magicrc libs.tech/combined/sky130.lib.spice
+               libs.tech/netgen/sky130A_setup.tcl libs.tech/klayout/drc/sky130A_mr.drc
+               libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds} {
+        if {![file exists [file join $k $f]]} {
+            utfa_die "nokit: $k has no $f (PDK_ROOT=$::env(PDK_ROOT))"
+        }
+    }
+    return $k
+}
+
+# build/cells/CELL, created on demand
+proc utfa_celldir {cell} {
+    set d [file join $::utfa::build cells $cell]
+    file mkdir $d
+    return $d
+}
+
+# Source folder of a cell; a cell is its sources under cells/.
+proc utfa_cellsrc {cell} {
+    set d [file join $::utfa::root cells $cell]
+    if {![file isdirectory $d]} { utfa_die "no such cell: $cell (no folder $d)" }
+    return $d
+}
+
+# A HOME that exists: Magic segfaults without one. Never unset it.
+proc utfa_home {} {
+    if {![info exists ::env(HOME)] || $::env(HOME) eq "" || ![file writable $::env(HOME)]} {
+        set ::env(HOME) [file join $::utfa::build home]
+        file mkdir $::env(HOME)
+    }
+}
+
+# Run a Magic batch script (text) in DIR; returns the log text. Logs to DIR/NAME.magic.log.
+proc utfa_magic {dir name script} {
+    utfa_home
+    set kit [utfa_kit]
+    set tcl [file join $dir $name.magic.tcl]
+    set fh [open $tcl w]; puts $fh $script; puts $fh "quit -noprompt"; close $fh
+    set log [file join $dir $name.magic.log]
+    set rc [catch {exec -ignorestderr magic -dnull -noconsole \
+        -rcfile [file join $kit libs.tech/magic/sky130A.magicrc] $tcl > $log 2>@1 < /dev/null} err]
+    set fh [open $log]; set text [read $fh]; close $fh
+    if {$rc} { puts stderr "utfa: magic failed in $dir ($name): $err" }
+    return $text
+}
+
+# Run a command, output to LOG; error (with the log's tail) on a non-zero exit.
+proc utfa_run {log args} {
+    if {[catch {exec -ignorestderr {*}$args > $log 2>@1 < /dev/null} err]} {
+        set fh [open $log]; set t [read $fh]; close $fh
+        error "[lindex $args 0] failed (log $log): [string range $t end-1500 end]"
+    }
+}
+
+# Write TEXT to FILE (creating its folder); returns FILE.
+proc utfa_write {file text} {
+    file mkdir [file dirname $file]
+    set fh [open $file w]; puts -nonewline $fh $text; close $fh
+    return $file
+}
+
+proc utfa_read {file} {
+    if {![file exists $file]} { utfa_die "missing file" $file }
+    set fh [open $file]; set t [read $fh]; close $fh
+    return $t
+}

@@ -1,0 +1,6 @@
+# Unmet figures
+
+One row per figure the library does not meet yet. CI prints this file; no release is cut while it holds a row.
+
+| figure | target | reached | issue |
+|---|---|---|---|
