@@ -63,7 +63,7 @@ proc utfa_magic {dir name script} {
     set fh [open $tcl w]; puts $fh $script; puts $fh "quit -noprompt"; close $fh
     set log [file join $dir $name.magic.log]
     set rc [catch {exec -ignorestderr magic -dnull -noconsole \
-        -rcfile [file join $kit libs.tech/magic/sky130A.magicrc] $tcl > $log 2>@1 < /dev/null} err]
+        -rcfile [file join $kit libs.tech/magic/sky130A.magicrc] $tcl < /dev/null > $log 2>@1} err]
     set fh [open $log]; set text [read $fh]; close $fh
     if {$rc} { puts stderr "utfa: magic failed in $dir ($name): $err" }
     return $text
@@ -71,7 +71,7 @@ proc utfa_magic {dir name script} {
 
 # Run a command, output to LOG; error (with the log's tail) on a non-zero exit.
 proc utfa_run {log args} {
-    if {[catch {exec -ignorestderr {*}$args > $log 2>@1 < /dev/null} err]} {
+    if {[catch {exec -ignorestderr {*}$args < /dev/null > $log 2>@1} err]} {
         set fh [open $log]; set t [read $fh]; close $fh
         error "[lindex $args 0] failed (log $log): [string range $t end-1500 end]"
     }

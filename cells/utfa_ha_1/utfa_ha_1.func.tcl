@@ -4,5 +4,5 @@ dict set cell_func utfa_ha_1 {
     inputs    {A B}
     outputs   {COUT SUM}
     functions {COUT {A&B} SUM {A^B}}
-    devices   16
+    devices   14
 }

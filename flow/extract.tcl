@@ -1,0 +1,56 @@
+#!/usr/bin/env tclsh
+# Extract a cell with Magic into build/cells/CELL/: CELL.lvs.spice (devices only, for LVS)
+# and CELL.pex.spice (with parasitic capacitance, for simulation).
+# Usage: tclsh flow/extract.tcl CELL ?-mag PATH? ?-out DIR?
+# Runs on a copy of the layout in OUT/extract so nothing is written beside any other .mag.
+source [file join [file dirname [info script]] common.tcl]
+
+proc extract_cell {cell mag out} {
+    if {![file exists $mag]} { utfa_die "no layout to extract" $mag }
+    set work [file join $out extract]
+    file delete -force $work
+    file mkdir $work
+    file copy -force $mag [file join $work $cell.mag]
+    set log [utfa_magic $work extract [join [list \
+        "cd [list $work]" \
+        "load $cell" \
+        "select top cell" \
+        "extract path [list $work]" \
+        "extract do local" \
+        "extract all" \
+        "ext2spice lvs" \
+        "ext2spice -o [list [file join $out $cell.lvs.spice]]" \
+        "ext2spice cthresh 0" \
+        "ext2spice -o [list [file join $out $cell.pex.spice]]" \
+        ] \n]]
+    foreach kind {lvs pex} {
+        if {![file exists [file join $out $cell.$kind.spice]]} {
+            utfa_die "extraction of $cell wrote no $kind netlist (log $work/extract.magic.log)" $mag
+        }
+    }
+    return $log
+}
+
+# Signal labels attached to more than one unconnected node hide opens from LVS.
+proc split_labels {log} {
+    set bad {}
+    foreach line [split $log \n] {
+        if {[regexp {Label "?([^" ]+)"? .*attached to more than one unconnected node} $line -> name]} {
+            lappend bad $name
+        }
+    }
+    return [lsort -unique $bad]
+}
+
+if {[info script] eq $::argv0} {
+    lassign $argv cell
+    if {$cell eq ""} { utfa_die "usage: flow/extract.tcl CELL ?-mag PATH? ?-out DIR?" }
+    set out [utfa_celldir $cell]
+    set mag [file join $out $cell.mag]
+    foreach {opt var} {-mag mag -out out} {
+        if {[set i [lsearch $argv $opt]] >= 0} { set $var [file normalize [lindex $argv $i+1]] }
+    }
+    file mkdir $out
+    set log [extract_cell $cell $mag $out]
+    puts "extracted $cell -> $out/$cell.lvs.spice, $out/$cell.pex.spice"
+}

@@ -1,0 +1,77 @@
+#!/usr/bin/env tclsh
+# LVS of a cell: Magic's extracted netlist against the hand-written CDL, with netgen.
+# Pass only on "Circuits match uniquely." as the last final result, no property errors, empty
+# bad nets and bad elements in the JSON (netgen always exits 0), and no signal label that
+# names two unconnected pieces (ext2spice would merge them by name and hide the open).
+# Usage: tclsh flow/lvs.tcl CELL ?-mag PATH? ?-cdl PATH? ?-out DIR?
+source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] extract.tcl]
+package require json
+
+# Signal names labelled more than once in a .mag (power nets may have one label per rail).
+proc repeated_signal_labels {mag} {
+    set count [dict create]
+    foreach line [split [utfa_read $mag] \n] {
+        if {[regexp {^[fr]label \S+ .* (\S+)$} $line -> name]} { dict incr count $name }
+    }
+    set bad {}
+    dict for {name n} $count {
+        if {$n > 1 && $name ni {VGND VNB VPB VPWR}} { lappend bad $name }
+    }
+    return $bad
+}
+
+# Read netgen's report and JSON; return a list of reasons it is not a clean match.
+proc lvs_verdict {report json} {
+    set why {}
+    set finals [regexp -all -inline {Final result: [^\n]*} [utfa_read $report]]
+    if {![llength $finals]} { return [list "netgen wrote no final result ($report)"] }
+    if {[lindex $finals end] ne "Final result: Circuits match uniquely."} {
+        lappend why "netgen: [lindex $finals end]"
+    }
+    if {[string match "*Property errors*" [utfa_read $report]]} { lappend why "property errors" }
+    foreach c [json::json2dict [utfa_read $json]] {
+        foreach key {badnets badelements} {
+            if {[dict exists $c $key] && [llength [dict get $c $key]]} {
+                lappend why "$key: [string range [dict get $c $key] 0 200]"
+            }
+        }
+    }
+    return $why
+}
+
+proc lvs_cell {cell mag cdl out} {
+    set why {}
+    foreach name [repeated_signal_labels $mag] { lappend why "signal $name is labelled more than once" }
+    set log [extract_cell $cell $mag $out]
+    foreach name [split_labels $log] { lappend why "label $name is attached to unconnected pieces" }
+    set kit [utfa_kit]
+    set report [file join $out lvs.out]
+    file delete -force $report [file rootname $report].json
+    utfa_run [file join $out lvs.netgen.log] netgen -batch lvs \
+        "[file join $out $cell.lvs.spice] $cell" "$cdl $cell" \
+        [file join $kit libs.tech/netgen/sky130A_setup.tcl] $report -json
+    lappend why {*}[lvs_verdict $report [file rootname $report].json]
+    return $why
+}
+
+if {[info script] eq $::argv0} {
+    lassign $argv cell
+    if {$cell eq ""} { utfa_die "usage: flow/lvs.tcl CELL ?-mag PATH? ?-cdl PATH? ?-out DIR?" }
+    set out [utfa_celldir $cell]
+    set mag [file join $out $cell.mag]
+    set cdl [file join [utfa_cellsrc $cell] $cell.cdl]
+    foreach {opt var} {-mag mag -cdl cdl -out out} {
+        if {[set i [lsearch $argv $opt]] >= 0} { set $var [file normalize [lindex $argv $i+1]] }
+    }
+    file mkdir $out
+    set why [lvs_cell $cell $mag $cdl $out]
+    set rpt [file join $out lvs.rpt]
+    if {[llength $why]} {
+        utfa_write $rpt "LVS $cell: FAIL\n[join $why \n]\n"
+        puts "LVS $cell: FAIL"; foreach w $why { puts "  $w" }
+        exit 1
+    }
+    utfa_write $rpt "LVS $cell: match\n"
+    puts "LVS $cell: Circuits match uniquely"
+}
