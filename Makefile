@@ -8,8 +8,14 @@ TCLSH   := tclsh
 NPROC   := $(shell nproc)
 export TMPDIR ?= /tmp
 
-.PHONY: all test bench spec clean
-all:
+.PHONY: all test bench spec clean kitcheck
+all: kitcheck
+
+# The run's start, so a test can prove nothing under $PDK_ROOT is newer.
+$(shell mkdir -p $(BUILD) && { [ -f $(BUILD)/run.start ] || touch $(BUILD)/run.start; })
+
+kitcheck:
+	@$(TCLSH) flow/kitcheck.tcl
 
 include $(sort $(wildcard mk/*.mk))
 

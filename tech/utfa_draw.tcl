@@ -170,6 +170,8 @@ proc utfa::finish {outdir hints} {
         property MASKHINTS_$layer [join $s " "]
     }
     select top cell
-    save [file join $outdir $cell.mag]
-    gds write [file join $outdir $cell.gds]
+    # Save by name inside OUTDIR: `save PATH` would rename the cell to the path.
+    cd $outdir
+    save $cell
+    gds write $cell.gds
 }

@@ -49,3 +49,28 @@ proc must_pass {args} {
     }
     return $out
 }
+
+# Damaged copy of a cell's .mag: load SRC in Magic, erase each {layer x0 y0 x1 y1}, add each
+# label {name layer x0 y0 x1 y1}, save to DIR/CELL.mag. Returns the new path.
+proc damage_mag {cell src dir erases {labels {}}} {
+    set script "load [list [file rootname $src]]\nunits microns\nsnap internal\n"
+    foreach e $erases {
+        lassign $e layer x0 y0 x1 y1
+        append script "box $x0 $y0 $x1 $y1\nerase $layer\n"
+    }
+    foreach l $labels {
+        lassign $l name layer x0 y0 x1 y1
+        append script "box $x0 $y0 $x1 $y1\nlabel $name FreeSans 0.2 0 0 0 c $layer\n"
+    }
+    append script "select top cell\nsave [list [file join $dir $cell.mag]]\n"
+    utfa_magic $dir damage $script
+    set out [file join $dir $cell.mag]
+    if {![file exists $out]} { error "damaging $cell failed (log $dir/damage.magic.log)" }
+    return $out
+}
+
+proc built {cell file} {
+    set f [file join $::utfa::build cells $cell $file]
+    if {![file exists $f]} { error "missing build output $f: run make first" }
+    return $f
+}

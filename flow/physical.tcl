@@ -1,0 +1,94 @@
+# Shared by the physical gates (context, drc, kdrc, xor): options, paths, the Python runner.
+# Source it after common.tcl.
+namespace eval ::phys {
+    variable contexts {taps array inv}
+    variable kitgds   libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+}
+
+# phys_opts ARGV DEFAULTS -> dict of options; ARGV is "CELL ?-name value ...?".
+# Unknown options and missing values are bad input (exit 2).
+proc phys_opts {argv defaults} {
+    set script [file tail $::argv0]
+    if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
+        utfa_die "usage: tclsh flow/$script CELL [join [lmap k [dict keys $defaults] {format "?%s V?" $k}]]" $::argv0
+    }
+    set o [dict merge $defaults [dict create cell [lindex $argv 0]]]
+    foreach {k v} [lrange $argv 1 end] {
+        if {![dict exists $defaults $k]} { utfa_die "unknown option $k (known: [dict keys $defaults])" $::argv0 }
+        if {$v eq ""} { utfa_die "option $k needs a value" $::argv0 }
+        dict set o $k $v
+    }
+    return $o
+}
+
+# The cell's GDS: -gds PATH, else build/cells/CELL/CELL.gds. Must exist and hold the cell.
+proc phys_gds {o} {
+    set cell [dict get $o cell]
+    set gds [dict get $o -gds]
+    if {$gds eq ""} { set gds [file join [utfa_celldir $cell] $cell.gds] }
+    set gds [file normalize $gds]
+    if {![file exists $gds]} { utfa_die "no GDS for $cell (make the cell first, or give -gds)" $gds }
+    return $gds
+}
+
+# The Python that has KLayout's klayout.db module ($PYTHON_EXE where set).
+proc phys_python {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
+    return python3
+}
+
+# Run a flow/*.py script with KLayout's Python; returns its stdout. Its exit 2 = bad input.
+proc phys_py {script args} {
+    set py [file join $::utfa::root flow $script]
+    if {[catch {exec -ignorestderr [phys_python] $py {*}$args 2>@1} out opts]} {
+        set code [lindex [dict get $opts -errorcode] end]
+        if {$code == 2} { utfa_die "$script: $out" $py }
+        error "$script failed: $out"
+    }
+    return $out
+}
+
+proc phys_kitgds {} { file join [utfa_kit] $::phys::kitgds }
+
+# Build the context layouts of CELL from GDS into DIR; returns a dict name -> {gds top}.
+proc phys_build_contexts {cell gds dir} {
+    file mkdir $dir
+    set out [phys_py context.py $gds $cell [phys_kitgds] [file normalize $dir] [spec template row_height]]
+    return [phys_parse_contexts $out]
+}
+
+# context.py prints "NAME PATH TOP" per layout; the same listing is kept in DIR/contexts.txt.
+proc phys_parse_contexts {text} {
+    set d [dict create]
+    foreach line [split [string trim $text] \n] {
+        if {[llength $line] == 3} { dict set d [lindex $line 0] [lrange $line 1 2] }
+    }
+    if {[lsort [dict keys $d]] ne [lsort $::phys::contexts]} { error "context listing incomplete: $text" }
+    return $d
+}
+
+# The layouts a DRC gate checks: the cell alone plus its contexts (-contexts to choose), as a dict
+# name -> {gds top}. With -gds the contexts are built from that GDS under -out; otherwise the ones
+# flow/context.tcl made are used, and must be newer than the cell's GDS.
+proc phys_layouts {o gds out} {
+    set cell [dict get $o cell]
+    set layouts [dict create cell [list $gds $cell]]
+    if {[dict get $o -contexts] eq "cell"} { return $layouts }
+    if {[dict get $o -gds] ne ""} {
+        set ctx [phys_build_contexts $cell $gds [file join $out context]]
+    } else {
+        set list [file join [utfa_celldir $cell] context contexts.txt]
+        if {![file exists $list] || [file mtime $list] < [file mtime $gds]} {
+            utfa_die "contexts missing or older than the GDS: run tclsh flow/context.tcl $cell" $list
+        }
+        set ctx [phys_parse_contexts [utfa_read $list]]
+    }
+    foreach c [dict get $o -contexts] {
+        if {$c eq "cell"} continue
+        if {![dict exists $ctx $c]} { utfa_die "unknown context $c (known: cell $::phys::contexts)" $::argv0 }
+        dict set layouts $c [dict get $ctx $c]
+    }
+    if {"cell" ni [dict get $o -contexts]} { dict unset layouts cell }
+    return $layouts
+}
+

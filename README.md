@@ -1,0 +1,53 @@
+# Utfa — double-height adder cells for SKY130
+
+Utfa is a standard-cell library of adder cells on a double-height template (5.44 um: two
+2.72 um rows, site `utfa_dh` 0.46 um wide; met1 rails 0.48 um with VGND on both outer edges
+and VPWR at mid-height). The cells abut `sky130_fd_sc_hd` rows and tap cells, keep their pins
+on li1 where at least two on-grid met1 tracks reach each one, and carry `areaid.standardc`.
+They are meant for dense carry-save blocks (MAC trees) placed with
+`initialize_floorplan -additional_sites utfa_dh`.
+
+## On a fresh machine
+
+Main job — build every cell from source, sign it off, characterize it, route the block and
+write the reports:
+
+    make -j"$(nproc)"
+
+Tests — every gate and its planted faults (ends with `N passed, M failed`):
+
+    make -j"$(nproc)" test
+
+`bash .ci/run` installs what is missing (Debian: tcl, tcllib, make, time; PyPI: klayout for
+`$PYTHON_EXE`), checks the machine's tools (Magic, netgen, ngspice, KLayout, OpenROAD,
+OpenSTA, Yosys, Icarus Verilog) and `$PDK_ROOT/sky130A`, prints `UNMET.md`, then runs the test
+command above. Every package named in the requirements was served; none was replaced.
+
+## Layout of the repository
+
+| where | what |
+|---|---|
+| `spec/utfa_spec.tcl` | the customer's figures, copied by `make spec` from `../shared/spec/`; every script reads its numbers from it |
+| `tech/utfa_draw.tcl` | drawing primitives (rails, wells, transistor strips, contacts, pins, boundary) for the Magic Tcl cell scripts |
+| `tech/utfa_dh.lef` | the `SITE utfa_dh` LEF |
+| `cells/CELL/` | a cell's sources: `CELL.tcl` (Magic painting script), `CELL.cdl` (hand-written schematic), `CELL.v` (Verilog model with specify), `CELL.func.tcl` (function); generated and committed: `CELL.lef`, `CELL.datasheet.md` |
+| `lib/` | Liberty per corner, from the project's own ngspice runs |
+| `flow/` | one Tcl script per job, each runnable by hand with a cell name, e.g. `tclsh flow/lvs.tcl utfa_ha_1` |
+| `blocks/` | blocks built from the cells, e.g. `utfa_mac4` |
+| `mk/` | the Makefile's rules, one file per area |
+| `tests/` | `tests/run.tcl` runs every `tests/test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `reports/` | short text tables (block routing, comparison with the kit) |
+| `UNMET.md` | the one list of figures not met yet |
+| `build/` | everything generated (GDS, extraction, Liberty runs, routed blocks); never committed |
+
+## The flow of one cell
+
+1. `flow/paint.tcl CELL` — Magic runs `cells/CELL/CELL.tcl` and writes `build/cells/CELL/CELL.{mag,gds}`.
+2. `flow/lvs.tcl CELL` — Magic extraction (`extract path`, `extract do local`: nothing is written
+   under `$PDK_ROOT`) and netgen against the hand CDL; also writes `CELL.pex.spice` with parasitics.
+3. `flow/simulate.tcl CELL` — one ngspice session per corner runs every input state and every
+   single-input transition on the extracted cell; Icarus runs the Verilog model on the same vectors.
+4. Template, DRC in context (Magic `drc(full)` and the kit's KLayout deck), XOR against every kit
+   cell, LEF and pin access, Liberty, independent bench, datasheet: see `mk/*.mk`.
+
+`make bench` prints the CPU seconds of the full tt Liberty of `utfa_ha_1` and of the whole `make`.
