@@ -1,0 +1,77 @@
+# Gate: LVS of a block's merged GDS against its routed netlist.
+# Layout: Magic extraction of the merged GDS (cells without devices marked LEFview, no
+# parasitics, `ext2spice lvs`). Reference: route.tcl's lvs.v (write_verilog -include_pwr_gnd,
+# fill/tap removed) + the kit spice + cells/utfa_ha_1/utfa_ha_1.cdl.
+#   tclsh flow/blocklvs.tcl NETLIST UTIL ?-gds F? ?-ref F? ?-cdl F? ?-out DIR?
+# Pass = netgen's last "Final result" is "Circuits match uniquely.", no property errors and
+# empty badnets/badelements in its JSON (netgen always exits 0). Exit 0 pass, 1 fail, 2 bad input.
+set here [file dirname [file normalize [info script]]]
+source [file join $here blocklib.tcl]
+
+set which [lindex $argv 0]; set util [lindex $argv 1]
+lassign [blk_netlist $which] - top
+set dir [blk_dir $which $util]
+set o [blk_opts [dict create -gds [file join $dir merged.gds] -ref [file join $dir lvs.v] \
+    -cdl [file join [utfa_cellsrc utfa_ha_1] utfa_ha_1.cdl] -out $dir] [lrange $argv 2 end]]
+foreach k {-gds -ref -cdl} {
+    dict set o $k [file normalize [dict get $o $k]]
+    if {![file exists [dict get $o $k]]} { utfa_die "missing input" [dict get $o $k] }
+}
+set kit [utfa_kit]
+set out [file normalize [dict get $o -out]]
+set edir [file join $out lvs_magic]; file delete -force $edir; file mkdir $edir
+set lay [file join $edir $top.spice]
+
+# Magic: the device-less cells (fill, tap, generated vias) become LEFview, i.e. abstract
+set gds [dict get $o -gds]
+set log [utfa_magic $edir lvs_extract [subst -nocommands {
+    cd $edir
+    gds read $gds
+    foreach c [cellname list allcells] {
+        if {[regexp {__(fill|tapvpwrvgnd|decap)_|^VIA_} \$c]} {
+            load \$c
+            property LEFview TRUE
+        }
+    }
+    load $top
+    select top cell
+    extract path $edir
+    extract do local
+    extract no capacitance
+    extract no coupling
+    extract no resistance
+    extract no length
+    extract all
+    ext2spice lvs
+    ext2spice blackbox on
+    ext2spice -o $lay
+}]]
+if {![file exists $lay]} { puts "blocklvs $which $util: FAIL\nno extracted netlist; Magic log $edir/lvs_extract.magic.log"; exit 1 }
+
+# netgen: reference = kit spice + Utfa CDL + the routed Verilog, all in one netlist set
+set res [file join $out lvs.out]; set json [file join $out lvs.json]
+file delete $res $json
+utfa_write [file join $out lvs.netgen.tcl] [subst {
+    set lay \[readnet spice $lay\]
+    set ref \[readnet spice [file join $kit libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]\]
+    readnet spice [dict get $o -cdl] \$ref
+    readnet verilog [dict get $o -ref] \$ref
+    lvs "\$lay $top" "\$ref $top" [file join $kit libs.tech netgen sky130A_setup.tcl] $res -json
+}]
+blk_run [file join $out lvs.netgen.log] netgen -batch source [file join $out lvs.netgen.tcl]
+set bad {}
+set text [expr {[file exists $res] ? [utfa_read $res] : ""}]
+set finals [regexp -all -inline -line {^Final result:.*$} $text]
+if {![llength $finals]} { lappend bad "no Final result in $res" } \
+elseif {![string match "*Circuits match uniquely.*" [lindex $finals end]]} { lappend bad [lindex $finals end] }
+if {[regexp {Property errors} $text]} { lappend bad "property errors" }
+if {![file exists $json]} { lappend bad "no JSON $json" } else {
+    set j [utfa_read $json]
+    foreach k {badnets badelements} {
+        if {[regexp "\"$k\":\\s*\\\[\\s*\[^\\\]\\s\]" $j]} { lappend bad "$k not empty in $json" }
+    }
+}
+utfa_write [file join $out lvs.rec] [dict create result [expr {[llength $bad] ? "fail" : "match"}] \
+    final [lindex $finals end] gds [dict get $o -gds] ref [dict get $o -ref]]
+if {[llength $bad]} { puts "blocklvs $which $util: FAIL\n[join $bad \n]"; exit 1 }
+puts "blocklvs $which $util: pass ([lindex $finals end])"

@@ -1,0 +1,178 @@
+# Job: place and route the block utfa_mac4 with a plain OpenROAD Tcl flow.
+#   tclsh flow/route.tcl NETLIST UTIL ?-verilog P? ?-site LEF? ?-lef LEF? ?-lib LIB? ?-sdc F?
+#                        ?-out DIR? ?-threads N? ?-aspect R? ?-density D? ?-relog LOG?
+# NETLIST = utfa | kit, UTIL = a percentage from spec `block utilisations`. Outputs in
+# build/block/<NETLIST>_<UTIL>/: placed.def, final.{def,odb,v}, route.log, route.rec (a Tcl
+# dict of the figures). Exit 0 = routed with 0 DRT violations, every pin accessed, row audit
+# passed; 1 = one of these failed (printed); 2 = bad input.
+# Run by tclsh, this file resolves inputs and starts openroad on itself (env UTFA_ROUTE_CFG).
+# -relog LOG judges an existing openroad log instead of routing (writes route.rec in -out).
+# Utfa inputs: committed cells/utfa_ha_1/utfa_ha_1.lef, else build/cells/..., else the stand-in.
+set here [file dirname [file normalize [info script]]]
+source [file join $here blocklib.tcl]
+source [file join $here rowaudit.tcl]
+
+# ---------------------------------------------------------------- openroad side
+proc or_flow {cfg} {
+    dict with cfg {}
+    set u [expr {$util / 100.0}]
+    foreach l $lefs { read_lef $l }
+    foreach l $libs { read_liberty $l }
+    read_verilog $verilog
+    link_design $top
+    read_sdc $sdc
+    # margins already on the row and site grid, so snapping the core loses no row
+    set my [spec template cell_height]; set mx [expr {10 * [spec template site_width]}]
+    initialize_floorplan -utilization $util -aspect_ratio $aspect -core_space [list $my $my $mx $mx] \
+        -site [spec block site] -additional_sites [spec block additional_sites]
+    make_tracks
+    tapcell -distance [spec block tap_distance] -tapcell_master [spec block tap_cell]
+    or_pdn
+    # gpl density: at 80 % the taps and the double-height rows leave little slack; below 0.99
+    # the legaliser cannot fit the 19-site fa_1 cells between taps (DPL-0036)
+    global_placement -density [expr {$density ne "" ? $density : min(0.99, $u + 0.2)}] -skip_io
+    place_pins -hor_layers met3 -ver_layers met2
+    detailed_placement
+    check_placement -verbose
+    write_def [file join $out placed.def]
+    set faults [expr {$audit ? [rowaudit [file join $out placed.def]] : {}}]
+    lassign [spec block routing_layers] lo hi
+    set_routing_layers -signal $lo-$hi
+    global_route -allow_congestion -verbose -congestion_report_file [file join $out grt_congestion.rpt]
+    repair_antennas sky130_fd_sc_hd__diode_2 -iterations 3
+    detailed_placement
+    check_placement
+    detailed_route -or_seed $seed \
+        -output_drc [file join $out drt.rpt] -verbose 1
+    # placed utilisation: every instance (taps and diodes included) over the core, before fill
+    set a 0.0
+    foreach i [[ord::get_db_block] getInsts] {
+        set a [expr {$a + [[$i getMaster] getWidth] * double([[$i getMaster] getHeight])}]
+    }
+    set c [[ord::get_db_block] getCoreArea]
+    puts "UTFA placed_util [format %.3f [expr {$a / ([$c dx] * double([$c dy]))}]]"
+    filler_placement {sky130_fd_sc_hd__fill_*}
+    global_connect
+    check_antennas
+    set core [[ord::get_db_block] getCoreArea]
+    set die [[ord::get_db_block] getDieArea]
+    set dbu [[ord::get_db_block] getDbUnitsPerMicron]
+    puts "UTFA core_area [expr {[$core dx] * [$core dy] / double($dbu * $dbu)}]"
+    puts "UTFA die [expr {[$die dx] / double($dbu)}] [expr {[$die dy] / double($dbu)}]"
+    puts "UTFA instances [llength [[ord::get_db_block] getInsts]]"
+    write_def [file join $out final.def]
+    if {$audit} {
+        # again after antenna repair re-legalised the placement
+        lappend faults {*}[rowaudit [file join $out final.def]]
+        puts "UTFA rowaudit [llength $faults]"
+        foreach l $faults { puts "UTFA rowfault $l" }
+    }
+    write_db [file join $out final.odb]
+    write_verilog -include_pwr_gnd [file join $out final.v]
+    # LVS reference: without the device-less physical cells (fill, tap)
+    set phys {}
+    foreach i [[ord::get_db_block] getInsts] {
+        set m [[$i getMaster] getName]
+        if {[regexp {__(fill|tapvpwrvgnd|decap)_} $m]} { lappend phys $m }
+    }
+    write_verilog -include_pwr_gnd -remove_cells [lsort -unique $phys] [file join $out lvs.v]
+}
+
+# Power grid in the kit's style (own script): met1 rails on every row, met4 straps, pins on met4.
+proc or_pdn {} {
+    add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
+    add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPB$}
+    add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VGND$} -ground
+    add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VNB$}
+    global_connect
+    set_voltage_domain -name CORE -power VPWR -ground VGND
+    define_pdn_grid -name grid -voltage_domains CORE -pins met4
+    add_pdn_stripe -grid grid -layer met1 -width [spec template rail_width] -followpins
+    add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 13.6 -offset 6.8
+    add_pdn_connect -grid grid -layers {met1 met4}
+    pdngen
+}
+
+if {[info commands initialize_floorplan] ne ""} {
+    or_flow [utfa_read $::env(UTFA_ROUTE_CFG)]
+    exit 0
+}
+
+# ---------------------------------------------------------------- tclsh side
+# First existing path of a list (the real input, then its stand-in).
+proc pick {args} {
+    foreach p $args { if {[file exists $p]} { return $p } }
+    return [lindex $args end]
+}
+
+# Figures from the openroad log.
+proc route_figures {log} {
+    set r [dict create]
+    set v [regexp -all -inline {\[INFO DRT-0199\]\s+Number of violations = (\d+)} $log]
+    dict set r drt_violations [expr {[llength $v] ? [lindex $v end] : "none"}]
+    set n [regexp -all -inline {#stdCellPinNoAp\s*=\s*(\d+)} $log]
+    set sum 0; foreach {- k} $n { incr sum $k }
+    dict set r pin_noap [expr {[llength $n] ? $sum : "none"}]
+    dict set r drt0073 [regexp -all {DRT-0073} $log]
+    set a [regexp -all -inline {ANT-0002\] Found (\d+) net violations} $log]
+    dict set r antenna_nets [expr {[llength $a] ? [lindex $a end] : "none"}]
+    # GRT-0096 table: the Total line's last column is the overflow
+    set ov none
+    if {[regexp {GRT-0096.*?\nTotal\s+(\d[^\n]*)\n} $log -> tot]} { set ov [lindex $tot end] }
+    dict set r grt_overflow $ov
+    foreach k {core_area placed_util instances rowaudit} {
+        dict set r $k [expr {[regexp "UTFA $k (\\S+)" $log -> x] ? $x : "none"}]
+    }
+    regexp {UTFA die (\S+) (\S+)} $log -> w h
+    if {[info exists w]} { dict set r die "$w $h" }
+    dict set r rowfaults [regexp -all -inline -line {UTFA rowfault .*$} $log]
+    return $r
+}
+
+set which [lindex $argv 0]; set util [lindex $argv 1]
+lassign [blk_netlist $which] vdef top
+if {$util ni [spec block utilisations]} { utfa_die "UTIL must be one of [spec block utilisations], not '$util'" }
+set kit [utfa_kit]
+set sc [file join $kit libs.ref sky130_fd_sc_hd]
+set stand [file join $::utfa::build block standin]
+if {![file exists [file join $stand utfa_dh.lef]]} { blk_run [file join $::utfa::build block standin.log] tclsh [file join $here blockstandin.tcl] }
+set tt [lindex [spec block signoff_corners] 0]
+set o [blk_opts [dict create -verilog $vdef -out [blk_dir $which $util] -threads 2 -aspect 1 -density "" -relog "" \
+    -site [pick [file join $::utfa::root tech utfa_dh.lef] [file join $stand utfa_dh.lef]] \
+    -lef [pick [file join $::utfa::root cells utfa_ha_1 utfa_ha_1.lef] \
+              [file join $::utfa::build cells utfa_ha_1 utfa_ha_1.lef] [file join $stand utfa_ha_1.lef]] \
+    -lib [pick [file join $::utfa::root lib utfa__[spec corners $tt liberty].lib] \
+              [file join $stand utfa__[spec corners $tt liberty].lib]] \
+    -sdc [file join $::utfa::build block utfa_mac4.sdc]] [lrange $argv 2 end]]
+foreach k {-verilog -site -lef -lib} { if {![file exists [dict get $o $k]]} { utfa_die "missing input" [dict get $o $k] } }
+if {![file exists [dict get $o -sdc]]} { blk_run [file join $::utfa::build block sdc.log] tclsh [file join $here sdc.tcl] write -out [dict get $o -sdc] }
+set out [dict get $o -out]; file mkdir $out
+set cfg [dict create util $util aspect [dict get $o -aspect] density [dict get $o -density] \
+    top $top out $out seed [spec block seed] audit [expr {$which eq "utfa"}] \
+    verilog [dict get $o -verilog] sdc [dict get $o -sdc] \
+    lefs [list [file join $sc techlef sky130_fd_sc_hd__nom.tlef] [file join $sc lef sky130_fd_sc_hd.lef] \
+              [dict get $o -site] [dict get $o -lef]] \
+    libs [list [file join $sc lib [spec corners $tt kit_liberty].lib] [dict get $o -lib]]]
+utfa_write [file join $out route.cfg] $cfg
+set ::env(UTFA_ROUTE_CFG) [file join $out route.cfg]
+set log [file join $out route.log]
+if {[dict get $o -relog] ne ""} {
+    # judge an existing log only (tests feed damaged copies this way)
+    set log [dict get $o -relog]; set rc 0
+    if {![file exists $log]} { utfa_die "missing log" $log }
+} else {
+    set rc [catch {blk_run $log openroad -no_init -exit -threads [dict get $o -threads] [file join $here route.tcl]} err]
+}
+set r [route_figures [utfa_read $log]]
+dict set r inputs [dict create site [dict get $o -site] lef [dict get $o -lef] lib [dict get $o -lib] \
+    verilog [dict get $o -verilog] standin [expr {[string match $stand/* [dict get $o -lef]]}]]
+utfa_write [file join $out route.rec] $r
+
+set bad {}
+if {$rc} { lappend bad "openroad failed: [string range $err 0 300]" }
+if {[dict get $r drt_violations] ne "0"} { lappend bad "detailed-route violations: [dict get $r drt_violations]" }
+if {[dict get $r pin_noap] ne "0" || [dict get $r drt0073]} { lappend bad "pin access: #stdCellPinNoAp [dict get $r pin_noap], DRT-0073 x[dict get $r drt0073]" }
+if {[dict get $r antenna_nets] ne "0"} { lappend bad "antenna violations after repair: [dict get $r antenna_nets] nets" }
+if {$which eq "utfa" && [dict get $r rowaudit] ne "0"} { lappend bad "row audit: [dict get $r rowaudit] [join [dict get $r rowfaults] {; }]" }
+if {[llength $bad]} { puts "route $which $util: FAIL\n[join $bad \n]"; exit 1 }
+puts "route $which $util: pass ([dict get $r drt_violations] violations, overflow [dict get $r grt_overflow], core [dict get $r core_area] um2)"

@@ -1,0 +1,97 @@
+# Job: parasitics (OpenRCX, per-corner rules) and OpenSTA slack of a routed block.
+#   tclsh flow/sta.tcl NETLIST UTIL ?-odb F? ?-sdc F? ?-libdir DIR? ?-out DIR?
+# Per sign-off corner c (spec block signoff_corners): Liberty = kit spec(corners c kit_liberty)
+# + Utfa lib/utfa__<liberty>.lib (stand-in from build/block/standin until it exists); RC rules =
+# rules.openrcx.sky130A.<spec block corner_rc c>.calibre. Writes <c>.spef, sta.log and sta.rec
+# (a Tcl dict: sdc, and per corner rc, rules, Liberty files, setup/hold slack, limit
+# violations), which tests/test_sdc.tcl compares with the spec.
+# Exit 0 = figures written and no setup/hold/limit violation; 1 = a violation; 2 = bad input.
+set here [file dirname [file normalize [info script]]]
+source [file join $here blocklib.tcl]
+
+proc or_sta {cfg} {
+    dict with cfg {}
+    define_corners {*}[dict keys $corners]
+    dict for {c r} $corners {
+        read_liberty -corner $c [dict get $r kit_liberty]
+        read_liberty -corner $c [dict get $r utfa_liberty]
+    }
+    read_db $odb
+    read_sdc $sdc
+    # routed clock net (no CTS in a 10-flop block): its extracted RC counts, not an ideal clock
+    set_propagated_clock [all_clocks]
+    set k 0
+    dict for {c r} $corners {
+        define_process_corner -ext_model_index 0 $c
+        extract_parasitics -ext_model_file [dict get $r rcx_rules]
+        write_spef [file join $out $c.spef]
+        read_spef -corner $c [file join $out $c.spef]
+    }
+    dict for {c r} $corners {
+        # the worst path per check; the figures are read from the "slack" line after each marker
+        puts "UTFA setup $c"
+        report_checks -scenes $c -path_delay max -format full_clock_expanded -digits 4
+        puts "UTFA hold $c"
+        report_checks -scenes $c -path_delay min -format full_clock_expanded -digits 4
+    }
+    report_check_types -max_slew -max_capacitance -max_fanout -violators
+    puts "UTFA limits [sta::max_slew_violation_count] [sta::max_capacitance_violation_count] [sta::max_fanout_violation_count]"
+}
+
+if {[info commands read_spef] ne "" && [info exists ::env(UTFA_STA_CFG)]} {
+    or_sta [utfa_read $::env(UTFA_STA_CFG)]
+    exit 0
+}
+
+set which [lindex $argv 0]; set util [lindex $argv 1]
+blk_netlist $which
+if {$util ni [spec block utilisations]} { utfa_die "UTIL must be one of [spec block utilisations], not '$util'" }
+set kit [utfa_kit]
+set sc [file join $kit libs.ref sky130_fd_sc_hd]
+set dir [blk_dir $which $util]
+set o [blk_opts [dict create -odb [file join $dir final.odb] -sdc [file join $::utfa::build block utfa_mac4.sdc] \
+    -libdir "" -out $dir] [lrange $argv 2 end]]
+foreach k {-odb -sdc} { if {![file exists [dict get $o $k]]} { utfa_die "missing input" [dict get $o $k] } }
+set stand [file join $::utfa::build block standin]
+set corners [dict create]
+foreach c [spec block signoff_corners] {
+    set lib utfa__[spec corners $c liberty].lib
+    set ul [expr {[dict get $o -libdir] ne "" ? [file join [dict get $o -libdir] $lib] : \
+        ([file exists [file join $::utfa::root lib $lib]] ? [file join $::utfa::root lib $lib] : [file join $stand $lib])}]
+    set rc [spec block corner_rc $c]
+    dict set corners $c [dict create rc $rc \
+        rcx_rules [file join $kit libs.tech openlane rules.openrcx.sky130A.$rc.calibre] \
+        kit_liberty [file join $sc lib [spec corners $c kit_liberty].lib] utfa_liberty $ul]
+    foreach f [list [dict get $corners $c rcx_rules] [dict get $corners $c kit_liberty] $ul] {
+        if {![file exists $f]} { utfa_die "missing input for corner $c" $f }
+    }
+}
+set out [dict get $o -out]; file mkdir $out
+set cfg [dict create odb [dict get $o -odb] sdc [dict get $o -sdc] out $out corners $corners]
+utfa_write [file join $out sta.cfg] $cfg
+set ::env(UTFA_STA_CFG) [file join $out sta.cfg]
+set log [file join $out sta.log]
+set rc [catch {blk_run $log openroad -no_init -exit -threads 1 [file join $here sta.tcl]} err]
+set text [utfa_read $log]
+set rec [dict create sdc [dict get $o -sdc] odb [dict get $o -odb] corners $corners]
+set bad {}
+if {$rc} { lappend bad "openroad failed: [string range $err 0 400]" }
+foreach c [dict keys $corners] {
+    foreach k {setup hold} {
+        set v [expr {[regexp "UTFA $k $c\n.*?(-?\\d+\\.\\d+)\\s+slack \\(" $text -> x] ? $x : "none"}]
+        dict set rec corners $c ${k}_slack $v
+        if {![string is double -strict $v] || $v < 0} { lappend bad "$c $k slack $v" }
+    }
+    if {![file exists [file join $out $c.spef]] || [file size [file join $out $c.spef]] < 1000} {
+        lappend bad "$c: no SPEF written"
+    }
+    dict set rec corners $c spef [file join $out $c.spef]
+}
+set lim none
+regexp {UTFA limits (\d+) (\d+) (\d+)} $text -> s cap fo
+if {[info exists s]} { set lim [list max_transition $s max_capacitance $cap max_fanout $fo] }
+dict set rec limit_violations $lim
+if {$lim eq "none" || $s + $cap + $fo} { lappend bad "limit violations: $lim" }
+utfa_write [file join $out sta.rec] $rec
+if {[llength $bad]} { puts "sta $which $util: FAIL\n[join $bad \n]"; exit 1 }
+puts "sta $which $util: pass ([join [lmap c [dict keys $corners] {format "%s setup %s hold %s" $c [dict get $rec corners $c setup_slack] [dict get $rec corners $c hold_slack]}] {, }])"

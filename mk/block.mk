@@ -1,0 +1,54 @@
+# Block utfa_mac4 (gates 11, 12): netlist simulation, OpenROAD place & route at each density,
+# OpenRCX + OpenSTA per corner, merged GDS, Magic + KLayout DRC, Magic/netgen LVS, report.
+# Per netlist N (utfa, kit) and density U (spec block utilisations), in build/block/N_U/:
+#   route.ok  sta.ok  merged.gds  drc.ok  lvs.ok   (stamps exist only while the gate passes)
+# The four routes are independent, so `make -j` runs them together (2 threads each).
+BLK_NETS  := utfa kit
+BLK_UTILS := $(shell echo 'source spec/utfa_spec.tcl; puts [dict get $$utfa_spec block utilisations]' | $(TCLSH))
+BLK       := $(BUILD)/block
+BLK_DEPS  := flow/common.tcl flow/blocklib.tcl spec/utfa_spec.tcl
+BLK_KITV  := blocks/utfa_mac4/utfa_mac4_kit.v
+BLK_UTFAV := blocks/utfa_mac4/utfa_mac4.v
+# Utfa cell inputs: the committed LEF if there is one, else the regenerated one (mk/lef.mk).
+BLK_CELLLEF := $(firstword $(wildcard cells/utfa_ha_1/utfa_ha_1.lef) $(BUILD)/cells/utfa_ha_1/utfa_ha_1.lef)
+BLK_CELLGDS := $(BUILD)/cells/utfa_ha_1/utfa_ha_1.gds
+BLK_LIBS    := $(wildcard lib/utfa__*.lib)
+
+.PHONY: block
+block: reports/block.md
+all: reports/block.md
+
+$(BLK)/utfa_mac4.sdc: flow/sdc.tcl $(BLK_DEPS)
+	$(TCLSH) flow/sdc.tcl write -out $@
+
+$(BLK)/standin/utfa_dh.lef: flow/blockstandin.tcl $(BLK_DEPS)
+	$(TCLSH) flow/blockstandin.tcl
+
+$(BLK)/sim_%.ok: blocks/utfa_mac4/gen.tcl blocks/utfa_mac4/utfa_mac4_tb.v blocks/utfa_mac4/utfa_mac4_ref.v \
+                 $(BLK_UTFAV) $(BLK_KITV) cells/utfa_ha_1/utfa_ha_1.v flow/blocksim.tcl $(BLK_DEPS)
+	rm -f $@; $(TCLSH) flow/blocksim.tcl $* && touch $@
+
+# $1 = netlist, $2 = utilisation
+define BLK_RULES
+$(BLK)/$1_$2/route.ok: $(if $(filter utfa,$1),$(BLK_UTFAV) $(BLK_CELLLEF),$(BLK_KITV)) tech/utfa_dh.lef \
+        $(BLK)/utfa_mac4.sdc $(BLK)/standin/utfa_dh.lef $(BLK)/sim_$1.ok flow/route.tcl flow/rowaudit.tcl $(BLK_DEPS)
+	rm -f $$@; $(TCLSH) flow/route.tcl $1 $2 && touch $$@
+
+$(BLK)/$1_$2/sta.ok: $(BLK)/$1_$2/route.ok $(BLK_LIBS) flow/sta.tcl flow/sdc.tcl
+	rm -f $$@; $(TCLSH) flow/sta.tcl $1 $2 && \
+	  $(TCLSH) flow/sdc.tcl check -sdc $(BLK)/utfa_mac4.sdc -record $(BLK)/$1_$2/sta.rec && touch $$@
+
+$(BLK)/$1_$2/merged.gds: $(BLK)/$1_$2/route.ok $(if $(filter utfa,$1),$(BLK_CELLGDS)) flow/blockgds.tcl
+	$(TCLSH) flow/blockgds.tcl $1 $2 || { rm -f $$@; exit 1; }
+
+$(BLK)/$1_$2/drc.ok: $(BLK)/$1_$2/merged.gds flow/blockdrc.tcl
+	rm -f $$@; $(TCLSH) flow/blockdrc.tcl $1 $2 && touch $$@
+
+$(BLK)/$1_$2/lvs.ok: $(BLK)/$1_$2/merged.gds $(if $(filter utfa,$1),cells/utfa_ha_1/utfa_ha_1.cdl) flow/blocklvs.tcl
+	rm -f $$@; $(TCLSH) flow/blocklvs.tcl $1 $2 && touch $$@
+endef
+$(foreach n,$(BLK_NETS),$(foreach u,$(BLK_UTILS),$(eval $(call BLK_RULES,$n,$u))))
+
+BLK_ALL := $(foreach n,$(BLK_NETS),$(foreach u,$(BLK_UTILS),$(foreach s,route sta drc lvs,$(BLK)/$(n)_$(u)/$(s).ok)))
+reports/block.md: $(BLK_ALL) flow/blockreport.tcl
+	$(TCLSH) flow/blockreport.tcl
