@@ -19,10 +19,10 @@ module utfa_ha_1 (
     xor (SUM, A, B);
     specify
         // BEGIN specify (generated)
-        (A => COUT) = (0.0, 0.0);
-        (B => COUT) = (0.0, 0.0);
-        (A *> SUM) = (0.0, 0.0);
-        (B *> SUM) = (0.0, 0.0);
+        (A => COUT) = (0.189, 0.174);
+        (A => SUM) = (0.270, 0.226);
+        (B => COUT) = (0.190, 0.186);
+        (B => SUM) = (0.288, 0.226);
         // END specify
     endspecify
 endmodule

@@ -1,0 +1,176 @@
+#!/usr/bin/env tclsh
+# Gate 8: independent bench of a cell's extracted netlist, checked against its Liberty.
+#   tclsh flow/bench.tcl CELL ?-corner tt? ?-netlist P? ?-subckt NAME? ?-out DIR?
+#                        ?-lib P? ?-datasheet P? ?-nosim? ?-nocheck?
+# Simulation (one ngspice session per cell and corner) writes OUT/results.tcl; the check
+# compares every Liberty entry type and the datasheet figures with it. -nosim reuses an
+# existing results.tcl (the tests feed damaged Liberty copies that way).
+# Exit 0 pass, 1 the gate failed, 2 bad input.
+source [file join [file dirname [info script]] common.tcl]
+source [file join $::utfa::root flow verify_lib.tcl]
+source [file join $::utfa::root flow verify_sim.tcl]
+source [file join $::utfa::root flow verify_check.tcl]
+source [file join $::utfa::root flow verify_ds.tcl]
+
+proc bench_args {argv} {
+    if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
+        utfa_die "usage: bench.tcl CELL ?-corner C? ?-netlist P? ?-subckt N? ?-out DIR? ?-lib P? ?-datasheet P? ?-nosim? ?-nocheck?"
+    }
+    set cell [lindex $argv 0]
+    set o [dict create corner tt netlist "" subckt $cell out "" lib "" datasheet "" sim 1 check 1]
+    for {set k 1} {$k < [llength $argv]} {incr k} {
+        set a [lindex $argv $k]
+        switch -- $a {
+            -nosim   { dict set o sim 0 }
+            -nocheck { dict set o check 0 }
+            -corner - -netlist - -subckt - -out - -lib - -datasheet {
+                if {$k + 1 >= [llength $argv]} { utfa_die "option $a needs a value" }
+                dict set o [string range $a 1 end] [lindex $argv [incr k]]
+            }
+            default { utfa_die "unknown option $a" }
+        }
+    }
+    set c [dict get $o corner]
+    if {![dict exists [spec corners] $c]} { utfa_die "unknown corner $c (spec corners: [dict keys [spec corners]])" }
+    if {[dict get $o netlist] eq ""} { dict set o netlist [file join $::utfa::build cells $cell $cell.pex.spice] }
+    if {[dict get $o out] eq ""} { dict set o out [file join $::utfa::build bench $cell $c] }
+    if {[dict get $o lib] eq ""} {
+        dict set o lib [file join $::utfa::build lib utfa__[spec corners $c liberty].lib]
+    }
+    return [list $cell $o]
+}
+
+# The cell's function from cells/CELL/CELL.func.tcl.
+proc cell_function {cell} {
+    set f [file join [utfa_cellsrc $cell] $cell.func.tcl]
+    if {![file exists $f]} { utfa_die "no function file" $f }
+    set cell_func {}
+    source $f
+    if {![dict exists $cell_func $cell]} { utfa_die "no cell_func entry for $cell" $f }
+    return [dict get $cell_func $cell]
+}
+
+# Run the bench for CELL with options O; returns the results dict (also written to results.tcl).
+proc bench_simulate {cell o} {
+    set func [cell_function $cell]
+    set corner [dict get $o corner]
+    set cs [spec corners $corner]
+    set dir [dict get $o out]
+    file mkdir $dir
+    set netlist [dict get $o netlist]
+    if {![file exists $netlist]} { utfa_die "no netlist" $netlist }
+    set subckt [dict get $o subckt]
+    set slew [spec datasheet_point input_slew]
+    set load [spec datasheet_point load]
+    set kitlib [file join [utfa_kit] libs.ref sky130_fd_sc_hd lib [dict get $cs kit_liberty].lib]
+    set cx [expr {max(0.0, [vsim::driver_load $kitlib $slew] - $vsim::cin_guess)}]
+    set cfg [dict create subckt $subckt corner $corner netlist $netlist \
+        ports [vsim::ports $netlist $subckt] inputs [dict get $func inputs] outputs [dict get $func outputs] \
+        model [dict get $cs model_section] temp [dict get $cs temperature] vdd [dict get $cs vdd] \
+        slew $slew load $load cx [format %.6g $cx]]
+    set edges [vsim::write_deck $dir $cfg]
+    foreach f [glob -nocomplain -directory $dir tran.txt leak_*.txt] { file delete $f }
+    vsim::ngspice $dir
+    set res [measure $dir $cfg $func $edges]
+    dict set res meta [dict merge $cfg [dict create devices [vsim::device_count $netlist $subckt] cell $cell]]
+    utfa_write [file join $dir results.tcl] "# bench results of $subckt at $corner (flow/bench.tcl)\nset bench [list $res]\n"
+    return $res
+}
+
+# Logic value of V (fraction of vdd) with the spec's thresholds, or X in between.
+proc logic_of {v vdd} {
+    if {$v >= [spec tolerances logic_high_min_frac] * $vdd} { return 1 }
+    if {$v <= [spec tolerances logic_low_max_frac] * $vdd} { return 0 }
+    return X
+}
+
+# Column NAME of a wrdata dict (names are lower case there).
+proc col {w name} {
+    set k [string tolower $name]
+    if {![dict exists $w $k]} { error "bench: no vector $name in the waveform file" }
+    return [dict get $w $k]
+}
+
+# All edge measurements; units ns, pF, pJ, nW.
+proc measure {wdir cfg func edges} {
+    dict with cfg {}
+    set w [vsim::read_wrdata [file join $wdir tran.txt]]
+    set time [lmap t [dict get $w time] { expr {$t * 1e9} }]
+    set ipd [col $w i(VPD)]; set ibd [col $w i(VBD)]; set igd [col $w i(VGD)]
+    set supply [lmap a $ipd b $ibd { expr {-($a + $b)} }]
+    set res [dict create edges {} leak {} errors {}]
+    foreach e $edges {
+        set in [dict get $e input]; set dir [dict get $e dir]
+        set t0 [dict get $e t0]
+        set i0 [vsim::at $time $t0]; set i1 [vsim::at $time [expr {$t0 + $vsim::seg_ns}]]
+        set before [dict merge [dict get $e side] [list $in [expr {$dir eq "fall"}]]]
+        set after  [dict merge [dict get $e side] [list $in [expr {$dir eq "rise"}]]]
+        set r [dict create input $in dir $dir side [dict get $e side]]
+        foreach inst {d i} inode [list in_$in ii_$in] {
+            set ed [vsim::edge $time [col $w v($inode)] $vdd $dir $i0 $i1]
+            if {$ed eq ""} { error "bench: no $dir edge on $inode at $t0 ns" }
+            lassign $ed tin sin
+            set outs {}
+            foreach out $outputs {
+                set v [col $w v(${inst}_$out)]
+                set f [dict get $func functions $out]
+                set want0 [vlib::eval_bool $f $before]; set want1 [vlib::eval_bool $f $after]
+                set got0 [logic_of [lindex $v $i0] $vdd]; set got1 [logic_of [lindex $v [expr {$i1 - 1}]] $vdd]
+                if {$got0 ne $want0 || $got1 ne $want1} {
+                    dict lappend res errors "$inst: $out after $in $dir with [dict get $e side]: $got0->$got1, function says $want0->$want1"
+                    continue
+                }
+                if {$want0 == $want1} continue
+                set odir [expr {$want1 ? "rise" : "fall"}]
+                set eo [vsim::edge $time $v $vdd $odir $i0 $i1]
+                if {$eo eq ""} { dict lappend res errors "$inst: no full $odir edge on $out"; continue }
+                lassign $eo tout sout
+                dict set outs $out [dict create dir $odir delay [expr {$tout - $tin}] trans $sout]
+            }
+            dict set r $inst [dict create slew $sin outs $outs]
+        }
+        # energy drawn from VPWR+VPB in the segment, less the static draw (J -> pJ via ns * A * V = nJ)
+        set st [expr {([lindex $supply $i0] + [lindex $supply [expr {$i1 - 1}]]) / 2}]
+        set span [expr {[lindex $time [expr {$i1 - 1}]] - [lindex $time $i0]}]
+        set e_sup [expr {$vdd * ([vsim::integral $time $supply $i0 [expr {$i1 - 1}]] - $st * $span) * 1e3}]
+        set gs [expr {([lindex $igd $i0] + [lindex $igd [expr {$i1 - 1}]]) / 2}]
+        set e_gnd [expr {$vdd * ([vsim::integral $time $igd $i0 [expr {$i1 - 1}]] - $gs * $span) * 1e3}]
+        # charge into the input from the driver (A*ns = nC -> pC; / V = pF)
+        set q [expr {[vsim::integral $time [col $w i(VM_$in)] $i0 [expr {$i1 - 1}]] * 1e3}]
+        dict set r e_supply $e_sup
+        dict set r e_gnd $e_gnd
+        dict set r cin [expr {abs($q) / $vdd}]
+        dict lappend res edges $r
+    }
+    # leakage per input state: VPWR and VPB currents (A * V = W -> nW)
+    set n [llength $inputs]
+    for {set s 0} {$s < (1 << $n)} {incr s} {
+        set state {}
+        for {set k 0} {$k < $n} {incr k} { dict set state [lindex $inputs $k] [expr {($s >> ($n - 1 - $k)) & 1}] }
+        set l [vsim::read_wrdata [file join $wdir leak_$s.txt]]
+        set p [expr {-$vdd * ([lindex [col $l i(VPL)] 0] + [lindex [col $l i(VBL)] 0]) * 1e9}]
+        foreach out $outputs {
+            set want [vlib::eval_bool [dict get $func functions $out] $state]
+            set got [logic_of [lindex [col $l v(l_$out)] 0] $vdd]
+            if {$got ne $want} { dict lappend res errors "leakage state $state: $out is $got, function says $want" }
+        }
+        dict lappend res leak [dict create state $state power $p]
+    }
+    return $res
+}
+
+lassign [bench_args $argv] cell opts
+set rfile [file join [dict get $opts out] results.tcl]
+if {[dict get $opts sim]} {
+    set res [bench_simulate $cell $opts]
+} else {
+    if {![file exists $rfile]} { utfa_die "no bench results (run without -nosim first)" $rfile }
+    set bench {}
+    source $rfile
+    set res $bench
+}
+if {![dict get $opts check]} {
+    puts "bench [dict get $opts subckt] [dict get $opts corner]: simulated, results in $rfile"
+    exit [expr {[llength [dict get $res errors]] ? 1 : 0}]
+}
+exit [vcheck::run $cell $opts $res]

@@ -1,0 +1,141 @@
+#!/usr/bin/env tclsh
+# Gate 13: the independent bench run on a Utfa cell and on its kit counterpart (Magic-extracted
+# from the kit GDS by flow/kit_extract.tcl), side by side at the datasheet point.
+#   tclsh flow/compare.tcl ?-o FILE? ?-lef-CELL P? CELL=KITCELL ...
+#   tclsh flow/compare.tcl -diff COMMITTED REGENERATED   -> exit 0 equal within the Liberty regen
+#       tolerance (spec liberty_regen_rel, or liberty_regen_abs_ns for ps rows), 1 otherwise
+#       (also when a figure is not a real number)
+# Reads build/bench/CELL/CORNER/results.tcl and build/compare/KITCELL/CORNER/results.tcl for each
+# CI corner; area from the cell's LEF (default cells/CELL/CELL.lef) and the kit LEF.
+# Default output build/verify/compare.md (`make verify-update` copies it to reports/).
+# Exit 0 written, 2 bad input.
+source [file join [file dirname [info script]] common.tcl]
+source [file join $::utfa::root flow verify_lib.tcl]
+source [file join $::utfa::root flow verify_check.tcl]
+source [file join $::utfa::root flow verify_ds.tcl]
+
+proc results {file} {
+    if {![file exists $file]} { utfa_die "no bench results (make bench runs)" $file }
+    set bench {}
+    source $file
+    if {[llength [dict get $bench errors]]} { utfa_die "bench errors: [dict get $bench errors]" $file }
+    return $bench
+}
+
+# Figures of one bench result: ordered dict name -> {unit value}; worst over side states.
+proc bench_figures {res} {
+    set f [dict create]
+    set slews [lmap e [dict get $res edges] { dict get $e d slew }]
+    dict set f "bench input slew (mean)" [list ps [expr {[tcl::mathop::+ {*}$slews] / [llength $slews] * 1e3}]]
+    set m [dict get $res meta]
+    foreach kind {delay energy} key {delay energy} unit {ps fJ} {
+        foreach out [dict get $m outputs] {
+            foreach in [dict get $m inputs] {
+                foreach edge {rise fall} {
+                    set cs [lmap c [vcheck::cases $res $out $in d] { if {[dict get $c odir] eq $edge} { dict get $c $key } else continue }]
+                    if {[llength $cs]} { dict set f "$kind $in->$out $edge" [list $unit [expr {[tcl::mathfunc::max {*}$cs] * 1e3}]] }
+                }
+            }
+        }
+    }
+    set lk [lmap b [dict get $res leak] { dict get $b power }]
+    dict set f "leakage min" [list nW [tcl::mathfunc::min {*}$lk]]
+    dict set f "leakage avg" [list nW [expr {[tcl::mathop::+ {*}$lk] / [llength $lk]}]]
+    dict set f "leakage max" [list nW [tcl::mathfunc::max {*}$lk]]
+    foreach in [dict get $m inputs] {
+        set cs [lmap e [dict get $res edges] { if {[dict get $e input] eq $in} { dict get $e cin } else continue }]
+        dict set f "input capacitance $in" [list fF [expr {[tcl::mathop::+ {*}$cs] / [llength $cs] * 1e3}]]
+    }
+    dict set f devices [list - [dict get $m devices]]
+    return $f
+}
+
+proc fmt4 {unit v} { expr {$unit eq "-" ? $v : [format %.4g $v]} }
+
+# Table rows of a report: list of {section label cells...}.
+proc report_rows {file} {
+    set rows {}; set sec ""
+    foreach line [split [utfa_read $file] \n] {
+        if {[string match "## *" $line]} { set sec $line; continue }
+        if {![string match "|*" $line] || [string match "|---*" $line]} continue
+        lappend rows [list $sec {*}[lmap x [lrange [split $line |] 1 end-1] { string trim $x }]]
+    }
+    return $rows
+}
+
+# Compare two reports; returns the list of problems.
+proc report_diff {a b} {
+    set rel [spec tolerances liberty_regen_rel]; set absps [expr {[spec tolerances liberty_regen_abs_ns] * 1e3}]
+    set ra [report_rows $a]; set rb [report_rows $b]
+    set bad {}
+    if {[llength $ra] != [llength $rb] || ![llength $ra]} { return [list "row count [llength $ra] vs [llength $rb]"] }
+    foreach x $ra y $rb {
+        set what "[lindex $x 0] [lindex $x 1]"
+        if {[lrange $x 0 2] ne [lrange $y 0 2] || [llength $x] != [llength $y]} { lappend bad "row differs: $x | $y"; continue }
+        if {[lindex $x 1] eq "figure"} { if {$x ne $y} { lappend bad "header differs" }; continue }
+        set unit [lindex $x 2]
+        foreach u [lrange $x 3 end] v [lrange $y 3 end] {
+            set real 1
+            foreach n [list $u $v] {
+                if {![string is double -strict $n] || [regexp -nocase {nan|inf} $n]} {
+                    lappend bad "$what: '$n' is not a real number"
+                    set real 0
+                }
+            }
+            if {!$real} continue
+            set lim [expr {max($rel * abs($v), $unit eq "ps" ? $absps : 0.0)}]
+            if {abs($u - $v) > $lim} { lappend bad "$what: $u vs $v (limit $lim $unit)" }
+        }
+    }
+    return $bad
+}
+
+if {[lindex $argv 0] eq "-diff"} {
+    if {[llength $argv] != 3} { utfa_die "usage: compare.tcl -diff COMMITTED REGENERATED" }
+    set bad [report_diff [lindex $argv 1] [lindex $argv 2]]
+    foreach b $bad { puts "FAIL $b" }
+    puts "compare -diff: [llength $bad] problems"
+    exit [expr {[llength $bad] ? 1 : 0}]
+}
+
+set out [file join $::utfa::build verify compare.md]
+set pairs {}; set lefs [dict create]
+for {set k 0} {$k < [llength $argv]} {incr k} {
+    set a [lindex $argv $k]
+    if {$a eq "-o"} { set out [lindex $argv [incr k]]; continue }
+    if {[regexp {^-lef-(.+)$} $a -> c]} { dict set lefs $c [lindex $argv [incr k]]; continue }
+    if {![regexp {^([^=]+)=([^=]+)$} $a -> c kc]} { utfa_die "bad argument $a (want CELL=KITCELL)" }
+    lappend pairs $c $kc
+}
+if {![llength $pairs]} { utfa_die "usage: compare.tcl ?-o FILE? ?-lef-CELL P? CELL=KITCELL ..." }
+set kitlef [file join [utfa_kit] libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+set corners [spec ci_corners]
+set L [list "# Utfa cells beside their kit counterparts" "" \
+    "Generated by flow/compare.tcl from the independent bench (flow/bench.tcl): each cell's Magic extraction with parasitic C (the kit cell extracted from the kit GDS the same way), driven by kit inverters near the datasheet slew [spec datasheet_point input_slew] ns, load [spec datasheet_point load] pF on every output. Corners: [join [lmap c $corners { set x "$c = [spec corners $c liberty]" }] {, }]. Delay 50 %-50 %, energy = internal energy per output transition (supply energy less C*V^2 of the rising loads, shared equally between the outputs an input edge switches), both the worst over the states of the other inputs; leakage over all input states (VPWR + VPB); area from the LEFs. Simulated figures, not Liberty." ""]
+foreach {cell kc} $pairs {
+    set lef [expr {[dict exists $lefs $cell] ? [dict get $lefs $cell] : [file join [utfa_cellsrc $cell] $cell.lef]}]
+    set figs [dict create]
+    foreach c $corners {
+        dict set figs $cell $c [bench_figures [results [file join $::utfa::build bench $cell $c results.tcl]]]
+        dict set figs $kc $c [bench_figures [results [file join $::utfa::build compare $kc $c results.tcl]]]
+    }
+    set cols {}
+    foreach c $corners { lappend cols "$cell $c" "$kc $c" }
+    lappend L "## $cell vs $kc" "" "| figure | unit | [join $cols { | }] |" "|[string repeat ---| [expr {[llength $cols] + 2}]]"
+    set area [list [fmt4 um2 [vds::lef_area $lef $cell]] [fmt4 um2 [vds::lef_area $kitlef $kc]]]
+    lappend L "| area | um2 | [join [lmap c $corners { join $area { | } }] { | }] |"
+    foreach k [dict keys [dict get $figs $cell [lindex $corners 0]]] {
+        set unit [lindex [dict get $figs $cell [lindex $corners 0] $k] 0]
+        set vals {}
+        foreach c $corners {
+            foreach x [list $cell $kc] {
+                if {![dict exists $figs $x $c $k]} { utfa_die "$x has no figure '$k' at $c (different pins?)" }
+                lappend vals [fmt4 $unit [lindex [dict get $figs $x $c $k] 1]]
+            }
+        }
+        lappend L "| $k | $unit | [join $vals { | }] |"
+    }
+    lappend L ""
+}
+utfa_write $out [join $L \n]
+puts "compare: [join $pairs { }] -> $out"

@@ -1,0 +1,29 @@
+#!/usr/bin/env tclsh
+# One-page datasheet of a cell from its Liberty (per CI corner) and LEF, at the spec's
+# datasheet point. The bench (flow/bench.tcl -datasheet) checks each figure by simulation.
+#   tclsh flow/datasheet.tcl CELL ?-lib-CORNER P ...? ?-lef P? ?-cdl P? ?-o FILE?
+# Defaults: the committed lib/utfa__<liberty>.lib, cells/CELL/CELL.lef, cells/CELL/CELL.cdl;
+# output build/verify/CELL/CELL.datasheet.md (`make datasheet-update` copies it to cells/CELL/).
+# Exit 0 written, 2 bad input.
+source [file join [file dirname [info script]] common.tcl]
+source [file join $::utfa::root flow verify_lib.tcl]
+source [file join $::utfa::root flow verify_ds.tcl]
+
+if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
+    utfa_die "usage: datasheet.tcl CELL ?-lib-CORNER P? ?-lef P? ?-cdl P? ?-o FILE?"
+}
+set cell [lindex $argv 0]
+set src [utfa_cellsrc $cell]
+set o [dict create lef [file join $src $cell.lef] cdl [file join $src $cell.cdl] \
+    o [file join $::utfa::build verify $cell $cell.datasheet.md]]
+foreach c [spec ci_corners] { dict set o lib-$c [file join $::utfa::root lib utfa__[spec corners $c liberty].lib] }
+foreach {k v} [lrange $argv 1 end] {
+    set k [string range $k 1 end]
+    if {![dict exists $o $k]} { utfa_die "unknown option -$k" }
+    dict set o $k $v
+}
+set libs {}
+foreach c [spec ci_corners] { lappend libs $c [dict get $o lib-$c] }
+set text [vds::render $cell $libs [dict get $o lef] [dict get $o cdl]]
+utfa_write [dict get $o o] $text
+puts "datasheet: $cell -> [dict get $o o]"

@@ -1,0 +1,75 @@
+# ngspice helpers shared by characterization decks: corner header, the cell's subckt,
+# one batch run per deck, and the "R key value..." result lines the decks echo.
+# Source after common.tcl.
+
+# Header lines for a corner: kit models (combined library: faster to load), temperature, gmin.
+# gmin 1e-15: the default 1e-12 inflates pA leakage about 5x (field notes).
+proc ngs_header {corner} {
+    set kit [utfa_kit]
+    set c [spec corners $corner]
+    set lib [file join $kit libs.tech combined sky130.lib.spice]
+    return [join [list \
+        "* utfa characterization deck, corner $corner" \
+        ".lib $lib [dict get $c model_section]" \
+        ".temp [dict get $c temperature]" \
+        ".option gmin=1e-15"] \n]
+}
+
+# The subckt CELL from a netlist file (extracted .spice or hand CDL) as text, plus its ports.
+# Copying only .subckt..ends keeps a stray .end or other cells out of the deck.
+proc ngs_subckt {file cell} {
+    set text [utfa_read $file]
+    set out {}; set ports {}; set inside 0; set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {!$inside && [regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $line -> p]} {
+            set inside 1; set ports [regexp -all -inline {\S+} $p]
+            set start $n
+        }
+        if {$inside} { lappend out $line }
+        if {$inside && [regexp -nocase {^\s*\.ends} $line]} { set inside 0; break }
+    }
+    if {![llength $out]} { utfa_die "no .subckt $cell" $file }
+    if {$inside} { utfa_die ".subckt $cell has no .ends" $file $start }
+    # a port list continued on + lines
+    set i 1
+    while {[regexp {^\s*\+(.*)$} [lindex $out $i] -> more]} {
+        lappend ports {*}[regexp -all -inline {\S+} $more]; incr i
+    }
+    set ports [lsearch -all -inline -not -regexp $ports {=}]
+    return [list [join $out \n] $ports]
+}
+
+# Run DECK (text) in DIR with one thread; returns ngspice's output. Logs to DIR/NAME.log.
+proc ngs_run {dir name deck} {
+    set dir [file normalize $dir]
+    file mkdir $dir
+    utfa_write [file join $dir .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    utfa_write [file join $dir $name.sp] $deck
+    set log [file join $dir $name.log]
+    set here [pwd]; cd $dir
+    set rc [catch {exec -ignorestderr ngspice -b $name.sp < /dev/null > $log 2>@1} err]
+    cd $here
+    set text [utfa_read $log]
+    if {$rc} { error "ngspice failed in $dir: $err\n[string range $text end-1500 end]" }
+    return $text
+}
+
+# Result lines "R key v1 v2 ..." -> dict key -> {v1 v2 ...}; every value must be a number
+# (a failed .meas leaves its name unexpanded, which must stop the flow, not pass as 0).
+proc ngs_results {text log} {
+    set r [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^R (\S+) (.*)$} $line -> key vals]} continue
+        foreach v $vals {
+            if {![string is double -strict $v]} {
+                error "ngspice measurement failed for $key (value '$v'), see $log"
+            }
+        }
+        dict set r $key $vals
+    }
+    return $r
+}
+
+# A number in a deck: seconds/farads as plain exponent form.
+proc ngs_num {x} { format %.6g $x }

@@ -1,0 +1,289 @@
+# Gate 8 checks: every Liberty entry type and every datasheet figure against the independent
+# bench (flow/bench.tcl). Source after common.tcl and verify_lib.tcl.
+#
+# Tolerances, and why (each is far inside a factor of 2, so a halved or doubled entry fails):
+# - delay/transition 15 % or 5 ps: the bench edge comes from real inverters (curved, with a tail)
+#   and its slew is near but not at the table slew; the Liberty is read at the measured slew, the
+#   rest is waveform shape (up to 7 % seen on utfa_ha_1 at ss).
+# - rise/fall order: where the bench's rise and fall differ by more than 30 %, the Liberty must
+#   order them the same way (a swapped rise/fall fails even where 15 % would not see it).
+# - internal energy 15 % or 1 fJ: short-circuit energy depends on the driver's edge shape, and
+#   the other outputs carry the datasheet load here but the minimum load in characterization
+#   (3 % seen); the states of a non-unate arc differ by several times, so min-for-max fails.
+# - leakage 10 % or 1e-6 nW (1 fW, far above the gmin currents): the same DC operating point (gmin 1e-15, VPWR+VPB), only solver
+#   differences remain; states differ by ~45 %, so a min-for-max state fails.
+# - input capacitance: between 0.9 x the average and 1.1 x the largest over the input states.
+#   The input charge over a full swing hardly depends on the edge shape (0.1 % seen), but it
+#   depends on the other inputs (Miller, up to 40 %): a pin cap taken from the smallest state
+#   is min-for-max and fails; the average or the largest passes.
+# - the one re-simulated arc: the spec's arc_resim_rel / arc_resim_abs_ns (ideal ramp at a table
+#   point, the same stimulus as the table, so only the measurement code differs).
+
+namespace eval ::vcheck {
+    variable tol {
+        delay_rel 0.15 delay_abs 0.005
+        order_rel 0.30
+        energy_rel 0.15 energy_abs 0.001
+        leak_rel 0.10 leak_abs 1e-6
+        cap_low 0.9 cap_high 1.1
+    }
+    variable rows {}
+    variable fails 0
+}
+
+# Record one comparison row; LIB and BENCH in the same unit.
+proc ::vcheck::row {what lib bench ok {note ""}} {
+    variable rows; variable fails
+    if {!$ok} { incr fails }
+    lappend rows [list [expr {$ok ? "ok  " : "FAIL"}] $what $lib $bench $note]
+}
+
+proc ::vcheck::near {a b rel abs} {
+    expr {abs($a - $b) <= max($rel * abs($b), $abs)}
+}
+
+# Bench cases (one per input edge and toggled output) for output OUT and input IN.
+# Each: {side S dir INPUT-EDGE odir OUT-EDGE sense positive|negative slew delay trans energy}
+proc ::vcheck::cases {res out in inst} {
+    set vdd [dict get $res meta vdd]; set load [dict get $res meta load]
+    set list {}
+    foreach e [dict get $res edges] {
+        if {[dict get $e input] ne $in} continue
+        set m [dict get $e $inst]
+        if {![dict exists $m outs $out]} continue
+        set o [dict get $m outs $out]
+        lappend list [dict create side [dict get $e side] dir [dict get $e dir] odir [dict get $o dir] \
+            sense [expr {[dict get $e dir] eq [dict get $o dir] ? "positive_unate" : "negative_unate"}] \
+            slew [dict get $m slew] delay [dict get $o delay] trans [dict get $o trans] \
+            energy [edge_energy $res $e]]
+    }
+    return $list
+}
+
+# Internal energy of one output transition (pJ): the edge's supply energy less the energy into
+# the loads of the outputs that rose (C V^2 each), shared equally among the outputs the edge
+# switched, so that summing over output transitions counts the edge once.
+proc ::vcheck::edge_energy {res e} {
+    set vdd [dict get $res meta vdd]; set load [dict get $res meta load]
+    set en [dict get $e e_supply]
+    set outs [dict get $e d outs]
+    dict for {o m} $outs {
+        if {[dict get $m dir] eq "rise"} { set en [expr {$en - $load * $vdd * $vdd}] }
+    }
+    return [expr {$en / max(1, [dict size $outs])}]
+}
+
+# Does the Liberty group with WHEN (may be "") cover side state SIDE?
+proc ::vcheck::covers {when side in} {
+    if {$when eq ""} { return 1 }
+    return [vlib::eval_bool $when [dict merge $side [list $in 0]]]
+}
+
+proc ::vcheck::run {cell opts res} {
+    variable rows; variable fails
+    set meta [dict get $res meta]
+    foreach err [dict get $res errors] { row "function" - - 0 $err }
+    set lib [vlib::load [dict get $opts lib] [dict get $meta subckt]]
+    check_timing $lib $res
+    check_power $lib $res
+    check_leakage $lib $res
+    check_caps $lib $res
+    check_resim $lib $res
+    if {[dict get $opts datasheet] ne ""} { vds::check [dict get $opts datasheet] $res }
+    puts "bench [dict get $meta subckt] [dict get $meta corner] vs [dict get $opts lib]"
+    puts [format "%-4s  %-52s %12s %12s  %s" "" "entry" "liberty" "bench" ""]
+    foreach r $rows {
+        lassign $r st what l b note
+        set fl [expr {[string is double -strict $l] ? [format %.6g $l] : $l}]
+        set fb [expr {[string is double -strict $b] ? [format %.6g $b] : $b}]
+        puts [format "%-4s  %-52s %12s %12s  %s" $st $what $fl $fb $note]
+    }
+    puts "[llength $rows] checks, $fails failed"
+    return [expr {$fails ? 1 : 0}]
+}
+
+# Output pins of the Liberty cell, as {name group}.
+proc ::vcheck::outputs {lib} {
+    set out {}
+    foreach p [vlib::groups [dict get $lib cell] pin] {
+        if {[vlib::attr $p direction] eq "output"} { lappend out [lindex $p 2] $p }
+    }
+    return $out
+}
+
+# Timing: sense, coverage, and delay/transition per group and edge against the bench.
+proc ::vcheck::check_timing {lib res} {
+    variable tol
+    set tu [dict get $lib units time]; set cu [dict get $lib units cap]
+    set load [expr {[dict get $res meta load] / $cu}]
+    foreach {out pin} [outputs $lib] {
+        set covered {}
+        foreach tg [vlib::groups $pin timing] {
+            set in [vlib::attr $tg related_pin]; set when [vlib::attr $tg when]
+            set sense [vlib::attr $tg timing_sense non_unate]
+            set all [lmap c [cases $res $out $in d] { if {[covers $when [dict get $c side] $in]} { set c } else continue }]
+            set name "$in->$out[expr {$when eq "" ? "" : " when $when"}]"
+            set seen [lsort -unique [lmap c $all { dict get $c sense }]]
+            if {![llength $all]} { row "arc $name" $sense none 0 "no bench edge of $out from $in here"; continue }
+            # the sense: a when-group is one state, so its sense is exact; a group without when
+            # must at least be seen (the kit splits a non-unate arc into a positive and a negative group)
+            set want [expr {[llength $seen] > 1 ? "non_unate" : [lindex $seen 0]}]
+            set ok [expr {$sense eq $want || ($when eq "" && $sense in $seen)}]
+            row "timing_sense $name" $sense $want $ok
+            if {!$ok} continue
+            set mine [lmap c $all { if {$sense eq "non_unate" || [dict get $c sense] eq $sense} { set c } else continue }]
+            foreach c $mine { lappend covered [list [dict get $c side] [dict get $c dir]] }
+            foreach edge {rise fall} {
+                set cs [lmap c $mine { if {[dict get $c odir] eq $edge} { set c } else continue }]
+                if {![llength $cs]} continue
+                set vals {}
+                foreach kind [list cell_$edge ${edge}_transition] key {delay trans} {
+                    set tab [lindex [vlib::groups $tg $kind] 0]
+                    if {$tab eq ""} { row "$kind $name" missing - 0; continue }
+                    set t [vlib::table $lib $tab]
+                    # the table is the worst over its states: compare worst with worst
+                    set lv [tcl::mathfunc::max {*}[lmap c $cs { expr {[vlib::lookup $t [expr {[dict get $c slew] / $tu}] $load] * $tu} }]]
+                    set bv [tcl::mathfunc::max {*}[lmap c $cs { dict get $c $key }]]
+                    row "$kind $name" $lv $bv [near $lv $bv [dict get $tol delay_rel] [dict get $tol delay_abs]] "ns"
+                    dict set vals $key $lv $bv
+                }
+                dict set order $edge $vals
+            }
+            # rise/fall order where the bench sees a clear difference
+            if {[info exists order] && [dict exists $order rise] && [dict exists $order fall]} {
+                foreach key {delay trans} {
+                    if {![dict exists $order rise $key] || ![dict exists $order fall $key]} continue
+                    lassign [dict get $order rise $key] lr br
+                    lassign [dict get $order fall $key] lf bf
+                    if {abs($br - $bf) > [dict get $tol order_rel] * max($br, $bf)} {
+                        row "rise/fall order $key $name" [expr {$lr > $lf ? "rise" : "fall"}] \
+                            [expr {$br > $bf ? "rise" : "fall"}] [expr {($lr > $lf) == ($br > $bf)}] "slower edge"
+                    }
+                }
+            }
+            unset -nocomplain order
+        }
+        # every bench edge of this output must be described by some group
+        foreach in [dict get $res meta inputs] {
+            foreach c [cases $res $out $in d] {
+                if {[list [dict get $c side] [dict get $c dir]] ni $covered} {
+                    row "arc $in->$out side [dict get $c side] input [dict get $c dir]" none [dict get $c sense] 0 "no Liberty group"
+                }
+            }
+        }
+    }
+}
+
+# Internal power per group and edge: Liberty energy (cap x volt^2 units) vs the bench edge energy.
+proc ::vcheck::check_power {lib res} {
+    variable tol
+    set eu [expr {[dict get $lib units cap] * [dict get $lib units volt] ** 2}]
+    set tu [dict get $lib units time]
+    set load [expr {[dict get $res meta load] / [dict get $lib units cap]}]
+    foreach {out pin} [outputs $lib] {
+        set n 0
+        foreach pg [vlib::groups $pin internal_power] {
+            set in [vlib::attr $pg related_pin]; set when [vlib::attr $pg when]
+            set name "$in->$out[expr {$when eq "" ? "" : " when $when"}]"
+            set all [lmap c [cases $res $out $in d] { if {[covers $when [dict get $c side] $in]} { set c } else continue }]
+            foreach edge {rise fall} {
+                set tab [lindex [vlib::groups $pg ${edge}_power] 0]
+                set cs [lmap c $all { if {[dict get $c odir] eq $edge} { set c } else continue }]
+                if {$tab eq "" || ![llength $cs]} continue
+                set t [vlib::table $lib $tab]
+                set lv [tcl::mathfunc::max {*}[lmap c $cs { expr {[vlib::lookup $t [expr {[dict get $c slew] / $tu}] $load] * $eu} }]]
+                set bv [tcl::mathfunc::max {*}[lmap c $cs { dict get $c energy }]]
+                row "${edge}_power $name" $lv $bv [near $lv $bv [dict get $tol energy_rel] [dict get $tol energy_abs]] "pJ"
+                incr n
+            }
+        }
+        if {!$n} { row "internal_power of $out" none - 0 "no internal power entry" }
+    }
+}
+
+# Leakage per state and the cell's (average over states) against the bench.
+proc ::vcheck::check_leakage {lib res} {
+    variable tol
+    set lu [dict get $lib units leak]
+    set cell [dict get $lib cell]
+    set bench [dict get $res leak]
+    set done {}
+    foreach lg [vlib::groups $cell leakage_power] {
+        set when [vlib::attr $lg when]; set v [expr {[vlib::attr $lg value] * $lu}]
+        set st [lmap b $bench { if {[vlib::eval_bool $when [dict get $b state]]} { set b } else continue }]
+        if {![llength $st]} { row "leakage when $when" $v none 0 "no input state"; continue }
+        set bv [tcl::mathfunc::max {*}[lmap b $st { dict get $b power }]]
+        foreach b $st { lappend done [dict get $b state] }
+        row "leakage_power when $when" $v $bv [near $v $bv [dict get $tol leak_rel] [dict get $tol leak_abs]] "nW"
+    }
+    foreach b $bench {
+        if {[dict get $b state] ni $done} { row "leakage state [dict get $b state]" none [dict get $b power] 0 "no leakage_power group" }
+    }
+    set avg [expr {[tcl::mathop::+ {*}[lmap b $bench { dict get $b power }]] / [llength $bench]}]
+    set cl [vlib::attr $cell cell_leakage_power]
+    if {$cl eq ""} { row "cell_leakage_power" none $avg 0; return }
+    set cl [expr {$cl * $lu}]
+    row "cell_leakage_power (average of states)" $cl $avg [near $cl $avg [dict get $tol leak_rel] [dict get $tol leak_abs]] "nW"
+}
+
+# Input pin capacitance (and rise/fall capacitance if given) against the bench's input charge.
+proc ::vcheck::check_caps {lib res} {
+    variable tol
+    set cu [dict get $lib units cap]
+    foreach p [vlib::groups [dict get $lib cell] pin] {
+        if {[vlib::attr $p direction] ne "input"} continue
+        set in [lindex $p 2]
+        set es [lmap e [dict get $res edges] { if {[dict get $e input] eq $in} { set e } else continue }]
+        foreach attr {capacitance rise_capacitance fall_capacitance} dirs {{rise fall} rise fall} {
+            set v [vlib::attr $p $attr]
+            if {$v eq ""} {
+                if {$attr eq "capacitance"} { row "capacitance $in" none - 0 }
+                continue
+            }
+            set cs [lmap e $es { if {[dict get $e dir] in $dirs} { dict get $e cin } else continue }]
+            set avg [expr {[tcl::mathop::+ {*}$cs] / [llength $cs]}]
+            set lo [expr {[dict get $tol cap_low] * $avg}]
+            set hi [expr {[dict get $tol cap_high] * [tcl::mathfunc::max {*}$cs]}]
+            set v [expr {$v * $cu}]
+            row "$attr $in" $v [format "%.4g..%.4g" $lo $hi] [expr {$v >= $lo && $v <= $hi}] "pF, states [format %.4g [tcl::mathfunc::min {*}$cs]]..[format %.4g [tcl::mathfunc::max {*}$cs]]"
+        }
+    }
+}
+
+# One arc re-simulated with an ideal ramp at the datasheet point (a table point): the first
+# group of the first output that has no `when` (a unate arc), cell and transition, both edges.
+proc ::vcheck::check_resim {lib res} {
+    set rel [spec tolerances arc_resim_rel]; set abs [spec tolerances arc_resim_abs_ns]
+    set tu [dict get $lib units time]
+    set slew [expr {[dict get $res meta slew] / $tu}]
+    set load [expr {[dict get $res meta load] / [dict get $lib units cap]}]
+    foreach {out pin} [outputs $lib] {
+        foreach tg [vlib::groups $pin timing] {
+            if {[vlib::attr $tg when] ne ""} continue
+            set in [vlib::attr $tg related_pin]; set sense [vlib::attr $tg timing_sense]
+            if {$sense ni {positive_unate negative_unate}} continue
+            set cs [lmap c [cases $res $out $in i] { if {[dict get $c sense] eq $sense} { set c } else continue }]
+            foreach edge {rise fall} {
+                set ce [lmap c $cs { if {[dict get $c odir] eq $edge} { set c } else continue }]
+                if {![llength $ce]} { row "resim (ideal ramp) cell_$edge $in->$out" $sense none 0 "no such bench edge"; continue }
+                foreach kind [list cell_$edge ${edge}_transition] key {delay trans} {
+                    set t [vlib::table $lib [lindex [vlib::groups $tg $kind] 0]]
+                    if {![on_axis [dict get $t x] $slew] || ![on_axis [dict get $t y] $load]} {
+                        row "resim $kind $in->$out" off-grid - 0 "datasheet point is not a table point"
+                        continue
+                    }
+                    set lv [expr {[vlib::lookup $t $slew $load] * $tu}]
+                    set bv [tcl::mathfunc::max {*}[lmap c $ce { dict get $c $key }]]
+                    row "resim (ideal ramp) $kind $in->$out" $lv $bv [near $lv $bv $rel $abs] "ns, table point"
+                }
+            }
+            return
+        }
+    }
+    row "resim" none - 0 "no unate arc without when to re-simulate"
+}
+
+proc ::vcheck::on_axis {axis x} {
+    foreach a $axis { if {abs($a - $x) <= 1e-6 * abs($x)} { return 1 } }
+    return 0
+}

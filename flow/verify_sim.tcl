@@ -1,0 +1,270 @@
+# Independent bench (gate 8 and 13): deck writing and waveform measurement, written apart from
+# the characterization code on purpose. The cell input is driven by two kit inverters whose
+# output is loaded to give a realistic (non-linear) edge near the datasheet slew; waveforms are
+# written with `wrdata` and every crossing and integral is measured here in Tcl (no .meas).
+# Source after common.tcl and verify_lib.tcl.
+
+namespace eval ::vsim {
+    # Each input edge gets its own segment so that everything settles before the next one.
+    variable seg_ns   3.0
+    # Source edge of the driver chain: fast, the inverters shape the real edge.
+    variable src_ns   0.02
+    # Where in a segment the edges start.
+    variable edge_ns  0.2
+    # Typical hd input pin capacitance (pF), subtracted when sizing the driver load; the real
+    # slew is measured anyway and the Liberty is read at the measured slew.
+    variable cin_guess 0.0025
+    # Driver chain: inv_1 shapes the source edge, clkinv_2 (nearly equal rise and fall
+    # strength) drives the cell through an added load.
+    variable drv1 sky130_fd_sc_hd__inv_1
+    variable drv2 sky130_fd_sc_hd__clkinv_2
+}
+
+# Ports of subckt NAME in NETLIST, in order (continuation lines joined).
+proc ::vsim::ports {netlist name} {
+    set t [string map [list "\n+" " "] [utfa_read $netlist]]
+    foreach line [split $t \n] {
+        if {[string equal -nocase [lindex $line 0] .subckt] && [lindex $line 1] eq $name} {
+            return [lrange [lsearch -all -inline -not -glob [lrange $line 2 end] *=*] 0 end]
+        }
+    }
+    utfa_die "no .subckt $name" $netlist
+}
+
+# Devices (X... sky130_fd_pr__* or M...) inside subckt NAME.
+proc ::vsim::device_count {netlist name} {
+    set t [string map [list "\n+" " "] [utfa_read $netlist]]
+    set in 0; set n 0
+    foreach line [split $t \n] {
+        set w [string tolower [lindex $line 0]]
+        if {$w eq ".subckt"} { set in [expr {[lindex $line 1] eq $name}]; continue }
+        if {$w eq ".ends"} { set in 0; continue }
+        if {$in && ([regexp {^m} $w] || ([regexp {^x} $w] && [regexp {sky130_fd_pr__} $line]))} { incr n }
+    }
+    return $n
+}
+
+# Text of a kit standard-cell subckt from the kit spice netlist.
+proc ::vsim::kit_subckt {name} {
+    set f [file join [utfa_kit] libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set t [utfa_read $f]
+    if {![regexp -nocase "\n(\\.subckt $name .*?\n\\.ends)" $t -> s]} { utfa_die "no $name in kit spice" $f }
+    return $s
+}
+
+# Load (pF) on the last driver at which its average 20-80 transition equals TARGET, from the
+# kit Liberty of the corner (driver sizing only; the bench measures the slew it really gets).
+proc ::vsim::driver_load {kitlib target} {
+    variable drv1; variable drv2
+    lassign [inv_tables $kitlib $drv2] cin2 tr2 tf2
+    lassign [inv_tables $kitlib $drv1] cin1 tr1 tf1
+    # first stage: driven by a fast edge, loaded by the second stage
+    set s1 [expr {([vlib::lookup $tr1 0.02 $cin2] + [vlib::lookup $tf1 0.02 $cin2]) / 2}]
+    set lo 0.0; set hi 0.5
+    for {set k 0} {$k < 40} {incr k} {
+        set c [expr {($lo + $hi) / 2}]
+        set s [expr {([vlib::lookup $tr2 $s1 $c] + [vlib::lookup $tf2 $s1 $c]) / 2}]
+        if {$s > $target} { set hi $c } else { set lo $c }
+    }
+    return [expr {($lo + $hi) / 2}]
+}
+
+# {input-cap rise-transition-table fall-transition-table} of a kit inverter.
+proc ::vsim::inv_tables {kitlib inv} {
+    set lib [vlib::load $kitlib $inv]
+    foreach p [vlib::groups [dict get $lib cell] pin] {
+        if {[vlib::attr $p direction] eq "input"} { set cin [vlib::attr $p capacitance]; continue }
+        set tg [lindex [vlib::groups $p timing] 0]
+        set tr [vlib::table $lib [lindex [vlib::groups $tg rise_transition] 0]]
+        set tf [vlib::table $lib [lindex [vlib::groups $tg fall_transition] 0]]
+    }
+    return [list $cin $tr $tf]
+}
+
+# The list of measured edges: for every input, every state of the other inputs, a rise then
+# a fall. Returns a list of dicts {input I dir rise|fall side {pin val ...} t0 SEGSTART}.
+proc ::vsim::schedule {inputs} {
+    variable seg_ns
+    set edges {}; set t 0.0
+    foreach in $inputs {
+        set others [lsearch -all -inline -exact -not $inputs $in]
+        set n [llength $others]
+        for {set s 0} {$s < (1 << $n)} {incr s} {
+            set side {}
+            for {set k 0} {$k < $n} {incr k} { dict set side [lindex $others $k] [expr {($s >> ($n - 1 - $k)) & 1}] }
+            # a settle segment applies the side state, then the two measured edges
+            set t [expr {$t + $seg_ns}]
+            foreach dir {rise fall} {
+                lappend edges [dict create input $in dir $dir side $side t0 $t]
+                set t [expr {$t + $seg_ns}]
+            }
+        }
+    }
+    return [list $edges $t]
+}
+
+# PWL text for the logic value of pin PIN over the schedule: ramps of RAMP ns at voltage VDD.
+# Side values are applied at the start of the settle segment before each rise edge; the
+# measured input is also set low there, then rises and falls in its own segments.
+proc ::vsim::pwl {pin edges vdd ramp} {
+    variable seg_ns; variable edge_ns
+    set ev {}
+    foreach e $edges {
+        set t [expr {[dict get $e t0] + $edge_ns}]
+        set rise [expr {[dict get $e dir] eq "rise"}]
+        if {[dict get $e input] eq $pin} {
+            if {$rise} { lappend ev [expr {$t - $seg_ns}] 0 }
+            lappend ev $t $rise
+        } elseif {$rise} {
+            lappend ev [expr {$t - $seg_ns}] [dict get [dict get $e side] $pin]
+        }
+    }
+    set v 0; set pts [list 0 0]
+    foreach {t want} $ev {
+        if {$want == $v} continue
+        lappend pts [format %.6gn $t] [expr {$v * $vdd}] [format %.6gn [expr {$t + $ramp}]] [expr {$want * $vdd}]
+        set v $want
+    }
+    return "PWL([join $pts { }])"
+}
+
+# Instance line for subckt NAME with ports mapped by name through MAP (port -> node).
+proc ::vsim::inst {iname name ports map} {
+    set nodes {}
+    foreach p $ports {
+        if {![dict exists $map $p]} { utfa_die "bench: port $p of $name has no bench node" }
+        lappend nodes [dict get $map $p]
+    }
+    return "$iname [join $nodes { }] $name"
+}
+
+# Write the deck for one cell and corner into DIR; returns the dict of bench settings.
+proc ::vsim::write_deck {dir cfg} {
+    variable src_ns; variable drv1; variable drv2
+    dict with cfg {}
+    set kit [utfa_kit]
+    lassign [schedule $inputs] edges tstop
+    set L {}
+    lappend L "* Utfa independent bench: $subckt at $corner (generated by flow/bench.tcl)"
+    lappend L ".lib \"[file join $kit libs.tech combined sky130.lib.spice]\" $model"
+    lappend L ".include \"[file normalize $netlist]\""
+    lappend L [kit_subckt $drv1] [kit_subckt $drv2]
+    lappend L ".temp $temp" ".option gmin=1e-15 reltol=1e-4" ""
+    lappend L "VDRV vdrv 0 $vdd"
+    # instance D: inverter-driven bench; its supplies are its own so energy is the cell's only
+    lappend L "VPD pd 0 $vdd" "VBD bd 0 $vdd" "VGD gd 0 0"
+    set map [dict create VGND gd VNB 0 VPB bd VPWR pd]
+    foreach o $outputs { dict set map $o d_$o; lappend L "CLD_$o d_$o 0 ${load}p" }
+    foreach i $inputs {
+        dict set map $i in_$i
+        lappend L "VS_$i s_$i 0 [pwl $i $edges $vdd $src_ns]"
+        lappend L "XA_$i s_$i 0 0 vdrv vdrv m_$i $drv1"
+        lappend L "XB_$i m_$i 0 0 vdrv vdrv r_$i $drv2"
+        lappend L "CX_$i r_$i 0 ${cx}p" "VM_$i r_$i in_$i 0"
+    }
+    lappend L [inst XD $subckt $ports $map]
+    # instance I: ideal linear ramps at the table slew (0-100 % = slew / 0.6), the arc re-simulation
+    set map [dict create VGND 0 VNB 0 VPB vdd_i VPWR vdd_i]
+    lappend L "VPI vdd_i 0 $vdd"
+    foreach o $outputs { dict set map $o i_$o; lappend L "CLI_$o i_$o 0 ${load}p" }
+    foreach i $inputs {
+        dict set map $i ii_$i
+        lappend L "VI_$i ii_$i 0 [pwl $i $edges $vdd [expr {$slew / 0.6}]]"
+    }
+    lappend L [inst XI $subckt $ports $map]
+    # instance L: DC inputs for leakage, supplies measured apart
+    set map [dict create VGND 0 VNB 0 VPB bl VPWR pl]
+    lappend L "VPL pl 0 $vdd" "VBL bl 0 $vdd"
+    foreach o $outputs { dict set map $o l_$o }
+    foreach i $inputs { dict set map $i li_$i; lappend L "VL_$i li_$i 0 dc 0" }
+    lappend L [inst XL $subckt $ports $map] ""
+    # control: one transient for all edges, then one operating point per input state
+    set vecs [list v(pd)]
+    foreach i $inputs { lappend vecs v(in_$i) i(VM_$i) v(ii_$i) }
+    foreach o $outputs { lappend vecs v(d_$o) v(i_$o) }
+    lappend vecs i(VPD) i(VBD) i(VGD)
+    lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
+    lappend L "tran 1p ${tstop}n 0 2p" "wrdata tran.txt [join $vecs { }]"
+    set n [llength $inputs]
+    for {set s 0} {$s < (1 << $n)} {incr s} {
+        for {set k 0} {$k < $n} {incr k} {
+            lappend L "alter VL_[lindex $inputs $k] dc = [expr {(($s >> ($n - 1 - $k)) & 1) * $vdd}]"
+        }
+        lappend L "op" "wrdata leak_$s.txt i(VPL) i(VBL) [join [lmap o $outputs {set o v(l_$o)}] { }]"
+    }
+    lappend L "quit" ".endc" ".end"
+    utfa_write [file join $dir bench.spice] [join $L \n]\n
+    utfa_write [file join $dir .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    return $edges
+}
+
+# Read a wrdata file (single scale, names on the first line) -> dict name -> list of values.
+proc ::vsim::read_wrdata {file} {
+    set fh [open $file]
+    gets $fh head
+    set names [lmap n $head { string tolower $n }]
+    set cols [lmap n $names { list }]
+    set data [dict create]
+    foreach n $names { dict set data $n {} }
+    set rows [split [string trim [read $fh]] \n]
+    close $fh
+    set k 0
+    foreach n $names {
+        dict set data $n [lmap r $rows { lindex $r $k }]
+        incr k
+    }
+    return $data
+}
+
+# Index of the first sample with time >= T (binary search).
+proc ::vsim::at {time t} {
+    set lo 0; set hi [expr {[llength $time] - 1}]
+    while {$lo < $hi} {
+        set m [expr {($lo + $hi) / 2}]
+        if {[lindex $time $m] < $t} { set lo [expr {$m + 1}] } else { set hi $m }
+    }
+    return $lo
+}
+
+# First time in samples [i0, i1) where V crosses LEVEL in direction DIR (rise|fall), linear
+# between samples; "" if it does not.
+proc ::vsim::cross {time v level dir i0 i1} {
+    for {set i [expr {$i0 + 1}]} {$i < $i1} {incr i} {
+        set a [lindex $v [expr {$i - 1}]]; set b [lindex $v $i]
+        if {($dir eq "rise" && $a < $level && $b >= $level) || ($dir eq "fall" && $a > $level && $b <= $level)} {
+            set ta [lindex $time [expr {$i - 1}]]; set tb [lindex $time $i]
+            return [expr {$ta + ($level - $a) * ($tb - $ta) / ($b - $a)}]
+        }
+    }
+    return ""
+}
+
+# Trapezoid integral of Y over samples [i0, i1].
+proc ::vsim::integral {time y i0 i1} {
+    set s 0.0
+    for {set i $i0} {$i < $i1} {incr i} {
+        set j [expr {$i + 1}]
+        set s [expr {$s + ([lindex $y $i] + [lindex $y $j]) * ([lindex $time $j] - [lindex $time $i]) / 2}]
+    }
+    return $s
+}
+
+# 50 % time, 20-80 % transition of node V in [i0, i1), edge DIR; {} if no full edge.
+proc ::vsim::edge {time v vdd dir i0 i1} {
+    set t50 [cross $time $v [expr {0.5 * $vdd}] $dir $i0 $i1]
+    set t20 [cross $time $v [expr {0.2 * $vdd}] $dir $i0 $i1]
+    set t80 [cross $time $v [expr {0.8 * $vdd}] $dir $i0 $i1]
+    if {$t50 eq "" || $t20 eq "" || $t80 eq ""} { return {} }
+    return [list $t50 [expr {abs($t80 - $t20)}]]
+}
+
+# Run ngspice on DIR/bench.spice in DIR (its .spiceinit, wrdata files and log land there).
+proc ::vsim::ngspice {dir} {
+    set here [pwd]; cd $dir
+    set rc [catch {exec ngspice -b bench.spice < /dev/null > bench.log 2>@1} err]
+    cd $here
+    set log [utfa_read [file join $dir bench.log]]
+    if {$rc || ![string match "*ngspice*done*" $log] || [regexp -line {^Error[^\n]*} $log m]} {
+        error "bench: ngspice failed in $dir: [expr {$rc ? $err : ""}] [string range $log end-1500 end]"
+    }
+}

@@ -1,0 +1,53 @@
+# Characterization and Liberty (gates 7 and 9).
+#   build/char/CORNER/CELL.char.tcl   one ngspice session per cell and corner (flow/characterize.tcl)
+#   build/lib/utfa__<liberty>.lib      per corner in CORNERS (flow/liberty.tcl)
+# `make lib-update` copies build/lib/*.lib to lib/ for committing; `make verilog` writes the
+# specify blocks of cells/CELL/CELL.v from the committed tt Liberty; `make bench` prints CPU seconds.
+LIB_DEPS := flow/common.tcl flow/ngspice.tcl spec/utfa_spec.tcl
+
+# Liberty name of a corner, from the spec (tt -> tt_025C_1v80).
+lib_name = $(shell echo 'source spec/utfa_spec.tcl; puts [dict get $$utfa_spec corners $1 liberty]' | $(TCLSH))
+$(foreach c,$(CORNERS),$(eval LIB_NAME_$c := $(call lib_name,$c)))
+LIB_FILES := $(foreach c,$(CORNERS),$(BUILD)/lib/utfa__$(LIB_NAME_$c).lib)
+
+# The extracted netlist once the cell flow makes it; until then the hand CDL stands in.
+lib_netlist = $(if $(or $(wildcard mk/cells.mk),$(wildcard $(BUILD)/cells/$1/$1.pex.spice)),$(BUILD)/cells/$1/$1.pex.spice,cells/$1/$1.cdl)
+# Area from the regenerated LEF (mk/lef.mk), or the committed one when there is no layout.
+lib_lef = $(if $(or $(wildcard mk/cells.mk),$(wildcard $(BUILD)/cells/$1/$1.mag)),$(BUILD)/cells/$1/$1.lef,cells/$1/$1.lef)
+
+.PHONY: lib-update verilog bench
+all: $(LIB_FILES)
+
+define LIB_CHAR_RULE
+$(BUILD)/char/$2/$1.char.tcl: $(call lib_netlist,$1) cells/$1/$1.func.tcl flow/characterize.tcl $(LIB_DEPS)
+	$(TCLSH) flow/characterize.tcl $1 -corner $2 -netlist $(call lib_netlist,$1) -out $$@
+endef
+$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(eval $(call LIB_CHAR_RULE,$c,$k))))
+
+define LIB_RULE
+$(BUILD)/lib/utfa__$(LIB_NAME_$1).lib: $(foreach c,$(CELLS),$(BUILD)/char/$1/$c.char.tcl $(call lib_lef,$c)) flow/liberty.tcl $(LIB_DEPS)
+	$(TCLSH) flow/liberty.tcl $1 $(CELLS) -chardir $(BUILD)/char/$1 $(foreach c,$(CELLS),-lef $c=$(call lib_lef,$c)) -out $$@
+endef
+$(foreach k,$(CORNERS),$(eval $(call LIB_RULE,$k)))
+
+lib-update: $(LIB_FILES)
+	mkdir -p lib && cp $(LIB_FILES) lib/
+
+verilog:
+	for c in $(CELLS); do $(TCLSH) flow/specify.tcl $$c || exit 1; done
+
+# CPU seconds (user+sys of all children, /usr/bin/time): the tt Liberty of the first cell from a
+# clean characterization folder, then the whole `make` (-k -j2) from a clean build in a temporary
+# copy of the working tree (the flow scripts write under their own tree's build/).
+bench: $(call lib_netlist,$(firstword $(CELLS))) $(call lib_lef,$(firstword $(CELLS)))
+	@set -e; c=$(firstword $(CELLS)); d=$$(mktemp -d); \
+	/usr/bin/time -f '%U %S' -o $$d/char.time sh -c "$(TCLSH) flow/characterize.tcl $$c -corner tt \
+	  -netlist $(call lib_netlist,$(firstword $(CELLS))) -out $$d/char/$$c.char.tcl > $$d/char.log && \
+	  $(TCLSH) flow/liberty.tcl tt $$c -chardir $$d/char -lef $$c=$(call lib_lef,$(firstword $(CELLS))) \
+	  -out $$d/bench.lib >> $$d/char.log"; \
+	echo "bench: tt Liberty of $$c: $$(awk '{printf "%.1f", $$1 + $$2}' $$d/char.time) s CPU"; \
+	mkdir -p $$d/copy; tar -C . --exclude=./build --exclude=./.git -cf - . | tar -C $$d/copy -xf - ; \
+	rc=0; /usr/bin/time -f '%U %S' -o $$d/make.time $(MAKE) -C $$d/copy -k -j2 all > $$d/make.log 2>&1 || rc=$$?; \
+	echo "bench: whole make from a clean build: $$(awk 'END {printf "%.1f", $$1 + $$2}' $$d/make.time) s CPU"; \
+	if [ $$rc != 0 ]; then echo "bench: make failed (exit $$rc), see $$d/make.log"; exit 1; fi; \
+	rm -rf $$d

@@ -1,0 +1,344 @@
+# Gate 8: the independent bench (flow/bench.tcl) against the Liberty and the datasheet, with
+# damaged Liberty copies built here: a factor of 2 per entry type, swapped rise/fall, swapped
+# unateness, min-for-max; and each tolerance just inside (must pass) and just past (must fail)
+# on both sides. Reads the bench results and Liberty that `make` wrote.
+source [file join [file dirname [info script]] lib.tcl]
+source [file join $::utfa::root flow verify_lib.tcl]
+source [file join $::utfa::root flow verify_check.tcl]
+
+set tcl [info nameofexecutable]
+set bench [file join $::utfa::root flow bench.tcl]
+set cells [expr {[info exists env(UTFA_CELLS)] ? $env(UTFA_CELLS)
+                 : [lmap d [lsort [glob -nocomplain -type d -directory [file join $::utfa::root cells] *]] {file tail $d}]}]
+set tol {delay 0.15 energy 0.15 leak 0.10 resim 0.05}
+assert {[dict get $tol resim] == [spec tolerances arc_resim_rel]}
+
+# ---- Liberty text surgery (on copies) --------------------------------------------------------
+# Index of the brace closing the one opened at OPEN.
+proc brace_end {text open} {
+    set depth 0; set n [string length $text]
+    for {set i $open} {$i < $n} {incr i} {
+        switch -- [string index $text $i] {
+            "\{" { incr depth }
+            "\}" { if {[incr depth -1] == 0} { return $i } }
+        }
+    }
+    error "unbalanced braces"
+}
+
+# Span {s e} of the first group matching HEAD (regexp of its head, parentheses included) in span SP whose own
+# text matches every regexp in PREDS.
+proc group {text sp head {preds {}}} {
+    lassign $sp s e
+    set i $s
+    while {[regexp -start $i -indices "${head}\\s*\\\{" $text m]} {
+        lassign $m a b
+        if {$a > $e} break
+        set z [brace_end $text $b]
+        set body [string range $text $a $z]
+        set ok 1
+        foreach p $preds { if {![regexp $p $body]} { set ok 0 } }
+        if {$ok} { return [list $a $z] }
+        set i [expr {$b + 1}]
+    }
+    error "no group /$head/ with $preds"
+}
+
+proc whole {text} { list 0 [expr {[string length $text] - 1}] }
+proc pin {text name} { group $text [whole $text] "pin\\s*\\(\\s*\"?$name\"?\\s*\\)" }
+# The timing (or internal_power) group of output OUT for related pin IN, optional `when`.
+proc arc {text out in {type timing} {when ""}} {
+    set p [list "related_pin\\s*:\\s*\"?$in\"?\\s*;"]
+    if {$when ne ""} { lappend p "when\\s*:\\s*\"[string map {! \\!} $when]\"\\s*;" }
+    group $text [pin $text $out] "$type\\s*\\(\\s*\\)" $p
+}
+
+# Replace the text of span SP by CMD applied to it.
+proc edit {text sp cmd} {
+    lassign $sp s e
+    string replace $text $s $e [{*}$cmd [string range $text $s $e]]
+}
+
+# Values of table KIND in a group text, mapped by CMD (called with row col value).
+proc map_table {kind cmd g} {
+    set t [group $g [whole $g] "$kind\\s*\\(\[^)\]*\\)"]
+    lassign $t s e
+    set tab [string range $g $s $e]
+    regexp -indices {values\s*\(([^;]*)\)\s*;} $tab -> vi
+    lassign $vi vs ve
+    set rows {}; set r 0
+    foreach row [regexp -all -inline {"[^"]*"} [string range $tab $vs $ve]] {
+        set c 0; set vals {}
+        foreach x [split [string trim $row \"] ,] {
+            lappend vals [format %.9g [{*}$cmd $r $c [string trim $x]]]
+            incr c
+        }
+        lappend rows "\"[join $vals {, }]\""
+        incr r
+    }
+    set tab [string replace $tab $vs $ve [join $rows ", \\\n"]]
+    string replace $g $s $e $tab
+}
+proc scale {k r c v} { expr {$v * $k} }
+proc at_point {i j val r c v} { expr {$r == $i && $c == $j ? $val : $v} }
+proc swap2 {a b g} {
+    set g [string map [list "$a (" "@@X@@ ("] $g]
+    set g [string map [list "$b (" "$a ("] $g]
+    string map [list "@@X@@ (" "$b ("] $g
+}
+proc set_attr {name old new g} { regsub "(${name}\\s*:\\s*\"?)${old}(\"?\\s*;)" $g "\\1$new\\2" }
+proc set_value {new g} { regsub {(value\s*:\s*)[-0-9.eE+]+} $g "\\1$new" }
+proc set_cap {attr new g} { regsub "(\\m$attr\\s*:\\s*)\[-0-9.eE+\]+" $g "\\1$new" }
+
+# Write TEXT as a damaged copy and run the check on it; returns {exit-code output}.
+proc run_copy {cell corner name text} {
+    set d [scratch $cell-$corner-$name]
+    set f [file join $d damaged.lib]
+    utfa_write $f $text
+    set rc [catch {exec $::tcl $::bench $cell -corner $corner -nosim -lib $f 2>@1} out]
+    return [list $rc $out]
+}
+# Row WHAT must have status ST (ok|FAIL) in OUT (rows: status in columns 0-3, name from 6).
+proc row_is {out what st} {
+    foreach line [split $out \n] {
+        if {[string first "$what " [string range $line 6 end]] != 0} continue
+        set got [string trim [string range $line 0 3]]
+        assert {$got eq $st} "row '$what' is $got, expected $st"
+        return
+    }
+    error "no row '$what' in the check output"
+}
+# A damaged copy must fail the gate, on row WHAT.
+proc must_catch {cell corner name text what} {
+    lassign [run_copy $cell $corner $name $text] rc out
+    assert {$rc != 0} "$name passed the gate"
+    row_is $out $what FAIL
+}
+
+proc bench_results {cell corner} {
+    set f [file join $::utfa::build bench $cell $corner results.tcl]
+    assert {[file exists $f]} "no $f: run make"
+    set bench {}
+    source $f
+    return $bench
+}
+# The bench value the check compares a group with (one state per group here): first case of
+# output OUT, input IN, output edge EDGE, side matching WHEN; KEY delay|trans|energy, INST d|i.
+proc bench_value {res out in edge key inst {when ""}} {
+    foreach e [dict get $res edges] {
+        if {[dict get $e input] ne $in || ![dict exists $e $inst outs $out]} continue
+        if {[dict get $e $inst outs $out dir] ne $edge} continue
+        if {$when ne "" && ![vlib::eval_bool $when [dict merge [dict get $e side] [list $in 0]]]} continue
+        if {$key eq "energy"} {
+            return [list [::vcheck::edge_energy $res $e] [dict get $e d slew]]
+        }
+        return [list [dict get $e $inst outs $out $key] [dict get $e $inst slew]]
+    }
+    error "no bench edge $in->$out $edge"
+}
+
+foreach cell $cells {
+  set func [dict get [apply {{cell} { set cell_func {}; source [file join [utfa_cellsrc $cell] $cell.func.tcl]; set cell_func }} $cell] $cell]
+  set out0 [lindex [dict get $func outputs] 0]; set in0 [lindex [dict get $func inputs] 0]
+  foreach corner [spec ci_corners] {
+    set libf [file join $::utfa::build lib utfa__[spec corners $corner liberty].lib]
+    set committed [file join $::utfa::root lib utfa__[spec corners $corner liberty].lib]
+    set ds [file join [utfa_cellsrc $cell] $cell.datasheet.md]
+
+    test $cell-$corner-real-liberty-and-datasheet-pass {
+        foreach args [list [list -lib $libf -datasheet $ds] [list -lib $committed]] {
+            if {[catch {exec $tcl $bench $cell -corner $corner -nosim {*}$args 2>@1} out]} {
+                error "gate 8 fails on $args: [join [lsearch -all -inline -glob [split $out \n] FAIL*] {; }]"
+            }
+        }
+    }
+
+    set text [utfa_read $libf]
+    set res [bench_results $cell $corner]
+    set lib [vlib::load $libf $cell]
+    set load [dict get $res meta load]
+
+    test $cell-$corner-unchanged-copy-passes {
+        lassign [run_copy $cell $corner identity $text] rc out
+        row_is $out "cell_rise $in0->$out0" ok
+    }
+
+    # factor of 2, each entry type, both ways
+    test $cell-$corner-factor-2-fails {
+        foreach k {0.5 2.0} {
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                must_catch $cell $corner $kind-x$k [edit $text [arc $text $out0 $in0] [list map_table $kind [list scale $k]]] "$kind $in0->$out0"
+            }
+            foreach kind {rise_power fall_power} {
+                must_catch $cell $corner $kind-x$k [edit $text [arc $text $out0 $in0 internal_power] [list map_table $kind [list scale $k]]] "$kind $in0->$out0"
+            }
+            set lg [group $text [whole $text] {leakage_power\s*\(\s*\)} {when}]
+            set v [regexp -inline {value\s*:\s*([-0-9.eE+]+)} [string range $text {*}$lg]]
+            set when [lindex [regexp -inline {when\s*:\s*"([^"]*)"} [string range $text {*}$lg]] 1]
+            must_catch $cell $corner leak-x$k [edit $text $lg [list set_value [expr {[lindex $v 1] * $k}]]] "leakage_power when $when"
+            set p [pin $text $in0]
+            set c [lindex [regexp -inline {\mcapacitance\s*:\s*([-0-9.eE+]+)} [string range $text {*}$p]] 1]
+            must_catch $cell $corner cap-x$k [edit $text $p [list set_cap capacitance [expr {$c * $k}]]] "capacitance $in0"
+        }
+    }
+
+    # swapped rise/fall: the timing kind and internal power of the first arc whose Liberty
+    # rise and fall differ most (the test checks that they differ enough to matter)
+    test $cell-$corner-swapped-rise-fall-fails {
+        set best {}; set bd 0
+        foreach {o pg} [join [lmap p [vlib::groups [dict get $lib cell] pin] { if {[vlib::attr $p direction] eq "output"} { list [lindex $p 2] $p } else continue }]] {
+            foreach tg [vlib::groups $pg timing] {
+                foreach pair {{cell_rise cell_fall} {rise_transition fall_transition}} {
+                    lassign [lmap k $pair { vlib::lookup [vlib::table $lib [lindex [vlib::groups $tg $k] 0]] [spec datasheet_point input_slew] $load }] r f
+                    set d [expr {abs($r - $f) / max($r, $f)}]
+                    if {$d > $bd} { set bd $d; set best [list $o [vlib::attr $tg related_pin] [vlib::attr $tg when] $pair] }
+                }
+            }
+        }
+        lassign $best o i w pair
+        assert {$bd > 2 * [dict get $tol delay]} "rise and fall differ by only [format %.0f [expr {$bd * 100}]] %"
+        set name "$i->$o[expr {$w eq "" ? "" : " when $w"}]"
+        must_catch $cell $corner swap-$pair [edit $text [arc $text $o $i timing $w] [list swap2 {*}$pair]] "[lindex $pair 0] $name"
+        must_catch $cell $corner swap-power [edit $text [arc $text $out0 $in0 internal_power] [list swap2 rise_power fall_power]] "rise_power $in0->$out0"
+    }
+
+    # swapped unateness: timing_sense flipped; and the states of a non-unate arc swapped
+    # (which input edge makes which output edge)
+    test $cell-$corner-swapped-sense-fails {
+        set tg [arc $text $out0 $in0]
+        set s [lindex [regexp -inline {timing_sense\s*:\s*"?(\w+)"?} [string range $text {*}$tg]] 1]
+        set flip [dict get {positive_unate negative_unate negative_unate positive_unate} $s]
+        must_catch $cell $corner sense [edit $text $tg [list set_attr timing_sense $s $flip]] "timing_sense $in0->$out0"
+        set done 0
+        foreach p [vlib::groups [dict get $lib cell] pin] {
+            foreach g [vlib::groups $p timing] {
+                set w [vlib::attr $g when]
+                if {$w eq "" || [string match !* $w] || $done} continue
+                set o [lindex $p 2]; set i [vlib::attr $g related_pin]
+                set a [arc $text $o $i timing $w]
+                set t2 [edit $text $a [list set_attr when $w "@@W@@"]]
+                set t2 [edit $t2 [arc $t2 $o $i timing "!$w"] [list set_attr when "!$w" $w]]
+                set t2 [string map [list "@@W@@" "!$w"] $t2]
+                must_catch $cell $corner when-swap $t2 "timing_sense $i->$o when $w"
+                set done 1
+            }
+        }
+        assert {$done} "no non-unate arc with when-groups to swap"
+    }
+
+    # min-for-max: the largest leakage state given the smallest's value; the slower state of a
+    # non-unate arc given the faster state's table
+    test $cell-$corner-min-for-max-fails {
+        set lk [lmap g [vlib::groups [dict get $lib cell] leakage_power] { list [vlib::attr $g when] [vlib::attr $g value] }]
+        set lk [lsort -real -index 1 $lk]
+        lassign [lindex $lk end] wmax vmax; lassign [lindex $lk 0] wmin vmin
+        assert {$vmax > (1 + 2 * [dict get $tol leak]) * $vmin} "leakage states too close to test"
+        set lg [group $text [whole $text] {leakage_power\s*\(\s*\)} [list "when\\s*:\\s*\"[string map {! \\! & \\&} $wmax]\""]]
+        must_catch $cell $corner leak-min [edit $text $lg [list set_value $vmin]] "leakage_power when $wmax"
+        # SUM-like arc: two when-groups, same related pin; give the slower the faster's cell_rise
+        set done 0
+        foreach p [vlib::groups [dict get $lib cell] pin] {
+            set byin [dict create]
+            foreach g [vlib::groups $p timing] {
+                if {[vlib::attr $g when] eq ""} continue
+                set v [vlib::lookup [vlib::table $lib [lindex [vlib::groups $g cell_rise] 0]] [spec datasheet_point input_slew] $load]
+                dict lappend byin [vlib::attr $g related_pin] [list [vlib::attr $g when] $v]
+            }
+            dict for {i gs} $byin {
+                if {$done || [llength $gs] < 2} continue
+                set gs [lsort -real -index 1 $gs]
+                lassign [lindex $gs 0] wf vf; lassign [lindex $gs end] ws vs
+                assert {$vs > (1 + 2 * [dict get $tol delay]) * $vf} "states of $i->[lindex $p 2] too close to test"
+                set o [lindex $p 2]
+                set k [expr {$vf / $vs}]
+                must_catch $cell $corner when-min [edit $text [arc $text $o $i timing $ws] [list map_table cell_rise [list scale $k]]] "cell_rise $i->$o when $ws"
+                set done 1
+            }
+        }
+        assert {$done} "no arc with several when-groups"
+    }
+
+    # each tolerance: the Liberty entry set to bench x (1 +- (tol -+ 1 %)); rows must follow
+    test $cell-$corner-tolerance-limits {
+        set slewdp [spec datasheet_point input_slew]
+        foreach {kind key type inst} {cell_rise delay timing d rise_power energy internal_power d} {
+            set edge [expr {[string match *rise* $kind] ? "rise" : "fall"}]
+            lassign [bench_value $res $out0 $in0 $edge $key $inst] bv bslew
+            set t [vlib::table $lib [lindex [vlib::groups [lindex [lmap g [vlib::groups [lindex [lmap p [vlib::groups [dict get $lib cell] pin] { if {[lindex $p 2] eq $out0} { set p } else continue }] 0] $type] { if {[vlib::attr $g related_pin] eq $in0} { set g } else continue }] 0] $kind] 0]]
+            set lv [vlib::lookup $t $bslew $load]
+            set tl [dict get $tol [expr {$key eq "delay" ? "delay" : "energy"}]]
+            foreach f [list [expr {1 + $tl - 0.01}] [expr {1 - $tl + 0.01}]] st {ok ok} {
+                lassign [run_copy $cell $corner $kind-in-$f [edit $text [arc $text $out0 $in0 $type] [list map_table $kind [list scale [expr {$f * $bv / $lv}]]]]] rc out
+                row_is $out "$kind $in0->$out0" $st
+            }
+            foreach f [list [expr {1 + $tl + 0.01}] [expr {1 - $tl - 0.01}]] {
+                must_catch $cell $corner $kind-out-$f [edit $text [arc $text $out0 $in0 $type] [list map_table $kind [list scale [expr {$f * $bv / $lv}]]]] "$kind $in0->$out0"
+            }
+        }
+        # the re-simulated arc (ideal ramp at the table point): arc_resim_rel
+        lassign [bench_value $res $out0 $in0 rise delay i] bv
+        set ti [lsearch -real [dict get [vlib::table $lib [lindex [vlib::groups [lindex [vlib::groups [lindex [lmap p [vlib::groups [dict get $lib cell] pin] { if {[lindex $p 2] eq $out0} { set p } else continue }] 0] timing] 0] cell_rise] 0]] x] $slewdp]
+        set tj [lsearch -real [dict get [vlib::table $lib [lindex [vlib::groups [lindex [vlib::groups [lindex [lmap p [vlib::groups [dict get $lib cell] pin] { if {[lindex $p 2] eq $out0} { set p } else continue }] 0] timing] 0] cell_rise] 0]] y] $load]
+        assert {$ti >= 0 && $tj >= 0} "datasheet point is not a table point"
+        assert {[dict get $tol resim] * $bv > [spec tolerances arc_resim_abs_ns]} "the 2 ps floor governs here: test it instead"
+        set r [dict get $tol resim]
+        foreach f [list [expr {1 + $r - 0.001}] [expr {1 - $r + 0.001}]] st {ok ok} {
+            lassign [run_copy $cell $corner resim-in-$f [edit $text [arc $text $out0 $in0] [list map_table cell_rise [list at_point $ti $tj [expr {$f * $bv}]]]]] rc out
+            row_is $out "resim (ideal ramp) cell_rise $in0->$out0" $st
+        }
+        foreach f [list [expr {1 + $r + 0.001}] [expr {1 - $r - 0.001}]] {
+            must_catch $cell $corner resim-out-$f [edit $text [arc $text $out0 $in0] [list map_table cell_rise [list at_point $ti $tj [expr {$f * $bv}]]]] "resim (ideal ramp) cell_rise $in0->$out0"
+        }
+        # leakage of one state: leak_rel
+        set b [lindex [dict get $res leak] 0]
+        set when [join [lmap {p v} [dict get $b state] { expr {$v ? $p : "!$p"} }] &]
+        set lg [group $text [whole $text] {leakage_power\s*\(\s*\)} [list "when\\s*:\\s*\"[string map {! \\! & \\&} $when]\""]]
+        set l [dict get $tol leak]
+        foreach f [list [expr {1 + $l - 0.01}] [expr {1 - $l + 0.01}]] {
+            lassign [run_copy $cell $corner leak-in-$f [edit $text $lg [list set_value [expr {$f * [dict get $b power]}]]]] rc out
+            row_is $out "leakage_power when $when" ok
+        }
+        foreach f [list [expr {1 + $l + 0.01}] [expr {1 - $l - 0.01}]] {
+            must_catch $cell $corner leak-out-$f [edit $text $lg [list set_value [expr {$f * [dict get $b power]}]]] "leakage_power when $when"
+        }
+        # input capacitance: 0.9 x state average .. 1.1 x largest state
+        set cs [lmap e [dict get $res edges] { if {[dict get $e input] eq $in0} { dict get $e cin } else continue }]
+        set lo [expr {0.9 * [tcl::mathop::+ {*}$cs] / [llength $cs]}]; set hi [expr {1.1 * [tcl::mathfunc::max {*}$cs]}]
+        set p [pin $text $in0]
+        foreach v [list [expr {$lo * 1.01}] [expr {$hi * 0.99}]] {
+            lassign [run_copy $cell $corner cap-in-$v [edit $text $p [list set_cap capacitance $v]]] rc out
+            row_is $out "capacitance $in0" ok
+        }
+        foreach v [list [expr {$lo * 0.99}] [expr {$hi * 1.01}]] {
+            must_catch $cell $corner cap-out-$v [edit $text $p [list set_cap capacitance $v]] "capacitance $in0"
+        }
+    }
+
+    # the datasheet: a figure doubled in a copy must fail the bench check
+    test $cell-$corner-damaged-datasheet-fails {
+        set d [scratch $cell-$corner-datasheet]
+        set t [utfa_read $ds]
+        assert {[regexp -line -indices {^\| delay \S+ rise \| ps \| ([0-9.]+) } $t -> vi]} "no delay row in $ds"
+        set col [lsearch [lmap x [split [lindex [regexp -line -inline {^\| figure .*$} $t] 0] |] {string trim $x}] $corner]
+        set row [lindex [regexp -line -inline {^\| delay \S+ rise \|.*$} $t] 0]
+        set cells_ [split $row |]
+        set v [string trim [lindex $cells_ $col]]
+        lset cells_ $col " [format %.1f [expr {2 * $v}]] "
+        set t [string map [list $row [join $cells_ |]] $t]
+        utfa_write [file join $d ds.md] $t
+        set out [must_fail $tcl $bench $cell -corner $corner -nosim -lib $libf -datasheet [file join $d ds.md]]
+        row_is $out "datasheet [string trim [lindex $cells_ 1]]" FAIL
+    }
+  }
+
+  test $cell-datasheet-is-regenerated {
+    set d [scratch $cell-datasheet-regen]
+    must_pass $tcl [file join $::utfa::root flow datasheet.tcl] $cell -o [file join $d $cell.datasheet.md]
+    set committed [file join [utfa_cellsrc $cell] $cell.datasheet.md]
+    assert {[file exists $committed]} "no committed $committed: run make verify-update"
+    assert {[utfa_read $committed] eq [utfa_read [file join $d $cell.datasheet.md]]} \
+        "$committed differs from the regenerated datasheet: run make verify-update"
+  }
+}
+
+done_tests

@@ -1,0 +1,208 @@
+# Gate 7: the committed Liberty equals the regenerated one (1 % or 0.5 ps), OpenSTA and OpenROAD
+# read it cleanly, its header follows the spec, its arcs follow the function; planted faults on
+# damaged copies must be caught. Reads build/lib (made by `make`) and lib/ (committed).
+source [file join [file dirname [info script]] lib.tcl]
+source [file join $::utfa::root flow libparse.tcl]
+source [file join $::utfa::root flow characterize.tcl]
+
+set cmp [file join $::utfa::root flow libcompare.tcl]
+set corners [spec ci_corners]
+proc libname {c} { return utfa__[spec corners $c liberty].lib }
+proc committed {c} { file join $::utfa::root lib [libname $c] }
+proc regen {c} { file join $::utfa::build lib [libname $c] }
+set tt [committed tt]
+
+# Text of LIB with one number of a KIND table changed by OP (a Tcl expr on $v). PICK chooses the
+# entry: max (largest), minabs (smallest magnitude). Returns {text old new}.
+proc damage {text kinds pick op} {
+    set best ""; set bestv ""
+    foreach kind $kinds {
+        set re [format {\m%s \("[^"]*"\) \{[^\}]*\}} $kind]
+        foreach m [regexp -all -indices -inline $re $text] {
+            lassign $m a b
+            set grp [string range $text $a $b]
+            set vs [string first "values" $grp]
+            foreach n [regexp -all -indices -inline {[-0-9.eE+]+} [string range $grp $vs end]] {
+                lassign $n x y
+                set v [string range $grp [expr {$vs + $x}] [expr {$vs + $y}]]
+                if {![string is double -strict $v]} continue
+                set key [expr {$pick eq "max" ? $v : -abs($v)}]
+                if {$best eq "" || $key > $best} {
+                    set best $key; set bestv $v
+                    set at [list [expr {$a + $vs + $x}] [expr {$a + $vs + $y}]]
+                }
+            }
+        }
+    }
+    if {$best eq ""} { error "no $kinds table found" }
+    set v $bestv
+    set new [format %.6g [expr $op]]
+    return [list [string replace $text {*}$at $new] $v $new]
+}
+
+proc plant {name text} {
+    set d [scratch $name]
+    return [utfa_write [file join $d [file tail $::tt]] $text]
+}
+
+test committed_equals_regenerated {
+    foreach c $::corners {
+        assert {[file exists [regen $c]]} "no [regen $c]: run make"
+        assert {[file exists [committed $c]]} "no [committed $c]: run make lib-update"
+        must_pass tclsh $::cmp [committed $c] [regen $c]
+    }
+}
+
+test sta_and_openroad_read_cleanly {
+    set d [scratch readers]
+    set s "foreach f {[lmap c $::corners {committed $c}]} { read_liberty \$f }\n"
+    append s "report_lib_cell [file rootname [libname tt]]/utfa_ha_1\nexit\n"
+    utfa_write [file join $d read.tcl] $s
+    foreach tool {sta openroad} {
+        set out [must_pass $tool -no_init -exit [file join $d read.tcl]]
+        assert {![regexp -nocase {warning|error} $out]} "$tool: [string range $out end-600 end]"
+        # the reader saw the conditional arcs of the non-unate output
+        foreach w {{when !B} {when B} {when !A} {when A}} {
+            assert {[string first $w $out] >= 0} "$tool report has no '$w'"
+        }
+    }
+}
+
+# Header figures straight from the spec: units, thresholds, derate, max transition, indices,
+# operating conditions.
+proc header_errors {file corner} {
+    set want [dict create]
+    set L [spec liberty]
+    foreach k {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit delay_model
+               slew_derate_from_library default_max_transition} { dict set want $k [dict get $L $k] }
+    foreach k {input_threshold_pct output_threshold_pct slew_lower_threshold_pct slew_upper_threshold_pct} {
+        foreach e {rise fall} { dict set want ${k}_$e [dict get $L $k] }
+    }
+    dict set want capacitive_load_unit [dict get $L capacitive_load_unit]
+    dict set want nom_voltage [spec corners $corner vdd]
+    dict set want nom_temperature [spec corners $corner temperature]
+    set bad {}; set seen {}
+    foreach s [lib_statements [utfa_read $file] $file] {
+        lassign $s path name args
+        set v [stmt_values {*}$args]
+        if {$path eq "library" && [dict exists $want $name]} {
+            lappend seen $name
+            set w [dict get $want $name]
+            set ok [expr {[llength $v] == [llength $w]}]
+            foreach x $v y $w { if {!($x eq $y || ([string is double -strict $x] && [string is double -strict $y] && $x == $y))} { set ok 0 } }
+            if {!$ok} { lappend bad "$name is $v, spec $w" }
+        }
+        if {$path eq "library operating_conditions" && $name in {voltage temperature}} {
+            set w [spec corners $corner [expr {$name eq "voltage" ? "vdd" : "temperature"}]]
+            if {$v != $w} { lappend bad "operating_conditions $name $v, spec $w" }
+        }
+        if {$name in {index_1 index_2}} {
+            set w [spec liberty [expr {$name eq "index_1" ? "slew_index" : "load_index"}]]
+            if {[llength $v] != [llength $w]} { lappend bad "[join $path /] $name has [llength $v] points" } else {
+                foreach x $v y $w { if {$x != $y} { lappend bad "[join $path /] $name $x, spec $y"; break } }
+            }
+        }
+    }
+    foreach k [dict keys $want] { if {$k ni $seen} { lappend bad "no $k" } }
+    return $bad
+}
+
+test header_follows_spec {
+    foreach c $::corners {
+        set bad [header_errors [committed $c] $c]
+        assert {![llength $bad]} "[committed $c]: [join [lrange $bad 0 5] {; }]"
+    }
+    # the check itself must catch a wrong threshold and a wrong index point
+    set t [utfa_read $::tt]
+    set f [plant hdr_thr [string map {"slew_upper_threshold_pct_rise : 80;" "slew_upper_threshold_pct_rise : 70;"} $t]]
+    assert {[llength [header_errors $f tt]]} "a 70 % slew threshold was not caught"
+    set f [plant hdr_idx [regsub {0\.00884774} $t {0.0089}]]
+    assert {[llength [header_errors $f tt]]} "a moved load index was not caught"
+}
+
+# Arcs from the function: every input->output pair that the function makes sensitive, one group per
+# sensitizing side state with `when` where there are several; leakage for every input state.
+test arcs_follow_function {
+    set cell_func {}
+    source [file join $::utfa::root cells utfa_ha_1 utfa_ha_1.func.tcl]
+    set cf [dict get $cell_func utfa_ha_1]
+    set groups [lib_groups [lib_statements [utfa_read $::tt] $::tt] timing]
+    set got {}
+    dict for {pin gs} [dict get $groups utfa_ha_1] {
+        foreach g $gs {
+            lappend got [list [dict get $g related_pin] $pin [expr {[dict exists $g when] ? [dict get $g when] : ""}] [dict get $g timing_sense]]
+        }
+    }
+    set want {{A COUT {} positive_unate} {B COUT {} positive_unate}
+              {A SUM !B positive_unate} {A SUM B negative_unate} {B SUM !A positive_unate} {B SUM A negative_unate}}
+    assert {[lsort $got] eq [lsort $want]} "arcs $got"
+    # the derivation on other functions: an inverter, a 3-input majority (unate, two states each)
+    set g [cell_groups {A} {Y !A}]
+    assert {[llength $g] == 1 && [dict get [lindex $g 0] sense] eq "negative_unate" && ![dict exists [lindex $g 0] when]}
+    set g [cell_groups {A B C} {X {(A&B)|(A&C)|(B&C)}}]
+    assert {[llength $g] == 6} "maj3 gives [llength $g] groups"
+    foreach x $g { assert {[dict get $x sense] eq "positive_unate" && [dict exists $x when]} }
+    set n [regexp -all {leakage_power \(\)} [utfa_read $::tt]]
+    assert {$n == 4} "$n leakage_power groups, want 4"
+    foreach w {!A&!B !A&B A&!B A&B} { assert {[string first "when : \"$w\"" [utfa_read $::tt]] >= 0} "no leakage when $w" }
+}
+
+test planted_delay_halved {
+    lassign [damage [utfa_read $::tt] cell_rise max {$v * 0.5}] t old new
+    must_fail tclsh $::cmp [plant halved $t] $::tt
+}
+
+test planted_1.1pct_high_and_low {
+    foreach {name op} {high {$v * 1.011} low {$v * 0.989}} {
+        lassign [damage [utfa_read $::tt] cell_fall max $op] t old new
+        must_fail tclsh $::cmp [plant p11_$name $t] $::tt
+    }
+    # a figure that is not a time: a leakage value
+    set t [utfa_read $::tt]
+    regexp {value : ([0-9.e+-]+);} $t -> v
+    set t [regsub "value : $v;" $t "value : [format %.6g [expr {$v * 1.011}]];"]
+    must_fail tclsh $::cmp [plant p11_leak $t] $::tt
+}
+
+test limit_side_0.9pct_passes {
+    foreach {name op} {high {$v * 1.009} low {$v * 0.991}} {
+        lassign [damage [utfa_read $::tt] cell_fall max $op] t old new
+        must_pass tclsh $::cmp [plant p09_$name $t] $::tt
+    }
+}
+
+# The 0.5 ps floor applies to delay/transition tables only: on the smallest transition
+# 0.4 ps passes, 0.6 ps fails.
+test abs_floor_0.5ps {
+    lassign [damage [utfa_read $::tt] {rise_transition fall_transition} minabs {$v + 0.0004}] t old new
+    assert {abs($old) * [spec tolerances liberty_regen_rel] < 0.0004} "smallest transition $old too large for this case"
+    must_pass tclsh $::cmp [plant abs04 $t] $::tt
+    lassign [damage [utfa_read $::tt] {rise_transition fall_transition} minabs {$v + 0.0006}] t old new
+    must_fail tclsh $::cmp [plant abs06 $t] $::tt
+}
+
+test planted_structure_changes {
+    set t [utfa_read $::tt]
+    # a swapped edge: cell_rise and cell_fall tables exchanged in name
+    set s [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} $t]
+    must_fail tclsh $::cmp [plant swap_edge $s] $::tt
+    # a swapped sense
+    set s [regsub {timing_sense : "negative_unate"} $t {timing_sense : "positive_unate"}]
+    must_fail tclsh $::cmp [plant swap_sense $s] $::tt
+    # a lost condition
+    set s [regsub {\n\s*when : "!B";} $t ""]
+    must_fail tclsh $::cmp [plant no_when $s] $::tt
+    # a table one entry short
+    set s [regsub {(values \("[^"]*), [-0-9.e+]+"} $t {\1"}]
+    must_fail tclsh $::cmp [plant short $s] $::tt
+}
+
+test bad_input_exit_2 {
+    set d [scratch badinput]
+    set rc [catch {exec tclsh $::cmp [file join $d none.lib] $::tt} out opts]
+    assert {$rc && [lindex [dict get $opts -errorcode] 2] == 2} "missing file: $out"
+    set rc [catch {exec tclsh [file join $::utfa::root flow characterize.tcl] utfa_ha_1 -corner xx} out opts]
+    assert {$rc && [lindex [dict get $opts -errorcode] 2] == 2} "unknown corner: $out"
+}
+
+done_tests
