@@ -1,27 +1,45 @@
 #!/usr/bin/env tclsh
 # Paint a cell from its Magic Tcl script: build/cells/CELL/CELL.{mag,gds}.
-# Usage: tclsh flow/paint.tcl CELL ?-out DIR?
+# Usage: tclsh flow/paint.tcl CELL ?-src SCRIPT? ?-out DIR?
+# Magic paints into OUT/paint.tmp; the views replace the old ones only when painting succeeded,
+# so a broken script loses nothing already built. Errors name the script's file and line.
 source [file join [file dirname [info script]] common.tcl]
 
-proc paint_cell {cell out} {
-    set src [file join [utfa_cellsrc $cell] $cell.tcl]
+proc paint_cell {cell src out} {
     if {![file exists $src]} { utfa_die "no painting script for $cell" $src }
-    file mkdir $out
-    set log [utfa_magic $out paint [join [list \
+    set tmp [file join $out paint.tmp]
+    file delete -force $tmp
+    file mkdir $tmp
+    set log [utfa_magic $tmp paint [join [list \
         "set ::utfa_root [list $::utfa::root]" \
-        "set ::utfa_out [list $out]" \
+        "set ::utfa_out [list $tmp]" \
         "if {\[catch {source [list $src]} e\]} { puts \"PAINT-ERROR: \$::errorInfo\"; quit -noprompt }" \
         ] \n]]
-    if {[regexp {PAINT-ERROR: ([^\n]*)} $log -> why] || ![file exists [file join $out $cell.gds]]} {
-        utfa_die "painting $cell failed: [expr {[info exists why] ? $why : {no GDS written}}] (log $out/paint.magic.log)" $src
+    if {[regexp {PAINT-ERROR: ([^\n]*)\n(.*)} $log -> why trace]} {
+        # the innermost line of the cell script named in the trace
+        set line ""
+        regexp "\\(file \"[string map {. \\.} $src]\" line (\\d+)\\)" $trace -> line
+        utfa_die "painting $cell failed: $why (log $tmp/paint.magic.log)" $src $line
     }
+    foreach ext {mag gds} {
+        if {![file exists [file join $tmp $cell.$ext]]} {
+            utfa_die "painting $cell wrote no .$ext (log $tmp/paint.magic.log)" $src
+        }
+    }
+    foreach ext {mag gds} { file rename -force [file join $tmp $cell.$ext] [file join $out $cell.$ext] }
+    file rename -force [file join $tmp paint.magic.log] [file join $out paint.magic.log]
+    file delete -force $tmp
 }
 
 if {[info script] eq $::argv0} {
     lassign $argv cell
-    if {$cell eq ""} { utfa_die "usage: flow/paint.tcl CELL ?-out DIR?" }
+    if {$cell eq ""} { utfa_die "usage: flow/paint.tcl CELL ?-src SCRIPT? ?-out DIR?" }
     set out [utfa_celldir $cell]
-    if {[set i [lsearch $argv -out]] >= 0} { set out [file normalize [lindex $argv $i+1]] }
-    paint_cell $cell $out
+    set src [file join [utfa_cellsrc $cell] $cell.tcl]
+    foreach {opt var} {-src src -out out} {
+        if {[set i [lsearch $argv $opt]] >= 0} { set $var [file normalize [lindex $argv $i+1]] }
+    }
+    file mkdir $out
+    paint_cell $cell $src $out
     puts "painted $cell -> $out/$cell.gds"
 }

@@ -63,6 +63,20 @@ test logic_fails_with_the_inner_node_cut {
     assert {[string match "*FAIL*" $out]}
 }
 
+test broken_script_names_file_and_line_and_keeps_the_views {
+    set d [scratch broken_script]
+    set lines [split [utfa_read [file join [utfa_cellsrc $cell] $cell.tcl]] \n]
+    set n [lsearch -glob $lines {utfa::rails*}]
+    set bad [file join $d bad.tcl]
+    utfa_write $bad [join [lreplace $lines $n $n {utfa::rails [}] \n]
+    foreach ext {gds mag} { file copy [built $cell $cell.$ext] [file join $d $cell.$ext] }
+    set out [must_fail tclsh [file join $flow paint.tcl] $cell -src $bad -out $d]
+    assert {[string match "*$bad:[expr {$n + 1}]: *" $out]} "no file:line in: $out"
+    foreach ext {gds mag} {
+        assert {[utfa_read [file join $d $cell.$ext]] eq [utfa_read [built $cell $cell.$ext]]} "$ext lost"
+    }
+}
+
 test transition_walk_covers_every_edge {
     source [file join $flow simulate.tcl]
     foreach n {1 2 3} {
