@@ -1,11 +1,11 @@
-# Writes reports/block.md: the block's figures per netlist and density, read from the records
+# Writes build/block/block.md (committed as reports/block.md by make block-update): the block's figures per netlist and density, read from the records
 # of route.tcl, sta.tcl, blockdrc.tcl and blocklvs.tcl in build/block/<netlist>_<util>/.
 #   tclsh flow/blockreport.tcl ?-out FILE?
 # Exit 0 = written with every figure present, 1 = a record is missing (named), 2 = bad input.
 source [file join [file dirname [info script]] blocklib.tcl]
 
-set o [blk_opts [dict create -out [file join $::utfa::root reports block.md]] $argv]
-set rows {}; set missing {}; set standin 0
+set o [blk_opts [dict create -out [file join $::utfa::build block block.md]] $argv]
+set rows {}; set missing {}
 proc rec {dir name} {
     set f [file join $dir $name]
     if {![file exists $f]} { upvar missing m; lappend m $f; return {} }
@@ -18,7 +18,6 @@ foreach n {utfa kit} {
         set dir [blk_dir $n $u]
         set r [rec $dir route.rec]; set s [rec $dir sta.rec]
         set d [rec $dir drc.rec]; set l [rec $dir lvs.rec]
-        if {$n eq "utfa" && [get $r inputs standin] eq "1"} { set standin 1 }
         set row [list $n $u [get $r core_area] [get $r placed_util] [get $r drt_violations] [get $r pin_noap] [get $r grt_overflow]]
         foreach c $corners { lappend row "[get $s corners $c setup_slack] / [get $s corners $c hold_slack]" }
         lappend row "[get $d magic] / [get $d klayout]" [get $l result]
@@ -38,7 +37,6 @@ set rel [list $::utfa::root/ ""]
 append t "Utfa inputs: [string map $rel [get $ri lef]], [string map $rel [get $ri site]]"
 foreach c $corners { append t ", [string map $rel [get $si $c utfa_liberty]]" }
 append t "; merged GDS with build/cells/utfa_ha_1/utfa_ha_1.gds.\n"
-if {$standin} { append t "\n**The utfa rows used stand-in Utfa inputs (build/block/standin); not sign-off figures.**\n" }
 append t "\n| netlist | util % | core um2 | placed util | DRT violations | #stdCellPinNoAp | GRT overflow |"
 foreach c $corners { append t " $c setup / hold slack |" }
 append t " DRC Magic / KLayout | LVS |\n|"

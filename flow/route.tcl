@@ -7,7 +7,7 @@
 # passed; 1 = one of these failed (printed); 2 = bad input.
 # Run by tclsh, this file resolves inputs and starts openroad on itself (env UTFA_ROUTE_CFG).
 # -relog LOG judges an existing openroad log instead of routing (writes route.rec in -out).
-# Utfa inputs: committed cells/utfa_ha_1/utfa_ha_1.lef, else build/cells/..., else the stand-in.
+# Utfa inputs: the committed tech/utfa_dh.lef, cells/utfa_ha_1/utfa_ha_1.lef and lib/ (tt).
 set here [file dirname [file normalize [info script]]]
 source [file join $here blocklib.tcl]
 source [file join $here rowaudit.tcl]
@@ -99,12 +99,6 @@ if {[info commands initialize_floorplan] ne ""} {
 }
 
 # ---------------------------------------------------------------- tclsh side
-# First existing path of a list (the real input, then its stand-in).
-proc pick {args} {
-    foreach p $args { if {[file exists $p]} { return $p } }
-    return [lindex $args end]
-}
-
 # Figures from the openroad log.
 proc route_figures {log} {
     set r [dict create]
@@ -134,15 +128,11 @@ lassign [blk_netlist $which] vdef top
 if {$util ni [spec block utilisations]} { utfa_die "UTIL must be one of [spec block utilisations], not '$util'" }
 set kit [utfa_kit]
 set sc [file join $kit libs.ref sky130_fd_sc_hd]
-set stand [file join $::utfa::build block standin]
-if {![file exists [file join $stand utfa_dh.lef]]} { blk_run [file join $::utfa::build block standin.log] tclsh [file join $here blockstandin.tcl] }
 set tt [lindex [spec block signoff_corners] 0]
 set o [blk_opts [dict create -verilog $vdef -out [blk_dir $which $util] -threads 2 -aspect 1 -density "" -relog "" \
-    -site [pick [file join $::utfa::root tech utfa_dh.lef] [file join $stand utfa_dh.lef]] \
-    -lef [pick [file join $::utfa::root cells utfa_ha_1 utfa_ha_1.lef] \
-              [file join $::utfa::build cells utfa_ha_1 utfa_ha_1.lef] [file join $stand utfa_ha_1.lef]] \
-    -lib [pick [file join $::utfa::root lib utfa__[spec corners $tt liberty].lib] \
-              [file join $stand utfa__[spec corners $tt liberty].lib]] \
+    -site [file join $::utfa::root tech utfa_dh.lef] \
+    -lef [file join $::utfa::root cells utfa_ha_1 utfa_ha_1.lef] \
+    -lib [file join $::utfa::root lib utfa__[spec corners $tt liberty].lib] \
     -sdc [file join $::utfa::build block utfa_mac4.sdc]] [lrange $argv 2 end]]
 foreach k {-verilog -site -lef -lib} { if {![file exists [dict get $o $k]]} { utfa_die "missing input" [dict get $o $k] } }
 if {![file exists [dict get $o -sdc]]} { blk_run [file join $::utfa::build block sdc.log] tclsh [file join $here sdc.tcl] write -out [dict get $o -sdc] }
@@ -165,7 +155,7 @@ if {[dict get $o -relog] ne ""} {
 }
 set r [route_figures [utfa_read $log]]
 dict set r inputs [dict create site [dict get $o -site] lef [dict get $o -lef] lib [dict get $o -lib] \
-    verilog [dict get $o -verilog] standin [expr {[string match $stand/* [dict get $o -lef]]}]]
+    verilog [dict get $o -verilog]]
 utfa_write [file join $out route.rec] $r
 
 set bad {}

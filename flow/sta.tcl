@@ -1,7 +1,7 @@
 # Job: parasitics (OpenRCX, per-corner rules) and OpenSTA slack of a routed block.
 #   tclsh flow/sta.tcl NETLIST UTIL ?-odb F? ?-sdc F? ?-libdir DIR? ?-out DIR?
 # Per sign-off corner c (spec block signoff_corners): Liberty = kit spec(corners c kit_liberty)
-# + Utfa lib/utfa__<liberty>.lib (stand-in from build/block/standin until it exists); RC rules =
+# + Utfa lib/utfa__<liberty>.lib; RC rules =
 # rules.openrcx.sky130A.<spec block corner_rc c>.calibre. Writes <c>.spef, sta.log and sta.rec
 # (a Tcl dict: sdc, and per corner rc, rules, Liberty files, setup/hold slack, limit
 # violations), which tests/test_sdc.tcl compares with the spec.
@@ -52,12 +52,10 @@ set dir [blk_dir $which $util]
 set o [blk_opts [dict create -odb [file join $dir final.odb] -sdc [file join $::utfa::build block utfa_mac4.sdc] \
     -libdir "" -out $dir] [lrange $argv 2 end]]
 foreach k {-odb -sdc} { if {![file exists [dict get $o $k]]} { utfa_die "missing input" [dict get $o $k] } }
-set stand [file join $::utfa::build block standin]
 set corners [dict create]
 foreach c [spec block signoff_corners] {
     set lib utfa__[spec corners $c liberty].lib
-    set ul [expr {[dict get $o -libdir] ne "" ? [file join [dict get $o -libdir] $lib] : \
-        ([file exists [file join $::utfa::root lib $lib]] ? [file join $::utfa::root lib $lib] : [file join $stand $lib])}]
+    set ul [file join [expr {[dict get $o -libdir] ne "" ? [dict get $o -libdir] : [file join $::utfa::root lib]}] $lib]
     set rc [spec block corner_rc $c]
     dict set corners $c [dict create rc $rc \
         rcx_rules [file join $kit libs.tech openlane rules.openrcx.sky130A.$rc.calibre] \

@@ -9,20 +9,21 @@ BLK       := $(BUILD)/block
 BLK_DEPS  := flow/common.tcl flow/blocklib.tcl spec/utfa_spec.tcl
 BLK_KITV  := blocks/utfa_mac4/utfa_mac4_kit.v
 BLK_UTFAV := blocks/utfa_mac4/utfa_mac4.v
-# Utfa cell inputs: the committed LEF if there is one, else the regenerated one (mk/lef.mk).
-BLK_CELLLEF := $(firstword $(wildcard cells/utfa_ha_1/utfa_ha_1.lef) $(BUILD)/cells/utfa_ha_1/utfa_ha_1.lef)
+# Utfa cell inputs: the committed LEF and Liberty (make lef-update, make lib-update).
+BLK_CELLLEF := cells/utfa_ha_1/utfa_ha_1.lef
 BLK_CELLGDS := $(BUILD)/cells/utfa_ha_1/utfa_ha_1.gds
 BLK_LIBS    := $(wildcard lib/utfa__*.lib)
 
-.PHONY: block
-block: reports/block.md
-all: reports/block.md
+.PHONY: block block-update
+block: $(BLK)/block.md
+all: $(BLK)/block.md
+
+# The committed report (tests check it equals the regenerated one).
+block-update: $(BLK)/block.md
+	cp $< reports/block.md
 
 $(BLK)/utfa_mac4.sdc: flow/sdc.tcl $(BLK_DEPS)
 	$(TCLSH) flow/sdc.tcl write -out $@
-
-$(BLK)/standin/utfa_dh.lef: flow/blockstandin.tcl $(BLK_DEPS)
-	$(TCLSH) flow/blockstandin.tcl
 
 $(BLK)/sim_%.ok: blocks/utfa_mac4/gen.tcl blocks/utfa_mac4/utfa_mac4_tb.v blocks/utfa_mac4/utfa_mac4_ref.v \
                  $(BLK_UTFAV) $(BLK_KITV) cells/utfa_ha_1/utfa_ha_1.v flow/blocksim.tcl $(BLK_DEPS)
@@ -31,7 +32,7 @@ $(BLK)/sim_%.ok: blocks/utfa_mac4/gen.tcl blocks/utfa_mac4/utfa_mac4_tb.v blocks
 # $1 = netlist, $2 = utilisation
 define BLK_RULES
 $(BLK)/$1_$2/route.ok: $(if $(filter utfa,$1),$(BLK_UTFAV) $(BLK_CELLLEF),$(BLK_KITV)) tech/utfa_dh.lef \
-        $(BLK)/utfa_mac4.sdc $(BLK)/standin/utfa_dh.lef $(BLK)/sim_$1.ok flow/route.tcl flow/rowaudit.tcl $(BLK_DEPS)
+        $(BLK)/utfa_mac4.sdc $(BLK_LIBS) $(BLK)/sim_$1.ok flow/route.tcl flow/rowaudit.tcl $(BLK_DEPS)
 	rm -f $$@; $(TCLSH) flow/route.tcl $1 $2 && touch $$@
 
 $(BLK)/$1_$2/sta.ok: $(BLK)/$1_$2/route.ok $(BLK_LIBS) flow/sta.tcl flow/sdc.tcl
@@ -50,5 +51,5 @@ endef
 $(foreach n,$(BLK_NETS),$(foreach u,$(BLK_UTILS),$(eval $(call BLK_RULES,$n,$u))))
 
 BLK_ALL := $(foreach n,$(BLK_NETS),$(foreach u,$(BLK_UTILS),$(foreach s,route sta drc lvs,$(BLK)/$(n)_$(u)/$(s).ok)))
-reports/block.md: $(BLK_ALL) flow/blockreport.tcl
+$(BLK)/block.md: $(BLK_ALL) flow/blockreport.tcl
 	$(TCLSH) flow/blockreport.tcl

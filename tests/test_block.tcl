@@ -212,8 +212,14 @@ test lvs_catches_a_cut_pin_contact {
     must_fail tclsh $::flow/blocklvs.tcl utfa $u -gds $d/cut.gds -out $d
 }
 
-test report_has_the_measured_figures {
+test committed_report_is_the_regenerated_one {
     set f [file join $::utfa::root reports block.md]
+    assert {[utfa_read $f] eq [utfa_read [file join $::utfa::build block block.md]]} \
+        "reports/block.md differs from build/block/block.md: run make block-update"
+}
+
+test report_has_the_measured_figures {
+    set f [file join $::utfa::build block block.md]
     assert {[file exists $f]} "no $f"
     set t [utfa_read $f]
     set rows [regexp -all -inline -line {^\| (?:utfa|kit) \|.*$} $t]
@@ -236,13 +242,15 @@ test report_has_the_measured_figures {
     }
 }
 
-test block_uses_real_utfa_inputs {
+test block_uses_the_committed_utfa_views {
+    set root $::utfa::root
     foreach u $utils {
-        set r [rec utfa $u route.rec]
-        assert {![dict get $r inputs standin]} "utfa $u routed with the stand-in LEF"
+        set r [dict get [rec utfa $u route.rec] inputs]
+        assert {[dict get $r lef] eq "$root/cells/utfa_ha_1/utfa_ha_1.lef"} "utfa $u routed with [dict get $r lef]"
+        assert {[dict get $r site] eq "$root/tech/utfa_dh.lef"} "utfa $u site [dict get $r site]"
         foreach c [spec block signoff_corners] {
             set lib [dict get [rec utfa $u sta.rec] corners $c utfa_liberty]
-            assert {![string match */standin/* $lib]} "utfa $u timed with the stand-in Liberty $lib (no lib/utfa__*.lib yet)"
+            assert {$lib eq "$root/lib/utfa__[spec corners $c liberty].lib"} "utfa $u timed with $lib"
         }
     }
 }

@@ -51,3 +51,13 @@ command above. Every package named in the requirements was served; none was repl
    cell, LEF and pin access, Liberty, independent bench, datasheet: see `mk/*.mk`.
 
 `make bench` prints the CPU seconds of the full tt Liberty of `utfa_ha_1` and of the whole `make`.
+
+## After changing a cell
+
+The committed views are checked against regenerated ones, so refresh them with the change:
+
+    make lef-update lib-update verilog verify-update block-update
+
+(`lef-update`: `cells/CELL/CELL.lef`; `lib-update`: `lib/*.lib`; `verilog`: the specify block of
+`cells/CELL/CELL.v`; `verify-update`: the datasheet and `reports/compare.md`; `block-update`:
+`reports/block.md`.)

@@ -8,7 +8,7 @@ Utfa inputs: cells/utfa_ha_1/utfa_ha_1.lef, tech/utfa_dh.lef, lib/utfa__tt_025C_
 
 | netlist | util % | core um2 | placed util | DRT violations | #stdCellPinNoAp | GRT overflow | tt setup / hold slack | ss setup / hold slack | DRC Magic / KLayout | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|
-| utfa | 65 | 1126.08 | 0.703 | 0 | 0 | 0 | 12.8036 / 0.3213 | 5.5901 / 0.9302 | 0 / 0 | match |
-| utfa | 80 | 922.1344 | 0.858 | 0 | 0 | 0 | 12.7788 / 0.3189 | 5.5477 / 0.9409 | 0 / 0 | match |
+| utfa | 65 | 1126.08 | 0.703 | 0 | 0 | 0 | 12.7494 / 0.3328 | 5.5168 / 0.9326 | 0 / 0 | match |
+| utfa | 80 | 922.1344 | 0.858 | 0 | 0 | 0 | 12.7245 / 0.3304 | 5.4681 / 0.9433 | 0 / 0 | match |
 | kit | 65 | 1111.0656 | 0.699 | 0 | 0 | 0 | 12.6275 / 0.3176 | 4.7542 / 0.9466 | 0 / 0 | match |
 | kit | 80 | 908.3712 | 0.854 | 0 | 0 | 0 | 12.5533 / 0.3579 | 4.6108 / 1.0666 | 0 / 0 | match |
