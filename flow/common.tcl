@@ -89,3 +89,19 @@ proc utfa_read {file} {
     set fh [open $file]; set t [read $fh]; close $fh
     return $t
 }
+
+# utfa_opts ARGV DEFAULTS -> dict of options; ARGV is "CELL ?-name value ...?".
+# Unknown options and missing values are bad input (exit 2).
+proc utfa_opts {argv defaults} {
+    set script [file tail $::argv0]
+    if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
+        utfa_die "usage: tclsh flow/$script CELL [join [lmap k [dict keys $defaults] {format "?%s V?" $k}]]" $::argv0
+    }
+    set o [dict merge $defaults [dict create cell [lindex $argv 0]]]
+    foreach {k v} [lrange $argv 1 end] {
+        if {![dict exists $defaults $k]} { utfa_die "unknown option $k (known: [dict keys $defaults])" $::argv0 }
+        if {$v eq ""} { utfa_die "option $k needs a value" $::argv0 }
+        dict set o $k $v
+    }
+    return $o
+}

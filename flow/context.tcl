@@ -8,7 +8,7 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] physical.tcl]
 
-set o [phys_opts $argv {-gds "" -out ""}]
+set o [utfa_opts $argv {-gds "" -out ""}]
 set cell [dict get $o cell]
 set gds [phys_gds $o]
 set out [dict get $o -out]

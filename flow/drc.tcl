@@ -10,13 +10,7 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] physical.tcl]
 
-set o [phys_opts $argv [list -gds "" -out "" -contexts $::phys::contexts]]
-set cell [dict get $o cell]
-set gds [phys_gds $o]
-set out [dict get $o -out]
-if {$out eq ""} { set out [utfa_celldir $cell] }
-set out [file normalize $out]
-set layouts [phys_layouts $o $gds $out]
+lassign [phys_setup $argv [list -gds "" -out "" -contexts $::phys::contexts]] o cell gds out layouts
 
 # Magic batch script: read, flatten, full DRC; prints UTFA_TOTAL and one UTFA_WHY line per rule.
 proc magic_drc_script {gds top} {

@@ -43,13 +43,10 @@ proc split_labels {log} {
 }
 
 if {[info script] eq $::argv0} {
-    lassign $argv cell
-    if {$cell eq ""} { utfa_die "usage: flow/extract.tcl CELL ?-mag PATH? ?-out DIR?" }
-    set out [utfa_celldir $cell]
-    set mag [file join $out $cell.mag]
-    foreach {opt var} {-mag mag -out out} {
-        if {[set i [lsearch $argv $opt]] >= 0} { set $var [file normalize [lindex $argv $i+1]] }
-    }
+    set o [utfa_opts $argv {-mag "" -out ""}]
+    set cell [dict get $o cell]
+    set out [file normalize [expr {[dict get $o -out] ne "" ? [dict get $o -out] : [utfa_celldir $cell]}]]
+    set mag [expr {[dict get $o -mag] ne "" ? [file normalize [dict get $o -mag]] : [file join [utfa_celldir $cell] $cell.mag]}]
     file mkdir $out
     set log [extract_cell $cell $mag $out]
     puts "extracted $cell -> $out/$cell.lvs.spice, $out/$cell.pex.spice"

@@ -11,13 +11,7 @@ source [file join [file dirname [info script]] physical.tcl]
 # Categories that exist only when FEOL, BEOL and OFFGRID checks all ran.
 set MUST_RUN {poly.1a difftap.1 nsdm.1 li.1 li.3 m1.1 m1.2 m1_OFFGRID li_OFFGRID}
 
-set o [phys_opts $argv [list -gds "" -out "" -contexts [list cell {*}$::phys::contexts]]]
-set cell [dict get $o cell]
-set gds [phys_gds $o]
-set out [dict get $o -out]
-if {$out eq ""} { set out [utfa_celldir $cell] }
-set out [file normalize $out]
-set layouts [phys_layouts $o $gds $out]
+lassign [phys_setup $argv [list -gds "" -out "" -contexts [list cell {*}$::phys::contexts]]] o cell gds out layouts
 set deck [file join [utfa_kit] libs.tech/klayout/drc/sky130A_mr.drc]
 
 # lyrdb -> dict with top, categories (names), items (category -> count)

@@ -148,18 +148,12 @@ lef write [list [file normalize $base]] -toplayer"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set cell [lindex $argv 0]
-    if {$cell eq "" || [string match -* $cell]} { utfa_die "usage: lef.tcl CELL ?-mag PATH? ?-out PATH? ?-check PATH?" }
+    set o [utfa_opts $argv {-mag "" -out "" -check ""}]
+    set cell [dict get $o cell]
     set dir [utfa_celldir $cell]
-    set mag [file join $dir $cell.mag]; set out [file join $dir $cell.lef]; set check ""
-    foreach {k v} [lrange $argv 1 end] {
-        switch -- $k {
-            -mag    { set mag $v }
-            -out    { set out $v }
-            -check  { set check $v }
-            default { utfa_die "unknown option $k (use -mag, -out or -check)" }
-        }
-    }
+    set mag [expr {[dict get $o -mag] ne "" ? [dict get $o -mag] : [file join $dir $cell.mag]}]
+    set out [expr {[dict get $o -out] ne "" ? [dict get $o -out] : [file join $dir $cell.lef]}]
+    set check [dict get $o -check]
     set wrote [expr {$check eq ""}]
     if {$wrote} { lef_write $cell $mag $out; set check $out }
     set m [lef_macro $check $cell]

@@ -56,14 +56,11 @@ proc lvs_cell {cell mag cdl out} {
 }
 
 if {[info script] eq $::argv0} {
-    lassign $argv cell
-    if {$cell eq ""} { utfa_die "usage: flow/lvs.tcl CELL ?-mag PATH? ?-cdl PATH? ?-out DIR?" }
-    set out [utfa_celldir $cell]
-    set mag [file join $out $cell.mag]
-    set cdl [file join [utfa_cellsrc $cell] $cell.cdl]
-    foreach {opt var} {-mag mag -cdl cdl -out out} {
-        if {[set i [lsearch $argv $opt]] >= 0} { set $var [file normalize [lindex $argv $i+1]] }
-    }
+    set o [utfa_opts $argv {-mag "" -cdl "" -out ""}]
+    set cell [dict get $o cell]
+    set out [file normalize [expr {[dict get $o -out] ne "" ? [dict get $o -out] : [utfa_celldir $cell]}]]
+    set mag [expr {[dict get $o -mag] ne "" ? [file normalize [dict get $o -mag]] : [file join [utfa_celldir $cell] $cell.mag]}]
+    set cdl [expr {[dict get $o -cdl] ne "" ? [file normalize [dict get $o -cdl]] : [file join [utfa_cellsrc $cell] $cell.cdl]}]
     file mkdir $out
     set why [lvs_cell $cell $mag $cdl $out]
     set rpt [file join $out lvs.rpt]

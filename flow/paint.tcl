@@ -32,13 +32,11 @@ proc paint_cell {cell src out} {
 }
 
 if {[info script] eq $::argv0} {
-    lassign $argv cell
-    if {$cell eq ""} { utfa_die "usage: flow/paint.tcl CELL ?-src SCRIPT? ?-out DIR?" }
-    set out [utfa_celldir $cell]
-    set src [file join [utfa_cellsrc $cell] $cell.tcl]
-    foreach {opt var} {-src src -out out} {
-        if {[set i [lsearch $argv $opt]] >= 0} { set $var [file normalize [lindex $argv $i+1]] }
-    }
+    set o [utfa_opts $argv {-src "" -out ""}]
+    set cell [dict get $o cell]
+    set out [file normalize [expr {[dict get $o -out] ne "" ? [dict get $o -out] : [utfa_celldir $cell]}]]
+    set src [expr {[dict get $o -src] ne "" ? [dict get $o -src] : [file join [utfa_cellsrc $cell] $cell.tcl]}]
+    set src [file normalize $src]
     file mkdir $out
     paint_cell $cell $src $out
     puts "painted $cell -> $out/$cell.gds"

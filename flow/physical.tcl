@@ -5,20 +5,16 @@ namespace eval ::phys {
     variable kitgds   libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 }
 
-# phys_opts ARGV DEFAULTS -> dict of options; ARGV is "CELL ?-name value ...?".
-# Unknown options and missing values are bad input (exit 2).
-proc phys_opts {argv defaults} {
-    set script [file tail $::argv0]
-    if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
-        utfa_die "usage: tclsh flow/$script CELL [join [lmap k [dict keys $defaults] {format "?%s V?" $k}]]" $::argv0
-    }
-    set o [dict merge $defaults [dict create cell [lindex $argv 0]]]
-    foreach {k v} [lrange $argv 1 end] {
-        if {![dict exists $defaults $k]} { utfa_die "unknown option $k (known: [dict keys $defaults])" $::argv0 }
-        if {$v eq ""} { utfa_die "option $k needs a value" $::argv0 }
-        dict set o $k $v
-    }
-    return $o
+# Options, the cell's GDS, the output folder and the layouts to check: the start of every
+# physical gate. Returns {options cell gds out layouts}.
+proc phys_setup {argv defaults} {
+    set o [utfa_opts $argv $defaults]
+    set cell [dict get $o cell]
+    set gds [phys_gds $o]
+    set out [dict get $o -out]
+    if {$out eq ""} { set out [utfa_celldir $cell] }
+    set out [file normalize $out]
+    return [list $o $cell $gds $out [phys_layouts $o $gds $out]]
 }
 
 # The cell's GDS: -gds PATH, else build/cells/CELL/CELL.gds. Must exist and hold the cell.

@@ -202,19 +202,12 @@ proc pinaccess {cell m g} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set cell [lindex $argv 0]
-    if {$cell eq "" || [string match -* $cell]} { utfa_die "usage: pinaccess.tcl CELL ?-lef PATH? ?-gds PATH? ?-report PATH?" }
+    set o [utfa_opts $argv {-lef "" -gds "" -report ""}]
+    set cell [dict get $o cell]
     set dir [utfa_celldir $cell]
-    set lef [file join $dir $cell.lef]; set gds [file join $dir $cell.gds]
-    set report [file join $dir $cell.pinaccess.txt]
-    foreach {k v} [lrange $argv 1 end] {
-        switch -- $k {
-            -lef    { set lef $v }
-            -gds    { set gds $v }
-            -report { set report $v }
-            default { utfa_die "unknown option $k (use -lef, -gds or -report)" }
-        }
-    }
+    set lef [expr {[dict get $o -lef] ne "" ? [dict get $o -lef] : [file join $dir $cell.lef]}]
+    set gds [expr {[dict get $o -gds] ne "" ? [dict get $o -gds] : [file join $dir $cell.gds]}]
+    set report [expr {[dict get $o -report] ne "" ? [dict get $o -report] : [file join $dir $cell.pinaccess.txt]}]
     lassign [pinaccess $cell [lef_macro $lef $cell] [gds_geom $gds $cell]] fails rep
     set head "pin access of $cell ($lef, $gds); via centres on the [spec template grid] um grid\n"
     utfa_write $report $head$rep

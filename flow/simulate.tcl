@@ -122,10 +122,11 @@ proc run_spice {cell func spice corner walk out} {
     return [list $vdd $res]
 }
 
-# Icarus: the Verilog model on the same walk; returns per step the output bits.
-proc run_icarus {cell func walk out} {
+# Icarus: the Verilog model on the same walk, in the corner's own folder (corners run in
+# parallel); returns per step the output bits.
+proc run_icarus {cell func walk out corner} {
     set ins [dict get $func inputs]; set outs [dict get $func outputs]; set n [llength $ins]
-    set d [file join $out sim icarus]
+    set d [file join $out sim $corner icarus]
     file mkdir $d
     set tb "`timescale 1ns/1ps\nmodule tb;\n  reg [join $ins ,];\n  wire [join $outs ,];\n"
     set conn {}
@@ -151,7 +152,7 @@ proc simulate_cell {cell spice corner out} {
     set func [cell_func $cell]
     set walk [transition_walk [llength [dict get $func inputs]]]
     lassign [run_spice $cell $func $spice $corner $walk $out] vdd volts
-    set model [run_icarus $cell $func $walk $out]
+    set model [run_icarus $cell $func $walk $out $corner]
     set hi [expr {[spec tolerances logic_high_min_frac] * $vdd}]
     set lo [expr {[spec tolerances logic_low_max_frac] * $vdd}]
     set why {}; set rows {}
@@ -168,15 +169,12 @@ proc simulate_cell {cell spice corner out} {
 }
 
 if {[info script] eq $::argv0} {
-    lassign $argv cell
-    if {$cell eq ""} { utfa_die "usage: flow/simulate.tcl CELL ?-spice PATH? ?-corner C? ?-out DIR?" }
-    set out [utfa_celldir $cell]
-    set spice [file join $out $cell.pex.spice]
-    set corners [spec ci_corners]
-    foreach {opt var} {-spice spice -out out} {
-        if {[set i [lsearch $argv $opt]] >= 0} { set $var [file normalize [lindex $argv $i+1]] }
-    }
-    if {[set i [lsearch $argv -corner]] >= 0} { set corners [lindex $argv $i+1] }
+    set o [utfa_opts $argv [list -spice "" -corner [spec ci_corners] -out ""]]
+    set cell [dict get $o cell]
+    set out [file normalize [expr {[dict get $o -out] ne "" ? [dict get $o -out] : [utfa_celldir $cell]}]]
+    set spice [expr {[dict get $o -spice] ne "" ? [file normalize [dict get $o -spice]] : [file join [utfa_celldir $cell] $cell.pex.spice]}]
+    set corners [dict get $o -corner]
+    foreach c $corners { if {![dict exists [spec corners] $c]} { utfa_die "unknown corner $c" } }
     if {![file exists $spice]} { utfa_die "no extracted netlist" $spice }
     set fail 0
     foreach corner $corners {

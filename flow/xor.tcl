@@ -6,7 +6,7 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] physical.tcl]
 
-set o [phys_opts $argv {-gds "" -out "" -kit ""}]
+set o [utfa_opts $argv {-gds "" -out "" -kit ""}]
 set cell [dict get $o cell]
 set gds [phys_gds $o]
 set kit [dict get $o -kit]

@@ -77,6 +77,14 @@ test broken_script_names_file_and_line_and_keeps_the_views {
     }
 }
 
+test unknown_option_is_bad_input {
+    foreach job {paint extract lvs simulate lef pinaccess} {
+        set rc [catch {exec tclsh [file join $flow $job.tcl] $cell -bogus 1 2>@1} out opts]
+        assert {$rc && [lindex [dict get $opts -errorcode] end] == 2} "$job: [string range $out 0 200]"
+        assert {[string match "*unknown option -bogus*" $out]} "$job: $out"
+    }
+}
+
 test transition_walk_covers_every_edge {
     source [file join $flow simulate.tcl]
     foreach n {1 2 3} {
