@@ -1,12 +1,16 @@
 # Utfa: `make` builds, signs off and characterizes every cell, routes the block and writes reports;
 # `make test` runs every gate and its planted faults. Each area's rules live in mk/*.mk.
 SHELL   := /bin/bash
-CELLS   := utfa_ha_1
 CORNERS := tt ss
 BUILD   := build
 TCLSH   := tclsh
 NPROC   := $(shell nproc)
 export TMPDIR ?= /tmp
+
+# The cell list: adding a cell is its folder under cells/ plus one line here.
+# (Every make rule and test loops over it; Tcl reads it with utfa_cells in flow/common.tcl.)
+CELLS :=
+CELLS += utfa_ha_1
 
 .PHONY: all test bench spec clean kitcheck
 all: kitcheck

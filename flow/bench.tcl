@@ -50,6 +50,20 @@ proc cell_function {cell} {
     return [dict get $cell_func $cell]
 }
 
+# Ports of SUBCKT named as the cell's pins, and the outputs it has. A kit counterpart may name
+# its pins otherwise (the cell's `compare` entry maps kit pin -> cell pin, e.g. maj3's C X to CIN
+# COUT) and may have fewer outputs: it is measured on those alone. Every input must be there.
+proc bench_ports {cell func netlist subckt} {
+    set map [expr {[dict exists $func compare $subckt] ? [dict get $func compare $subckt] : {}}]
+    set ports [lmap p [vsim::ports $netlist $subckt] { expr {[dict exists $map $p] ? [dict get $map $p] : $p} }]
+    foreach p [dict get $func inputs] {
+        if {$p ni $ports} { utfa_die "$subckt has no pin for input $p of $cell (ports: $ports; map: $map)" $netlist }
+    }
+    set outs [lmap o [dict get $func outputs] { if {$o in $ports} { set o } else continue }]
+    if {![llength $outs]} { utfa_die "$subckt has none of the outputs of $cell" $netlist }
+    return [list $ports $outs]
+}
+
 # Run the bench for CELL with options O; returns the results dict (also written to results.tcl).
 proc bench_simulate {cell o} {
     set func [cell_function $cell]
@@ -64,8 +78,9 @@ proc bench_simulate {cell o} {
     set load [spec datasheet_point load]
     set kitlib [file join [utfa_kit] libs.ref sky130_fd_sc_hd lib [dict get $cs kit_liberty].lib]
     set cx [expr {max(0.0, [vsim::driver_load $kitlib $slew] - $vsim::cin_guess)}]
+    lassign [bench_ports $cell $func $netlist $subckt] ports outputs
     set cfg [dict create subckt $subckt corner $corner netlist $netlist \
-        ports [vsim::ports $netlist $subckt] inputs [dict get $func inputs] outputs [dict get $func outputs] \
+        ports $ports inputs [dict get $func inputs] outputs $outputs \
         model [dict get $cs model_section] temp [dict get $cs temperature] vdd [dict get $cs vdd] \
         slew $slew load $load cx [format %.6g $cx]]
     set edges [vsim::write_deck $dir $cfg]

@@ -1,4 +1,4 @@
-# Job: merged GDS of a routed block: routed DEF + kit cell GDS + the Utfa cell GDS, by the
+# Job: merged GDS of a routed block: routed DEF + kit cell GDS + the Utfa cells' GDS, by the
 # flow's def2stream.py under `klayout -zz` (layer map from the platform .lyt template).
 #   tclsh flow/blockgds.tcl NETLIST UTIL ?-def F? ?-cellgds F? ?-out DIR?
 # Writes build/block/<NETLIST>_<UTIL>/merged.gds. Exit 0 = written with every cell filled,
@@ -10,11 +10,11 @@ set which [lindex $argv 0]; set util [lindex $argv 1]
 lassign [blk_netlist $which] - top
 set dir [blk_dir $which $util]
 set o [blk_opts [dict create -def [file join $dir final.def] -out $dir \
-    -cellgds [file join [utfa_celldir utfa_ha_1] utfa_ha_1.gds]] [lrange $argv 2 end]]
+    -cellgds [blk_views gds]] [lrange $argv 2 end]]
 set kit [utfa_kit]
 set sc [file join $kit libs.ref sky130_fd_sc_hd]
 set gds [list [file join $sc gds sky130_fd_sc_hd.gds]]
-if {$which eq "utfa"} { lappend gds [dict get $o -cellgds] }
+if {$which eq "utfa"} { lappend gds {*}[dict get $o -cellgds] }
 foreach f [concat [list [dict get $o -def]] $gds] { if {![file exists $f]} { utfa_die "missing input" $f } }
 set out [dict get $o -out]; file mkdir $out
 # the LEFs the route used (recorded by route.tcl) tell KLayout the DEF's layers and macros

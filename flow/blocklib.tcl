@@ -31,5 +31,13 @@ proc blk_netlist {which} {
     }
 }
 
+# Committed views of every Utfa cell (the cell list; the Utfa netlist instantiates each):
+# EXT lef, v or cdl under cells/CELL/, gds from the build.
+proc blk_views {ext} {
+    lmap c [utfa_cells] {
+        expr {$ext eq "gds" ? [file join $::utfa::build cells $c $c.gds] : [file join $::utfa::root cells $c $c.$ext]}
+    }
+}
+
 # build/block/<netlist>_<util>
 proc blk_dir {which util} { return [file join $::utfa::build block ${which}_$util] }

@@ -1,7 +1,7 @@
 # Gate: LVS of a block's merged GDS against its routed netlist.
 # Layout: Magic extraction of the merged GDS (cells without devices marked LEFview, no
 # parasitics, `ext2spice lvs`). Reference: route.tcl's lvs.v (write_verilog -include_pwr_gnd,
-# fill/tap removed) + the kit spice + cells/utfa_ha_1/utfa_ha_1.cdl.
+# fill/tap removed) + the kit spice + every Utfa cell's CDL (-cdl takes a list).
 #   tclsh flow/blocklvs.tcl NETLIST UTIL ?-gds F? ?-ref F? ?-cdl F? ?-out DIR?
 # Pass = netgen's last "Final result" is "Circuits match uniquely.", no property errors and
 # empty badnets/badelements in its JSON (netgen always exits 0). Exit 0 pass, 1 fail, 2 bad input.
@@ -12,10 +12,10 @@ set which [lindex $argv 0]; set util [lindex $argv 1]
 lassign [blk_netlist $which] - top
 set dir [blk_dir $which $util]
 set o [blk_opts [dict create -gds [file join $dir merged.gds] -ref [file join $dir lvs.v] \
-    -cdl [file join [utfa_cellsrc utfa_ha_1] utfa_ha_1.cdl] -out $dir] [lrange $argv 2 end]]
+    -cdl [blk_views cdl] -out $dir] [lrange $argv 2 end]]
 foreach k {-gds -ref -cdl} {
-    dict set o $k [file normalize [dict get $o $k]]
-    if {![file exists [dict get $o $k]]} { utfa_die "missing input" [dict get $o $k] }
+    dict set o $k [lmap f [dict get $o $k] { file normalize $f }]
+    foreach f [dict get $o $k] { if {![file exists $f]} { utfa_die "missing input" $f } }
 }
 set kit [utfa_kit]
 set out [file normalize [dict get $o -out]]
@@ -54,7 +54,7 @@ file delete $res $json
 utfa_write [file join $out lvs.netgen.tcl] [subst {
     set lay \[readnet spice $lay\]
     set ref \[readnet spice [file join $kit libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]\]
-    readnet spice [dict get $o -cdl] \$ref
+[join [lmap c [dict get $o -cdl] { set x "    readnet spice $c \$ref" }] \n]
     readnet verilog [dict get $o -ref] \$ref
     lvs "\$lay $top" "\$ref $top" [file join $kit libs.tech netgen sky130A_setup.tcl] $res -json
 }]

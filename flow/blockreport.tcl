@@ -26,7 +26,8 @@ foreach n {utfa kit} {
 }
 set t "# utfa_mac4 block: place and route, timing, sign-off\n\n"
 append t "Written by flow/blockreport.tcl (make block). acc <= acc + a*b, 4x4 bits, 10-bit accumulator;\n"
-append t "the utfa netlist uses utfa_ha_1 for every half adder, the kit netlist sky130_fd_sc_hd__ha_1.\n"
+append t "the utfa netlist places every Utfa cell ([join [utfa_cells] {, }]) where the kit netlist has kit\n"
+append t "adders (blocks/utfa_mac4/gen.tcl says which goes where).\n"
 append t "OpenROAD flow/route.tcl, seed [spec block seed], layers [join [spec block routing_layers] -];\n"
 append t "slack in ns from OpenSTA with OpenRCX parasitics (corner:RC"
 foreach c $corners { append t " $c:[spec block corner_rc $c]" }
@@ -36,7 +37,7 @@ set si [get [rec [blk_dir utfa [lindex [spec block utilisations] 0]] sta.rec] co
 set rel [list $::utfa::root/ ""]
 append t "Utfa inputs: [string map $rel [get $ri lef]], [string map $rel [get $ri site]]"
 foreach c $corners { append t ", [string map $rel [get $si $c utfa_liberty]]" }
-append t "; merged GDS with build/cells/utfa_ha_1/utfa_ha_1.gds.\n"
+append t "; merged GDS with the cells' GDS from build/cells/.\n"
 append t "\n| netlist | util % | core um2 | placed util | DRT violations | #stdCellPinNoAp | GRT overflow |"
 foreach c $corners { append t " $c setup / hold slack |" }
 append t " DRC Magic / KLayout | LVS |\n|"

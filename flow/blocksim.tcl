@@ -17,7 +17,7 @@ set seed [spec block seed]
 blk_run [file join $out iverilog.log] iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 \
     -DSEED=$seed -DCYCLES=[dict get $o -cycles] -DDUT=[dict get $o -module] -o [file join $out sim.vvp] \
     [file join $blk utfa_mac4_tb.v] [file join $blk utfa_mac4_ref.v] [dict get $o -verilog] \
-    [file join $::utfa::root cells utfa_ha_1 utfa_ha_1.v] \
+    {*}[blk_views v] \
     [file join $vdir primitives.v] [file join $vdir sky130_fd_sc_hd.v]
 blk_run [file join $out vvp.log] vvp -n [file join $out sim.vvp]
 set log [utfa_read [file join $out vvp.log]]

@@ -108,11 +108,13 @@ proc deck_leakage {inputs vdd} {
     return $c
 }
 
-# Control lines for one transient: input rises then falls; measure both output edges.
-# Key gG_S_L. Fields: d1 t1 d2 t2 (delays/transitions, s), e1 e2 (supply charge, C),
-# v1 v2 (output just before the fall and at the end), q1 q2 (input charge), w1 w2 (windows).
-proc deck_point {gi g si ci slew load vdd cmin} {
-    set in [dict get $g input]; set out [dict get $g output]
+# Control lines for one transient: input rises then falls, every output it toggles (the groups
+# GS, a list of {index group}, all of one input and side state) carries LOAD; measure both edges
+# of each. One line per group, key gG_S_L. Fields: d1 t1 d2 t2 (delays/transitions, s), e1 e2
+# (supply charge, C), v1 v2 (output just before the fall and at the end), q1 q2 (input charge),
+# w1 w2 (windows). One transient serves all the outputs an edge switches.
+proc deck_point {gs si ci slew load vdd cmin} {
+    set in [dict get [lindex $gs 0 1] input]
     set ramp [expr {$slew / 0.6 * 1e-9}]
     set half [expr {$ramp + [settle_ns $load $vdd] * 1e-9}]
     set td 0.1e-9
@@ -121,22 +123,12 @@ proc deck_point {gi g si ci slew load vdd cmin} {
     # checked against a 0.2 ps reference run: within 0.1 % on corner and centre points
     set edge [expr {max(0.1 * $ramp, (0.02 + 8.0 * $load) * 1e-9)}]
     set tmax [expr {max(1e-12, min(50e-12, $edge / 25.0))}]
-    set up [expr {[dict get $g sense] eq "positive_unate" ? "rise" : "fall"}]
-    set dn [expr {$up eq "rise" ? "fall" : "rise"}]
     set vh [expr {$vdd / 2.0}]; set v2 [expr {0.2 * $vdd}]; set v8 [expr {0.8 * $vdd}]
     set c {}
     lappend c "alter [src $in] dc = 0"
     lappend c "alter [src $in] pulse = \[ 0 $vdd [ngs_num $td] [ngs_num $ramp] [ngs_num $ramp] [ngs_num [expr {$half - $ramp}]] [ngs_num [expr {4 * $tstop}]] \]"
-    lappend c "alter cl_$out = [ngs_num [expr {$load * 1e-12}]]"
+    foreach ig $gs { lappend c "alter cl_[dict get [lindex $ig 1] output] = [ngs_num [expr {$load * 1e-12}]]" }
     lappend c "tran [ngs_num [expr {$tmax}]] [ngs_num $tstop] 0 [ngs_num $tmax]"
-    foreach {n edge_in edge_out from} [list 1 rise $up 0 2 fall $dn [ngs_num $t2]] {
-        lappend c "meas tran d$n trig v($in) val=$vh td=$from $edge_in=1 targ v($out) val=$vh td=$from $edge_out=1"
-        if {$edge_out eq "rise"} {
-            lappend c "meas tran t$n trig v($out) val=$v2 td=$from rise=1 targ v($out) val=$v8 td=$from rise=1"
-        } else {
-            lappend c "meas tran t$n trig v($out) val=$v8 td=$from fall=1 targ v($out) val=$v2 td=$from fall=1"
-        }
-    }
     set w1 [list [ngs_num $td] [ngs_num $t2]]; set w2 [list [ngs_num $t2] [ngs_num $tstop]]
     foreach {n w} [list 1 $w1 2 $w2] {
         lassign $w a b
@@ -144,12 +136,37 @@ proc deck_point {gi g si ci slew load vdd cmin} {
         lappend c "let e$n = p$n + b$n"
         lappend c "meas tran q$n integ i([src $in]) from=$a to=$b"
     }
-    lappend c "meas tran v1 find v($out) at=[ngs_num $t2]" "meas tran v2 find v($out) at=[ngs_num [expr {$tstop - 1e-12}]]"
     lappend c "let w1 = [lindex $w1 1] - [lindex $w1 0]" "let w2 = [lindex $w2 1] - [lindex $w2 0]"
-    lappend c "echo R g${gi}_${si}_$ci \$&d1 \$&t1 \$&d2 \$&t2 \$&e1 \$&e2 \$&v1 \$&v2 \$&q1 \$&q2 \$&w1 \$&w2"
+    foreach ig $gs {
+        lassign $ig gi g
+        set out [dict get $g output]
+        set up [expr {[dict get $g sense] eq "positive_unate" ? "rise" : "fall"}]
+        set dn [expr {$up eq "rise" ? "fall" : "rise"}]
+        foreach {n edge_in edge_out from} [list 1 rise $up 0 2 fall $dn [ngs_num $t2]] {
+            lappend c "meas tran d$n trig v($in) val=$vh td=$from $edge_in=1 targ v($out) val=$vh td=$from $edge_out=1"
+            if {$edge_out eq "rise"} {
+                lappend c "meas tran t$n trig v($out) val=$v2 td=$from rise=1 targ v($out) val=$v8 td=$from rise=1"
+            } else {
+                lappend c "meas tran t$n trig v($out) val=$v8 td=$from fall=1 targ v($out) val=$v2 td=$from fall=1"
+            }
+        }
+        lappend c "meas tran v1 find v($out) at=[ngs_num $t2]" "meas tran v2 find v($out) at=[ngs_num [expr {$tstop - 1e-12}]]"
+        lappend c "echo R g${gi}_${si}_$ci \$&d1 \$&t1 \$&d2 \$&t2 \$&e1 \$&e2 \$&v1 \$&v2 \$&q1 \$&q2 \$&w1 \$&w2"
+    }
     lappend c "destroy all"
-    lappend c "alter cl_$out = [ngs_num [expr {$cmin * 1e-12}]]"
+    foreach ig $gs { lappend c "alter cl_[dict get [lindex $ig 1] output] = [ngs_num [expr {$cmin * 1e-12}]]" }
     return $c
+}
+
+# The groups by stimulus (input and side state): {index group} lists, in group order.
+proc stimuli {groups} {
+    set st [dict create]
+    set gi 0
+    foreach g $groups {
+        dict lappend st [list [dict get $g input] [dict get $g side]] [list $gi $g]
+        incr gi
+    }
+    return [dict values $st]
 }
 
 # Side inputs of a group held at their state (a flat pulse is a constant).
@@ -210,16 +227,15 @@ proc main {argv} {
     # one deck: leakage, then every group x slew x load
     set ctl [list "set noaskquit"]
     lappend ctl {*}[deck_leakage $inputs $vdd]
-    set gi 0
-    foreach g $groups {
+    foreach gs [stimuli $groups] {
+        set g [lindex $gs 0 1]
         lappend ctl {*}[deck_side $g $vdd]
         for {set si 0} {$si < [llength $slews]} {incr si} {
             for {set ci 0} {$ci < [llength $loads]} {incr ci} {
-                lappend ctl {*}[deck_point $gi $g $si $ci [lindex $slews $si] [lindex $loads $ci] $vdd $cmin]
+                lappend ctl {*}[deck_point $gs $si $ci [lindex $slews $si] [lindex $loads $ci] $vdd $cmin]
             }
         }
         lappend ctl "alter [src [dict get $g input]] pulse = \[ 0 0 0 1e-09 1e-09 1e-09 2e-09 \]"
-        incr gi
     }
     set deck [deck_netlist $corner $cell $subckt $ports $inputs $outputs $vdd $cmin]
     append deck ".control\n[join $ctl \n]\n.endc\n.end\n"
@@ -269,9 +285,9 @@ proc main {argv} {
                     foreach p $outputs {
                         set f [dict get $functions $p]
                         if {[func_eval $f $sa] != [func_eval $f $sb]} { incr nsw }
+                        # every output the edge switches carries the point's load
                         if {![func_eval $f $sa] && [func_eval $f $sb]} {
-                            set cp [expr {$p eq $o ? $c : $cmin * 1e-12}]
-                            set eint [expr {$eint - $cp * $vdd * $vdd}]
+                            set eint [expr {$eint - $c * $vdd * $vdd}]
                         }
                     }
                     lappend en [expr {$eint / max(1, $nsw) * 1e12}]

@@ -47,6 +47,42 @@ proc utfa_cellsrc {cell} {
     return $d
 }
 
+# The cell list: the `CELLS += NAME` lines of the Makefile (MK), one cell a line, in order.
+proc utfa_cells {{mk ""}} {
+    if {$mk eq ""} { set mk [file join $::utfa::root Makefile] }
+    set cells {}; set n 0
+    foreach line [split [utfa_read $mk] \n] {
+        incr n
+        if {![regexp {^\s*CELLS\s*\+=\s*([^#]*)} $line -> name]} continue
+        set name [string trim $name]
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} { utfa_die "one cell name per `CELLS +=` line, not '$name'" $mk $n }
+        if {$name in $cells} { utfa_die "cell $name listed twice" $mk $n }
+        lappend cells $name
+    }
+    if {![llength $cells]} { utfa_die "no cell list: no `CELLS += CELL` line" $mk }
+    return $cells
+}
+
+# The entry for CELL of dict VAR that cells/CELL/CELL.KIND.tcl (or FILE) sets: KIND func is the
+# function (flow and tests), faults the planted-fault sites (tests). Errors name the file and line.
+proc utfa_celldata {cell kind var {file ""}} {
+    if {$file eq ""} { set file [file join [utfa_cellsrc $cell] $cell.$kind.tcl] }
+    if {![file exists $file]} { error "$file: missing (the $kind file of cell $cell)" }
+    set $var {}
+    if {[catch {source $file} err]} {
+        set at ""; regexp {\(file "[^"]*" line (\d+)\)} $::errorInfo -> at
+        error "$file[expr {$at eq "" ? "" : ":$at"}]: $err"
+    }
+    if {![dict exists [set $var] $cell]} { error "$file: sets no `$var $cell`" }
+    return [dict get [set $var] $cell]
+}
+
+# The function of CELL (inputs, outputs, functions, devices); bad input exits 2 naming the file.
+proc utfa_func {cell {file ""}} {
+    if {[catch {utfa_celldata $cell func cell_func $file} f]} { utfa_die $f }
+    return $f
+}
+
 # A HOME that exists: Magic segfaults without one. Never unset it.
 proc utfa_home {} {
     if {![info exists ::env(HOME)] || $::env(HOME) eq "" || ![file writable $::env(HOME)]} {

@@ -7,7 +7,8 @@
 # passed; 1 = one of these failed (printed); 2 = bad input.
 # Run by tclsh, this file resolves inputs and starts openroad on itself (env UTFA_ROUTE_CFG).
 # -relog LOG judges an existing openroad log instead of routing (writes route.rec in -out).
-# Utfa inputs: the committed tech/utfa_dh.lef, cells/utfa_ha_1/utfa_ha_1.lef and lib/ (tt).
+# Utfa inputs: the committed tech/utfa_dh.lef, cells/CELL/CELL.lef of every cell (-lef takes a
+# list) and lib/ (tt).
 set here [file dirname [file normalize [info script]]]
 source [file join $here blocklib.tcl]
 source [file join $here rowaudit.tcl]
@@ -131,17 +132,17 @@ set sc [file join $kit libs.ref sky130_fd_sc_hd]
 set tt [lindex [spec block signoff_corners] 0]
 set o [blk_opts [dict create -verilog $vdef -out [blk_dir $which $util] -threads 2 -aspect 1 -density "" -relog "" \
     -site [file join $::utfa::root tech utfa_dh.lef] \
-    -lef [file join $::utfa::root cells utfa_ha_1 utfa_ha_1.lef] \
+    -lef [blk_views lef] \
     -lib [file join $::utfa::root lib utfa__[spec corners $tt liberty].lib] \
     -sdc [file join $::utfa::build block utfa_mac4.sdc]] [lrange $argv 2 end]]
-foreach k {-verilog -site -lef -lib} { if {![file exists [dict get $o $k]]} { utfa_die "missing input" [dict get $o $k] } }
+foreach k {-verilog -site -lef -lib} { foreach f [dict get $o $k] { if {![file exists $f]} { utfa_die "missing input" $f } } }
 if {![file exists [dict get $o -sdc]]} { blk_run [file join $::utfa::build block sdc.log] tclsh [file join $here sdc.tcl] write -out [dict get $o -sdc] }
 set out [dict get $o -out]; file mkdir $out
 set cfg [dict create util $util aspect [dict get $o -aspect] density [dict get $o -density] \
     top $top out $out seed [spec block seed] audit [expr {$which eq "utfa"}] \
     verilog [dict get $o -verilog] sdc [dict get $o -sdc] \
     lefs [list [file join $sc techlef sky130_fd_sc_hd__nom.tlef] [file join $sc lef sky130_fd_sc_hd.lef] \
-              [dict get $o -site] [dict get $o -lef]] \
+              [dict get $o -site] {*}[dict get $o -lef]] \
     libs [list [file join $sc lib [spec corners $tt kit_liberty].lib] [dict get $o -lib]]]
 utfa_write [file join $out route.cfg] $cfg
 set ::env(UTFA_ROUTE_CFG) [file join $out route.cfg]

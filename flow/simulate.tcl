@@ -5,14 +5,6 @@
 # Usage: tclsh flow/simulate.tcl CELL ?-spice PATH? ?-corner C? ?-out DIR?
 source [file join [file dirname [info script]] common.tcl]
 
-proc cell_func {cell} {
-    set f [file join [utfa_cellsrc $cell] $cell.func.tcl]
-    if {![file exists $f]} { utfa_die "no function file" $f }
-    set cell_func {}
-    source $f
-    return [dict get $cell_func $cell]
-}
-
 # A walk over the input hypercube that takes every single-input edge in both directions
 # (an Euler circuit of the directed n-cube, by Hierholzer's method), from state 0.
 proc transition_walk {n} {
@@ -149,7 +141,7 @@ proc run_icarus {cell func walk out corner} {
 }
 
 proc simulate_cell {cell spice corner out} {
-    set func [cell_func $cell]
+    set func [utfa_func $cell]
     set walk [transition_walk [llength [dict get $func inputs]]]
     lassign [run_spice $cell $func $spice $corner $walk $out] vdd volts
     set model [run_icarus $cell $func $walk $out $corner]

@@ -8,8 +8,8 @@
 # - rise/fall order: where the bench's rise and fall differ by more than 30 %, the Liberty must
 #   order them the same way (a swapped rise/fall fails even where 15 % would not see it).
 # - internal energy 15 % or 1 fJ: short-circuit energy depends on the driver's edge shape, and
-#   the other outputs carry the datasheet load here but the minimum load in characterization
-#   (3 % seen); the states of a non-unate arc differ by several times, so min-for-max fails.
+#   an output the edge leaves alone carries the datasheet load here but the minimum load in
+#   characterization; the states of a non-unate arc differ by several times, so min-for-max fails.
 # - leakage 10 % or 1e-6 nW (1 fW, far above the gmin currents): the same DC operating point (gmin 1e-15, VPWR+VPB), only solver
 #   differences remain; states differ by ~45 %, so a min-for-max state fails.
 # - input capacitance: between 0.9 x the average and 1.1 x the largest over the input states.
@@ -251,36 +251,46 @@ proc ::vcheck::check_caps {lib res} {
 }
 
 # One arc re-simulated with an ideal ramp at the datasheet point (a table point): the first
-# group of the first output that has no `when` (a unate arc), cell and transition, both edges.
+# unate group of the first output, preferring one without `when`; a cell whose every arc has
+# several sensitizing states (a full adder) has only `when` groups, each one state.
 proc ::vcheck::check_resim {lib res} {
+    foreach whens {0 1} {
+        foreach {out pin} [outputs $lib] {
+            foreach tg [vlib::groups $pin timing] {
+                if {([vlib::attr $tg when] ne "") != $whens} continue
+                if {[vlib::attr $tg timing_sense] ni {positive_unate negative_unate}} continue
+                resim_group $lib $res $out $tg
+                return
+            }
+        }
+    }
+    row "resim" none - 0 "no unate arc to re-simulate"
+}
+
+# The resim rows of timing group TG of output OUT: cell and transition, both edges.
+proc ::vcheck::resim_group {lib res out tg} {
     set rel [spec tolerances arc_resim_rel]; set abs [spec tolerances arc_resim_abs_ns]
     set tu [dict get $lib units time]
     set slew [expr {[dict get $res meta slew] / $tu}]
     set load [expr {[dict get $res meta load] / [dict get $lib units cap]}]
-    foreach {out pin} [outputs $lib] {
-        foreach tg [vlib::groups $pin timing] {
-            if {[vlib::attr $tg when] ne ""} continue
-            set in [vlib::attr $tg related_pin]; set sense [vlib::attr $tg timing_sense]
-            if {$sense ni {positive_unate negative_unate}} continue
-            set cs [lmap c [cases $res $out $in i] { if {[dict get $c sense] eq $sense} { set c } else continue }]
-            foreach edge {rise fall} {
-                set ce [lmap c $cs { if {[dict get $c odir] eq $edge} { set c } else continue }]
-                if {![llength $ce]} { row "resim (ideal ramp) cell_$edge $in->$out" $sense none 0 "no such bench edge"; continue }
-                foreach kind [list cell_$edge ${edge}_transition] key {delay trans} {
-                    set t [vlib::table $lib [lindex [vlib::groups $tg $kind] 0]]
-                    if {![on_axis [dict get $t x] $slew] || ![on_axis [dict get $t y] $load]} {
-                        row "resim $kind $in->$out" off-grid - 0 "datasheet point is not a table point"
-                        continue
-                    }
-                    set lv [expr {[vlib::lookup $t $slew $load] * $tu}]
-                    set bv [tcl::mathfunc::max {*}[lmap c $ce { dict get $c $key }]]
-                    row "resim (ideal ramp) $kind $in->$out" $lv $bv [near $lv $bv $rel $abs] "ns, table point"
-                }
+    set in [vlib::attr $tg related_pin]; set sense [vlib::attr $tg timing_sense]; set when [vlib::attr $tg when]
+    set name "$in->$out[expr {$when eq "" ? "" : " when $when"}]"
+    set cs [lmap c [cases $res $out $in i] {
+        if {[dict get $c sense] eq $sense && [covers $when [dict get $c side] $in]} { set c } else continue }]
+    foreach edge {rise fall} {
+        set ce [lmap c $cs { if {[dict get $c odir] eq $edge} { set c } else continue }]
+        if {![llength $ce]} { row "resim (ideal ramp) cell_$edge $name" $sense none 0 "no such bench edge"; continue }
+        foreach kind [list cell_$edge ${edge}_transition] key {delay trans} {
+            set t [vlib::table $lib [lindex [vlib::groups $tg $kind] 0]]
+            if {![on_axis [dict get $t x] $slew] || ![on_axis [dict get $t y] $load]} {
+                row "resim $kind $name" off-grid - 0 "datasheet point is not a table point"
+                continue
             }
-            return
+            set lv [expr {[vlib::lookup $t $slew $load] * $tu}]
+            set bv [tcl::mathfunc::max {*}[lmap c $ce { dict get $c $key }]]
+            row "resim (ideal ramp) $kind $name" $lv $bv [near $lv $bv $rel $abs] "ns, table point"
         }
     }
-    row "resim" none - 0 "no unate arc without when to re-simulate"
 }
 
 proc ::vcheck::on_axis {axis x} {

@@ -110,24 +110,24 @@ library ("utfa__ss_n40C_1v60") {
                 rise_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.00927296, 0.00930576, 0.0093673, 0.00946393, 0.00956691, 0.00970848, 0.00959359", \
-                        "0.00925472, 0.00928696, 0.00934938, 0.00944201, 0.00953667, 0.00958928, 0.00945519", \
-                        "0.00919232, 0.00922368, 0.00928322, 0.00937361, 0.00945507, 0.00946688, 0.00947199", \
-                        "0.0089928, 0.00901992, 0.0090709, 0.00915241, 0.00926091, 0.00939728, 0.00933439", \
-                        "0.00873616, 0.00875928, 0.00880249, 0.00887489, 0.00896547, 0.00910848, 0.00905919", \
-                        "0.00852304, 0.0085428, 0.00857985, 0.00864129, 0.00873139, 0.00881648, 0.00931599", \
-                        "0.00834208, 0.00836071, 0.00839649, 0.00844753, 0.00852315, 0.00862367, 0.00868159");
+                    values ("0.00927296, 0.00934336, 0.00946778, 0.00963057, 0.00976987, 0.00990768, 0.0101176", \
+                        "0.00925472, 0.00932448, 0.00944978, 0.00960985, 0.00974099, 0.00978608, 0.00997679", \
+                        "0.00919232, 0.00926064, 0.00938258, 0.00953969, 0.00967115, 0.00973488, 0.00990079", \
+                        "0.0089928, 0.00905608, 0.00916762, 0.00931481, 0.00946195, 0.00961008, 0.00957599", \
+                        "0.00873616, 0.0087952, 0.00889921, 0.00903841, 0.00918227, 0.00927088, 0.00928879", \
+                        "0.00852304, 0.0085792, 0.00867465, 0.00880305, 0.00893763, 0.00904368, 0.00905599", \
+                        "0.00834208, 0.00840039, 0.00849769, 0.00861369, 0.00873955, 0.00886367, 0.00904319");
                 }
                 fall_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0124533, 0.012489, 0.0125639, 0.0126098, 0.0125398, 0.0126288, 0.012559", \
-                        "0.0124274, 0.0124655, 0.0125328, 0.012583, 0.0125447, 0.0125944, 0.0126898", \
-                        "0.0123638, 0.0123997, 0.012463, 0.0125154, 0.0125449, 0.012547, 0.0125418", \
-                        "0.01228, 0.0123144, 0.0123711, 0.0124242, 0.0124484, 0.0124754, 0.0124538", \
-                        "0.012177, 0.0122057, 0.012255, 0.0123098, 0.0123374, 0.0123194, 0.0124236", \
-                        "0.0120594, 0.0120864, 0.0121294, 0.012185, 0.0122295, 0.0122258, 0.0120862", \
-                        "0.0119357, 0.0119764, 0.0120072, 0.0120538, 0.0121125, 0.0121406, 0.012252");
+                    values ("0.0124533, 0.0125181, 0.012647, 0.0127743, 0.012786, 0.0129221, 0.012824", \
+                        "0.0124274, 0.0124946, 0.0126159, 0.0127477, 0.0127882, 0.0128813, 0.0129112", \
+                        "0.0123638, 0.0124287, 0.0125463, 0.0126804, 0.012789, 0.0127997, 0.0127424", \
+                        "0.01228, 0.0123435, 0.0124545, 0.0125893, 0.0126921, 0.0127557, 0.0126576", \
+                        "0.012177, 0.0122346, 0.0123382, 0.0124739, 0.0125835, 0.0126109, 0.0126", \
+                        "0.0120594, 0.0121149, 0.0122106, 0.0123449, 0.0124676, 0.0125197, 0.0125056", \
+                        "0.0119357, 0.0119994, 0.0120795, 0.0122053, 0.0123444, 0.0124317, 0.0125728");
                 }
             }
             internal_power () {
@@ -135,24 +135,24 @@ library ("utfa__ss_n40C_1v60") {
                 rise_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.00986344, 0.00989704, 0.0099601, 0.0100682, 0.010127, 0.0102597, 0.0102896", \
-                        "0.0098556, 0.00988776, 0.0099469, 0.0100348, 0.0101392, 0.0102861, 0.0100424", \
-                        "0.00981104, 0.00984288, 0.0099041, 0.00999673, 0.0100913, 0.0101525, 0.00999599", \
-                        "0.00961864, 0.00964768, 0.00970322, 0.00979201, 0.00988827, 0.0100413, 0.00972239", \
-                        "0.00935376, 0.00937888, 0.00942609, 0.00950465, 0.00959355, 0.00972368, 0.00961519", \
-                        "0.00913624, 0.00915744, 0.00919705, 0.00926353, 0.00936363, 0.00944768, 0.00992479", \
-                        "0.00896824, 0.00898511, 0.00900921, 0.00905857, 0.00913619, 0.00919727, 0.00937919");
+                    values ("0.00986344, 0.00993512, 0.0100619, 0.0102379, 0.0103474, 0.0104309, 0.01074", \
+                        "0.0098556, 0.00992568, 0.0100487, 0.0102044, 0.0103505, 0.0104389, 0.010592", \
+                        "0.00981104, 0.00988024, 0.0100046, 0.0101641, 0.0103019, 0.0103685, 0.010432", \
+                        "0.00961864, 0.00968408, 0.0098005, 0.00995489, 0.0101034, 0.0102821, 0.010048", \
+                        "0.00935376, 0.00941496, 0.00952345, 0.00966881, 0.00981027, 0.00988528, 0.00983919", \
+                        "0.00913624, 0.00919392, 0.00929281, 0.00942665, 0.00956739, 0.00966608, 0.00964239", \
+                        "0.00896824, 0.00902519, 0.00910745, 0.00923193, 0.00936115, 0.00948447, 0.00971679");
                 }
                 fall_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0134529, 0.013491, 0.0135752, 0.0136534, 0.0136013, 0.0137969, 0.0136068", \
-                        "0.0134396, 0.0134795, 0.0135552, 0.013632, 0.0136496, 0.0136814, 0.0137123", \
-                        "0.013417, 0.0134554, 0.0135278, 0.0136058, 0.0136682, 0.0136351, 0.0135084", \
-                        "0.013392, 0.0134293, 0.0134962, 0.0135718, 0.0136312, 0.0136408, 0.0137102", \
-                        "0.0133958, 0.0134277, 0.0134856, 0.013559, 0.0136147, 0.0136258, 0.0135277", \
-                        "0.0133737, 0.0134008, 0.0134493, 0.0135201, 0.0135945, 0.0136054, 0.0135998", \
-                        "0.0133115, 0.0133203, 0.0133652, 0.0134414, 0.0135162, 0.0135643, 0.0137765");
+                    values ("0.0134529, 0.0135168, 0.0136468, 0.0137897, 0.013798, 0.0140173, 0.013984", \
+                        "0.0134396, 0.0135054, 0.0136272, 0.0137692, 0.0138471, 0.0139525, 0.0141224", \
+                        "0.013417, 0.0134812, 0.0136001, 0.013744, 0.0138688, 0.0138949, 0.01404", \
+                        "0.013392, 0.0134552, 0.0135688, 0.0137109, 0.0138315, 0.0138909, 0.013848", \
+                        "0.0133958, 0.0134538, 0.0135587, 0.0136996, 0.0138228, 0.0139061, 0.0139048", \
+                        "0.0133737, 0.013427, 0.0135227, 0.0136615, 0.0138039, 0.0138637, 0.013956", \
+                        "0.0133115, 0.0133489, 0.0134388, 0.0135805, 0.0137318, 0.0138469, 0.0139632");
                 }
             }
             timing () {
@@ -162,46 +162,46 @@ library ("utfa__ss_n40C_1v60") {
                 cell_rise ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.128356, 0.141374, 0.17327, 0.252789, 0.454321, 0.972949, 2.32243", \
-                        "0.13385, 0.14687, 0.178775, 0.258376, 0.460141, 0.977514, 2.32799", \
-                        "0.146747, 0.159755, 0.191613, 0.271163, 0.473142, 0.99119, 2.33844", \
-                        "0.176828, 0.189755, 0.22145, 0.30082, 0.502971, 1.02189, 2.37039", \
-                        "0.24201, 0.255117, 0.286862, 0.366074, 0.568215, 1.08775, 2.43704", \
-                        "0.350793, 0.364426, 0.397002, 0.477217, 0.680053, 1.19957, 2.55108", \
-                        "0.525419, 0.540414, 0.574579, 0.655374, 0.858545, 1.37966, 2.73094");
+                    values ("0.128356, 0.141372, 0.173264, 0.252842, 0.454233, 0.972941, 2.32243", \
+                        "0.13385, 0.146869, 0.178768, 0.258429, 0.460054, 0.977506, 2.32799", \
+                        "0.146747, 0.159754, 0.191606, 0.271217, 0.473054, 0.991181, 2.33845", \
+                        "0.176828, 0.189754, 0.221443, 0.300884, 0.502883, 1.02189, 2.37039", \
+                        "0.24201, 0.255115, 0.286855, 0.366151, 0.568124, 1.08774, 2.43704", \
+                        "0.350793, 0.364424, 0.396994, 0.477307, 0.679973, 1.19957, 2.55109", \
+                        "0.525419, 0.540412, 0.574568, 0.655465, 0.85845, 1.37967, 2.73096");
                 }
                 rise_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0445036, 0.0593369, 0.0984847, 0.202382, 0.471428, 1.17425, 3.01062", \
-                        "0.0445048, 0.0593359, 0.0984886, 0.202391, 0.471432, 1.17424, 3.01068", \
-                        "0.044505, 0.0593385, 0.0984966, 0.202387, 0.471419, 1.17426, 3.01061", \
-                        "0.0445593, 0.0593957, 0.0985291, 0.202377, 0.471393, 1.17425, 3.01067", \
-                        "0.0459214, 0.0605202, 0.0991026, 0.202447, 0.471348, 1.17425, 3.01067", \
-                        "0.0491929, 0.0636642, 0.102033, 0.205248, 0.472575, 1.17425, 3.01064", \
-                        "0.0578624, 0.071322, 0.10772, 0.207775, 0.474983, 1.17637, 3.01061");
+                    values ("0.0445036, 0.059336, 0.0984771, 0.202305, 0.471411, 1.17426, 3.01062", \
+                        "0.0445048, 0.0593349, 0.0984808, 0.202316, 0.471417, 1.17425, 3.01068", \
+                        "0.044505, 0.0593375, 0.0984891, 0.202311, 0.471402, 1.17427, 3.01061", \
+                        "0.0445593, 0.0593945, 0.0985227, 0.202297, 0.471369, 1.17426, 3.01067", \
+                        "0.0459214, 0.060519, 0.0990982, 0.202363, 0.471316, 1.17426, 3.01067", \
+                        "0.0491929, 0.0636625, 0.102027, 0.205167, 0.472548, 1.17427, 3.01064", \
+                        "0.0578624, 0.071319, 0.107711, 0.207689, 0.474958, 1.17638, 3.01061");
                 }
                 cell_fall ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.151783, 0.159035, 0.174143, 0.204431, 0.268623, 0.419612, 0.808241", \
-                        "0.158662, 0.165924, 0.181064, 0.211458, 0.275432, 0.425288, 0.815125", \
-                        "0.175158, 0.182416, 0.197564, 0.228017, 0.2922, 0.441949, 0.826554", \
-                        "0.215327, 0.222562, 0.237691, 0.268176, 0.332503, 0.483137, 0.86913", \
-                        "0.310942, 0.318141, 0.333256, 0.363814, 0.42829, 0.579187, 0.967767", \
-                        "0.530645, 0.538314, 0.554108, 0.585246, 0.650082, 0.801069, 1.1889", \
-                        "0.967792, 0.978323, 0.999374, 1.03789, 1.10911, 1.26242, 1.65132");
+                    values ("0.151783, 0.159035, 0.174142, 0.204419, 0.268669, 0.419642, 0.808258", \
+                        "0.158662, 0.165924, 0.181063, 0.211446, 0.275478, 0.425317, 0.815146", \
+                        "0.175158, 0.182416, 0.197562, 0.228004, 0.292245, 0.441983, 0.826571", \
+                        "0.215327, 0.222561, 0.23769, 0.268164, 0.332548, 0.483165, 0.869152", \
+                        "0.310942, 0.318141, 0.333255, 0.363801, 0.428335, 0.579215, 0.967784", \
+                        "0.530645, 0.538314, 0.554107, 0.585233, 0.650128, 0.801096, 1.18892", \
+                        "0.967792, 0.978323, 0.999373, 1.03787, 1.10917, 1.26246, 1.65135");
                 }
                 fall_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0267014, 0.0317564, 0.0435969, 0.0716104, 0.140463, 0.327044, 0.8306", \
-                        "0.0267043, 0.0317524, 0.0435855, 0.0715937, 0.140546, 0.326991, 0.830334", \
-                        "0.0267098, 0.0317612, 0.0435996, 0.0716005, 0.140546, 0.327032, 0.830526", \
-                        "0.0267419, 0.0318084, 0.0436416, 0.0716212, 0.140499, 0.32708, 0.830717", \
-                        "0.0269147, 0.0320063, 0.0438135, 0.0717213, 0.140545, 0.326995, 0.830351", \
-                        "0.030033, 0.0349164, 0.046108, 0.0730235, 0.140991, 0.327128, 0.830355", \
-                        "0.0446446, 0.0505253, 0.0629945, 0.0894846, 0.151756, 0.330594, 0.83084");
+                    values ("0.0267014, 0.0317562, 0.0435932, 0.0716097, 0.140545, 0.327026, 0.830583", \
+                        "0.0267043, 0.0317522, 0.0435819, 0.0715929, 0.140631, 0.326972, 0.830318", \
+                        "0.0267098, 0.031761, 0.0435962, 0.0715997, 0.140631, 0.327014, 0.830507", \
+                        "0.0267419, 0.0318082, 0.0436382, 0.0716202, 0.140583, 0.327063, 0.830702", \
+                        "0.0269147, 0.0320061, 0.04381, 0.0717202, 0.140629, 0.326975, 0.830333", \
+                        "0.030033, 0.0349161, 0.0461041, 0.0730229, 0.141076, 0.327109, 0.83034", \
+                        "0.0446446, 0.050525, 0.0629875, 0.0894884, 0.151858, 0.330572, 0.830829");
                 }
             }
             timing () {
@@ -211,46 +211,46 @@ library ("utfa__ss_n40C_1v60") {
                 cell_rise ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.135138, 0.14816, 0.180079, 0.259701, 0.461319, 0.979942, 2.33006", \
-                        "0.141132, 0.154153, 0.186071, 0.265748, 0.46736, 0.985076, 2.33455", \
-                        "0.153697, 0.166714, 0.198614, 0.278267, 0.480395, 0.999684, 2.34426", \
-                        "0.181307, 0.194273, 0.226056, 0.305566, 0.507764, 1.0267, 2.37563", \
-                        "0.241949, 0.255023, 0.286791, 0.366112, 0.568306, 1.08764, 2.43781", \
-                        "0.352945, 0.366605, 0.399193, 0.479231, 0.681769, 1.20122, 2.55219", \
-                        "0.541149, 0.556106, 0.590353, 0.671331, 0.874351, 1.39474, 2.74579");
+                    values ("0.135138, 0.148158, 0.180072, 0.259751, 0.461232, 0.979933, 2.33006", \
+                        "0.141132, 0.154152, 0.186064, 0.265798, 0.467273, 0.985066, 2.33455", \
+                        "0.153697, 0.166713, 0.198607, 0.278318, 0.480308, 0.999676, 2.34426", \
+                        "0.181307, 0.194272, 0.226049, 0.305629, 0.507676, 1.02669, 2.37563", \
+                        "0.241949, 0.255022, 0.286784, 0.366191, 0.568215, 1.08763, 2.43781", \
+                        "0.352945, 0.366603, 0.399186, 0.479322, 0.681689, 1.20122, 2.5522", \
+                        "0.541149, 0.556104, 0.590343, 0.671421, 0.874261, 1.39474, 2.74581");
                 }
                 rise_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0445049, 0.059336, 0.0984927, 0.202386, 0.471428, 1.17423, 3.0106", \
-                        "0.0445048, 0.059336, 0.0984874, 0.202398, 0.471443, 1.17426, 3.0107", \
-                        "0.0445041, 0.0593354, 0.0984947, 0.202393, 0.471422, 1.17422, 3.0106", \
-                        "0.0445309, 0.059366, 0.0985119, 0.202371, 0.471401, 1.17423, 3.01064", \
-                        "0.045593, 0.0602267, 0.0989387, 0.202412, 0.471341, 1.17425, 3.01067", \
-                        "0.048802, 0.0633139, 0.101705, 0.204451, 0.472063, 1.17425, 3.01064", \
-                        "0.0562574, 0.0702179, 0.106868, 0.207321, 0.474067, 1.17547, 3.01066");
+                    values ("0.0445049, 0.059335, 0.0984848, 0.202313, 0.471414, 1.17425, 3.0106", \
+                        "0.0445048, 0.059335, 0.0984792, 0.202324, 0.471429, 1.17427, 3.0107", \
+                        "0.0445041, 0.0593345, 0.0984867, 0.202318, 0.471406, 1.17423, 3.0106", \
+                        "0.0445309, 0.0593648, 0.0985051, 0.202292, 0.471378, 1.17425, 3.01064", \
+                        "0.045593, 0.0602255, 0.0989345, 0.202328, 0.471307, 1.17426, 3.01067", \
+                        "0.048802, 0.0633121, 0.1017, 0.20437, 0.472034, 1.17426, 3.01065", \
+                        "0.0562574, 0.0702158, 0.10686, 0.207243, 0.474045, 1.17548, 3.01067");
                 }
                 cell_fall ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.171679, 0.178983, 0.194196, 0.224647, 0.288796, 0.440197, 0.829545", \
-                        "0.178654, 0.185966, 0.201211, 0.231777, 0.296039, 0.446, 0.83562", \
-                        "0.19557, 0.202883, 0.218137, 0.248762, 0.31327, 0.463304, 0.848032", \
-                        "0.236166, 0.243468, 0.25871, 0.289361, 0.354014, 0.505061, 0.890723", \
-                        "0.332007, 0.339274, 0.354484, 0.385164, 0.44996, 0.601206, 0.989787", \
-                        "0.554289, 0.561692, 0.577048, 0.60792, 0.672924, 0.824315, 1.21195", \
-                        "1.00862, 1.01855, 1.03843, 1.07528, 1.14531, 1.29851, 1.68837");
+                    values ("0.171679, 0.178983, 0.194196, 0.224636, 0.288842, 0.440233, 0.829574", \
+                        "0.178654, 0.185966, 0.20121, 0.231766, 0.296083, 0.446035, 0.835643", \
+                        "0.19557, 0.202883, 0.218136, 0.24875, 0.313312, 0.463334, 0.848054", \
+                        "0.236166, 0.243468, 0.25871, 0.28935, 0.354055, 0.505092, 0.89074", \
+                        "0.332007, 0.339274, 0.354483, 0.385154, 0.45, 0.601236, 0.989809", \
+                        "0.554289, 0.561692, 0.577047, 0.607911, 0.672963, 0.824344, 1.21198", \
+                        "1.00862, 1.01855, 1.03843, 1.07527, 1.14536, 1.29855, 1.6884");
                 }
                 fall_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0272103, 0.0322411, 0.044011, 0.0720015, 0.141078, 0.327589, 0.83107", \
-                        "0.0272113, 0.0322424, 0.0440058, 0.0719957, 0.14102, 0.327536, 0.83111", \
-                        "0.0272138, 0.0322451, 0.0440103, 0.0719993, 0.141038, 0.327654, 0.83098", \
-                        "0.0272255, 0.0322641, 0.0440254, 0.0719942, 0.141103, 0.327714, 0.830694", \
-                        "0.0273355, 0.0323949, 0.0441457, 0.0720472, 0.141147, 0.327603, 0.831139", \
-                        "0.028661, 0.0335266, 0.0449891, 0.0725028, 0.141284, 0.327786, 0.831148", \
-                        "0.0418383, 0.0472184, 0.0592897, 0.0858612, 0.149832, 0.330419, 0.831281");
+                    values ("0.0272103, 0.0322409, 0.0440078, 0.0719987, 0.141163, 0.327573, 0.831055", \
+                        "0.0272113, 0.0322423, 0.0440027, 0.0719926, 0.141108, 0.327519, 0.831092", \
+                        "0.0272138, 0.032245, 0.0440072, 0.0719955, 0.141126, 0.327641, 0.830966", \
+                        "0.0272255, 0.0322639, 0.0440225, 0.07199, 0.141188, 0.3277, 0.830675", \
+                        "0.0273355, 0.0323947, 0.0441432, 0.0720417, 0.141232, 0.327591, 0.831124", \
+                        "0.028661, 0.0335265, 0.0449867, 0.0724966, 0.141371, 0.327773, 0.831133", \
+                        "0.0418383, 0.0472182, 0.059285, 0.0858558, 0.14993, 0.330406, 0.831267");
                 }
             }
         }
@@ -293,24 +293,24 @@ library ("utfa__ss_n40C_1v60") {
                 rise_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0124533, 0.0124771, 0.0125419, 0.0126126, 0.012591, 0.0126949, 0.0127224", \
-                        "0.0124274, 0.0124531, 0.0125089, 0.0125817, 0.0125952, 0.0126541, 0.0127016", \
-                        "0.0123638, 0.0123881, 0.0124403, 0.0125123, 0.0125968, 0.0125677, 0.0127688", \
-                        "0.01228, 0.0123058, 0.0123552, 0.0124275, 0.0125011, 0.0125941, 0.012404", \
-                        "0.012177, 0.0122031, 0.0122517, 0.0123219, 0.0123834, 0.0123821, 0.0122888", \
-                        "0.0120594, 0.0120857, 0.0121326, 0.0121995, 0.0122539, 0.0122869, 0.012096", \
-                        "0.0119357, 0.0119776, 0.0120168, 0.0120719, 0.0121407, 0.0122085, 0.0122144");
+                    values ("0.0124533, 0.0125181, 0.012647, 0.0127743, 0.012786, 0.0129221, 0.012824", \
+                        "0.0124274, 0.0124946, 0.0126159, 0.0127477, 0.0127882, 0.0128813, 0.0129112", \
+                        "0.0123638, 0.0124287, 0.0125463, 0.0126804, 0.012789, 0.0127997, 0.0127424", \
+                        "0.01228, 0.0123435, 0.0124545, 0.0125893, 0.0126921, 0.0127557, 0.0126576", \
+                        "0.012177, 0.0122346, 0.0123382, 0.0124739, 0.0125835, 0.0126109, 0.0126", \
+                        "0.0120594, 0.0121149, 0.0122106, 0.0123449, 0.0124676, 0.0125197, 0.0125056", \
+                        "0.0119357, 0.0119994, 0.0120795, 0.0122053, 0.0123444, 0.0124317, 0.0125728");
                 }
                 fall_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.00927296, 0.00931464, 0.0093844, 0.00947, 0.00954368, 0.0096444, 0.00969599", \
-                        "0.00925472, 0.00929584, 0.00936672, 0.00944856, 0.0095116, 0.00953088, 0.00955175", \
-                        "0.00919232, 0.00923264, 0.00930288, 0.00938496, 0.00944808, 0.00947912, 0.00950247", \
-                        "0.0089928, 0.00903224, 0.0091004, 0.00918184, 0.009252, 0.00932192, 0.00919335", \
-                        "0.00873616, 0.0087752, 0.00884296, 0.00892552, 0.00899512, 0.00901336, 0.00894839", \
-                        "0.00852304, 0.008562, 0.00862704, 0.00870824, 0.00877552, 0.0088092, 0.00877455", \
-                        "0.00834208, 0.00838752, 0.00845288, 0.00853392, 0.00860336, 0.00865903, 0.00877599");
+                    values ("0.00927296, 0.00934336, 0.00946778, 0.00963057, 0.00976987, 0.00990768, 0.0101176", \
+                        "0.00925472, 0.00932448, 0.00944978, 0.00960985, 0.00974099, 0.00978608, 0.00997679", \
+                        "0.00919232, 0.00926064, 0.00938258, 0.00953969, 0.00967115, 0.00973488, 0.00990079", \
+                        "0.0089928, 0.00905608, 0.00916762, 0.00931481, 0.00946195, 0.00961008, 0.00957599", \
+                        "0.00873616, 0.0087952, 0.00889921, 0.00903841, 0.00918227, 0.00927088, 0.00928879", \
+                        "0.00852304, 0.0085792, 0.00867465, 0.00880305, 0.00893763, 0.00904368, 0.00905599", \
+                        "0.00834208, 0.00840039, 0.00849769, 0.00861369, 0.00873955, 0.00886367, 0.00904319");
                 }
             }
             internal_power () {
@@ -345,24 +345,24 @@ library ("utfa__ss_n40C_1v60") {
                 rise_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0134529, 0.0134785, 0.0135435, 0.0136221, 0.0135944, 0.0138349, 0.0141472", \
-                        "0.0134396, 0.0134666, 0.0135228, 0.0135985, 0.0136492, 0.0137093, 0.0141312", \
-                        "0.013417, 0.0134429, 0.013496, 0.0135712, 0.0136577, 0.0137229, 0.0140376", \
-                        "0.013392, 0.0134184, 0.0134692, 0.0135426, 0.013627, 0.0136525, 0.0137752", \
-                        "0.0133958, 0.0134226, 0.0134721, 0.0135453, 0.0136127, 0.0136541, 0.0135472", \
-                        "0.0133737, 0.0134012, 0.0134493, 0.0135206, 0.0136009, 0.0135813, 0.0136288", \
-                        "0.0133115, 0.0133312, 0.0133743, 0.0134464, 0.0135339, 0.0135845, 0.0135688");
+                    values ("0.0134529, 0.0135168, 0.0136468, 0.0137897, 0.013798, 0.0140173, 0.013984", \
+                        "0.0134396, 0.0135054, 0.0136272, 0.0137692, 0.0138471, 0.0139525, 0.0141224", \
+                        "0.013417, 0.0134812, 0.0136001, 0.013744, 0.0138688, 0.0138949, 0.01404", \
+                        "0.013392, 0.0134552, 0.0135688, 0.0137109, 0.0138315, 0.0138909, 0.013848", \
+                        "0.0133958, 0.0134538, 0.0135587, 0.0136996, 0.0138228, 0.0139061, 0.0139048", \
+                        "0.0133737, 0.013427, 0.0135227, 0.0136615, 0.0138039, 0.0138637, 0.013956", \
+                        "0.0133115, 0.0133489, 0.0134388, 0.0135805, 0.0137318, 0.0138469, 0.0139632");
                 }
                 fall_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.00986344, 0.00990664, 0.00997848, 0.0100749, 0.0101197, 0.0101707, 0.0103326", \
-                        "0.0098556, 0.00989704, 0.00996496, 0.0100405, 0.0101186, 0.0101704, 0.0101752", \
-                        "0.00981104, 0.00985176, 0.00992264, 0.0100033, 0.0100705, 0.0101167, 0.0100795", \
-                        "0.00961864, 0.00965832, 0.00972696, 0.00980904, 0.00988232, 0.0099908, 0.00966863", \
-                        "0.00935376, 0.00939288, 0.0094612, 0.00954368, 0.00960768, 0.00961792, 0.00948279", \
-                        "0.00913624, 0.00917512, 0.00924088, 0.00932224, 0.00938968, 0.00941472, 0.00933063", \
-                        "0.00896824, 0.00900696, 0.0090672, 0.0091448, 0.00921272, 0.00926223, 0.00946647");
+                    values ("0.00986344, 0.00993512, 0.0100619, 0.0102379, 0.0103474, 0.0104309, 0.01074", \
+                        "0.0098556, 0.00992568, 0.0100487, 0.0102044, 0.0103505, 0.0104389, 0.010592", \
+                        "0.00981104, 0.00988024, 0.0100046, 0.0101641, 0.0103019, 0.0103685, 0.010432", \
+                        "0.00961864, 0.00968408, 0.0098005, 0.00995489, 0.0101034, 0.0102821, 0.010048", \
+                        "0.00935376, 0.00941496, 0.00952345, 0.00966881, 0.00981027, 0.00988528, 0.00983919", \
+                        "0.00913624, 0.00919392, 0.00929281, 0.00942665, 0.00956739, 0.00966608, 0.00964239", \
+                        "0.00896824, 0.00902519, 0.00910745, 0.00923193, 0.00936115, 0.00948447, 0.00971679");
                 }
             }
             timing () {
@@ -425,46 +425,46 @@ library ("utfa__ss_n40C_1v60") {
                 cell_rise ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.265508, 0.278259, 0.309519, 0.387805, 0.588428, 1.10788, 2.45912", \
-                        "0.272518, 0.285272, 0.31655, 0.394931, 0.595319, 1.11358, 2.46788", \
-                        "0.289178, 0.301931, 0.333212, 0.411629, 0.612212, 1.13015, 2.47878", \
-                        "0.329481, 0.342229, 0.373502, 0.451917, 0.652581, 1.17154, 2.5209", \
-                        "0.425147, 0.437888, 0.469144, 0.547528, 0.748184, 1.26738, 2.6201", \
-                        "0.646835, 0.659561, 0.690774, 0.769089, 0.969715, 1.48875, 2.83809", \
-                        "1.10288, 1.11565, 1.14679, 1.22489, 1.42547, 1.9448, 3.29598");
+                    values ("0.265508, 0.277389, 0.307245, 0.384082, 0.583833, 1.10281, 2.45475", \
+                        "0.272518, 0.284403, 0.314278, 0.391212, 0.590742, 1.10857, 2.46251", \
+                        "0.289178, 0.301056, 0.330928, 0.407891, 0.607616, 1.12512, 2.47445", \
+                        "0.329481, 0.341353, 0.371213, 0.448159, 0.647952, 1.16645, 2.51505", \
+                        "0.425147, 0.43702, 0.466864, 0.54377, 0.743546, 1.26229, 2.61604", \
+                        "0.646835, 0.658589, 0.688227, 0.764918, 0.964566, 1.48295, 2.83187", \
+                        "1.10288, 1.11386, 1.14171, 1.21648, 1.41512, 1.93363, 3.28405");
                 }
                 rise_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0425429, 0.0571899, 0.0958694, 0.198662, 0.46882, 1.17356, 3.01005", \
-                        "0.0425427, 0.0571854, 0.0958684, 0.198662, 0.468815, 1.17357, 3.00999", \
-                        "0.0425398, 0.0571848, 0.0958631, 0.198663, 0.468827, 1.17356, 3.01001", \
-                        "0.0425393, 0.0571828, 0.0958659, 0.198663, 0.468834, 1.17353, 3.00999", \
-                        "0.0425583, 0.0571947, 0.0958629, 0.198658, 0.468826, 1.17356, 3.00999", \
-                        "0.04266, 0.0573004, 0.09592, 0.198674, 0.468816, 1.17354, 3.00998", \
-                        "0.0435787, 0.0582307, 0.0963968, 0.198689, 0.468788, 1.17355, 3.00995");
+                    values ("0.0425429, 0.0572161, 0.0959308, 0.198731, 0.468875, 1.17358, 3.01003", \
+                        "0.0425427, 0.0572141, 0.0959292, 0.198732, 0.468877, 1.17358, 3.00995", \
+                        "0.0425398, 0.0572121, 0.0959228, 0.198732, 0.468876, 1.17358, 3.01004", \
+                        "0.0425393, 0.0572065, 0.0959242, 0.198732, 0.468869, 1.17358, 3.00995", \
+                        "0.0425583, 0.0572147, 0.0959273, 0.198728, 0.468858, 1.17358, 3.00995", \
+                        "0.04266, 0.057316, 0.0959584, 0.198744, 0.468881, 1.17358, 3.01003", \
+                        "0.0435787, 0.0581706, 0.0963791, 0.198726, 0.468818, 1.17356, 3.00997");
                 }
                 cell_fall ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.24884, 0.255347, 0.268971, 0.296705, 0.357334, 0.508278, 0.897906", \
-                        "0.254474, 0.260983, 0.274622, 0.302426, 0.363244, 0.512429, 0.904206", \
-                        "0.266961, 0.273462, 0.287096, 0.314923, 0.375872, 0.525622, 0.913065", \
-                        "0.294704, 0.301199, 0.314821, 0.34265, 0.403686, 0.55408, 0.942633", \
-                        "0.357508, 0.364008, 0.377638, 0.405489, 0.466574, 0.617281, 1.00687", \
-                        "0.467147, 0.473643, 0.487246, 0.51502, 0.57599, 0.726709, 1.11884", \
-                        "0.647684, 0.654201, 0.667847, 0.695797, 0.756766, 0.906887, 1.29495");
+                    values ("0.24884, 0.254883, 0.266979, 0.29329, 0.353084, 0.503612, 0.893222", \
+                        "0.254474, 0.260519, 0.272632, 0.299011, 0.358982, 0.507798, 0.899404", \
+                        "0.266961, 0.272993, 0.285101, 0.311507, 0.371623, 0.520954, 0.90839", \
+                        "0.294704, 0.300702, 0.312795, 0.339229, 0.399433, 0.549463, 0.93768", \
+                        "0.357508, 0.363475, 0.37558, 0.40207, 0.462342, 0.612651, 1.00229", \
+                        "0.467147, 0.472895, 0.484668, 0.510871, 0.570876, 0.721119, 1.11302", \
+                        "0.647684, 0.652864, 0.663836, 0.689519, 0.749205, 0.898785, 1.28654");
                 }
                 fall_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0241982, 0.0287496, 0.0396053, 0.066146, 0.136093, 0.326878, 0.831739", \
-                        "0.0241937, 0.0287498, 0.039593, 0.0661617, 0.136102, 0.32684, 0.831666", \
-                        "0.0242017, 0.0287489, 0.0396011, 0.0661306, 0.136098, 0.326797, 0.831796", \
-                        "0.0242186, 0.0287709, 0.039624, 0.0661745, 0.136067, 0.326858, 0.831541", \
-                        "0.0242796, 0.028808, 0.039629, 0.0661775, 0.136094, 0.326839, 0.831538", \
-                        "0.0244938, 0.0290005, 0.0397192, 0.0659829, 0.13602, 0.326966, 0.831807", \
-                        "0.0252972, 0.0302481, 0.0405093, 0.0667238, 0.135999, 0.326142, 0.830768");
+                    values ("0.0241982, 0.0289044, 0.0398414, 0.0662232, 0.136141, 0.326871, 0.83171", \
+                        "0.0241937, 0.0288977, 0.0398318, 0.0662484, 0.136119, 0.326888, 0.831735", \
+                        "0.0242017, 0.0289071, 0.039832, 0.0662222, 0.136115, 0.326765, 0.83177", \
+                        "0.0242186, 0.0289267, 0.0398442, 0.0662489, 0.136151, 0.326887, 0.831363", \
+                        "0.0242796, 0.0289827, 0.0398445, 0.0662531, 0.136149, 0.326897, 0.831409", \
+                        "0.0244938, 0.0291622, 0.0398643, 0.0660319, 0.136034, 0.326822, 0.831813", \
+                        "0.0252972, 0.0302051, 0.0407207, 0.0666288, 0.136018, 0.326278, 0.830441");
                 }
             }
             timing () {
@@ -527,46 +527,46 @@ library ("utfa__ss_n40C_1v60") {
                 cell_rise ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.287815, 0.300635, 0.331984, 0.410295, 0.61053, 1.13052, 2.48418", \
-                        "0.29512, 0.307944, 0.339316, 0.417745, 0.618149, 1.13645, 2.48973", \
-                        "0.312502, 0.325324, 0.356701, 0.435176, 0.635829, 1.15432, 2.50192", \
-                        "0.353686, 0.366504, 0.397873, 0.476354, 0.677103, 1.19661, 2.5455", \
-                        "0.450486, 0.463296, 0.494649, 0.573122, 0.773906, 1.29338, 2.64413", \
-                        "0.674356, 0.687155, 0.71849, 0.796936, 0.99775, 1.51736, 2.86854", \
-                        "1.14477, 1.15761, 1.18893, 1.26731, 1.46836, 1.98811, 3.33968");
+                    values ("0.287815, 0.29976, 0.329692, 0.40651, 0.605869, 1.1254, 2.4782", \
+                        "0.29512, 0.307072, 0.337031, 0.413968, 0.613491, 1.1314, 2.48497", \
+                        "0.312502, 0.32445, 0.354415, 0.431394, 0.631168, 1.14933, 2.49657", \
+                        "0.353686, 0.365628, 0.395583, 0.472552, 0.672412, 1.19145, 2.54112", \
+                        "0.450486, 0.462425, 0.492369, 0.569307, 0.769177, 1.28826, 2.63918", \
+                        "0.674356, 0.686265, 0.716145, 0.792993, 0.992852, 1.51188, 2.86133", \
+                        "1.14477, 1.15603, 1.1844, 1.25975, 1.45906, 1.97802, 3.33012");
                 }
                 rise_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0430388, 0.0577436, 0.096509, 0.199347, 0.46953, 1.1742, 3.01061", \
-                        "0.0430288, 0.057739, 0.0965059, 0.199349, 0.469521, 1.17421, 3.01065", \
-                        "0.0430281, 0.0577374, 0.0965034, 0.199347, 0.469517, 1.17418, 3.01064", \
-                        "0.0430204, 0.057728, 0.0965009, 0.199356, 0.469531, 1.1742, 3.01066", \
-                        "0.0430163, 0.0577222, 0.0964962, 0.199344, 0.469522, 1.17417, 3.01064", \
-                        "0.0430912, 0.0577487, 0.0965052, 0.199353, 0.469532, 1.17421, 3.01066", \
-                        "0.0439793, 0.0585047, 0.0968554, 0.199561, 0.469783, 1.17427, 3.01065");
+                    values ("0.0430388, 0.0577712, 0.0965785, 0.199428, 0.469561, 1.17425, 3.01064", \
+                        "0.0430288, 0.0577683, 0.0965764, 0.199428, 0.469577, 1.17425, 3.01066", \
+                        "0.0430281, 0.0577615, 0.0965728, 0.199429, 0.469583, 1.17424, 3.01062", \
+                        "0.0430204, 0.0577569, 0.0965657, 0.199435, 0.469572, 1.17421, 3.01067", \
+                        "0.0430163, 0.0577584, 0.0965608, 0.199425, 0.469575, 1.17424, 3.01065", \
+                        "0.0430912, 0.0578109, 0.0965935, 0.199434, 0.469564, 1.1742, 3.01066", \
+                        "0.0439793, 0.0585803, 0.0969579, 0.199704, 0.469832, 1.1743, 3.0106");
                 }
                 cell_fall ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.256257, 0.262776, 0.276435, 0.304255, 0.364944, 0.515657, 0.906148", \
-                        "0.262452, 0.268967, 0.282625, 0.310479, 0.371089, 0.520766, 0.911418", \
-                        "0.274727, 0.281233, 0.29488, 0.322738, 0.383826, 0.535155, 0.919284", \
-                        "0.299705, 0.3062, 0.319827, 0.347663, 0.408722, 0.5593, 0.948659", \
-                        "0.357212, 0.363711, 0.377344, 0.405195, 0.46627, 0.616913, 1.00727", \
-                        "0.468776, 0.475228, 0.488799, 0.516506, 0.577368, 0.728025, 1.11954", \
-                        "0.662606, 0.669121, 0.682855, 0.710763, 0.771689, 0.921648, 1.31018");
+                    values ("0.256257, 0.262319, 0.274451, 0.300839, 0.360684, 0.510986, 0.901118", \
+                        "0.262452, 0.268511, 0.280645, 0.307064, 0.366818, 0.516082, 0.906879", \
+                        "0.274727, 0.280774, 0.292895, 0.319322, 0.379571, 0.530503, 0.914776", \
+                        "0.299705, 0.30571, 0.317806, 0.344242, 0.404479, 0.554663, 0.943641", \
+                        "0.357212, 0.363169, 0.375266, 0.40175, 0.462012, 0.612262, 1.00275", \
+                        "0.468776, 0.474519, 0.486349, 0.512538, 0.572475, 0.722674, 1.11399", \
+                        "0.662606, 0.668082, 0.679492, 0.705471, 0.765223, 0.914646, 1.3025");
                 }
                 fall_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0241943, 0.0287425, 0.0396, 0.0661308, 0.136095, 0.326759, 0.831759", \
-                        "0.0241882, 0.0287412, 0.0395864, 0.066156, 0.136091, 0.326802, 0.831474", \
-                        "0.0241926, 0.0287467, 0.0395992, 0.0661345, 0.136103, 0.326871, 0.831754", \
-                        "0.0242143, 0.0287671, 0.0396078, 0.0661489, 0.136112, 0.326743, 0.831696", \
-                        "0.0242764, 0.0288067, 0.0396352, 0.0661669, 0.136097, 0.326846, 0.831547", \
-                        "0.0243026, 0.0288072, 0.039503, 0.0658535, 0.135919, 0.326955, 0.831803", \
-                        "0.0248779, 0.029629, 0.0405667, 0.0665105, 0.135869, 0.326008, 0.830764");
+                    values ("0.0241943, 0.0288983, 0.0398383, 0.0662152, 0.136128, 0.326797, 0.83176", \
+                        "0.0241882, 0.0288961, 0.0398219, 0.0662392, 0.136128, 0.32676, 0.831613", \
+                        "0.0241926, 0.0288925, 0.0398348, 0.0662233, 0.136106, 0.32688, 0.831791", \
+                        "0.0242143, 0.0289199, 0.0398382, 0.0662331, 0.136102, 0.326855, 0.831575", \
+                        "0.0242764, 0.0289836, 0.039848, 0.0662436, 0.136144, 0.326898, 0.831423", \
+                        "0.0243026, 0.0290216, 0.0397834, 0.0658725, 0.135862, 0.326847, 0.831816", \
+                        "0.0248779, 0.0299522, 0.040817, 0.0667194, 0.135812, 0.326002, 0.830683");
                 }
             }
         }

@@ -110,24 +110,24 @@ library ("utfa__tt_025C_1v80") {
                 rise_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0119408, 0.0119872, 0.0120826, 0.0122347, 0.0124108, 0.0124814, 0.0122705", \
-                        "0.0118506, 0.0118976, 0.0119952, 0.0121481, 0.0122981, 0.0125453, 0.0123407", \
-                        "0.0116522, 0.0116966, 0.0117874, 0.0119236, 0.0120998, 0.0124319, 0.0121013", \
-                        "0.0112556, 0.0112916, 0.0113647, 0.0114869, 0.0116429, 0.011558, 0.0113336", \
-                        "0.0109505, 0.0109759, 0.0110297, 0.0111323, 0.0113175, 0.0114122, 0.0110438", \
-                        "0.0109056, 0.0109207, 0.0109548, 0.0110268, 0.0111393, 0.0111818, 0.0117764", \
-                        "0.0113969, 0.0114049, 0.0114353, 0.0114871, 0.0115759, 0.01181, 0.0117521");
+                    values ("0.0119408, 0.0120413, 0.0122378, 0.0125188, 0.0127602, 0.0130223, 0.0127547", \
+                        "0.0118506, 0.0119518, 0.0121495, 0.0124277, 0.0126638, 0.0130061, 0.0126926", \
+                        "0.0116522, 0.0117491, 0.0119403, 0.0122027, 0.0124593, 0.0126569, 0.0126134", \
+                        "0.0112556, 0.0113432, 0.0115134, 0.0117612, 0.0120119, 0.0120998, 0.0119456", \
+                        "0.0109505, 0.0110251, 0.0111769, 0.0114066, 0.0116528, 0.0118883, 0.0113669", \
+                        "0.0109056, 0.0109652, 0.0110898, 0.0112863, 0.0115151, 0.0117335, 0.0125324", \
+                        "0.0113969, 0.0114385, 0.0115522, 0.0117045, 0.0119016, 0.0121043, 0.0124397");
                 }
                 fall_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0163419, 0.0164208, 0.0164981, 0.0165665, 0.0167543, 0.0164413, 0.0164332", \
-                        "0.0162746, 0.0163375, 0.016437, 0.016525, 0.0165617, 0.016539, 0.0163413", \
-                        "0.0161454, 0.0162022, 0.016296, 0.0164142, 0.0164814, 0.0165814, 0.0167161", \
-                        "0.0159563, 0.0160017, 0.0160873, 0.0162013, 0.0162852, 0.0163249, 0.0159601", \
-                        "0.0158074, 0.0158413, 0.0159089, 0.0160125, 0.0161299, 0.0161534, 0.0163506", \
-                        "0.0158821, 0.0158973, 0.0159414, 0.0160274, 0.016145, 0.0162462, 0.0165639", \
-                        "0.0164542, 0.0164607, 0.0164712, 0.0165249, 0.0166113, 0.0167437, 0.0170978");
+                    values ("0.0163419, 0.0164689, 0.0166402, 0.0168453, 0.0171516, 0.016958, 0.0169631", \
+                        "0.0162746, 0.0163857, 0.016579, 0.0168049, 0.0169595, 0.017057, 0.017468", \
+                        "0.0161454, 0.0162503, 0.0164378, 0.0166923, 0.0168822, 0.017003, 0.0169973", \
+                        "0.0159563, 0.0160497, 0.0162288, 0.0164776, 0.0166901, 0.0167501, 0.0167849", \
+                        "0.0158074, 0.015887, 0.0160438, 0.0162782, 0.0165208, 0.0166241, 0.0166751", \
+                        "0.0158821, 0.015936, 0.0160602, 0.0162693, 0.0165125, 0.0166979, 0.0167084", \
+                        "0.0164542, 0.0164858, 0.0165678, 0.0167301, 0.0169592, 0.0171659, 0.017063");
                 }
             }
             internal_power () {
@@ -135,24 +135,24 @@ library ("utfa__tt_025C_1v80") {
                 rise_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0129243, 0.0129726, 0.0130749, 0.013233, 0.0133605, 0.0136118, 0.0131903", \
-                        "0.012865, 0.0129128, 0.0130093, 0.01317, 0.0132952, 0.0134471, 0.0132875", \
-                        "0.0126937, 0.0127386, 0.0128348, 0.0129791, 0.0131317, 0.0133742, 0.0131147", \
-                        "0.0122671, 0.0123071, 0.0123881, 0.0125204, 0.012676, 0.012503, 0.0121229", \
-                        "0.0119002, 0.0119301, 0.0119934, 0.0121079, 0.0122936, 0.0123788, 0.0120977", \
-                        "0.0117139, 0.0117312, 0.0117723, 0.0118554, 0.0119938, 0.0120296, 0.0127196", \
-                        "0.0119325, 0.0119427, 0.0119768, 0.0120369, 0.0121385, 0.0124004, 0.0122885");
+                    values ("0.0129243, 0.0130264, 0.0132315, 0.0135118, 0.0137461, 0.0141122, 0.0136592", \
+                        "0.012865, 0.0129656, 0.0131647, 0.0134527, 0.0136469, 0.0139763, 0.0136601", \
+                        "0.0126937, 0.0127919, 0.012987, 0.0132561, 0.0135183, 0.013646, 0.013616", \
+                        "0.0122671, 0.0123592, 0.012537, 0.012795, 0.0130436, 0.0130466, 0.0127232", \
+                        "0.0119002, 0.0119812, 0.012144, 0.0123808, 0.0126391, 0.0128531, 0.0123695", \
+                        "0.0117139, 0.0117764, 0.0119137, 0.0121236, 0.0123581, 0.0125867, 0.0134234", \
+                        "0.0119325, 0.0119714, 0.0120974, 0.0122635, 0.0124716, 0.0126776, 0.0130121");
                 }
                 fall_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0179869, 0.018061, 0.0181421, 0.0182623, 0.0183927, 0.0183174, 0.0192054", \
-                        "0.017928, 0.017992, 0.0180933, 0.0182177, 0.0183098, 0.0182182, 0.0187025", \
-                        "0.0178558, 0.0179125, 0.0180131, 0.0181549, 0.018242, 0.0183102, 0.0189498", \
-                        "0.0177853, 0.0178328, 0.017925, 0.0180573, 0.0181678, 0.0183382, 0.0181626", \
-                        "0.0177101, 0.0177435, 0.0178161, 0.0179358, 0.0180633, 0.018137, 0.017876", \
-                        "0.0177758, 0.0177906, 0.0178388, 0.0179367, 0.0180777, 0.0182115, 0.0174998", \
-                        "0.0182633, 0.018259, 0.0182794, 0.0183353, 0.0184513, 0.0185366, 0.018612");
+                    values ("0.0179869, 0.0181021, 0.0182622, 0.0184965, 0.0187209, 0.0186708, 0.0188154", \
+                        "0.017928, 0.0180332, 0.0182136, 0.0184535, 0.018652, 0.0186195, 0.0191907", \
+                        "0.0178558, 0.0179537, 0.0181337, 0.0183908, 0.0185754, 0.018705, 0.0187272", \
+                        "0.0177853, 0.0178741, 0.0180458, 0.0182944, 0.0185111, 0.0187509, 0.0187452", \
+                        "0.0177101, 0.0177842, 0.0179357, 0.0181723, 0.0184172, 0.0186051, 0.018648", \
+                        "0.0177758, 0.0178288, 0.0179545, 0.0181676, 0.0184301, 0.0186212, 0.0186534", \
+                        "0.0182633, 0.0182955, 0.018375, 0.0185459, 0.01879, 0.0189875, 0.0189288");
                 }
             }
             timing () {
@@ -162,46 +162,46 @@ library ("utfa__tt_025C_1v80") {
                 cell_rise ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0828645, 0.090706, 0.10889, 0.151761, 0.25849, 0.531503, 1.24339", \
-                        "0.0870711, 0.0949128, 0.113098, 0.15602, 0.262882, 0.535526, 1.24651", \
-                        "0.0972205, 0.105046, 0.123177, 0.166029, 0.273066, 0.546228, 1.25596", \
-                        "0.120644, 0.128456, 0.146526, 0.189288, 0.296371, 0.56941, 1.27922", \
-                        "0.156446, 0.164814, 0.183661, 0.227216, 0.334613, 0.608222, 1.31846", \
-                        "0.197727, 0.207577, 0.228301, 0.272979, 0.380911, 0.655448, 1.36684", \
-                        "0.223844, 0.237079, 0.263393, 0.313006, 0.421965, 0.695912, 1.4085");
+                    values ("0.0828645, 0.0907049, 0.108887, 0.15177, 0.258476, 0.531483, 1.24339", \
+                        "0.0870711, 0.0949118, 0.113095, 0.15603, 0.262868, 0.535509, 1.2465", \
+                        "0.0972205, 0.105045, 0.123174, 0.16604, 0.273052, 0.54621, 1.25595", \
+                        "0.120644, 0.128455, 0.146522, 0.189303, 0.296355, 0.569392, 1.27921", \
+                        "0.156446, 0.164813, 0.183657, 0.227236, 0.334596, 0.608204, 1.31845", \
+                        "0.197727, 0.207576, 0.228296, 0.272998, 0.380902, 0.655439, 1.36685", \
+                        "0.223844, 0.237078, 0.263386, 0.313036, 0.421981, 0.695921, 1.40853");
                 }
                 rise_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0276318, 0.0356506, 0.0564528, 0.11232, 0.259918, 0.646764, 1.65879", \
-                        "0.0276282, 0.0356468, 0.056466, 0.112325, 0.259921, 0.646812, 1.65888", \
-                        "0.0276285, 0.0356524, 0.0564829, 0.112332, 0.259934, 0.646848, 1.65878", \
-                        "0.0281634, 0.0360866, 0.0567548, 0.112416, 0.259892, 0.646826, 1.65876", \
-                        "0.0316171, 0.0393329, 0.0594878, 0.11433, 0.260461, 0.646789, 1.65881", \
-                        "0.0401855, 0.0472732, 0.0655629, 0.117451, 0.262392, 0.647984, 1.65884", \
-                        "0.0566205, 0.0644453, 0.0821137, 0.128019, 0.265088, 0.648862, 1.6604");
+                    values ("0.0276318, 0.0356502, 0.0564504, 0.112377, 0.259897, 0.646737, 1.65878", \
+                        "0.0276282, 0.0356464, 0.0564636, 0.112382, 0.259899, 0.646785, 1.65887", \
+                        "0.0276285, 0.035652, 0.0564805, 0.112388, 0.259911, 0.646822, 1.65878", \
+                        "0.0281634, 0.0360861, 0.0567522, 0.112466, 0.259867, 0.646803, 1.65876", \
+                        "0.0316171, 0.0393323, 0.0594846, 0.114374, 0.260437, 0.64677, 1.65881", \
+                        "0.0401855, 0.0472723, 0.0655587, 0.117512, 0.262375, 0.647958, 1.65884", \
+                        "0.0566205, 0.0644438, 0.0821091, 0.128115, 0.265087, 0.648816, 1.66039");
                 }
                 cell_fall ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0848108, 0.0902172, 0.101565, 0.12458, 0.173871, 0.294073, 0.605605", \
-                        "0.0900447, 0.0954542, 0.106818, 0.129902, 0.179733, 0.298697, 0.611148", \
-                        "0.102946, 0.108337, 0.119684, 0.142803, 0.192663, 0.312198, 0.620143", \
-                        "0.13449, 0.139842, 0.15116, 0.17433, 0.224371, 0.344439, 0.653465", \
-                        "0.201, 0.207124, 0.219582, 0.243994, 0.294678, 0.414865, 0.724609", \
-                        "0.310162, 0.318358, 0.334495, 0.363738, 0.418773, 0.540707, 0.851307", \
-                        "0.486982, 0.498077, 0.520017, 0.558824, 0.62421, 0.750136, 1.06073");
+                    values ("0.0848108, 0.090217, 0.101565, 0.124575, 0.173929, 0.294086, 0.605617", \
+                        "0.0900447, 0.095454, 0.106817, 0.129897, 0.17979, 0.298709, 0.611159", \
+                        "0.102946, 0.108337, 0.119683, 0.142798, 0.19272, 0.312209, 0.620153", \
+                        "0.13449, 0.139842, 0.151159, 0.174325, 0.224429, 0.344452, 0.653476", \
+                        "0.201, 0.207124, 0.219581, 0.243989, 0.294738, 0.414878, 0.724621", \
+                        "0.310162, 0.318358, 0.334494, 0.363731, 0.418858, 0.540743, 0.851343", \
+                        "0.486982, 0.498076, 0.520018, 0.558822, 0.62439, 0.750247, 1.06083");
                 }
                 fall_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0187722, 0.0226139, 0.0317407, 0.0539497, 0.110301, 0.262535, 0.669746", \
-                        "0.0187758, 0.0226163, 0.0317427, 0.053994, 0.110333, 0.262582, 0.669895", \
-                        "0.0187902, 0.0226416, 0.0317961, 0.0539652, 0.110381, 0.262639, 0.669719", \
-                        "0.0189165, 0.0227817, 0.0319237, 0.0540521, 0.110386, 0.262775, 0.66993", \
-                        "0.023258, 0.0269634, 0.0355515, 0.0566006, 0.111227, 0.262763, 0.669735", \
-                        "0.0334518, 0.0378748, 0.0470361, 0.0672344, 0.118597, 0.265501, 0.670017", \
-                        "0.0496183, 0.0554488, 0.0670419, 0.089405, 0.136027, 0.271985, 0.672223");
+                    values ("0.0187722, 0.0226139, 0.0317397, 0.0539669, 0.110342, 0.262494, 0.669743", \
+                        "0.0187758, 0.0226162, 0.0317417, 0.0540116, 0.110379, 0.26254, 0.669889", \
+                        "0.0187902, 0.0226415, 0.031795, 0.0539823, 0.110424, 0.262599, 0.669711", \
+                        "0.0189165, 0.0227816, 0.0319226, 0.0540695, 0.110429, 0.262735, 0.669874", \
+                        "0.023258, 0.0269633, 0.03555, 0.0566216, 0.11127, 0.262719, 0.669689", \
+                        "0.0334518, 0.0378745, 0.0470338, 0.0672728, 0.118659, 0.265455, 0.670014", \
+                        "0.0496183, 0.0554486, 0.0670395, 0.0895208, 0.136166, 0.271918, 0.672212");
                 }
             }
             timing () {
@@ -211,46 +211,46 @@ library ("utfa__tt_025C_1v80") {
                 cell_rise ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.088275, 0.0961168, 0.114302, 0.157177, 0.263938, 0.537235, 1.24897", \
-                        "0.0925456, 0.10039, 0.11859, 0.161577, 0.268722, 0.541457, 1.25308", \
-                        "0.101407, 0.109241, 0.127405, 0.170331, 0.277421, 0.55078, 1.25951", \
-                        "0.120886, 0.128717, 0.146833, 0.189665, 0.296765, 0.569843, 1.28077", \
-                        "0.154113, 0.162468, 0.181327, 0.224815, 0.332148, 0.6057, 1.31684", \
-                        "0.196132, 0.205724, 0.226291, 0.271115, 0.379069, 0.653214, 1.36414", \
-                        "0.226397, 0.238956, 0.264353, 0.313589, 0.422979, 0.696946, 1.40897");
+                    values ("0.088275, 0.0961156, 0.114298, 0.157185, 0.263923, 0.537217, 1.24896", \
+                        "0.0925456, 0.100389, 0.118587, 0.161586, 0.268707, 0.541439, 1.25308", \
+                        "0.101407, 0.10924, 0.127402, 0.170342, 0.277407, 0.550763, 1.2595", \
+                        "0.120886, 0.128716, 0.146829, 0.189681, 0.296749, 0.569825, 1.28077", \
+                        "0.154113, 0.162467, 0.181323, 0.224836, 0.33213, 0.605683, 1.31683", \
+                        "0.196132, 0.205723, 0.226287, 0.271135, 0.379061, 0.653206, 1.36415", \
+                        "0.226397, 0.238955, 0.264348, 0.313616, 0.422989, 0.696942, 1.40899");
                 }
                 rise_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0276288, 0.0356469, 0.0564504, 0.112315, 0.259952, 0.646764, 1.65887", \
-                        "0.0276324, 0.0356515, 0.0564656, 0.1123, 0.259933, 0.646805, 1.65886", \
-                        "0.0276261, 0.0356536, 0.0564658, 0.112329, 0.259926, 0.64682, 1.65881", \
-                        "0.0280089, 0.0359556, 0.0566674, 0.112372, 0.259891, 0.64683, 1.65874", \
-                        "0.030895, 0.0387541, 0.0590497, 0.113898, 0.260303, 0.646819, 1.65878", \
-                        "0.0376597, 0.0451434, 0.0644094, 0.11709, 0.261844, 0.647505, 1.65882", \
-                        "0.0525878, 0.0603005, 0.0785663, 0.126454, 0.264891, 0.648326, 1.65978");
+                    values ("0.0276288, 0.0356466, 0.0564484, 0.112373, 0.259932, 0.646736, 1.65887", \
+                        "0.0276324, 0.0356511, 0.0564634, 0.112357, 0.259913, 0.646778, 1.65886", \
+                        "0.0276261, 0.0356531, 0.0564635, 0.112385, 0.259904, 0.646794, 1.65881", \
+                        "0.0280089, 0.0359552, 0.056665, 0.11242, 0.259865, 0.646807, 1.65874", \
+                        "0.030895, 0.0387535, 0.0590467, 0.113939, 0.260278, 0.6468, 1.65878", \
+                        "0.0376597, 0.0451428, 0.0644055, 0.117148, 0.261829, 0.647478, 1.65882", \
+                        "0.0525878, 0.0602992, 0.0785626, 0.126539, 0.264878, 0.648278, 1.65978");
                 }
                 cell_fall ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0958699, 0.10132, 0.11276, 0.135882, 0.185212, 0.306003, 0.616445", \
-                        "0.101268, 0.106721, 0.118181, 0.141395, 0.191498, 0.310403, 0.622857", \
-                        "0.114443, 0.119887, 0.131337, 0.154587, 0.204697, 0.324417, 0.63254", \
-                        "0.14619, 0.151606, 0.163023, 0.186296, 0.236558, 0.356966, 0.666489", \
-                        "0.216466, 0.222382, 0.234509, 0.258468, 0.309126, 0.42958, 0.739578", \
-                        "0.33506, 0.342897, 0.35841, 0.386694, 0.441134, 0.563162, 0.873862", \
-                        "0.526713, 0.537556, 0.558786, 0.596122, 0.659816, 0.78527, 1.09586");
+                    values ("0.0958699, 0.10132, 0.11276, 0.135881, 0.185264, 0.306018, 0.616456", \
+                        "0.101268, 0.106721, 0.11818, 0.141392, 0.19155, 0.310417, 0.622868", \
+                        "0.114443, 0.119887, 0.131337, 0.154584, 0.204748, 0.32443, 0.632551", \
+                        "0.14619, 0.151606, 0.163022, 0.186293, 0.236609, 0.35698, 0.666496", \
+                        "0.216466, 0.222382, 0.234509, 0.258464, 0.309179, 0.429594, 0.739575", \
+                        "0.33506, 0.342897, 0.358409, 0.386689, 0.441207, 0.563191, 0.873885", \
+                        "0.526713, 0.537556, 0.558785, 0.596116, 0.659965, 0.785356, 1.09596");
                 }
                 fall_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0192464, 0.0230627, 0.0321202, 0.0542354, 0.110804, 0.26316, 0.66951", \
-                        "0.0192554, 0.0230671, 0.0321238, 0.0542759, 0.110789, 0.263135, 0.669879", \
-                        "0.0192678, 0.0230878, 0.0321596, 0.0542685, 0.110763, 0.263181, 0.670155", \
-                        "0.0193442, 0.0231658, 0.0322445, 0.0543207, 0.110765, 0.263068, 0.669898", \
-                        "0.0224361, 0.0260753, 0.0346339, 0.0558457, 0.111384, 0.263231, 0.669593", \
-                        "0.032429, 0.0365014, 0.0452141, 0.0653414, 0.117656, 0.265492, 0.670095", \
-                        "0.0487824, 0.0538915, 0.06475, 0.0860714, 0.13328, 0.271285, 0.671925");
+                    values ("0.0192464, 0.0230627, 0.0321195, 0.0542474, 0.11085, 0.263126, 0.669501", \
+                        "0.0192554, 0.023067, 0.0321231, 0.0542866, 0.110834, 0.263101, 0.669873", \
+                        "0.0192678, 0.0230877, 0.0321589, 0.0542795, 0.110811, 0.263148, 0.670147", \
+                        "0.0193442, 0.0231657, 0.0322439, 0.0543311, 0.110809, 0.263035, 0.669839", \
+                        "0.0224361, 0.0260752, 0.0346333, 0.0558567, 0.111429, 0.263196, 0.669584", \
+                        "0.032429, 0.0365013, 0.0452129, 0.0653625, 0.117716, 0.265454, 0.670091", \
+                        "0.0487824, 0.0538914, 0.0647479, 0.0861363, 0.133405, 0.271231, 0.671918");
                 }
             }
         }
@@ -293,24 +293,24 @@ library ("utfa__tt_025C_1v80") {
                 rise_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0163419, 0.0164056, 0.0164678, 0.0165592, 0.0167786, 0.0163928, 0.0168326", \
-                        "0.0162746, 0.016325, 0.016407, 0.016516, 0.0166158, 0.0168356, 0.0169559", \
-                        "0.0161454, 0.0161916, 0.0162766, 0.0164104, 0.0165286, 0.0168761, 0.0157481", \
-                        "0.0159563, 0.016001, 0.0160868, 0.016217, 0.0163244, 0.0162704, 0.0163367", \
-                        "0.0158074, 0.0158517, 0.0159334, 0.0160525, 0.016189, 0.0162533, 0.0162278", \
-                        "0.0158821, 0.0159172, 0.0159899, 0.0161003, 0.0162185, 0.0162443, 0.0159344", \
-                        "0.0164542, 0.0164842, 0.0165572, 0.016648, 0.0167823, 0.0169121, 0.0165761");
+                    values ("0.0163419, 0.0164689, 0.0166402, 0.0168453, 0.0171516, 0.016958, 0.0169631", \
+                        "0.0162746, 0.0163857, 0.016579, 0.0168049, 0.0169595, 0.017057, 0.017468", \
+                        "0.0161454, 0.0162503, 0.0164378, 0.0166923, 0.0168822, 0.017003, 0.0169973", \
+                        "0.0159563, 0.0160497, 0.0162288, 0.0164776, 0.0166901, 0.0167501, 0.0167849", \
+                        "0.0158074, 0.015887, 0.0160438, 0.0162782, 0.0165208, 0.0166241, 0.0166751", \
+                        "0.0158821, 0.015936, 0.0160602, 0.0162693, 0.0165125, 0.0166979, 0.0167084", \
+                        "0.0164542, 0.0164858, 0.0165678, 0.0167301, 0.0169592, 0.0171659, 0.017063");
                 }
                 fall_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0119408, 0.0119978, 0.0121049, 0.0122511, 0.012383, 0.0126042, 0.0122376", \
-                        "0.0118506, 0.0119083, 0.0120182, 0.0121637, 0.0122916, 0.0125885, 0.0119509", \
-                        "0.0116522, 0.0117082, 0.0118188, 0.0119591, 0.0120927, 0.0121952, 0.0117489", \
-                        "0.0112556, 0.0113112, 0.0114168, 0.0115597, 0.0116891, 0.0116325, 0.0115213", \
-                        "0.0109505, 0.0110028, 0.011108, 0.0112521, 0.0113737, 0.011494, 0.0110114", \
-                        "0.0109056, 0.0109536, 0.0110481, 0.0111858, 0.0113175, 0.0113885, 0.0122223", \
-                        "0.0113969, 0.0114476, 0.0115429, 0.0116682, 0.0118016, 0.0119157, 0.0120632");
+                    values ("0.0119408, 0.0120413, 0.0122378, 0.0125188, 0.0127602, 0.0130223, 0.0127547", \
+                        "0.0118506, 0.0119518, 0.0121495, 0.0124277, 0.0126638, 0.0130061, 0.0126926", \
+                        "0.0116522, 0.0117491, 0.0119403, 0.0122027, 0.0124593, 0.0126569, 0.0126134", \
+                        "0.0112556, 0.0113432, 0.0115134, 0.0117612, 0.0120119, 0.0120998, 0.0119456", \
+                        "0.0109505, 0.0110251, 0.0111769, 0.0114066, 0.0116528, 0.0118883, 0.0113669", \
+                        "0.0109056, 0.0109652, 0.0110898, 0.0112863, 0.0115151, 0.0117335, 0.0125324", \
+                        "0.0113969, 0.0114385, 0.0115522, 0.0117045, 0.0119016, 0.0121043, 0.0124397");
                 }
             }
             internal_power () {
@@ -345,24 +345,24 @@ library ("utfa__tt_025C_1v80") {
                 rise_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0179869, 0.0180463, 0.0181005, 0.0182117, 0.0183811, 0.0181794, 0.0183375", \
-                        "0.017928, 0.0179771, 0.0180516, 0.0181646, 0.0182726, 0.0182397, 0.0185346", \
-                        "0.0178558, 0.0178994, 0.0179779, 0.0181109, 0.0182324, 0.0183621, 0.0172917", \
-                        "0.0177853, 0.0178289, 0.01791, 0.0180389, 0.0181834, 0.0183765, 0.0183042", \
-                        "0.0177101, 0.0177526, 0.0178324, 0.0179541, 0.0180873, 0.0181875, 0.0183051", \
-                        "0.0177758, 0.0178148, 0.0178922, 0.0180108, 0.0181441, 0.0182864, 0.0185778", \
-                        "0.0182633, 0.0183054, 0.018358, 0.0184788, 0.0186246, 0.0187013, 0.0188577");
+                    values ("0.0179869, 0.0181021, 0.0182622, 0.0184965, 0.0187209, 0.0186708, 0.0188154", \
+                        "0.017928, 0.0180332, 0.0182136, 0.0184535, 0.018652, 0.0186195, 0.0191907", \
+                        "0.0178558, 0.0179537, 0.0181337, 0.0183908, 0.0185754, 0.018705, 0.0187272", \
+                        "0.0177853, 0.0178741, 0.0180458, 0.0182944, 0.0185111, 0.0187509, 0.0187452", \
+                        "0.0177101, 0.0177842, 0.0179357, 0.0181723, 0.0184172, 0.0186051, 0.018648", \
+                        "0.0177758, 0.0178288, 0.0179545, 0.0181676, 0.0184301, 0.0186212, 0.0186534", \
+                        "0.0182633, 0.0182955, 0.018375, 0.0185459, 0.01879, 0.0189875, 0.0189288");
                 }
                 fall_power ("utfa_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0129243, 0.0129823, 0.013098, 0.0132465, 0.0133616, 0.0136467, 0.0132373", \
-                        "0.012865, 0.0129226, 0.0130325, 0.0131855, 0.0132615, 0.0134997, 0.0129784", \
-                        "0.0126937, 0.0127496, 0.0128603, 0.0129998, 0.0131429, 0.0131854, 0.0127075", \
-                        "0.0122671, 0.0123229, 0.0124285, 0.0125719, 0.0126974, 0.0125705, 0.0122524", \
-                        "0.0119002, 0.0119538, 0.0120598, 0.0122026, 0.0123323, 0.0124365, 0.0119846", \
-                        "0.0117139, 0.0117609, 0.0118588, 0.0119958, 0.0121224, 0.0122063, 0.0130331", \
-                        "0.0119325, 0.0119739, 0.0120773, 0.0122033, 0.0123329, 0.0124427, 0.0126251");
+                    values ("0.0129243, 0.0130264, 0.0132315, 0.0135118, 0.0137461, 0.0141122, 0.0136592", \
+                        "0.012865, 0.0129656, 0.0131647, 0.0134527, 0.0136469, 0.0139763, 0.0136601", \
+                        "0.0126937, 0.0127919, 0.012987, 0.0132561, 0.0135183, 0.013646, 0.013616", \
+                        "0.0122671, 0.0123592, 0.012537, 0.012795, 0.0130436, 0.0130466, 0.0127232", \
+                        "0.0119002, 0.0119812, 0.012144, 0.0123808, 0.0126391, 0.0128531, 0.0123695", \
+                        "0.0117139, 0.0117764, 0.0119137, 0.0121236, 0.0123581, 0.0125867, 0.0134234", \
+                        "0.0119325, 0.0119714, 0.0120974, 0.0122635, 0.0124716, 0.0126776, 0.0130121");
                 }
             }
             timing () {
@@ -425,46 +425,46 @@ library ("utfa__tt_025C_1v80") {
                 cell_rise ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.153439, 0.160994, 0.17859, 0.220586, 0.325919, 0.600159, 1.31331", \
-                        "0.158719, 0.166276, 0.183882, 0.225933, 0.331821, 0.604575, 1.32048", \
-                        "0.171621, 0.179178, 0.196785, 0.238853, 0.344727, 0.618104, 1.32837", \
-                        "0.203036, 0.210591, 0.228192, 0.270255, 0.376207, 0.649791, 1.36024", \
-                        "0.272386, 0.279946, 0.297534, 0.339567, 0.445513, 0.718917, 1.42932", \
-                        "0.392979, 0.400617, 0.418282, 0.460248, 0.566022, 0.83977, 1.55047", \
-                        "0.590152, 0.598145, 0.616269, 0.658457, 0.764364, 1.03772, 1.74919");
+                    values ("0.153439, 0.160485, 0.177328, 0.218651, 0.323613, 0.59768, 1.31059", \
+                        "0.158719, 0.165764, 0.182618, 0.223991, 0.329517, 0.602267, 1.31899", \
+                        "0.171621, 0.178664, 0.195516, 0.236905, 0.342394, 0.615574, 1.32654", \
+                        "0.203036, 0.210082, 0.226926, 0.268294, 0.37388, 0.647344, 1.35749", \
+                        "0.272386, 0.279267, 0.295833, 0.336944, 0.442345, 0.715373, 1.42553", \
+                        "0.392979, 0.399455, 0.41513, 0.455276, 0.560012, 0.833237, 1.54414", \
+                        "0.590152, 0.596293, 0.610862, 0.649574, 0.753406, 1.02583, 1.73545");
                 }
                 rise_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0258857, 0.0337668, 0.0543885, 0.109848, 0.258097, 0.64643, 1.65856", \
-                        "0.0258833, 0.0337696, 0.0543871, 0.109856, 0.258101, 0.646426, 1.65852", \
-                        "0.0258863, 0.03377, 0.054383, 0.109842, 0.258054, 0.646408, 1.65834", \
-                        "0.0258887, 0.0337776, 0.0543886, 0.109852, 0.258078, 0.64639, 1.65832", \
-                        "0.0260909, 0.0339272, 0.0544987, 0.109895, 0.258059, 0.646412, 1.65859", \
-                        "0.0271021, 0.0347321, 0.0550702, 0.109978, 0.25794, 0.64644, 1.65852", \
-                        "0.0295713, 0.0374668, 0.0571468, 0.111055, 0.258153, 0.646018, 1.65825");
+                    values ("0.0258857, 0.0338037, 0.0544351, 0.10989, 0.258086, 0.646443, 1.65856", \
+                        "0.0258833, 0.0337966, 0.0544332, 0.109877, 0.258099, 0.646442, 1.65851", \
+                        "0.0258863, 0.0337969, 0.0544468, 0.109889, 0.258101, 0.646409, 1.65833", \
+                        "0.0258887, 0.0338047, 0.0544514, 0.109887, 0.258117, 0.646422, 1.65837", \
+                        "0.0260909, 0.033983, 0.0545655, 0.10994, 0.258115, 0.646351, 1.65856", \
+                        "0.0271021, 0.0347924, 0.0551415, 0.110025, 0.257962, 0.646408, 1.65843", \
+                        "0.0295713, 0.0379609, 0.0571633, 0.111119, 0.258186, 0.645964, 1.65822");
                 }
                 cell_fall ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.153239, 0.158183, 0.168649, 0.190211, 0.238121, 0.358272, 0.670069", \
-                        "0.157447, 0.162392, 0.172868, 0.194487, 0.242505, 0.362062, 0.673895", \
-                        "0.166982, 0.171923, 0.182393, 0.204028, 0.252178, 0.371994, 0.681262", \
-                        "0.188638, 0.193578, 0.20405, 0.225703, 0.273903, 0.3935, 0.704081", \
-                        "0.224999, 0.229931, 0.2404, 0.262114, 0.310397, 0.430488, 0.741843", \
-                        "0.272011, 0.276992, 0.287533, 0.309237, 0.357411, 0.477245, 0.789998", \
-                        "0.313206, 0.318456, 0.329373, 0.351521, 0.399958, 0.519879, 0.83181");
+                    values ("0.153239, 0.157765, 0.16737, 0.188203, 0.235697, 0.355657, 0.668731", \
+                        "0.157447, 0.161973, 0.171586, 0.192478, 0.240089, 0.359481, 0.669544", \
+                        "0.166982, 0.171501, 0.181115, 0.202025, 0.249773, 0.369446, 0.678867", \
+                        "0.188638, 0.193137, 0.202756, 0.223698, 0.271477, 0.390884, 0.701048", \
+                        "0.224999, 0.229331, 0.238763, 0.259635, 0.307447, 0.427328, 0.739193", \
+                        "0.272011, 0.275976, 0.28491, 0.305339, 0.352785, 0.472298, 0.78603", \
+                        "0.313206, 0.316567, 0.324543, 0.344267, 0.391306, 0.510655, 0.823478");
                 }
                 fall_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0174756, 0.0210098, 0.0295695, 0.0509856, 0.107964, 0.262588, 0.669985", \
-                        "0.017478, 0.0210086, 0.0295917, 0.0509703, 0.107957, 0.262602, 0.670389", \
-                        "0.0174913, 0.0210263, 0.0296019, 0.0510036, 0.107928, 0.262486, 0.670155", \
-                        "0.0175309, 0.0210607, 0.0296264, 0.0510218, 0.10798, 0.26239, 0.670157", \
-                        "0.0175637, 0.0210715, 0.0296728, 0.0510802, 0.107995, 0.262595, 0.670153", \
-                        "0.0181288, 0.0217213, 0.0300577, 0.0511829, 0.107837, 0.262025, 0.670172", \
-                        "0.0208981, 0.0243405, 0.0319263, 0.0525331, 0.108421, 0.262228, 0.669682");
+                    values ("0.0174756, 0.0210818, 0.0296518, 0.0509171, 0.107885, 0.262558, 0.669851", \
+                        "0.017478, 0.0210793, 0.0296405, 0.0509612, 0.10795, 0.26261, 0.670409", \
+                        "0.0174913, 0.0210921, 0.0296558, 0.0509194, 0.107959, 0.26256, 0.670044", \
+                        "0.0175309, 0.0211332, 0.0296825, 0.05093, 0.107881, 0.262437, 0.670269", \
+                        "0.0175637, 0.0211611, 0.0296785, 0.0510677, 0.108054, 0.262466, 0.67", \
+                        "0.0181288, 0.0218472, 0.0301646, 0.0510843, 0.107758, 0.26182, 0.670115", \
+                        "0.0208981, 0.0243394, 0.0323355, 0.0525242, 0.108358, 0.262156, 0.669303");
                 }
             }
             timing () {
@@ -527,46 +527,46 @@ library ("utfa__tt_025C_1v80") {
                 cell_rise ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.169079, 0.176702, 0.194394, 0.236449, 0.341621, 0.616666, 1.33236", \
-                        "0.174655, 0.182281, 0.199987, 0.242136, 0.348168, 0.620981, 1.3359", \
-                        "0.188128, 0.195751, 0.213458, 0.255627, 0.361639, 0.634973, 1.34547", \
-                        "0.220309, 0.227928, 0.245628, 0.287801, 0.393895, 0.667777, 1.38271", \
-                        "0.292785, 0.3004, 0.318086, 0.360252, 0.466373, 0.740249, 1.45168", \
-                        "0.421654, 0.429335, 0.447068, 0.489205, 0.595355, 0.869283, 1.58269", \
-                        "0.633214, 0.641164, 0.659216, 0.701498, 0.807562, 1.08133, 1.78949");
+                    values ("0.169079, 0.176196, 0.193123, 0.234445, 0.339217, 0.614011, 1.32888", \
+                        "0.174655, 0.181775, 0.198717, 0.240143, 0.345774, 0.618337, 1.33313", \
+                        "0.188128, 0.195246, 0.212185, 0.253613, 0.359213, 0.632312, 1.34265", \
+                        "0.220309, 0.227426, 0.244354, 0.285773, 0.391448, 0.665332, 1.38036", \
+                        "0.292785, 0.2998, 0.316556, 0.357826, 0.463439, 0.737222, 1.44824", \
+                        "0.421654, 0.428294, 0.444224, 0.484604, 0.589762, 0.863365, 1.57752", \
+                        "0.633214, 0.639526, 0.654352, 0.693252, 0.797319, 1.07014, 1.77832");
                 }
                 rise_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0263977, 0.0343172, 0.0549546, 0.110393, 0.258532, 0.6468, 1.65867", \
-                        "0.0263956, 0.0343205, 0.0549604, 0.110381, 0.258538, 0.646801, 1.65886", \
-                        "0.0263904, 0.0343052, 0.0549502, 0.110389, 0.258507, 0.64681, 1.65867", \
-                        "0.0263864, 0.0343003, 0.0549576, 0.110386, 0.258488, 0.646772, 1.65876", \
-                        "0.0264734, 0.0343628, 0.0549834, 0.110381, 0.258538, 0.646793, 1.65876", \
-                        "0.0269933, 0.0348514, 0.0552894, 0.110463, 0.258661, 0.646864, 1.65876", \
-                        "0.029916, 0.03676, 0.0567844, 0.111236, 0.258634, 0.646821, 1.65916");
+                    values ("0.0263977, 0.0343544, 0.0550341, 0.110426, 0.258519, 0.646789, 1.65873", \
+                        "0.0263956, 0.0343443, 0.0550329, 0.11044, 0.258544, 0.646802, 1.65887", \
+                        "0.0263904, 0.034346, 0.0550286, 0.110421, 0.258537, 0.646796, 1.65865", \
+                        "0.0263864, 0.0343395, 0.0550168, 0.110426, 0.258551, 0.646796, 1.65875", \
+                        "0.0264734, 0.0344044, 0.0550569, 0.110445, 0.258545, 0.646756, 1.65881", \
+                        "0.0269933, 0.0349638, 0.0554319, 0.110509, 0.25867, 0.646966, 1.65883", \
+                        "0.029916, 0.0370575, 0.0570435, 0.111256, 0.258657, 0.646741, 1.65913");
                 }
                 cell_fall ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.15898, 0.163926, 0.174395, 0.195938, 0.243865, 0.36421, 0.679497", \
-                        "0.163243, 0.168192, 0.178679, 0.200339, 0.248656, 0.368222, 0.67934", \
-                        "0.171497, 0.17644, 0.186916, 0.208563, 0.256783, 0.376873, 0.684506", \
-                        "0.188733, 0.193674, 0.204148, 0.2258, 0.274001, 0.393739, 0.705672", \
-                        "0.222048, 0.22697, 0.237394, 0.259051, 0.307311, 0.427386, 0.739974", \
-                        "0.269217, 0.274209, 0.284749, 0.306428, 0.354553, 0.474239, 0.787202", \
-                        "0.312018, 0.317339, 0.328182, 0.350276, 0.398712, 0.518608, 0.830802");
+                    values ("0.15898, 0.163511, 0.173116, 0.193924, 0.241426, 0.361625, 0.676401", \
+                        "0.163243, 0.167774, 0.177397, 0.198324, 0.246225, 0.365629, 0.676948", \
+                        "0.171497, 0.176018, 0.185633, 0.206556, 0.254358, 0.37427, 0.681733", \
+                        "0.188733, 0.193233, 0.202855, 0.223801, 0.271591, 0.391138, 0.702548", \
+                        "0.222048, 0.226432, 0.235909, 0.256778, 0.3046, 0.424491, 0.737608", \
+                        "0.269217, 0.273418, 0.282657, 0.303298, 0.350829, 0.470254, 0.783904", \
+                        "0.312018, 0.315967, 0.324632, 0.344929, 0.392312, 0.511768, 0.824618");
                 }
                 fall_transition ("utfa_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00130294, 0.0033953, 0.00884774, 0.0230561, 0.0600815, 0.156565");
-                    values ("0.0174754, 0.0210104, 0.0295745, 0.0509679, 0.107916, 0.262513, 0.669935", \
-                        "0.0174755, 0.0209988, 0.0295826, 0.0509924, 0.107974, 0.262434, 0.670377", \
-                        "0.0174829, 0.0210126, 0.0295863, 0.0509788, 0.107968, 0.262445, 0.67026", \
-                        "0.0175312, 0.0210566, 0.0296294, 0.0510205, 0.107982, 0.262403, 0.670084", \
-                        "0.0174558, 0.0209506, 0.0295296, 0.0510001, 0.108052, 0.262471, 0.670039", \
-                        "0.0182458, 0.0214988, 0.0300936, 0.0510752, 0.107612, 0.261663, 0.670045", \
-                        "0.021002, 0.0238987, 0.0319816, 0.0523921, 0.108301, 0.262076, 0.669308");
+                    values ("0.0174754, 0.0210763, 0.0296542, 0.0509717, 0.107876, 0.262578, 0.669975", \
+                        "0.0174755, 0.0210826, 0.0296349, 0.0509405, 0.107885, 0.262527, 0.670418", \
+                        "0.0174829, 0.0210864, 0.029636, 0.05096, 0.107872, 0.262385, 0.670164", \
+                        "0.0175312, 0.0211336, 0.0296794, 0.0509378, 0.107885, 0.262425, 0.670211", \
+                        "0.0174558, 0.0210058, 0.0295534, 0.0509506, 0.108011, 0.26245, 0.669882", \
+                        "0.0182458, 0.0216232, 0.0299469, 0.0510752, 0.107698, 0.261685, 0.669958", \
+                        "0.021002, 0.0240109, 0.0321811, 0.0524768, 0.10838, 0.262019, 0.669017");
                 }
             }
         }

@@ -9,9 +9,12 @@ BLK       := $(BUILD)/block
 BLK_DEPS  := flow/common.tcl flow/blocklib.tcl spec/utfa_spec.tcl
 BLK_KITV  := blocks/utfa_mac4/utfa_mac4_kit.v
 BLK_UTFAV := blocks/utfa_mac4/utfa_mac4.v
-# Utfa cell inputs: the committed LEF and Liberty (make lef-update, make lib-update).
-BLK_CELLLEF := cells/utfa_ha_1/utfa_ha_1.lef
-BLK_CELLGDS := $(BUILD)/cells/utfa_ha_1/utfa_ha_1.gds
+# Utfa cell inputs, every cell of the list: the committed LEF, Verilog, CDL and Liberty
+# (make lef-update, make lib-update), the GDS from the build.
+BLK_CELLLEF := $(foreach c,$(CELLS),cells/$c/$c.lef)
+BLK_CELLV   := $(foreach c,$(CELLS),cells/$c/$c.v)
+BLK_CELLCDL := $(foreach c,$(CELLS),cells/$c/$c.cdl)
+BLK_CELLGDS := $(foreach c,$(CELLS),$(BUILD)/cells/$c/$c.gds)
 BLK_LIBS    := $(wildcard lib/utfa__*.lib)
 
 .PHONY: block block-update
@@ -26,7 +29,7 @@ $(BLK)/utfa_mac4.sdc: flow/sdc.tcl $(BLK_DEPS)
 	$(TCLSH) flow/sdc.tcl write -out $@
 
 $(BLK)/sim_%.ok: blocks/utfa_mac4/gen.tcl blocks/utfa_mac4/utfa_mac4_tb.v blocks/utfa_mac4/utfa_mac4_ref.v \
-                 $(BLK_UTFAV) $(BLK_KITV) cells/utfa_ha_1/utfa_ha_1.v flow/blocksim.tcl $(BLK_DEPS)
+                 $(BLK_UTFAV) $(BLK_KITV) $(BLK_CELLV) flow/blocksim.tcl $(BLK_DEPS)
 	rm -f $@; $(TCLSH) flow/blocksim.tcl $* && touch $@
 
 # $1 = netlist, $2 = utilisation
@@ -45,7 +48,7 @@ $(BLK)/$1_$2/merged.gds: $(BLK)/$1_$2/route.ok $(if $(filter utfa,$1),$(BLK_CELL
 $(BLK)/$1_$2/drc.ok: $(BLK)/$1_$2/merged.gds flow/blockdrc.tcl
 	rm -f $$@; $(TCLSH) flow/blockdrc.tcl $1 $2 && touch $$@
 
-$(BLK)/$1_$2/lvs.ok: $(BLK)/$1_$2/merged.gds $(if $(filter utfa,$1),cells/utfa_ha_1/utfa_ha_1.cdl) flow/blocklvs.tcl
+$(BLK)/$1_$2/lvs.ok: $(BLK)/$1_$2/merged.gds $(if $(filter utfa,$1),$(BLK_CELLCDL)) flow/blocklvs.tcl
 	rm -f $$@; $(TCLSH) flow/blocklvs.tcl $1 $2 && touch $$@
 endef
 $(foreach n,$(BLK_NETS),$(foreach u,$(BLK_UTILS),$(eval $(call BLK_RULES,$n,$u))))

@@ -36,16 +36,17 @@ lib-update: $(LIB_FILES)
 verilog:
 	for c in $(CELLS); do $(TCLSH) flow/specify.tcl $$c || exit 1; done
 
-# CPU seconds (user+sys of all children, /usr/bin/time): the tt Liberty of the first cell from a
-# clean characterization folder, then the whole `make` (-k -j2) from a clean build in a temporary
-# copy of the working tree (the flow scripts write under their own tree's build/).
-bench: $(call lib_netlist,$(firstword $(CELLS))) $(call lib_lef,$(firstword $(CELLS)))
-	@set -e; c=$(firstword $(CELLS)); d=$$(mktemp -d); \
-	/usr/bin/time -f '%U %S' -o $$d/char.time sh -c "$(TCLSH) flow/characterize.tcl $$c -corner tt \
-	  -netlist $(call lib_netlist,$(firstword $(CELLS))) -out $$d/char/$$c.char.tcl > $$d/char.log && \
-	  $(TCLSH) flow/liberty.tcl tt $$c -chardir $$d/char -lef $$c=$(call lib_lef,$(firstword $(CELLS))) \
-	  -out $$d/bench.lib >> $$d/char.log"; \
-	echo "bench: tt Liberty of $$c: $$(awk '{printf "%.1f", $$1 + $$2}' $$d/char.time) s CPU"; \
+# CPU seconds (user+sys of all children, /usr/bin/time): the tt Liberty of each cell from a clean
+# characterization folder, against the target (BENCH_CHAR_S for one cell and one corner), then the
+# whole `make` (-k -j2) from a clean build in a temporary copy of the working tree (the flow
+# scripts write under their own tree's build/).
+BENCH_CHAR_S := 60
+bench: $(foreach c,$(CELLS),$(call lib_netlist,$c) $(call lib_lef,$c))
+	@set -e; d=$$(mktemp -d); \
+	$(foreach c,$(CELLS),/usr/bin/time -f '%U %S' -o $$d/$c.time sh -c "$(TCLSH) flow/characterize.tcl $c -corner tt \
+	  -netlist $(call lib_netlist,$c) -out $$d/char/$c.char.tcl > $$d/char.log && \
+	  $(TCLSH) flow/liberty.tcl tt $c -chardir $$d/char -lef $c=$(call lib_lef,$c) -out $$d/$c.lib >> $$d/char.log"; \
+	  echo "bench: tt Liberty of $c: $$(awk '{s = $$1 + $$2; printf "%.1f s CPU (target %d s: %s)", s, $(BENCH_CHAR_S), s <= $(BENCH_CHAR_S) ? "met" : "NOT met"}' $$d/$c.time)";) \
 	mkdir -p $$d/copy; tar -C . --exclude=./build --exclude=./.git -cf - . | tar -C $$d/copy -xf - ; \
 	rc=0; /usr/bin/time -f '%U %S' -o $$d/make.time $(MAKE) -C $$d/copy -k -j2 all > $$d/make.log 2>&1 || rc=$$?; \
 	echo "bench: whole make from a clean build: $$(awk 'END {printf "%.1f", $$1 + $$2}' $$d/make.time) s CPU"; \

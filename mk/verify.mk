@@ -3,16 +3,17 @@
 #   build/bench/CELL/CORNER/gate8.txt/.ok  `make verify-check`: Liberty (build/lib and committed lib/) and
 #                                          datasheet vs bench; the gate itself runs in tests/test_independent.tcl
 #   build/compare/KIT/KIT.pex.spice        kit cell Magic-extracted from the kit GDS (flow/kit_extract.tcl)
-#   build/compare/KIT/CORNER/results.tcl   the same bench on the kit cell
+#   build/compare/CELL/KIT/CORNER/results.tcl  the same bench on each kit counterpart of the cell
+#                                          (the `compare` entry of cells/CELL/CELL.func.tcl)
 #   build/verify/CELL/CELL.datasheet.md    datasheet from the committed Liberty + LEF (flow/datasheet.tcl)
 #   build/verify/compare.md                side-by-side report (flow/compare.tcl)
 # `make verify-update` copies the datasheets to cells/CELL/ and the report to reports/ for committing;
 # the tests check that the committed copies equal the regenerated ones.
-VERIFY_KIT_utfa_ha_1 := sky130_fd_sc_hd__ha_1
 VERIFY_SIM := flow/bench.tcl flow/verify_sim.tcl flow/verify_lib.tcl flow/common.tcl spec/utfa_spec.tcl
 VERIFY_CHK := flow/verify_check.tcl flow/verify_ds.tcl
 $(foreach k,$(CORNERS),$(eval VERIFY_LIB_$k := $(shell echo 'source spec/utfa_spec.tcl; puts [dict get $$utfa_spec corners $k liberty]' | $(TCLSH))))
-VERIFY_PAIRS := $(foreach c,$(CELLS),$(if $(VERIFY_KIT_$c),$c=$(VERIFY_KIT_$c)))
+# Kit counterparts of each cell, from its function file.
+$(foreach c,$(CELLS),$(eval VERIFY_KITS_$c := $(shell echo 'source cells/$c/$c.func.tcl; puts [dict keys [dict get $$cell_func $c compare]]' | $(TCLSH))))
 
 .PHONY: verify-update verify-check
 all: $(BUILD)/verify/compare.md
@@ -34,8 +35,8 @@ $(BUILD)/bench/$1/$2/gate8.ok: $(BUILD)/bench/$1/$2/results.tcl $(BUILD)/lib/utf
 endef
 
 define VERIFY_KIT_CORNER
-$(BUILD)/compare/$2/$3/results.tcl: $(BUILD)/compare/$2/$2.pex.spice cells/$1/$1.func.tcl $(VERIFY_SIM)
-	$(TCLSH) flow/bench.tcl $1 -corner $3 -netlist $$< -subckt $2 -out $(BUILD)/compare/$2/$3 -nocheck
+$(BUILD)/compare/$1/$2/$3/results.tcl: $(BUILD)/compare/$2/$2.pex.spice cells/$1/$1.func.tcl $(VERIFY_SIM)
+	$(TCLSH) flow/bench.tcl $1 -corner $3 -netlist $$< -subckt $2 -out $(BUILD)/compare/$1/$2/$3 -nocheck
 endef
 
 define VERIFY_CELL
@@ -48,15 +49,15 @@ endef
 
 $(foreach c,$(CELLS),$(eval $(call VERIFY_CELL,$c)))
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call VERIFY_CELL_CORNER,$c,$k))))
-$(foreach c,$(CELLS),$(if $(VERIFY_KIT_$c),$(foreach k,$(CORNERS),$(eval $(call VERIFY_KIT_CORNER,$c,$(VERIFY_KIT_$c),$k)))))
+$(foreach c,$(CELLS),$(foreach m,$(VERIFY_KITS_$c),$(foreach k,$(CORNERS),$(eval $(call VERIFY_KIT_CORNER,$c,$m,$k)))))
 
 $(BUILD)/compare/%.pex.spice: flow/kit_extract.tcl flow/common.tcl
 	$(TCLSH) flow/kit_extract.tcl $(notdir $*) -out $(dir $@)
 
 $(BUILD)/verify/compare.md: flow/compare.tcl $(VERIFY_CHK) $(foreach c,$(CELLS),cells/$c/$c.lef) \
 		$(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(BUILD)/bench/$c/$k/results.tcl \
-		$(if $(VERIFY_KIT_$c),$(BUILD)/compare/$(VERIFY_KIT_$c)/$k/results.tcl)))
-	$(TCLSH) flow/compare.tcl -o $@ $(VERIFY_PAIRS)
+		$(foreach m,$(VERIFY_KITS_$c),$(BUILD)/compare/$c/$m/$k/results.tcl)))
+	$(TCLSH) flow/compare.tcl -o $@ $(CELLS)
 
 verify-update: $(BUILD)/verify/compare.md $(foreach c,$(CELLS),$(BUILD)/verify/$c/$c.datasheet.md)
 	cp $(BUILD)/verify/compare.md reports/compare.md

@@ -69,6 +69,34 @@ proc damage_mag {cell src dir erases {labels {}}} {
     return $out
 }
 
+# Planted-fault sites of CELL from cells/CELL/CELL.faults.tcl: a dict node_cut, only_contact (lists of
+# {layer x0 y0 x1 y1} to erase) and output_split (such erases plus one {OUTPUT layer x0 y0 x1 y1}
+# label).
+proc cell_faults {cell {f ""}} {
+    if {$f eq ""} { set f [file join [utfa_cellsrc $cell] $cell.faults.tcl] }
+    set v [utfa_celldata $cell faults cell_faults $f]
+    if {[catch {dict size $v}]} { error "$f: the entry of $cell is not a dict: $v" }
+    set outs [dict get [utfa_func $cell] outputs]
+    foreach k {node_cut only_contact output_split} {
+        if {![dict exists $v $k] || ![llength [dict get $v $k]]} { error "$f: no $k sites for $cell" }
+        foreach r [dict get $v $k] {
+            set ok [expr {[llength $r] in {5 6} && [string is double -strict [lindex $r end]]}]
+            if {$ok && [llength $r] == 6} { set ok [expr {$k eq "output_split" && [lindex $r 0] in $outs}] }
+            if {!$ok} { error "$f: $k: bad site '$r' (want {layer x0 y0 x1 y1}, or {OUTPUT layer x0 y0 x1 y1} in output_split)" }
+        }
+    }
+    if {[llength [lsearch -all -inline -exact [lmap r [dict get $v output_split] {llength $r}] 6]] != 1} {
+        error "$f: output_split wants exactly one {OUTPUT layer x0 y0 x1 y1} label"
+    }
+    return $v
+}
+
+# The sites of a fault split into Magic erases {layer x0 y0 x1 y1} and labels {name layer x0 y0 x1 y1}.
+proc fault_edits {sites} {
+    list [lmap r $sites { if {[llength $r] == 5} { set r } else continue }] \
+         [lmap r $sites { if {[llength $r] == 6} { set r } else continue }]
+}
+
 proc built {cell file} {
     set f [file join $::utfa::build cells $cell $file]
     if {![file exists $f]} { error "missing build output $f: run make first" }

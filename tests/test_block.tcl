@@ -26,16 +26,34 @@ test netlists_match_model {
     foreach n {utfa kit} { must_pass tclsh $flow/blocksim.tcl $n -out [scratch sim_$n] }
 }
 
-test netlist_uses_utfa_ha_1_for_every_half_adder {
-    set u [utfa_read [lindex [blk_netlist utfa] 0]]; set k [utfa_read [lindex [blk_netlist kit] 0]]
-    set nu [regexp -all {\n\s*utfa_ha_1 u_ha_} $u]; set nk [regexp -all {\n\s*sky130_fd_sc_hd__ha_1 u_ha_} $k]
-    assert {$nu > 0 && $nu == $nk} "utfa_ha_1 $nu, kit ha_1 $nk"
-    assert {![regexp {sky130_fd_sc_hd__ha_} $u]} "kit half adder left in the utfa netlist"
-    # the same netlist apart from the half-adder master and the module name
-    regsub -all {sky130_fd_sc_hd__ha_1} $k utfa_ha_1 k2
-    regsub -all {utfa_mac4_kit} $k2 utfa_mac4 k2
-    regsub -all {//[^\n]*\n} $k2 "" k2; regsub -all {//[^\n]*\n} $u "" u2
-    assert {$k2 eq $u2} "the two netlists differ beyond the half-adder cells"
+# Instances of a structural netlist: name -> {master connections}.
+proc instances {file} {
+    set t [utfa_read $file]
+    set r [dict create]
+    foreach {- m n pins} [regexp -all -inline {\n\s*(\S+) (u_\S+) \(([^;]*)\);} $t] { dict set r $n [list $m $pins] }
+    return $r
+}
+# The first instance of a Utfa cell in the Utfa netlist: {name master}.
+proc first_utfa_inst {} {
+    dict for {n mp} [instances [lindex [blk_netlist utfa] 0]] {
+        if {[lindex $mp 0] in [utfa_cells]} { return [list $n [lindex $mp 0]] }
+    }
+    error "no Utfa cell in the Utfa netlist"
+}
+
+test netlists_differ_only_in_the_adders_and_use_every_cell {
+    set u [instances [lindex [blk_netlist utfa] 0]]; set k [instances [lindex [blk_netlist kit] 0]]
+    assert {[lsort [dict keys $u]] eq [lsort [dict keys $k]]} "the netlists have different instances"
+    set used {}
+    dict for {n mp} $u {
+        lassign $mp mu pu; lassign [dict get $k $n] mk pk
+        assert {$pu eq $pk} "$n is wired differently in the two netlists"
+        assert {$mk ni [utfa_cells]} "Utfa cell $mk in the kit netlist ($n)"
+        if {$mu eq $mk} continue
+        assert {$mu in [utfa_cells] && [string match sky130_fd_sc_hd__* $mk]} "$n: $mu in one netlist, $mk in the other"
+        lappend used $mu
+    }
+    foreach c [utfa_cells] { assert {$c in $used} "the Utfa netlist does not use $c" }
 }
 
 test netlist_fault_fails_the_model_check {
@@ -61,13 +79,13 @@ test rowaudit_on_odb_with_a_moved_cell {
     # the same cell one row (2.72 um) up in an ODB copy: VPWR at its bottom
     set rh [expr {round([spec template row_height] * 1000)}]
     utfa_write $d/move.tcl "read_db $d/ok.odb
-set i \[\[ord::get_db_block\] findInst u_ha_0\]
+set i \[\[ord::get_db_block\] findInst [lindex [first_utfa_inst] 0]\]
 lassign \[\$i getLocation\] x y
 \$i setLocation \$x \[expr {\$y + $rh}\]
 write_db $d/bad.odb\n"
     exec openroad -no_init -exit $d/move.tcl < /dev/null >& $d/move.log
     set out [must_fail tclsh $::flow/rowaudit.tcl -odb $d/bad.odb]
-    assert {[string match "*u_ha_0*bottom rail is VPWR*" $out]} "audit output: $out"
+    assert {[string match "*[lindex [first_utfa_inst] 0]*bottom rail is VPWR*" $out]} "audit output: $out"
 }
 
 # Move instance INST of DEF text to y (DEF units), adding a utfa_dh row at y if there is none.
@@ -85,7 +103,8 @@ test rowaudit_catches_cell_on_vpwr_bottom_pair {
     set d [scratch rowaudit]
     foreach u $utils {
         set text [utfa_read [file join [blk_dir utfa $u] placed.def]]
-        regexp {\n\s*- (\S+) utfa_ha_1 \+ PLACED \( \d+ (\d+) \)} $text -> inst y
+        lassign [first_utfa_inst] inst master
+        regexp "\n\\s*- $inst $master \\+ PLACED \\( \\d+ (\\d+) \\)" $text -> y
         set ys [lsort -integer [lmap {- v} [regexp -all -inline {ROW \S+ utfa_dh \d+ (\d+)} $text] {set v}]]
         # an inner pair other than the cell's own, so one row up and down stay inside the core
         set other [lindex [lsearch -all -inline -not -exact [lrange $ys 1 end-1] $y] 0]
@@ -115,7 +134,7 @@ test route_gate_limits_on_log_copies {
     set cases [dict create \
         drt1 [string replace $log $last $last+25 "Number of violations = 1."] \
         noap1 [regsub {#stdCellPinNoAp\s*= 0} $log {#stdCellPinNoAp        = 1}] \
-        drt73 "$log\n\[ERROR DRT-0073\] No access point for u_ha_0/A.\n" \
+        drt73 "$log\n\[ERROR DRT-0073\] No access point for [lindex [first_utfa_inst] 0]/A.\n" \
         audit1 [regsub {UTFA rowaudit 0} $log {UTFA rowaudit 1}] \
         nodrt [regsub -all {DRT-0199} $log {DRT-XXXX}]]
     dict for {k t} $cases {
@@ -188,17 +207,22 @@ test lvs_matches {
             assert {[dict get $r result] eq "match"} "$n $u: LVS $r"
         }
     }
-    # the Utfa cell is compared at transistor level, not as a black box
+    # every Utfa cell is compared at transistor level, not as a black box
     set out [utfa_read [file join [blk_dir utfa [lindex $utils 0]] lvs.out]]
-    assert {[regexp {Device classes utfa_ha_1 and utfa_ha_1 are equivalent} $out]} "utfa_ha_1 not compared"
+    foreach c [utfa_cells] {
+        assert {[regexp "Device classes $c and $c are equivalent" $out]} "$c not compared"
+    }
 }
 
 test lvs_catches_swapped_outputs {
     set d [scratch lvs]
     set u [lindex $utils 0]
     set v [utfa_read [file join [blk_dir utfa $u] lvs.v]]
-    # swap SUM and COUT of one utfa_ha_1 in a copy of the reference
-    set n [regsub {(utfa_ha_1 u_ha_0 \([^;]*?\.COUT\()([^)]*)(\)[^;]*?\.SUM\()([^)]*)\)} $v {\1\4\3\2)} v]
+    # swap the first two outputs of one Utfa cell in a copy of the reference
+    lassign [first_utfa_inst] inst master
+    lassign [dict get [utfa_celldata $master func cell_func] outputs] o1 o2
+    set pat "($master $inst \\(\[^;\]*?)\\.(${o1}|${o2})\\((\[^)\]*)\\)(\[^;\]*?)\\.(${o1}|${o2})\\((\[^)\]*)\\)"
+    set n [regsub $pat $v {\1.\2(\6)\4.\5(\3)} v]
     assert {$n == 1} "could not plant the swap"
     utfa_write $d/bad.v $v
     must_fail tclsh $::flow/blocklvs.tcl utfa $u -ref $d/bad.v -out $d
@@ -246,7 +270,7 @@ test block_uses_the_committed_utfa_views {
     set root $::utfa::root
     foreach u $utils {
         set r [dict get [rec utfa $u route.rec] inputs]
-        assert {[dict get $r lef] eq "$root/cells/utfa_ha_1/utfa_ha_1.lef"} "utfa $u routed with [dict get $r lef]"
+        assert {[dict get $r lef] eq [blk_views lef]} "utfa $u routed with [dict get $r lef]"
         assert {[dict get $r site] eq "$root/tech/utfa_dh.lef"} "utfa $u site [dict get $r site]"
         foreach c [spec block signoff_corners] {
             set lib [dict get [rec utfa $u sta.rec] corners $c utfa_liberty]

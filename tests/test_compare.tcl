@@ -7,24 +7,25 @@ set tcl [info nameofexecutable]
 set cmp [file join $::utfa::root flow compare.tcl]
 set report [file join $::utfa::root reports compare.md]
 set rel [spec tolerances liberty_regen_rel]
-# The pairs compared, as mk/verify.mk declares them (VERIFY_KIT_<cell> := <kit cell>).
+# The pairs compared: each cell of the list with the kit cells of its `compare` entry.
+proc cell_func_of {c} { utfa_celldata $c func cell_func }
 set pairs {}
-foreach {- c k} [regexp -all -inline -line {^VERIFY_KIT_(\S+)\s*:=\s*(\S+)} [utfa_read [file join $::utfa::root mk verify.mk]]] {
-    lappend pairs $c $k
+foreach c [utfa_cells] {
+    dict for {k map} [dict get [cell_func_of $c] compare] { lappend pairs $c $k }
 }
-assert {[llength $pairs]} "no VERIFY_KIT_ pairs in mk/verify.mk"
 
 test committed-report-equals-regenerated {
     set d [scratch regen]
-    must_pass $tcl $cmp -o [file join $d compare.md] {*}[lmap {c k} $pairs { set x $c=$k }]
+    must_pass $tcl $cmp -o [file join $d compare.md] {*}[utfa_cells]
     must_pass $tcl $cmp -diff $report [file join $d compare.md]
 }
 
 test every-row-has-real-numbers {
     set n 0
     foreach line [split [utfa_read $report] \n] {
-        if {![string match "|*" $line] || [string match "|---*" $line] || [string match "| figure *" $line]} continue
+        if {![string match "|*" $line] || [string match "|---*" $line]} continue
         set cells [lmap x [lrange [split $line |] 1 end-1] { string trim $x }]
+        if {[lindex $cells 1] eq "unit"} continue
         foreach v [lrange $cells 2 end] {
             assert {[string is double -strict $v] && ![regexp -nocase {nan|inf} $v]} "not a number in: $line"
             if {![string match "energy *" [lindex $cells 0]]} { assert {$v > 0} "not positive in: $line" }
@@ -33,8 +34,10 @@ test every-row-has-real-numbers {
     }
     foreach {c k} $pairs {
         assert {[string first "## $c vs $k" [utfa_read $report]] >= 0} "no section $c vs $k"
-        foreach need {area "delay " "energy " "leakage avg"} {
-            assert {[regexp -line "^\\| $need" [utfa_read $report]]} "no '$need' row"
+        # the section's own table, then its ratio table
+        set sec [lindex [regexp -inline "## $c vs $k\n(.*?)(\n## |$)" [utfa_read $report]] 1]
+        foreach need [list area "delay " "energy " "leakage avg" "worst delay ->" "total energy" "ratio $c / $k"] {
+            assert {[regexp -line "^\\| $need" $sec]} "$c vs $k: no '$need' row"
         }
     }
     assert {$n >= 10} "only $n rows"
@@ -55,7 +58,8 @@ proc damaged {name row col f} {
     set d [scratch $name]
     utfa_write [file join $d compare.md] [join $lines \n]
 }
-foreach row {"delay A->COUT rise" "leakage avg" "energy A->SUM fall"} {
+# (the first row of each kind; ROW is a glob pattern)
+foreach row {"delay *" "leakage avg" "energy *"} {
     test "limits $row" {
         foreach f [list [expr {1 + $rel + 0.001}] [expr {1 - $rel - 0.001}]] {
             must_fail $tcl $cmp -diff [damaged out-$f $row 3 $f] $report
@@ -76,11 +80,14 @@ test kit-cells-extracted-into-build {
         assert {[file exists $f]} "no $f: run make"
         set t [string map [list "\n+" " "] [utfa_read $f]]
         assert {[regexp -line "^\\.subckt $k (.*)$" $t -> ports]} "no .subckt $k in $f"
-        set cell_func {}
-        source [file join [utfa_cellsrc $c] $c.func.tcl]
-        foreach p [concat [dict get $cell_func $c inputs] [dict get $cell_func $c outputs] VGND VNB VPB VPWR] {
+        # the kit cell's pins as the Utfa cell names them: every input, one output at least
+        set f [cell_func_of $c]
+        set map [dict get $f compare $k]
+        set ports [lmap p $ports { expr {[dict exists $map $p] ? [dict get $map $p] : $p} }]
+        foreach p [concat [dict get $f inputs] VGND VNB VPB VPWR] {
             assert {$p in $ports} "port $p missing from the extracted $k"
         }
+        assert {[llength [lmap o [dict get $f outputs] { if {$o in $ports} {set o} else continue }]]} "$k has no output of $c"
         assert {[regexp -all -line {^X\S+ .*sky130_fd_pr__} $t] > 0} "no devices in $f"
         assert {[regexp -all -line {^C\S+ \S+ \S+ [0-9.]+f?$} $t] > 0} "no parasitic caps in $f"
     }

@@ -1,9 +1,11 @@
-# Gates 2 and 3: Magic DRC (flow/drc.tcl) and the kit KLayout deck (flow/kdrc.tcl) on the cell and its
-# context layouts, and planted spacing/width faults just below and at the li1 and met1 rules.
+# Gates 2 and 3: Magic DRC (flow/drc.tcl) and the kit KLayout deck (flow/kdrc.tcl) on every cell and
+# its context layouts, and planted spacing/width faults just below and at the li1 and met1 rules
+# (properties of the gates, not of a cell: planted in the first cell of the list).
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow physical.tcl]
 
-set cell utfa_ha_1
+set cells [utfa_cells]
+set cell [lindex $cells 0]
 set gds [file join $::utfa::build cells $cell $cell.gds]
 set kit [utfa_kit]
 set py [phys_python]
@@ -40,13 +42,17 @@ test rule_values_from_tech_and_deck {
     assert {[dict get $magic li1/space] == 0.17 && [dict get $magic met1/width] == 0.14} "rules: $magic"
 }
 
-# Reports of the make run: every layout checked and clean.
-test reports_cover_cell_and_contexts {
-    # Magic's tap rules need a tap, so its lone-cell run is not a gate; the deck has no tap rule.
-    foreach {rpt layouts} [list drc.rpt $::phys::contexts kdrc.rpt [list cell {*}$::phys::contexts]] {
-        set t [utfa_read [file join $::utfa::build cells $cell $rpt]]
-        foreach l $layouts {
-            assert {[regexp -line "^$l\\s+\\S+\\s+ok\\s" $t]} "$rpt: $l not reported clean:\n$t"
+# Reports of the make run: every layout of every cell checked and clean.
+foreach c $cells {
+    test reports_cover_cell_and_contexts/$c {
+        # Magic's tap rules need a tap, so its lone-cell run is not a gate; the deck has no tap rule.
+        foreach {rpt layouts} [list drc.rpt $::phys::contexts kdrc.rpt [list cell {*}$::phys::contexts]] {
+            set t [utfa_read [built $c $rpt]]
+            assert {[string match "* cell $c from *" [lindex [split $t \n] 0]]} "$rpt is not of $c:\n$t"
+            foreach l $layouts {
+                assert {[regexp -line "^$l\\s+\\S+\\s+ok\\s" $t]} "$rpt: $l not reported clean:\n$t"
+            }
+            assert {[file exists [built $c [file rootname $rpt].ok]]}
         }
     }
 }

@@ -1,15 +1,14 @@
-# Gate 8: the independent bench (flow/bench.tcl) against the Liberty and the datasheet, with
-# damaged Liberty copies built here: a factor of 2 per entry type, swapped rise/fall, swapped
-# unateness, min-for-max; and each tolerance just inside (must pass) and just past (must fail)
-# on both sides. Reads the bench results and Liberty that `make` wrote.
+# Gate 8 on every cell of the list: the independent bench (flow/bench.tcl) against the Liberty and
+# the datasheet, with damaged Liberty copies built here: a factor of 2 per entry type, swapped
+# rise/fall, swapped unateness, min-for-max; and each tolerance just inside (must pass) and just
+# past (must fail) on both sides. Reads the bench results and Liberty that `make` wrote.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow verify_lib.tcl]
 source [file join $::utfa::root flow verify_check.tcl]
 
 set tcl [info nameofexecutable]
 set bench [file join $::utfa::root flow bench.tcl]
-set cells [expr {[info exists env(UTFA_CELLS)] ? $env(UTFA_CELLS)
-                 : [lmap d [lsort [glob -nocomplain -type d -directory [file join $::utfa::root cells] *]] {file tail $d}]}]
+set cells [utfa_cells]
 set tol {delay 0.15 energy 0.15 leak 0.10 resim 0.05}
 assert {[dict get $tol resim] == [spec tolerances arc_resim_rel]}
 
@@ -45,12 +44,14 @@ proc group {text sp head {preds {}}} {
 }
 
 proc whole {text} { list 0 [expr {[string length $text] - 1}] }
-proc pin {text name} { group $text [whole $text] "pin\\s*\\(\\s*\"?$name\"?\\s*\\)" }
-# The timing (or internal_power) group of output OUT for related pin IN, optional `when`.
-proc arc {text out in {type timing} {when ""}} {
+# The group of CELL (a Liberty holds every cell of the list), and pin NAME in it.
+proc cellspan {text cell} { group $text [whole $text] "cell\\s*\\(\\s*\"?$cell\"?\\s*\\)" }
+proc pin {text cell name} { group $text [cellspan $text $cell] "pin\\s*\\(\\s*\"?$name\"?\\s*\\)" }
+# The timing (or internal_power) group of CELL's output OUT for related pin IN, optional `when`.
+proc arc {text cell out in {type timing} {when ""}} {
     set p [list "related_pin\\s*:\\s*\"?$in\"?\\s*;"]
     if {$when ne ""} { lappend p "when\\s*:\\s*\"[string map {! \\!} $when]\"\\s*;" }
-    group $text [pin $text $out] "$type\\s*\\(\\s*\\)" $p
+    group $text [pin $text $cell $out] "$type\\s*\\(\\s*\\)" $p
 }
 
 # Replace the text of span SP by CMD applied to it.
@@ -137,6 +138,15 @@ proc bench_value {res out in edge key inst {when ""}} {
     error "no bench edge $in->$out $edge"
 }
 
+# The first TYPE (timing|internal_power) group of output OUT for input IN in a vlib-loaded Liberty.
+proc lib_group {lib out in type} {
+    foreach p [vlib::groups [dict get $lib cell] pin] {
+        if {[lindex $p 2] ne $out} continue
+        foreach g [vlib::groups $p $type] { if {[vlib::attr $g related_pin] eq $in} { return $g } }
+    }
+    error "no $type group $in->$out"
+}
+
 foreach cell $cells {
   set func [dict get [apply {{cell} { set cell_func {}; source [file join [utfa_cellsrc $cell] $cell.func.tcl]; set cell_func }} $cell] $cell]
   set out0 [lindex [dict get $func outputs] 0]; set in0 [lindex [dict get $func inputs] 0]
@@ -145,7 +155,7 @@ foreach cell $cells {
     set committed [file join $::utfa::root lib utfa__[spec corners $corner liberty].lib]
     set ds [file join [utfa_cellsrc $cell] $cell.datasheet.md]
 
-    test $cell-$corner-real-liberty-and-datasheet-pass {
+    test $corner-real-liberty-and-datasheet-pass/$cell {
         foreach args [list [list -lib $libf -datasheet $ds] [list -lib $committed]] {
             if {[catch {exec $tcl $bench $cell -corner $corner -nosim {*}$args 2>@1} out]} {
                 error "gate 8 fails on $args: [join [lsearch -all -inline -glob [split $out \n] FAIL*] {; }]"
@@ -158,25 +168,25 @@ foreach cell $cells {
     set lib [vlib::load $libf $cell]
     set load [dict get $res meta load]
 
-    test $cell-$corner-unchanged-copy-passes {
+    test $corner-unchanged-copy-passes/$cell {
         lassign [run_copy $cell $corner identity $text] rc out
         row_is $out "cell_rise $in0->$out0" ok
     }
 
     # factor of 2, each entry type, both ways
-    test $cell-$corner-factor-2-fails {
+    test $corner-factor-2-fails/$cell {
         foreach k {0.5 2.0} {
             foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                must_catch $cell $corner $kind-x$k [edit $text [arc $text $out0 $in0] [list map_table $kind [list scale $k]]] "$kind $in0->$out0"
+                must_catch $cell $corner $kind-x$k [edit $text [arc $text $cell $out0 $in0] [list map_table $kind [list scale $k]]] "$kind $in0->$out0"
             }
             foreach kind {rise_power fall_power} {
-                must_catch $cell $corner $kind-x$k [edit $text [arc $text $out0 $in0 internal_power] [list map_table $kind [list scale $k]]] "$kind $in0->$out0"
+                must_catch $cell $corner $kind-x$k [edit $text [arc $text $cell $out0 $in0 internal_power] [list map_table $kind [list scale $k]]] "$kind $in0->$out0"
             }
-            set lg [group $text [whole $text] {leakage_power\s*\(\s*\)} {when}]
+            set lg [group $text [cellspan $text $cell] {leakage_power\s*\(\s*\)} {when}]
             set v [regexp -inline {value\s*:\s*([-0-9.eE+]+)} [string range $text {*}$lg]]
             set when [lindex [regexp -inline {when\s*:\s*"([^"]*)"} [string range $text {*}$lg]] 1]
             must_catch $cell $corner leak-x$k [edit $text $lg [list set_value [expr {[lindex $v 1] * $k}]]] "leakage_power when $when"
-            set p [pin $text $in0]
+            set p [pin $text $cell $in0]
             set c [lindex [regexp -inline {\mcapacitance\s*:\s*([-0-9.eE+]+)} [string range $text {*}$p]] 1]
             must_catch $cell $corner cap-x$k [edit $text $p [list set_cap capacitance [expr {$c * $k}]]] "capacitance $in0"
         }
@@ -184,7 +194,7 @@ foreach cell $cells {
 
     # swapped rise/fall: the timing kind and internal power of the first arc whose Liberty
     # rise and fall differ most (the test checks that they differ enough to matter)
-    test $cell-$corner-swapped-rise-fall-fails {
+    test $corner-swapped-rise-fall-fails/$cell {
         set best {}; set bd 0
         foreach {o pg} [join [lmap p [vlib::groups [dict get $lib cell] pin] { if {[vlib::attr $p direction] eq "output"} { list [lindex $p 2] $p } else continue }]] {
             foreach tg [vlib::groups $pg timing] {
@@ -198,45 +208,50 @@ foreach cell $cells {
         lassign $best o i w pair
         assert {$bd > 2 * [dict get $tol delay]} "rise and fall differ by only [format %.0f [expr {$bd * 100}]] %"
         set name "$i->$o[expr {$w eq "" ? "" : " when $w"}]"
-        must_catch $cell $corner swap-$pair [edit $text [arc $text $o $i timing $w] [list swap2 {*}$pair]] "[lindex $pair 0] $name"
-        must_catch $cell $corner swap-power [edit $text [arc $text $out0 $in0 internal_power] [list swap2 rise_power fall_power]] "rise_power $in0->$out0"
+        must_catch $cell $corner swap-$pair [edit $text [arc $text $cell $o $i timing $w] [list swap2 {*}$pair]] "[lindex $pair 0] $name"
+        must_catch $cell $corner swap-power [edit $text [arc $text $cell $out0 $in0 internal_power] [list swap2 rise_power fall_power]] "rise_power $in0->$out0"
     }
 
     # swapped unateness: timing_sense flipped; and the states of a non-unate arc swapped
     # (which input edge makes which output edge)
-    test $cell-$corner-swapped-sense-fails {
-        set tg [arc $text $out0 $in0]
+    test $corner-swapped-sense-fails/$cell {
+        set tg [arc $text $cell $out0 $in0]
         set s [lindex [regexp -inline {timing_sense\s*:\s*"?(\w+)"?} [string range $text {*}$tg]] 1]
         set flip [dict get {positive_unate negative_unate negative_unate positive_unate} $s]
         must_catch $cell $corner sense [edit $text $tg [list set_attr timing_sense $s $flip]] "timing_sense $in0->$out0"
-        set done 0
+        # the first arc with a positive and a negative when-group: their `when`s exchanged
+        set pair {}
         foreach p [vlib::groups [dict get $lib cell] pin] {
+            set by [dict create]
             foreach g [vlib::groups $p timing] {
-                set w [vlib::attr $g when]
-                if {$w eq "" || [string match !* $w] || $done} continue
-                set o [lindex $p 2]; set i [vlib::attr $g related_pin]
-                set a [arc $text $o $i timing $w]
-                set t2 [edit $text $a [list set_attr when $w "@@W@@"]]
-                set t2 [edit $t2 [arc $t2 $o $i timing "!$w"] [list set_attr when "!$w" $w]]
-                set t2 [string map [list "@@W@@" "!$w"] $t2]
-                must_catch $cell $corner when-swap $t2 "timing_sense $i->$o when $w"
-                set done 1
+                if {[vlib::attr $g when] ne ""} { dict set by [vlib::attr $g related_pin] [vlib::attr $g timing_sense] [vlib::attr $g when] }
+            }
+            dict for {i s} $by {
+                if {$pair eq "" && [dict exists $s positive_unate] && [dict exists $s negative_unate]} {
+                    set pair [list [lindex $p 2] $i [dict get $s positive_unate] [dict get $s negative_unate]]
+                }
             }
         }
-        assert {$done} "no non-unate arc with when-groups to swap"
+        assert {$pair ne ""} "no non-unate arc with when-groups to swap"
+        lassign $pair o i wp wn
+        set t2 [edit $text [arc $text $cell $o $i timing $wp] [list set_attr when $wp "@@W@@"]]
+        set t2 [edit $t2 [arc $t2 $cell $o $i timing $wn] [list set_attr when $wn $wp]]
+        set t2 [string map [list "@@W@@" $wn] $t2]
+        must_catch $cell $corner when-swap $t2 "timing_sense $i->$o when $wn"
     }
 
     # min-for-max: the largest leakage state given the smallest's value; the slower state of a
     # non-unate arc given the faster state's table
-    test $cell-$corner-min-for-max-fails {
+    test $corner-min-for-max-fails/$cell {
         set lk [lmap g [vlib::groups [dict get $lib cell] leakage_power] { list [vlib::attr $g when] [vlib::attr $g value] }]
         set lk [lsort -real -index 1 $lk]
         lassign [lindex $lk end] wmax vmax; lassign [lindex $lk 0] wmin vmin
         assert {$vmax > (1 + 2 * [dict get $tol leak]) * $vmin} "leakage states too close to test"
-        set lg [group $text [whole $text] {leakage_power\s*\(\s*\)} [list "when\\s*:\\s*\"[string map {! \\! & \\&} $wmax]\""]]
+        set lg [group $text [cellspan $text $cell] {leakage_power\s*\(\s*\)} [list "when\\s*:\\s*\"[string map {! \\! & \\&} $wmax]\""]]
         must_catch $cell $corner leak-min [edit $text $lg [list set_value $vmin]] "leakage_power when $wmax"
-        # SUM-like arc: two when-groups, same related pin; give the slower the faster's cell_rise
-        set done 0
+        # of the arcs with several when-groups, the one whose states differ most: give the slower
+        # state the faster's cell_rise
+        set best {}; set ratio 0
         foreach p [vlib::groups [dict get $lib cell] pin] {
             set byin [dict create]
             foreach g [vlib::groups $p timing] {
@@ -245,54 +260,56 @@ foreach cell $cells {
                 dict lappend byin [vlib::attr $g related_pin] [list [vlib::attr $g when] $v]
             }
             dict for {i gs} $byin {
-                if {$done || [llength $gs] < 2} continue
+                if {[llength $gs] < 2} continue
                 set gs [lsort -real -index 1 $gs]
                 lassign [lindex $gs 0] wf vf; lassign [lindex $gs end] ws vs
-                assert {$vs > (1 + 2 * [dict get $tol delay]) * $vf} "states of $i->[lindex $p 2] too close to test"
-                set o [lindex $p 2]
-                set k [expr {$vf / $vs}]
-                must_catch $cell $corner when-min [edit $text [arc $text $o $i timing $ws] [list map_table cell_rise [list scale $k]]] "cell_rise $i->$o when $ws"
-                set done 1
+                if {$vs / $vf > $ratio} { set ratio [expr {$vs / $vf}]; set best [list [lindex $p 2] $i $ws [expr {$vf / $vs}]] }
             }
         }
-        assert {$done} "no arc with several when-groups"
+        assert {$best ne ""} "no arc with several when-groups"
+        lassign $best o i ws k
+        assert {$ratio > 1 + 2 * [dict get $tol delay]} "states of $i->$o too close to test"
+        must_catch $cell $corner when-min [edit $text [arc $text $cell $o $i timing $ws] [list map_table cell_rise [list scale $k]]] "cell_rise $i->$o when $ws"
     }
 
     # each tolerance: the Liberty entry set to bench x (1 +- (tol -+ 1 %)); rows must follow
-    test $cell-$corner-tolerance-limits {
+    test $corner-tolerance-limits/$cell {
         set slewdp [spec datasheet_point input_slew]
         foreach {kind key type inst} {cell_rise delay timing d rise_power energy internal_power d} {
             set edge [expr {[string match *rise* $kind] ? "rise" : "fall"}]
-            lassign [bench_value $res $out0 $in0 $edge $key $inst] bv bslew
-            set t [vlib::table $lib [lindex [vlib::groups [lindex [lmap g [vlib::groups [lindex [lmap p [vlib::groups [dict get $lib cell] pin] { if {[lindex $p 2] eq $out0} { set p } else continue }] 0] $type] { if {[vlib::attr $g related_pin] eq $in0} { set g } else continue }] 0] $kind] 0]]
+            set g [lib_group $lib $out0 $in0 $type]
+            lassign [bench_value $res $out0 $in0 $edge $key $inst [vlib::attr $g when]] bv bslew
+            set t [vlib::table $lib [lindex [vlib::groups $g $kind] 0]]
             set lv [vlib::lookup $t $bslew $load]
             set tl [dict get $tol [expr {$key eq "delay" ? "delay" : "energy"}]]
             foreach f [list [expr {1 + $tl - 0.01}] [expr {1 - $tl + 0.01}]] st {ok ok} {
-                lassign [run_copy $cell $corner $kind-in-$f [edit $text [arc $text $out0 $in0 $type] [list map_table $kind [list scale [expr {$f * $bv / $lv}]]]]] rc out
+                lassign [run_copy $cell $corner $kind-in-$f [edit $text [arc $text $cell $out0 $in0 $type] [list map_table $kind [list scale [expr {$f * $bv / $lv}]]]]] rc out
                 row_is $out "$kind $in0->$out0" $st
             }
             foreach f [list [expr {1 + $tl + 0.01}] [expr {1 - $tl - 0.01}]] {
-                must_catch $cell $corner $kind-out-$f [edit $text [arc $text $out0 $in0 $type] [list map_table $kind [list scale [expr {$f * $bv / $lv}]]]] "$kind $in0->$out0"
+                must_catch $cell $corner $kind-out-$f [edit $text [arc $text $cell $out0 $in0 $type] [list map_table $kind [list scale [expr {$f * $bv / $lv}]]]] "$kind $in0->$out0"
             }
         }
         # the re-simulated arc (ideal ramp at the table point): arc_resim_rel
-        lassign [bench_value $res $out0 $in0 rise delay i] bv
-        set ti [lsearch -real [dict get [vlib::table $lib [lindex [vlib::groups [lindex [vlib::groups [lindex [lmap p [vlib::groups [dict get $lib cell] pin] { if {[lindex $p 2] eq $out0} { set p } else continue }] 0] timing] 0] cell_rise] 0]] x] $slewdp]
-        set tj [lsearch -real [dict get [vlib::table $lib [lindex [vlib::groups [lindex [vlib::groups [lindex [lmap p [vlib::groups [dict get $lib cell] pin] { if {[lindex $p 2] eq $out0} { set p } else continue }] 0] timing] 0] cell_rise] 0]] y] $load]
+        set g [lib_group $lib $out0 $in0 timing]
+        lassign [bench_value $res $out0 $in0 rise delay i [vlib::attr $g when]] bv
+        set t [vlib::table $lib [lindex [vlib::groups $g cell_rise] 0]]
+        set ti [lsearch -real [dict get $t x] $slewdp]
+        set tj [lsearch -real [dict get $t y] $load]
         assert {$ti >= 0 && $tj >= 0} "datasheet point is not a table point"
         assert {[dict get $tol resim] * $bv > [spec tolerances arc_resim_abs_ns]} "the 2 ps floor governs here: test it instead"
         set r [dict get $tol resim]
         foreach f [list [expr {1 + $r - 0.001}] [expr {1 - $r + 0.001}]] st {ok ok} {
-            lassign [run_copy $cell $corner resim-in-$f [edit $text [arc $text $out0 $in0] [list map_table cell_rise [list at_point $ti $tj [expr {$f * $bv}]]]]] rc out
+            lassign [run_copy $cell $corner resim-in-$f [edit $text [arc $text $cell $out0 $in0] [list map_table cell_rise [list at_point $ti $tj [expr {$f * $bv}]]]]] rc out
             row_is $out "resim (ideal ramp) cell_rise $in0->$out0" $st
         }
         foreach f [list [expr {1 + $r + 0.001}] [expr {1 - $r - 0.001}]] {
-            must_catch $cell $corner resim-out-$f [edit $text [arc $text $out0 $in0] [list map_table cell_rise [list at_point $ti $tj [expr {$f * $bv}]]]] "resim (ideal ramp) cell_rise $in0->$out0"
+            must_catch $cell $corner resim-out-$f [edit $text [arc $text $cell $out0 $in0] [list map_table cell_rise [list at_point $ti $tj [expr {$f * $bv}]]]] "resim (ideal ramp) cell_rise $in0->$out0"
         }
         # leakage of one state: leak_rel
         set b [lindex [dict get $res leak] 0]
         set when [join [lmap {p v} [dict get $b state] { expr {$v ? $p : "!$p"} }] &]
-        set lg [group $text [whole $text] {leakage_power\s*\(\s*\)} [list "when\\s*:\\s*\"[string map {! \\! & \\&} $when]\""]]
+        set lg [group $text [cellspan $text $cell] {leakage_power\s*\(\s*\)} [list "when\\s*:\\s*\"[string map {! \\! & \\&} $when]\""]]
         set l [dict get $tol leak]
         foreach f [list [expr {1 + $l - 0.01}] [expr {1 - $l + 0.01}]] {
             lassign [run_copy $cell $corner leak-in-$f [edit $text $lg [list set_value [expr {$f * [dict get $b power]}]]]] rc out
@@ -304,7 +321,7 @@ foreach cell $cells {
         # input capacitance: 0.9 x state average .. 1.1 x largest state
         set cs [lmap e [dict get $res edges] { if {[dict get $e input] eq $in0} { dict get $e cin } else continue }]
         set lo [expr {0.9 * [tcl::mathop::+ {*}$cs] / [llength $cs]}]; set hi [expr {1.1 * [tcl::mathfunc::max {*}$cs]}]
-        set p [pin $text $in0]
+        set p [pin $text $cell $in0]
         foreach v [list [expr {$lo * 1.01}] [expr {$hi * 0.99}]] {
             lassign [run_copy $cell $corner cap-in-$v [edit $text $p [list set_cap capacitance $v]]] rc out
             row_is $out "capacitance $in0" ok
@@ -315,7 +332,7 @@ foreach cell $cells {
     }
 
     # the datasheet: a figure doubled in a copy must fail the bench check
-    test $cell-$corner-damaged-datasheet-fails {
+    test $corner-damaged-datasheet-fails/$cell {
         set d [scratch $cell-$corner-datasheet]
         set t [utfa_read $ds]
         assert {[regexp -line -indices {^\| delay \S+ rise \| ps \| ([0-9.]+) } $t -> vi]} "no delay row in $ds"
@@ -331,7 +348,7 @@ foreach cell $cells {
     }
   }
 
-  test $cell-datasheet-is-regenerated {
+  test datasheet-is-regenerated/$cell {
     set d [scratch $cell-datasheet-regen]
     must_pass $tcl [file join $::utfa::root flow datasheet.tcl] $cell -o [file join $d $cell.datasheet.md]
     set committed [file join [utfa_cellsrc $cell] $cell.datasheet.md]

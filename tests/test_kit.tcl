@@ -13,7 +13,7 @@ proc with_kit {root args} {
 test nokit_for_an_empty_kit_folder {
     set empty [scratch empty_kit]
     foreach job {paint extract lvs simulate} {
-        lassign [with_kit $empty tclsh [file join $flow $job.tcl] utfa_ha_1 -out [scratch out_$job]] rc out
+        lassign [with_kit $empty tclsh [file join $flow $job.tcl] [lindex [utfa_cells] 0] -out [scratch out_$job]] rc out
         assert {$rc != 0} "$job passed with an empty kit"
         assert {[string match "*nokit*" $out]} "$job did not say nokit: $out"
     }

@@ -1,5 +1,6 @@
-# Site LEF, LEF write/check (flow/lef.tcl) and gate 6 pin access (flow/pinaccess.tcl), with
-# damaged LEF copies: a pin moved off its shape, pins reached by one / exactly two met1 tracks.
+# Site LEF, LEF write/check (flow/lef.tcl) and gate 6 pin access (flow/pinaccess.tcl) of every cell
+# of the list, with damaged LEF copies: a pin moved off its shape, pins reached by one / exactly
+# two met1 tracks.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow site.tcl]
 source [file join $::utfa::root flow pinaccess.tcl]
@@ -7,9 +8,7 @@ source [file join $::utfa::root flow pinaccess.tcl]
 set tcl [info nameofexecutable]
 set lefgate [file join $::utfa::root flow lef.tcl]
 set pagate [file join $::utfa::root flow pinaccess.tcl]
-# Cells: every folder under cells/ (UTFA_CELLS overrides, e.g. for a stand-in).
-set cells [expr {[info exists env(UTFA_CELLS)] ? $env(UTFA_CELLS)
-                 : [lmap d [lsort [glob -nocomplain -type d -directory [file join $::utfa::root cells] *]] {file tail $d}]}]
+set cells [utfa_cells]
 
 test site-lef-is-the-spec {
     set f [file join $::utfa::root tech [spec template site_name].lef]
@@ -70,14 +69,13 @@ foreach cell $cells {
     lassign [dict get [techlef_via] mcon] mx1 my1 mx2 my2
     proc foot {x y {d 0}} "list \[expr {\$x + $mx1}\] \[expr {\$y + $my1 + \$d}\] \[expr {\$x + $mx2}\] \[expr {\$y + $my2}\]"
 
-    test $cell-regenerated-lef-equals-committed {
+    # make regenerated and checked build/cells/CELL/CELL.lef
+    test regenerated-lef-equals-committed/$cell {
         set committed [file join $::utfa::root cells $cell $cell.lef]
-        set out [file join [scratch $cell-regen] $cell.lef]
-        must_pass $tcl $lefgate $cell -out $out
         assert {[file exists $committed]} "no committed $committed: run make lef-update"
-        assert {[utfa_read $out] eq [utfa_read $committed]} "$committed differs from the regenerated LEF: run make lef-update"
+        assert {[utfa_read [built $cell $cell.lef]] eq [utfa_read $committed]} "$committed differs from the regenerated LEF: run make lef-update"
     }
-    test $cell-mag-without-symmetry-x-fails {
+    test mag-without-symmetry-x-fails/$cell {
         set d [scratch $cell-mag]
         set mag [file join $d $cell.mag]
         utfa_write $mag [string map {"LEFsymmetry X Y" "LEFsymmetry Y"} [utfa_read [file join $dir $cell.mag]]]
@@ -85,24 +83,24 @@ foreach cell $cells {
         assert {[regexp {SYMMETRY is 'Y'} $out] && ![file exists [file join $d $cell.lef]]} "wrong outcome: $out"
         assert {[file exists [file join $d $cell.lef.bad]]} "no $cell.lef.bad kept"
     }
-    test $cell-lef-check-passes { must_pass $tcl $lefgate $cell -check $lef }
+    test lef-check-passes/$cell { must_pass $tcl $lefgate $cell -check $lef }
     foreach {name from to pattern} {
         site      {SITE utfa_dh}  {SITE unithd}  {SITE is 'unithd'}
         symmetry  {SYMMETRY X Y ;} {SYMMETRY Y ;} {SYMMETRY is 'Y'}
         class     {CLASS CORE ;}  {CLASS BLOCK ;} {CLASS is 'BLOCK'}
     } {
-        test $cell-lef-$name-fails {
+        test lef-$name-fails/$cell {
             set out [must_fail $tcl $lefgate $cell -check [lef_copy $name $cell [string map [list $from $to] $text]]]
             assert {[regexp -- $pattern $out]} "wrong reason: $out"
         }
     }
-    test $cell-lef-5nm-short-fails {
+    test lef-5nm-short-fails/$cell {
         regexp {SIZE (\S+) BY (\S+) ;} $text all w h
         set bad [string map [list $all "SIZE $w BY [format %.3f [expr {$h - 0.005}]] ;"] $text]
         set out [must_fail $tcl $lefgate $cell -check [lef_copy size $cell $bad]]
         assert {[regexp {SIZE height 5435} $out]} "wrong reason: $out"
     }
-    test $cell-lef-vgnd-one-rail-fails {
+    test lef-vgnd-one-rail-fails/$cell {
         set a [string first "  PIN VGND\n" $text]
         set p [string first "    PORT\n" $text $a]
         set q [string first "    END\n" $text $p]
@@ -111,44 +109,44 @@ foreach cell $cells {
         assert {[regexp {PIN VGND met1 .* is not its rails} $out]} "wrong reason: $out"
     }
 
-    test $cell-pinaccess-passes { must_pass $tcl $pagate $cell -report [file join [scratch $cell-pa] pa.txt] }
-    test $cell-pinaccess-missing-lef-is-bad-input {
+    test pinaccess-passes/$cell { must_pass $tcl $pagate $cell -report [file join [scratch $cell-pa] pa.txt] }
+    test pinaccess-missing-lef-is-bad-input/$cell {
         set rc [catch {exec $tcl $pagate $cell -lef /nonexistent/x.lef 2>@1} out opts]
         assert {[lindex [dict get $opts -errorcode] 2] == 2} "want exit 2: $out"
     }
     # Moved off its shape: the whole pin shifted by one grid step, and by half a micron.
     foreach {name dx dy} {x5nm 5 0 y5nm 0 -5 x500nm 500 0} {
-        test $cell-pin-moved-$name-fails {
+        test pin-moved-$name-fails/$cell {
             set rects [lmap r [dict get [lef_shapes [dict get $m pins $pin ports]] li1] {
                 lassign $r a b c d; list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}] }]
             pa_fails $cell [lef_copy moved-$name $cell [set_pin $text $pin $rects]] "$pin rect .* (not on the layout's li1|lies on li1)"
         }
     }
-    test $cell-pin-on-met1-fails {
+    test pin-on-met1-fails/$cell {
         pa_fails $cell [lef_copy met1 $cell [set_pin $text $pin [list [foot $x1 $y1]] met1]] "$pin is on \\{met1\\}"
     }
-    test $cell-pin-off-grid-fails {
+    test pin-off-grid-fails/$cell {
         set r [foot $x1 $y1]; lset r 0 [expr {[lindex $r 0] - 1}]
         pa_fails $cell [lef_copy grid $cell [set_pin $text $pin [list $r [foot $x2 $y2]]]] "off the 5 nm grid"
     }
     # Tracks: two mcon footprints on two tracks pass (exactly the minimum); one fails; a footprint
     # 5 nm short of the mcon does not count.
-    test $cell-pin-exactly-two-tracks-passes {
+    test pin-exactly-two-tracks-passes/$cell {
         set f [lef_copy two $cell [set_pin $text $pin [list [foot $x1 $y1] [foot $x2 $y2]]]]
         set out [must_pass $tcl $pagate $cell -lef $f -report [file rootname $f].txt]
         assert {[regexp "\n$pin +2 " $out]} "table does not show 2 tracks for $pin: $out"
     }
-    test $cell-pin-one-track-fails {
+    test pin-one-track-fails/$cell {
         pa_fails $cell [lef_copy one $cell [set_pin $text $pin [list [foot $x1 $y1]]]] "$pin is reached by 1 met1 track"
     }
-    test $cell-pin-mcon-5nm-short-fails {
+    test pin-mcon-5nm-short-fails/$cell {
         pa_fails $cell [lef_copy short $cell [set_pin $text $pin [list [foot $x1 $y1] [foot $x2 $y2 5]]]] "$pin is reached by 1 met1 track"
     }
     # Spacing: met1 OBS right of the first landing at exactly the met1 spacing passes, 5 nm closer fails.
     lassign [dict get [techlef_via] met1] lx1 ly1 lx2 ly2
     set sp [lindex [dict get [techlef_via] spacing] 0 1]
     foreach {name gap verdict} [list at-spacing $sp pass inside-spacing [expr {$sp - 5}] fail] {
-        test $cell-obs-$name-$verdict {
+        test obs-$name-$verdict/$cell {
             set ox [expr {$x1 + $lx2 + $gap}]
             set bad [add_obs [set_pin $text $pin [list [foot $x1 $y1] [foot $x2 $y2]]] \
                          [list $ox [expr {$y1 + $ly1}] [expr {$ox + 200}] [expr {$y1 + $ly2}]]]
@@ -164,7 +162,7 @@ foreach cell $cells {
     # Corner to corner the spacing is Euclidean: 100 nm below and 100 nm right of the landing
     # (sqrt(100^2+100^2) >= 140) passes; 95 nm right (138 nm) fails.
     foreach {name gap verdict} {diag-100 100 pass diag-95 95 fail} {
-        test $cell-obs-$name-$verdict {
+        test obs-$name-$verdict/$cell {
             set ox [expr {$x1 + $lx2 + $gap}]; set oy [expr {$y1 + $ly1 - 100}]
             set bad [add_obs [set_pin $text $pin [list [foot $x1 $y1] [foot $x2 $y2]]] \
                          [list $ox [expr {$oy - 200}] [expr {$ox + 200}] $oy]]

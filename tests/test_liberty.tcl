@@ -11,6 +11,7 @@ proc libname {c} { return utfa__[spec corners $c liberty].lib }
 proc committed {c} { file join $::utfa::root lib [libname $c] }
 proc regen {c} { file join $::utfa::build lib [libname $c] }
 set tt [committed tt]
+set cells [utfa_cells]
 
 # Text of LIB with one number of a KIND table changed by OP (a Tcl expr on $v). PICK chooses the
 # entry: max (largest), minabs (smallest magnitude). Returns {text old new}.
@@ -53,17 +54,31 @@ test committed_equals_regenerated {
     }
 }
 
-test sta_and_openroad_read_cleanly {
-    set d [scratch readers]
-    set s "foreach f {[lmap c $::corners {committed $c}]} { read_liberty \$f }\n"
-    append s "report_lib_cell [file rootname [libname tt]]/utfa_ha_1\nexit\n"
-    utfa_write [file join $d read.tcl] $s
-    foreach tool {sta openroad} {
-        set out [must_pass $tool -no_init -exit [file join $d read.tcl]]
-        assert {![regexp -nocase {warning|error} $out]} "$tool: [string range $out end-600 end]"
-        # the reader saw the conditional arcs of the non-unate output
-        foreach w {{when !B} {when B} {when !A} {when A}} {
-            assert {[string first $w $out] >= 0} "$tool report has no '$w'"
+# The timing groups CELL's function implies: {related_pin pin when sense} each.
+proc want_arcs {cell} {
+    set f [utfa_func $cell]
+    lmap g [cell_groups [dict get $f inputs] [dict get $f functions]] {
+        list [dict get $g input] [dict get $g output] [expr {[dict exists $g when] ? [dict get $g when] : ""}] [dict get $g sense]
+    }
+}
+
+# OpenSTA and OpenROAD read both corners without a word, and see every arc of each cell, the
+# conditional ones with their `when`.
+foreach cell $cells {
+    test sta_and_openroad_read_cleanly/$cell {
+        set d [scratch readers/$cell]
+        set s "foreach f {[lmap c $::corners {committed $c}]} { read_liberty \$f }\n"
+        append s "report_lib_cell [file rootname [libname tt]]/$cell\nexit\n"
+        utfa_write [file join $d read.tcl] $s
+        set want [want_arcs $cell]
+        foreach tool {sta openroad} {
+            set out [must_pass $tool -no_init -exit [file join $d read.tcl]]
+            assert {![regexp -nocase {warning|error} $out]} "$tool: [string range $out end-600 end]"
+            assert {[regexp -line "^Cell $cell\$" $out]} "$tool reported no cell $cell: $out"
+            set arcs [regexp -all -line {^ \S+ -> \S+$} $out]
+            set whens [regexp -all -line {^  when \S} $out]
+            assert {$arcs == [llength $want]} "$tool: $cell has $arcs arcs, its function [llength $want]"
+            assert {$whens == [llength [lsearch -all -not -index 2 $want {}]]} "$tool: $cell has $whens conditional arcs"
         }
     }
 }
@@ -120,31 +135,58 @@ test header_follows_spec {
     assert {[llength [header_errors $f tt]]} "a moved load index was not caught"
 }
 
+# The `when` of every leakage_power group, per cell, of a Liberty's statements.
+proc leakage_whens {stmts} {
+    set out [dict create]
+    foreach st $stmts {
+        lassign $st path name args
+        if {$name eq "cell\{"} { set cell [lindex [stmt_values {*}$args] 0]; dict set out $cell {} }
+        if {$name eq "when" && [lindex $path end] eq "leakage_power"} { dict lappend out $cell [stmt_values {*}$args] }
+    }
+    return $out
+}
+
 # Arcs from the function: every input->output pair that the function makes sensitive, one group per
 # sensitizing side state with `when` where there are several; leakage for every input state.
-test arcs_follow_function {
-    set cell_func {}
-    source [file join $::utfa::root cells utfa_ha_1 utfa_ha_1.func.tcl]
-    set cf [dict get $cell_func utfa_ha_1]
-    set groups [lib_groups [lib_statements [utfa_read $::tt] $::tt] timing]
-    set got {}
-    dict for {pin gs} [dict get $groups utfa_ha_1] {
-        foreach g $gs {
-            lappend got [list [dict get $g related_pin] $pin [expr {[dict exists $g when] ? [dict get $g when] : ""}] [dict get $g timing_sense]]
+# Every cell of the list, in each corner's Liberty (committed; the regenerated one equals it).
+foreach cell $cells {
+    test arcs_follow_function/$cell {
+        foreach c $::corners {
+            set stmts [lib_statements [utfa_read [committed $c]] [committed $c]]
+            set groups [lib_groups $stmts timing]
+            set leak [leakage_whens $stmts]
+            assert {[dict exists $groups $cell]} "[committed $c] has no cell $cell: run make lib-update"
+            set got {}
+            dict for {pin gs} [dict get $groups $cell] {
+                foreach g $gs {
+                    lappend got [list [dict get $g related_pin] $pin [expr {[dict exists $g when] ? [dict get $g when] : ""}] [dict get $g timing_sense]]
+                }
+            }
+            assert {[lsort $got] eq [lsort [want_arcs $cell]]} "$c $cell: arcs $got"
+            set states [lmap s [all_states [dict get [utfa_func $cell] inputs]] {state_when $s}]
+            assert {[lsort [dict get $leak $cell]] eq [lsort $states]} "$c $cell: leakage whens [dict get $leak $cell]"
         }
     }
+}
+
+# The derivation on known functions: a half adder (two unate arcs, two non-unate arcs in two
+# states each), an inverter, a 3-input majority (unate, two states each), a 3-input sum (every
+# input in four states, two of each sense).
+test arcs_derivation {
+    set g [lmap x [cell_groups {A B} {COUT {A&B} SUM {A^B}}] {
+        list [dict get $x input] [dict get $x output] [expr {[dict exists $x when] ? [dict get $x when] : ""}] [dict get $x sense] }]
     set want {{A COUT {} positive_unate} {B COUT {} positive_unate}
               {A SUM !B positive_unate} {A SUM B negative_unate} {B SUM !A positive_unate} {B SUM A negative_unate}}
-    assert {[lsort $got] eq [lsort $want]} "arcs $got"
-    # the derivation on other functions: an inverter, a 3-input majority (unate, two states each)
+    assert {[lsort $g] eq [lsort $want]} "half adder: $g"
     set g [cell_groups {A} {Y !A}]
     assert {[llength $g] == 1 && [dict get [lindex $g 0] sense] eq "negative_unate" && ![dict exists [lindex $g 0] when]}
     set g [cell_groups {A B C} {X {(A&B)|(A&C)|(B&C)}}]
     assert {[llength $g] == 6} "maj3 gives [llength $g] groups"
     foreach x $g { assert {[dict get $x sense] eq "positive_unate" && [dict exists $x when]} }
-    set n [regexp -all {leakage_power \(\)} [utfa_read $::tt]]
-    assert {$n == 4} "$n leakage_power groups, want 4"
-    foreach w {!A&!B !A&B A&!B A&B} { assert {[string first "when : \"$w\"" [utfa_read $::tt]] >= 0} "no leakage when $w" }
+    set g [cell_groups {A B CIN} {SUM {A^B^CIN}}]
+    assert {[llength $g] == 12} "sum3 gives [llength $g] groups"
+    assert {[llength [lsearch -all -index 1 [lmap x $g {list x [dict get $x sense]}] positive_unate]] == 6}
+    assert {[lsort -unique [lmap x $g {dict get $x when}]] eq [lsort [list !B&!CIN !B&CIN B&!CIN B&CIN !A&!CIN !A&CIN A&!CIN A&CIN !A&!B !A&B A&!B A&B]]}
 }
 
 test planted_delay_halved {
@@ -189,8 +231,9 @@ test planted_structure_changes {
     # a swapped sense
     set s [regsub {timing_sense : "negative_unate"} $t {timing_sense : "positive_unate"}]
     must_fail tclsh $::cmp [plant swap_sense $s] $::tt
-    # a lost condition
-    set s [regsub {\n\s*when : "!B";} $t ""]
+    # a lost condition: the first `when` of a timing group
+    set s [regsub {(timing \(\) \{[^\}]*?)\n\s*when : "[^"]*";} $t {\1}]
+    assert {$s ne $t} "no timing group with a when"
     must_fail tclsh $::cmp [plant no_when $s] $::tt
     # a table one entry short
     set s [regsub {(values \("[^"]*), [-0-9.e+]+"} $t {\1"}]
@@ -201,7 +244,7 @@ test bad_input_exit_2 {
     set d [scratch badinput]
     set rc [catch {exec tclsh $::cmp [file join $d none.lib] $::tt} out opts]
     assert {$rc && [lindex [dict get $opts -errorcode] 2] == 2} "missing file: $out"
-    set rc [catch {exec tclsh [file join $::utfa::root flow characterize.tcl] utfa_ha_1 -corner xx} out opts]
+    set rc [catch {exec tclsh [file join $::utfa::root flow characterize.tcl] [lindex $::cells 0] -corner xx} out opts]
     assert {$rc && [lindex [dict get $opts -errorcode] 2] == 2} "unknown corner: $out"
 }
 

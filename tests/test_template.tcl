@@ -1,12 +1,10 @@
-# Gate 1 (flow/template.tcl): the built cells pass; damaged GDS copies of them fail.
+# Gate 1 (flow/template.tcl): every cell of the list passes; damaged GDS copies of it fail.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow template.tcl]
 
 set tcl [info nameofexecutable]
 set gate [file join $::utfa::root flow template.tcl]
-# Cells: every folder under cells/ (UTFA_CELLS overrides, e.g. for a stand-in).
-set cells [expr {[info exists env(UTFA_CELLS)] ? $env(UTFA_CELLS)
-                 : [lmap d [lsort [glob -nocomplain -type d -directory [file join $::utfa::root cells] *]] {file tail $d}]}]
+set cells [utfa_cells]
 
 # Copy GDS SRC to DST with edits (flattened first). Each op is a list, coordinates in nm:
 # text L/D STRING X Y | box L/D X1 Y1 X2 Y2 | cut L/D box | only L/D box | set L/D box |
@@ -62,64 +60,64 @@ foreach cell $cells {
     lassign [lmap v [spec template nwell_band] {nm $v}] n1 n2
     set top [expr {$H - $rw/2}]; set mid [expr {$H/2}]
 
-    test $cell-passes { must_pass $tcl $gate $cell }
+    test passes/$cell { must_pass $tcl $gate $cell }
 
-    test $cell-missing-gds-is-bad-input {
+    test missing-gds-is-bad-input/$cell {
         set rc [catch {exec $tcl $gate $cell -gds /nonexistent/x.gds 2>@1} out opts]
         assert {[lindex [dict get $opts -errorcode] 2] == 2} "want exit 2: $out"
     }
     # Rails and labels: a second VPWR on an outer rail, as a label or as a met1 pin shape.
-    test $cell-vpwr-label-on-top-rail-fails {
+    test vpwr-label-on-top-rail-fails/$cell {
         fails_with $cell [damaged vpwr-top $cell [list "text 68/5 VPWR [expr {$W/2}] $H"]] {label VPWR .* VGND rail}
     }
-    test $cell-vpwr-label-on-bottom-rail-fails {
+    test vpwr-label-on-bottom-rail-fails/$cell {
         fails_with $cell [damaged vpwr-bot $cell [list "text 68/5 VPWR [expr {$W/3}] 0"]] {label VPWR .* VGND rail}
     }
-    test $cell-vpwr-pin-on-outer-rail-fails {
+    test vpwr-pin-on-outer-rail-fails/$cell {
         fails_with $cell [damaged vpwr-pin $cell [list "box 68/16 0 $top [expr {$W/2}] [expr {$H + $rw/2}]" \
             "text 68/16 VPWR [expr {$W/4}] $H"]] {VPWR .* VGND rail}
     }
-    test $cell-vgnd-on-middle-rail-fails {
+    test vgnd-on-middle-rail-fails/$cell {
         fails_with $cell [damaged vgnd-mid $cell [list "text 68/5 VGND [expr {$W/2}] $mid"]] {label VGND .* VPWR rail}
     }
-    test $cell-rail-5nm-narrow-fails {
+    test rail-5nm-narrow-fails/$cell {
         fails_with $cell [damaged rail-narrow $cell [list "cut 68/20 0 [expr {$rw/2 - 5}] $W [expr {$rw/2}]"]] {VGND rail at y=0.0: met1 does not cover}
     }
-    test $cell-rail-5nm-wide-fails {
+    test rail-5nm-wide-fails/$cell {
         fails_with $cell [damaged rail-wide $cell [list "box 68/20 0 [expr {$mid + $rw/2}] $W [expr {$mid + $rw/2 + 5}]"]] {VPWR rail .* wider}
     }
-    test $cell-rail-short-of-full-width-fails {
+    test rail-short-of-full-width-fails/$cell {
         fails_with $cell [damaged rail-short $cell [list "cut 68/20 [expr {$W - 5}] [expr {$mid - $rw}] $W [expr {$mid + $rw}]"]] {VPWR rail .* does not cover}
     }
     # Nwell: exactly the band passes; 5 nm less on any side, or a 5 nm gap, fails.
-    test $cell-nwell-exactly-band-passes {
+    test nwell-exactly-band-passes/$cell {
         must_pass $tcl $gate $cell -gds [damaged nwell-band $cell [list "set 64/20 0 $n1 $W $n2"]]
     }
     foreach {name box} [list top [list 0 $n1 $W [expr {$n2 - 5}]] bottom [list 0 [expr {$n1 + 5}] $W $n2] \
                              left [list 5 $n1 $W $n2] right [list 0 $n1 [expr {$W - 5}] $n2]] {
-        test $cell-nwell-5nm-short-$name-fails {
+        test nwell-5nm-short-$name-fails/$cell {
             fails_with $cell [damaged nwell-$name $cell [list "set 64/20 $box"]] {nwell does not cover}
         }
     }
-    test $cell-nwell-gap-fails {
+    test nwell-gap-fails/$cell {
         set x [expr {($W / 2 / 5) * 5}]
         fails_with $cell [damaged nwell-gap $cell [list "cut 64/20 $x -1000 [expr {$x + 5}] [expr {$H + 1000}]"]] {nwell does not cover}
     }
     # Outline: 5 nm short (boundary and top rail moved down 5 nm), 5 nm tall, off the site width.
-    test $cell-5nm-short-fails {
+    test 5nm-short-fails/$cell {
         fails_with $cell [damaged short $cell [list "set 235/4 0 0 $W [expr {$H - 5}]" "set 81/4 0 0 $W [expr {$H - 5}]" \
             "move 68/20 -1000 [expr {$H - $rw}] [expr {$W + 1000}] [expr {$H + $rw}] 0 -5"]] {cell height 5435 nm}
     }
-    test $cell-5nm-tall-fails {
+    test 5nm-tall-fails/$cell {
         fails_with $cell [damaged tall $cell [list "set 235/4 0 0 $W [expr {$H + 5}]" "set 81/4 0 0 $W [expr {$H + 5}]"]] {cell height 5445 nm}
     }
-    test $cell-width-off-site-fails {
+    test width-off-site-fails/$cell {
         fails_with $cell [damaged wide $cell [list "set 235/4 0 0 [expr {$W + 5}] $H" "set 81/4 0 0 [expr {$W + 5}] $H"]] {not a multiple}
     }
-    test $cell-standardc-off-boundary-fails {
+    test standardc-off-boundary-fails/$cell {
         fails_with $cell [damaged sc-off $cell [list "set 81/4 0 0 $W [expr {$H - 5}]"]] {areaid.standardc box}
     }
-    test $cell-no-standardc-fails {
+    test no-standardc-fails/$cell {
         fails_with $cell [damaged no-sc $cell [list "cut 81/4 -1000 -1000 [expr {$W + 1000}] [expr {$H + 1000}]"]] {no areaid.standardc}
     }
 }

@@ -1,20 +1,23 @@
-# Gate 10: the KLayout XOR (flow/xor.tcl) finds no kit cell equal to the cell; kit cells fed in as
-# the cell, whole, mirrored, double-height, or copied into one row, must each be found.
+# Gate 10: the KLayout XOR (flow/xor.tcl) finds no kit cell equal to any cell of the list (make's
+# reports); kit cells fed in as a cell (named as the first of the list), whole, mirrored,
+# double-height, or copied into one row, must each be found.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow physical.tcl]
 
-set cell utfa_ha_1
-set gds [file join $::utfa::build cells $cell $cell.gds]
+set cells [utfa_cells]
+set cell [lindex $cells 0]
 set kitgds [phys_kitgds]
 set py [phys_python]
 set kitcopy [file join $::utfa::root tests kitcopy.py]
 proc xor {args} { list tclsh [file join $::utfa::root flow xor.tcl] $::cell {*}$args }
 
-test cell_equals_no_kit_cell {
-    set d [scratch cell]
-    must_pass {*}[xor -gds $gds -out $d]
-    assert {[regexp {against (\d+) kit cells} [utfa_read $d/xor.rpt] -> n] && $n > 400} \
-        "too few kit cells compared: [utfa_read $d/xor.rpt]"
+foreach c $cells {
+    test cell_equals_no_kit_cell/$c {
+        set t [utfa_read [built $c xor.rpt]]
+        assert {[string match "* of $c (*" [lindex [split $t \n] 0]]} "xor.rpt is not of $c: $t"
+        assert {[regexp {against (\d+) kit cells} $t -> n] && $n > 400} "too few kit cells compared: $t"
+        assert {[regexp {equal 0\n} $t] && [file exists [built $c xor.ok]]} "not passed: $t"
+    }
 }
 
 # name -> {placements (KITCELL:ORIENT:X:ROW) expected-MATCH-pattern}

@@ -20,9 +20,9 @@ module utfa_ha_1 (
     specify
         // BEGIN specify (generated)
         (A => COUT) = (0.189, 0.174);
-        (A => SUM) = (0.270, 0.226);
+        (A => SUM) = (0.268, 0.224);
         (B => COUT) = (0.190, 0.186);
-        (B => SUM) = (0.288, 0.226);
+        (B => SUM) = (0.286, 0.224);
         // END specify
     endspecify
 endmodule

@@ -30,7 +30,7 @@ command above. Every package named in the requirements was served; none was repl
 | `spec/utfa_spec.tcl` | the customer's figures, copied by `make spec` from `../shared/spec/`; every script reads its numbers from it |
 | `tech/utfa_draw.tcl` | drawing primitives (rails, wells, transistor strips, contacts, pins, boundary) for the Magic Tcl cell scripts |
 | `tech/utfa_dh.lef` | the `SITE utfa_dh` LEF |
-| `cells/CELL/` | a cell's sources: `CELL.tcl` (Magic painting script), `CELL.cdl` (hand-written schematic), `CELL.v` (Verilog model with specify), `CELL.func.tcl` (function); generated and committed: `CELL.lef`, `CELL.datasheet.md` |
+| `cells/CELL/` | a cell's sources: `CELL.tcl` (Magic painting script), `CELL.cdl` (hand-written schematic), `CELL.v` (Verilog model with specify), `CELL.func.tcl` (function), `CELL.faults.tcl` (planted-fault sites the tests damage); generated and committed: `CELL.lef`, `CELL.datasheet.md` |
 | `lib/` | Liberty per corner, from the project's own ngspice runs |
 | `flow/` | one Tcl script per job, each runnable by hand with a cell name, e.g. `tclsh flow/lvs.tcl utfa_ha_1` |
 | `blocks/` | blocks built from the cells, e.g. `utfa_mac4` |
@@ -40,11 +40,22 @@ command above. Every package named in the requirements was served; none was repl
 | `UNMET.md` | the one list of figures not met yet |
 | `build/` | everything generated (GDS, extraction, Liberty runs, routed blocks); never committed |
 
+## The cell list
+
+The `CELLS += CELL` lines of the `Makefile`, one cell a line, are the one list of cells: every
+make rule and test loops over it (Tcl reads it with `utfa_cells` in `flow/common.tcl`) and test
+names carry the cell, e.g. `test_cells/lvs_matches/utfa_ha_1`. Adding a cell is its folder
+`cells/CELL/` plus one line there; no rule or test names a cell. Checks of a gate's own limits
+(planted rule-limit shapes, bad options) run once, on the first cell of the list. A new cell's
+committed views come from `make -k` and then the refresh targets of "After changing a cell".
+
 ## The flow of one cell
 
 1. `flow/paint.tcl CELL` — Magic runs `cells/CELL/CELL.tcl` and writes `build/cells/CELL/CELL.{mag,gds}`.
 2. `flow/lvs.tcl CELL` — Magic extraction (`extract path`, `extract do local`: nothing is written
    under `$PDK_ROOT`) and netgen against the hand CDL; also writes `CELL.pex.spice` with parasitics.
+   `flow/devcount.tcl CELL` counts the transistors of the CDL and of the extraction against the
+   spec's `device_counts` where it names the cell, else the function's `devices`.
 3. `flow/simulate.tcl CELL` — one ngspice session per corner runs every input state and every
    single-input transition on the extracted cell; Icarus runs the Verilog model on the same vectors.
 4. Template, DRC in context (Magic `drc(full)` and the kit's KLayout deck), XOR against every kit

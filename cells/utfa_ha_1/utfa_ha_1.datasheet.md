@@ -8,21 +8,21 @@ Datasheet point: input slew 0.122474 ns (20-80 %), output load 0.00884774 pF. De
 
 | figure | unit | tt | ss |
 |---|---|---|---|
-| delay A->COUT rise | ps | 189.3 | 300.8 |
+| delay A->COUT rise | ps | 189.3 | 300.9 |
 | delay A->COUT fall | ps | 174.3 | 268.2 |
 | delay B->COUT rise | ps | 189.7 | 305.6 |
 | delay B->COUT fall | ps | 186.3 | 289.4 |
-| delay A->SUM rise | ps | 270.3 | 451.9 |
-| delay A->SUM fall | ps | 225.7 | 373.1 |
-| delay B->SUM rise | ps | 287.8 | 476.4 |
-| delay B->SUM fall | ps | 225.8 | 351.5 |
-| energy A->COUT rise | fJ | 11.487 | 9.152 |
-| energy A->COUT fall | fJ | 16.201 | 12.424 |
-| energy B->COUT rise | fJ | 12.520 | 9.792 |
-| energy B->COUT fall | fJ | 18.057 | 13.572 |
-| energy A->SUM rise | fJ | 16.217 | 12.427 |
+| delay A->SUM rise | ps | 268.3 | 448.2 |
+| delay A->SUM fall | ps | 223.7 | 373.1 |
+| delay B->SUM rise | ps | 285.8 | 472.6 |
+| delay B->SUM fall | ps | 223.8 | 351.5 |
+| energy A->COUT rise | fJ | 11.761 | 9.315 |
+| energy A->COUT fall | fJ | 16.478 | 12.589 |
+| energy B->COUT rise | fJ | 12.795 | 9.955 |
+| energy B->COUT fall | fJ | 18.294 | 13.711 |
+| energy A->SUM rise | fJ | 16.478 | 12.589 |
 | energy A->SUM fall | fJ | 20.874 | 15.370 |
-| energy B->SUM rise | fJ | 18.039 | 13.543 |
+| energy B->SUM rise | fJ | 18.294 | 13.711 |
 | energy B->SUM fall | fJ | 18.565 | 14.121 |
 | leakage min | nW | 0.005858 | 0.0008034 |
 | leakage avg | nW | 0.007212 | 0.001005 |
