@@ -11,6 +11,7 @@ export TMPDIR ?= /tmp
 # (Every make rule and test loops over it; Tcl reads it with utfa_cells in flow/common.tcl.)
 CELLS :=
 CELLS += utfa_ha_1
+CELLS += utfa_fa_mirror_1
 
 .PHONY: all test bench spec clean kitcheck
 all: kitcheck

@@ -24,15 +24,15 @@ foreach n {utfa kit} {
         lappend rows $row
     }
 }
+set ri [get [rec [blk_dir utfa [lindex [spec block utilisations] 0]] route.rec] inputs]
 set t "# utfa_mac4 block: place and route, timing, sign-off\n\n"
 append t "Written by flow/blockreport.tcl (make block). acc <= acc + a*b, 4x4 bits, 10-bit accumulator;\n"
 append t "the utfa netlist places every Utfa cell ([join [utfa_cells] {, }]) where the kit netlist has kit\n"
 append t "adders (blocks/utfa_mac4/gen.tcl says which goes where).\n"
-append t "OpenROAD flow/route.tcl, seed [spec block seed], layers [join [spec block routing_layers] -];\n"
+append t "OpenROAD flow/route.tcl, seed [spec block seed], layers [join [spec block routing_layers] -], core aspect [get $ri aspect];\n"
 append t "slack in ns from OpenSTA with OpenRCX parasitics (corner:RC"
 foreach c $corners { append t " $c:[spec block corner_rc $c]" }
 append t "), SDC from flow/sdc.tcl.\n"
-set ri [get [rec [blk_dir utfa [lindex [spec block utilisations] 0]] route.rec] inputs]
 set si [get [rec [blk_dir utfa [lindex [spec block utilisations] 0]] sta.rec] corners]
 set rel [list $::utfa::root/ ""]
 append t "Utfa inputs: [string map $rel [get $ri lef]], [string map $rel [get $ri site]]"

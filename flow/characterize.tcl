@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+# Characterizer: its Liberty is checked by the independent bench in verify/, which shares no code with it.
 # Characterize one cell at one corner in ONE ngspice session:
 #   tclsh flow/characterize.tcl CELL ?-corner tt? ?-netlist PATH? ?-func PATH? ?-out FILE?
 # Writes a Tcl dict (FILE, default build/char/CORNER/CELL.char.tcl) that flow/liberty.tcl reads:

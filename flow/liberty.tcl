@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+# Characterizer: its Liberty is checked by the independent bench in verify/, which shares no code with it.
 # Write the Liberty of one corner from the cells' characterization dicts:
 #   tclsh flow/liberty.tcl CORNER CELL... ?-chardir DIR? ?-lef CELL=PATH ...? ?-out FILE?
 # Library name utfa__<liberty>, units/thresholds/indices from the spec's `liberty` dict,

@@ -1,3 +1,4 @@
+# Characterizer: its Liberty is checked by the independent bench in verify/, which shares no code with it.
 # ngspice helpers shared by characterization decks: corner header, the cell's subckt,
 # one batch run per deck, and the "R key value..." result lines the decks echo.
 # Source after common.tcl.

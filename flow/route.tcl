@@ -130,7 +130,11 @@ if {$util ni [spec block utilisations]} { utfa_die "UTIL must be one of [spec bl
 set kit [utfa_kit]
 set sc [file join $kit libs.ref sky130_fd_sc_hd]
 set tt [lindex [spec block signoff_corners] 0]
-set o [blk_opts [dict create -verilog $vdef -out [blk_dir $which $util] -threads 2 -aspect 1 -density "" -relog "" \
+# Core aspect (height / width), the same for both netlists: a square core at 80 % left one
+# 10-site utfa_fa_mirror_1 without a legal place (DPL-0036); at 0.7, 0.85 and 1.5 the legaliser
+# needs rip-up and replace, which does not repeat run to run (one failure seen); at 1.2 every
+# cell of both netlists finds its place by the first search at both densities.
+set o [blk_opts [dict create -verilog $vdef -out [blk_dir $which $util] -threads 2 -aspect 1.2 -density "" -relog "" \
     -site [file join $::utfa::root tech utfa_dh.lef] \
     -lef [blk_views lef] \
     -lib [file join $::utfa::root lib utfa__[spec corners $tt liberty].lib] \
@@ -155,7 +159,7 @@ if {[dict get $o -relog] ne ""} {
     set rc [catch {blk_run $log openroad -no_init -exit -threads [dict get $o -threads] [file join $here route.tcl]} err]
 }
 set r [route_figures [utfa_read $log]]
-dict set r inputs [dict create site [dict get $o -site] lef [dict get $o -lef] lib [dict get $o -lib] \
+dict set r inputs [dict create site [dict get $o -site] lef [dict get $o -lef] lib [dict get $o -lib] aspect [dict get $o -aspect] \
     verilog [dict get $o -verilog]]
 utfa_write [file join $out route.rec] $r
 

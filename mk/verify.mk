@@ -1,16 +1,16 @@
 # Independent check (gate 8), datasheet, compare with the kit (gate 13). Per cell and corner:
-#   build/bench/CELL/CORNER/results.tcl   the independent bench (one ngspice session, flow/bench.tcl)
+#   build/bench/CELL/CORNER/results.tcl   the independent bench (one ngspice session, verify/bench.tcl)
 #   build/bench/CELL/CORNER/gate8.txt/.ok  `make verify-check`: Liberty (build/lib and committed lib/) and
 #                                          datasheet vs bench; the gate itself runs in tests/test_independent.tcl
 #   build/compare/KIT/KIT.pex.spice        kit cell Magic-extracted from the kit GDS (flow/kit_extract.tcl)
 #   build/compare/CELL/KIT/CORNER/results.tcl  the same bench on each kit counterpart of the cell
 #                                          (the `compare` entry of cells/CELL/CELL.func.tcl)
-#   build/verify/CELL/CELL.datasheet.md    datasheet from the committed Liberty + LEF (flow/datasheet.tcl)
-#   build/verify/compare.md                side-by-side report (flow/compare.tcl)
+#   build/verify/CELL/CELL.datasheet.md    datasheet from the committed Liberty + LEF (verify/datasheet.tcl)
+#   build/verify/compare.md                side-by-side report (verify/compare.tcl)
 # `make verify-update` copies the datasheets to cells/CELL/ and the report to reports/ for committing;
 # the tests check that the committed copies equal the regenerated ones.
-VERIFY_SIM := flow/bench.tcl flow/verify_sim.tcl flow/verify_lib.tcl flow/common.tcl spec/utfa_spec.tcl
-VERIFY_CHK := flow/verify_check.tcl flow/verify_ds.tcl
+VERIFY_SIM := verify/bench.tcl verify/sim.tcl verify/lib.tcl flow/common.tcl spec/utfa_spec.tcl
+VERIFY_CHK := verify/check.tcl verify/ds.tcl
 $(foreach k,$(CORNERS),$(eval VERIFY_LIB_$k := $(shell echo 'source spec/utfa_spec.tcl; puts [dict get $$utfa_spec corners $k liberty]' | $(TCLSH))))
 # Kit counterparts of each cell, from its function file.
 $(foreach c,$(CELLS),$(eval VERIFY_KITS_$c := $(shell echo 'source cells/$c/$c.func.tcl; puts [dict keys [dict get $$cell_func $c compare]]' | $(TCLSH))))
@@ -23,28 +23,28 @@ all: $(BUILD)/bench/$1/$2/results.tcl
 verify-check: $(BUILD)/bench/$1/$2/gate8.ok
 
 $(BUILD)/bench/$1/$2/results.tcl: $(BUILD)/cells/$1/$1.pex.spice cells/$1/$1.func.tcl $(VERIFY_SIM)
-	$(TCLSH) flow/bench.tcl $1 -corner $2 -nocheck
+	$(TCLSH) verify/bench.tcl $1 -corner $2 -nocheck
 
 # The bench check of both the regenerated and the committed Liberty, and of the datasheet.
 $(BUILD)/bench/$1/$2/gate8.ok: $(BUILD)/bench/$1/$2/results.tcl $(BUILD)/lib/utfa__$(VERIFY_LIB_$2).lib \
 		lib/utfa__$(VERIFY_LIB_$2).lib cells/$1/$1.datasheet.md $(VERIFY_CHK)
 	rm -f $$@
-	$(TCLSH) flow/bench.tcl $1 -corner $2 -nosim -datasheet cells/$1/$1.datasheet.md > $(BUILD)/bench/$1/$2/gate8.txt && \
-	$(TCLSH) flow/bench.tcl $1 -corner $2 -nosim -lib lib/utfa__$(VERIFY_LIB_$2).lib >> $(BUILD)/bench/$1/$2/gate8.txt && \
+	$(TCLSH) verify/bench.tcl $1 -corner $2 -nosim -datasheet cells/$1/$1.datasheet.md > $(BUILD)/bench/$1/$2/gate8.txt && \
+	$(TCLSH) verify/bench.tcl $1 -corner $2 -nosim -lib lib/utfa__$(VERIFY_LIB_$2).lib >> $(BUILD)/bench/$1/$2/gate8.txt && \
 	touch $$@ || { tail -40 $(BUILD)/bench/$1/$2/gate8.txt; exit 1; }
 endef
 
 define VERIFY_KIT_CORNER
 $(BUILD)/compare/$1/$2/$3/results.tcl: $(BUILD)/compare/$2/$2.pex.spice cells/$1/$1.func.tcl $(VERIFY_SIM)
-	$(TCLSH) flow/bench.tcl $1 -corner $3 -netlist $$< -subckt $2 -out $(BUILD)/compare/$1/$2/$3 -nocheck
+	$(TCLSH) verify/bench.tcl $1 -corner $3 -netlist $$< -subckt $2 -out $(BUILD)/compare/$1/$2/$3 -nocheck
 endef
 
 define VERIFY_CELL
 all: $(BUILD)/verify/$1/$1.datasheet.md
 
 $(BUILD)/verify/$1/$1.datasheet.md: $(foreach k,$(CORNERS),lib/utfa__$(VERIFY_LIB_$k).lib) \
-		cells/$1/$1.lef cells/$1/$1.cdl cells/$1/$1.func.tcl flow/datasheet.tcl flow/verify_ds.tcl flow/verify_lib.tcl
-	$(TCLSH) flow/datasheet.tcl $1
+		cells/$1/$1.lef cells/$1/$1.cdl cells/$1/$1.func.tcl verify/datasheet.tcl verify/ds.tcl verify/lib.tcl
+	$(TCLSH) verify/datasheet.tcl $1
 endef
 
 $(foreach c,$(CELLS),$(eval $(call VERIFY_CELL,$c)))
@@ -54,10 +54,10 @@ $(foreach c,$(CELLS),$(foreach m,$(VERIFY_KITS_$c),$(foreach k,$(CORNERS),$(eval
 $(BUILD)/compare/%.pex.spice: flow/kit_extract.tcl flow/common.tcl
 	$(TCLSH) flow/kit_extract.tcl $(notdir $*) -out $(dir $@)
 
-$(BUILD)/verify/compare.md: flow/compare.tcl $(VERIFY_CHK) $(foreach c,$(CELLS),cells/$c/$c.lef) \
+$(BUILD)/verify/compare.md: verify/compare.tcl $(VERIFY_CHK) $(foreach c,$(CELLS),cells/$c/$c.lef) \
 		$(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(BUILD)/bench/$c/$k/results.tcl \
 		$(foreach m,$(VERIFY_KITS_$c),$(BUILD)/compare/$c/$m/$k/results.tcl)))
-	$(TCLSH) flow/compare.tcl -o $@ $(CELLS)
+	$(TCLSH) verify/compare.tcl -o $@ $(CELLS)
 
 verify-update: $(BUILD)/verify/compare.md $(foreach c,$(CELLS),$(BUILD)/verify/$c/$c.datasheet.md)
 	cp $(BUILD)/verify/compare.md reports/compare.md

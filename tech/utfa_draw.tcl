@@ -36,11 +36,16 @@ proc utfa::begin {name sites specfile} {
 # Rails: met1 rails of the spec's width centred on each rail height, a li1 strap under each
 # (as the kit's cells have, so abutting kit cells continue them) joined by mcons on the li1
 # track grid; nwell over the spec's band, extended past the cell edges as the kit does.
-proc utfa::rails {} {
+proc utfa::rails {} { rails_strapped {VGND VPWR} }
+
+# utfa::rails with the li1 strap (and its mcons) only under the rails of the nets in STRAPPED:
+# a cell that routes li1 across a rail connects that rail's contacts to it by its own li1.
+proc utfa::rails_strapped {strapped} {
     variable width
     set hw [expr {[t rail_width] / 2.0}]
     foreach {net y} [t rails] {
         rect metal1 0 [expr {$y - $hw}] $width [expr {$y + $hw}]
+        if {$net ni $strapped} continue
         rect locali 0 [expr {$y - 0.085}] $width [expr {$y + 0.085}]
         for {set x [t li1_track_offset]} {$x < $width} {set x [expr {$x + [t li1_track_pitch]}]} {
             rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -48,6 +53,12 @@ proc utfa::rails {} {
     }
     lassign [t nwell_band] n0 n1
     rect nwell -0.19 $n0 [expr {$width + 0.19}] $n1
+}
+
+# A single licon of KIND (ndiffc, pdiffc, polycont) centred at X with its bottom at Y0.
+proc utfa::cut {kind x y0} {
+    set h [expr {[rule cont] / 2.0}]
+    rect $kind [expr {$x - $h}] $y0 [expr {$x + $h}] [expr {$y0 + [rule cont]}]
 }
 
 # pwell under the n devices of a row band (for the VNB body label)

@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 set tcl [info nameofexecutable]
-set cmp [file join $::utfa::root flow compare.tcl]
+set cmp [file join $::utfa::root verify compare.tcl]
 set report [file join $::utfa::root reports compare.md]
 set rel [spec tolerances liberty_regen_rel]
 # The pairs compared: each cell of the list with the kit cells of its `compare` entry.

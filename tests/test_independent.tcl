@@ -1,15 +1,17 @@
-# Gate 8 on every cell of the list: the independent bench (flow/bench.tcl) against the Liberty and
+# Gate 8 on every cell of the list: the independent bench (verify/bench.tcl) against the Liberty and
 # the datasheet, with damaged Liberty copies built here: a factor of 2 per entry type, swapped
 # rise/fall, swapped unateness, min-for-max; and each tolerance just inside (must pass) and just
 # past (must fail) on both sides. Reads the bench results and Liberty that `make` wrote.
 source [file join [file dirname [info script]] lib.tcl]
-source [file join $::utfa::root flow verify_lib.tcl]
-source [file join $::utfa::root flow verify_check.tcl]
+source [file join $::utfa::root verify lib.tcl]
+source [file join $::utfa::root verify check.tcl]
 
 set tcl [info nameofexecutable]
-set bench [file join $::utfa::root flow bench.tcl]
+set bench [file join $::utfa::root verify bench.tcl]
 set cells [utfa_cells]
 set tol {delay 0.15 energy 0.15 leak 0.10 resim 0.05}
+# the absolute floors beside them (ns, pJ): where the floor is the larger, it is the limit tested
+set tol_abs {delay 0.005 energy 0.001}
 assert {[dict get $tol resim] == [spec tolerances arc_resim_rel]}
 
 # ---- Liberty text surgery (on copies) --------------------------------------------------------
@@ -87,7 +89,8 @@ proc swap2 {a b g} {
     set g [string map [list "$b (" "$a ("] $g]
     string map [list "@@X@@ (" "$b ("] $g
 }
-proc set_attr {name old new g} { regsub "(${name}\\s*:\\s*\"?)${old}(\"?\\s*;)" $g "\\1$new\\2" }
+# (OLD is a regexp; NEW is literal: `&` and `\` are escaped for regsub, e.g. when "A&!B")
+proc set_attr {name old new g} { regsub "(${name}\\s*:\\s*\"?)${old}(\"?\\s*;)" $g "\\1[string map {\\ \\\\ & \\&} $new]\\2" }
 proc set_value {new g} { regsub {(value\s*:\s*)[-0-9.eE+]+} $g "\\1$new" }
 proc set_cap {attr new g} { regsub "(\\m$attr\\s*:\\s*)\[-0-9.eE+\]+" $g "\\1$new" }
 
@@ -281,7 +284,9 @@ foreach cell $cells {
             lassign [bench_value $res $out0 $in0 $edge $key $inst [vlib::attr $g when]] bv bslew
             set t [vlib::table $lib [lindex [vlib::groups $g $kind] 0]]
             set lv [vlib::lookup $t $bslew $load]
-            set tl [dict get $tol [expr {$key eq "delay" ? "delay" : "energy"}]]
+            set tl [dict get $tol $key]
+            set tl [expr {max($tl, [dict get $tol_abs $key] / abs($bv))}]
+            assert {$tl < 0.5} "$kind $in0->$out0: the floor is [format %.0f [expr {$tl * 100}]] % of the figure"
             foreach f [list [expr {1 + $tl - 0.01}] [expr {1 - $tl + 0.01}]] st {ok ok} {
                 lassign [run_copy $cell $corner $kind-in-$f [edit $text [arc $text $cell $out0 $in0 $type] [list map_table $kind [list scale [expr {$f * $bv / $lv}]]]]] rc out
                 row_is $out "$kind $in0->$out0" $st
@@ -350,7 +355,7 @@ foreach cell $cells {
 
   test datasheet-is-regenerated/$cell {
     set d [scratch $cell-datasheet-regen]
-    must_pass $tcl [file join $::utfa::root flow datasheet.tcl] $cell -o [file join $d $cell.datasheet.md]
+    must_pass $tcl [file join $::utfa::root verify datasheet.tcl] $cell -o [file join $d $cell.datasheet.md]
     set committed [file join [utfa_cellsrc $cell] $cell.datasheet.md]
     assert {[file exists $committed]} "no committed $committed: run make verify-update"
     assert {[utfa_read $committed] eq [utfa_read [file join $d $cell.datasheet.md]]} \

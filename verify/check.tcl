@@ -1,5 +1,7 @@
+# Independent bench (verify/): shares no code with the characterizer (flow/characterize.tcl,
+# flow/ngspice.tcl, flow/liberty.tcl); of flow/ it uses only common.tcl (paths, spec, tool runners).
 # Gate 8 checks: every Liberty entry type and every datasheet figure against the independent
-# bench (flow/bench.tcl). Source after common.tcl and verify_lib.tcl.
+# bench (verify/bench.tcl). Source after common.tcl and verify/lib.tcl.
 #
 # Tolerances, and why (each is far inside a factor of 2, so a halved or doubled entry fails):
 # - delay/transition 15 % or 5 ps: the bench edge comes from real inverters (curved, with a tail)

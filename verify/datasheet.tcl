@@ -1,13 +1,15 @@
 #!/usr/bin/env tclsh
+# Independent bench (verify/): shares no code with the characterizer (flow/characterize.tcl,
+# flow/ngspice.tcl, flow/liberty.tcl); of flow/ it uses only common.tcl (paths, spec, tool runners).
 # One-page datasheet of a cell from its Liberty (per CI corner) and LEF, at the spec's
-# datasheet point. The bench (flow/bench.tcl -datasheet) checks each figure by simulation.
-#   tclsh flow/datasheet.tcl CELL ?-lib-CORNER P ...? ?-lef P? ?-cdl P? ?-o FILE?
+# datasheet point. The bench (verify/bench.tcl -datasheet) checks each figure by simulation.
+#   tclsh verify/datasheet.tcl CELL ?-lib-CORNER P ...? ?-lef P? ?-cdl P? ?-o FILE?
 # Defaults: the committed lib/utfa__<liberty>.lib, cells/CELL/CELL.lef, cells/CELL/CELL.cdl;
 # output build/verify/CELL/CELL.datasheet.md (`make datasheet-update` copies it to cells/CELL/).
 # Exit 0 written, 2 bad input.
-source [file join [file dirname [info script]] common.tcl]
-source [file join $::utfa::root flow verify_lib.tcl]
-source [file join $::utfa::root flow verify_ds.tcl]
+source [file join [file dirname [info script]] .. flow common.tcl]
+source [file join $::utfa::root verify lib.tcl]
+source [file join $::utfa::root verify ds.tcl]
 
 if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
     utfa_die "usage: datasheet.tcl CELL ?-lib-CORNER P? ?-lef P? ?-cdl P? ?-o FILE?"

@@ -1,16 +1,18 @@
 #!/usr/bin/env tclsh
+# Independent bench (verify/): shares no code with the characterizer (flow/characterize.tcl,
+# flow/ngspice.tcl, flow/liberty.tcl); of flow/ it uses only common.tcl (paths, spec, tool runners).
 # Gate 8: independent bench of a cell's extracted netlist, checked against its Liberty.
-#   tclsh flow/bench.tcl CELL ?-corner tt? ?-netlist P? ?-subckt NAME? ?-out DIR?
+#   tclsh verify/bench.tcl CELL ?-corner tt? ?-netlist P? ?-subckt NAME? ?-out DIR?
 #                        ?-lib P? ?-datasheet P? ?-nosim? ?-nocheck?
 # Simulation (one ngspice session per cell and corner) writes OUT/results.tcl; the check
 # compares every Liberty entry type and the datasheet figures with it. -nosim reuses an
 # existing results.tcl (the tests feed damaged Liberty copies that way).
 # Exit 0 pass, 1 the gate failed, 2 bad input.
-source [file join [file dirname [info script]] common.tcl]
-source [file join $::utfa::root flow verify_lib.tcl]
-source [file join $::utfa::root flow verify_sim.tcl]
-source [file join $::utfa::root flow verify_check.tcl]
-source [file join $::utfa::root flow verify_ds.tcl]
+source [file join [file dirname [info script]] .. flow common.tcl]
+source [file join $::utfa::root verify lib.tcl]
+source [file join $::utfa::root verify sim.tcl]
+source [file join $::utfa::root verify check.tcl]
+source [file join $::utfa::root verify ds.tcl]
 
 proc bench_args {argv} {
     if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
@@ -40,16 +42,6 @@ proc bench_args {argv} {
     return [list $cell $o]
 }
 
-# The cell's function from cells/CELL/CELL.func.tcl.
-proc cell_function {cell} {
-    set f [file join [utfa_cellsrc $cell] $cell.func.tcl]
-    if {![file exists $f]} { utfa_die "no function file" $f }
-    set cell_func {}
-    source $f
-    if {![dict exists $cell_func $cell]} { utfa_die "no cell_func entry for $cell" $f }
-    return [dict get $cell_func $cell]
-}
-
 # Ports of SUBCKT named as the cell's pins, and the outputs it has. A kit counterpart may name
 # its pins otherwise (the cell's `compare` entry maps kit pin -> cell pin, e.g. maj3's C X to CIN
 # COUT) and may have fewer outputs: it is measured on those alone. Every input must be there.
@@ -66,7 +58,7 @@ proc bench_ports {cell func netlist subckt} {
 
 # Run the bench for CELL with options O; returns the results dict (also written to results.tcl).
 proc bench_simulate {cell o} {
-    set func [cell_function $cell]
+    set func [utfa_func $cell]
     set corner [dict get $o corner]
     set cs [spec corners $corner]
     set dir [dict get $o out]
@@ -88,7 +80,7 @@ proc bench_simulate {cell o} {
     vsim::ngspice $dir
     set res [measure $dir $cfg $func $edges]
     dict set res meta [dict merge $cfg [dict create devices [vsim::device_count $netlist $subckt] cell $cell]]
-    utfa_write [file join $dir results.tcl] "# bench results of $subckt at $corner (flow/bench.tcl)\nset bench [list $res]\n"
+    utfa_write [file join $dir results.tcl] "# bench results of $subckt at $corner (verify/bench.tcl)\nset bench [list $res]\n"
     return $res
 }
 

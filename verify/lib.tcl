@@ -1,3 +1,5 @@
+# Independent bench (verify/): shares no code with the characterizer (flow/characterize.tcl,
+# flow/ngspice.tcl, flow/liberty.tcl); of flow/ it uses only common.tcl (paths, spec, tool runners).
 # Liberty reading for the verification area (bench, datasheet, compare): an own small parser,
 # independent of the characterization code. Source after common.tcl.
 # A parsed group is {G type args body}; body items are {G ...} groups, {A name value} simple

@@ -32,7 +32,8 @@ command above. Every package named in the requirements was served; none was repl
 | `tech/utfa_dh.lef` | the `SITE utfa_dh` LEF |
 | `cells/CELL/` | a cell's sources: `CELL.tcl` (Magic painting script), `CELL.cdl` (hand-written schematic), `CELL.v` (Verilog model with specify), `CELL.func.tcl` (function), `CELL.faults.tcl` (planted-fault sites the tests damage); generated and committed: `CELL.lef`, `CELL.datasheet.md` |
 | `lib/` | Liberty per corner, from the project's own ngspice runs |
-| `flow/` | one Tcl script per job, each runnable by hand with a cell name, e.g. `tclsh flow/lvs.tcl utfa_ha_1` |
+| `flow/` | one Tcl script per job, each runnable by hand with a cell name, e.g. `tclsh flow/lvs.tcl utfa_ha_1`; the characterizer that writes the Liberty is `flow/characterize.tcl`, `flow/ngspice.tcl`, `flow/liberty.tcl` |
+| `verify/` | the independent bench that checks the Liberty, the datasheets and writes `reports/compare.md`: its own decks, measurements and Liberty reader, sharing no code with the characterizer (of `flow/` it uses only `common.tcl`; `tests/test_separation.tcl` holds it to that) |
 | `blocks/` | blocks built from the cells, e.g. `utfa_mac4` |
 | `mk/` | the Makefile's rules, one file per area |
 | `tests/` | `tests/run.tcl` runs every `tests/test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
@@ -60,8 +61,14 @@ committed views come from `make -k` and then the refresh targets of "After chang
    single-input transition on the extracted cell; Icarus runs the Verilog model on the same vectors.
 4. Template, DRC in context (Magic `drc(full)` and the kit's KLayout deck), XOR against every kit
    cell, LEF and pin access, Liberty, independent bench, datasheet: see `mk/*.mk`.
+5. Beside the kit: the independent bench runs on each kit cell of the function file's `compare`
+   entry (kit pin -> cell pin; a kit cell with fewer outputs, such as maj3_1 for COUT, is compared on
+   those), Magic-extracted from the kit GDS; `reports/compare.md` tabulates both and their ratios.
+   The function file's `targets` (sites, and delay / energy ratio limits to a kit cell) are judged
+   by `flow/unmet.tcl` against that report: `UNMET.md` must list exactly the targets not met.
 
-`make bench` prints the CPU seconds of the full tt Liberty of `utfa_ha_1` and of the whole `make`.
+`make bench` prints the CPU seconds of the full tt Liberty of each cell (target 60 s for one cell
+and one corner) and of the whole `make`.
 
 ## After changing a cell
 
