@@ -176,4 +176,18 @@ foreach cell $cells {
     }
 }
 
+# The committed pin-access report is the regenerated one, with a row for every signal pin of every
+# cell and the gate's minimum on each.
+test pinaccess-report-is-the-regenerated-one {
+    set f [file join $::utfa::root reports pinaccess.md]
+    assert {[utfa_read $f] eq [utfa_read [file join $::utfa::build pinaccess.md]]} "reports/pinaccess.md is stale: run make lef-update"
+    foreach cell [utfa_cells] {
+        set fn [utfa_func $cell]
+        foreach pin [concat [dict get $fn inputs] [dict get $fn outputs]] {
+            assert {[regexp -line "^\\| $cell \\| $pin \\| (\\d+) \\|" [utfa_read $f] -> n]} "no row for $cell $pin"
+            assert {$n >= [spec template min_met1_tracks_per_pin]} "$cell $pin: $n tracks"
+        }
+    }
+}
+
 done_tests

@@ -37,7 +37,7 @@ command above. Every package named in the requirements was served; none was repl
 | `blocks/` | blocks built from the cells, e.g. `utfa_mac4` |
 | `mk/` | the Makefile's rules, one file per area |
 | `tests/` | `tests/run.tcl` runs every `tests/test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
-| `reports/` | short text tables (block routing, comparison with the kit) |
+| `reports/` | short text tables: block routing, comparison with the kit, pin access per pin |
 | `UNMET.md` | the one list of figures not met yet |
 | `build/` | everything generated (GDS, extraction, Liberty runs, routed blocks); never committed |
 
@@ -76,6 +76,6 @@ The committed views are checked against regenerated ones, so refresh them with t
 
     make lef-update lib-update verilog verify-update block-update
 
-(`lef-update`: `cells/CELL/CELL.lef`; `lib-update`: `lib/*.lib`; `verilog`: the specify block of
+(`lef-update`: `cells/CELL/CELL.lef` and `reports/pinaccess.md`, the met1 tracks that reach each pin; `lib-update`: `lib/*.lib`; `verilog`: the specify block of
 `cells/CELL/CELL.v`; `verify-update`: the datasheet and `reports/compare.md`; `block-update`:
 `reports/block.md`.)
