@@ -126,6 +126,9 @@ proc utfa_read {file} {
     return $t
 }
 
+# Option KEY of the dict O (from utfa_opts), or DEFAULT where it was left empty.
+proc utfa_opt {o key default} { expr {[dict get $o $key] ne "" ? [dict get $o $key] : $default} }
+
 # utfa_opts ARGV DEFAULTS -> dict of options; ARGV is "CELL ?-name value ...?".
 # Unknown options and missing values are bad input (exit 2).
 proc utfa_opts {argv defaults} {

@@ -74,8 +74,8 @@ proc devcount_verdict {n rule} {
 if {[info script] eq $::argv0} {
     set o [utfa_opts $argv {-cdl "" -spice ""}]
     set cell [dict get $o cell]
-    set cdl [expr {[dict get $o -cdl] ne "" ? [dict get $o -cdl] : [file join [utfa_cellsrc $cell] $cell.cdl]}]
-    set spice [expr {[dict get $o -spice] ne "" ? [dict get $o -spice] : [file join [utfa_celldir $cell] $cell.lvs.spice]}]
+    set cdl [utfa_opt $o -cdl [file join [utfa_cellsrc $cell] $cell.cdl]]
+    set spice [utfa_opt $o -spice [file join [utfa_celldir $cell] $cell.lvs.spice]]
     set rule [devcount_rule $cell]
     set fail 0
     foreach {what file} [list schematic $cdl layout $spice] {

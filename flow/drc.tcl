@@ -68,9 +68,4 @@ foreach {name lt} $layouts {
     lappend rpt [format "%-6s %-28s %-4s errors %d" $name $top $verdict $counted]
     lappend rpt {*}$lines
 }
-set text "Magic DRC drc(full), flattened, cell $cell from $gds\n[join $rpt \n]\n"
-utfa_write [file join $out drc.rpt] $text
-puts -nonewline $text
-if {$bad} { puts "drc: $cell FAILED"; exit 1 }
-puts "drc: $cell clean"
-exit 0
+phys_finish drc $cell $out "Magic DRC drc(full), flattened, cell $cell from $gds" $rpt $bad

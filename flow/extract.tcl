@@ -45,7 +45,7 @@ proc split_labels {log} {
 if {[info script] eq $::argv0} {
     set o [utfa_opts $argv {-mag "" -out ""}]
     set cell [dict get $o cell]
-    set out [file normalize [expr {[dict get $o -out] ne "" ? [dict get $o -out] : [utfa_celldir $cell]}]]
+    set out [file normalize [utfa_opt $o -out [utfa_celldir $cell]]]
     set mag [expr {[dict get $o -mag] ne "" ? [file normalize [dict get $o -mag]] : [file join [utfa_celldir $cell] $cell.mag]}]
     file mkdir $out
     set log [extract_cell $cell $mag $out]

@@ -59,9 +59,4 @@ foreach {name lt} $layouts {
     lappend rpt [format "%-6s %-28s %-4s items %d" $name $top [expr {$n ? "FAIL" : "ok"}] $n]
     dict for {c k} [dict get $r items] { lappend rpt "    $k  $c" }
 }
-set text "KLayout kit deck sky130A_mr.drc (feol beol offgrid), cell $cell from $gds\n[join $rpt \n]\n"
-utfa_write [file join $out kdrc.rpt] $text
-puts -nonewline $text
-if {$bad} { puts "kdrc: $cell FAILED"; exit 1 }
-puts "kdrc: $cell clean"
-exit 0
+phys_finish kdrc $cell $out "KLayout kit deck sky130A_mr.drc (feol beol offgrid), cell $cell from $gds" $rpt $bad

@@ -151,8 +151,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set o [utfa_opts $argv {-mag "" -out "" -check ""}]
     set cell [dict get $o cell]
     set dir [utfa_celldir $cell]
-    set mag [expr {[dict get $o -mag] ne "" ? [dict get $o -mag] : [file join $dir $cell.mag]}]
-    set out [expr {[dict get $o -out] ne "" ? [dict get $o -out] : [file join $dir $cell.lef]}]
+    set mag [utfa_opt $o -mag [file join $dir $cell.mag]]
+    set out [utfa_opt $o -out [file join $dir $cell.lef]]
     set check [dict get $o -check]
     set wrote [expr {$check eq ""}]
     if {$wrote} { lef_write $cell $mag $out; set check $out }

@@ -58,7 +58,7 @@ proc lvs_cell {cell mag cdl out} {
 if {[info script] eq $::argv0} {
     set o [utfa_opts $argv {-mag "" -cdl "" -out ""}]
     set cell [dict get $o cell]
-    set out [file normalize [expr {[dict get $o -out] ne "" ? [dict get $o -out] : [utfa_celldir $cell]}]]
+    set out [file normalize [utfa_opt $o -out [utfa_celldir $cell]]]
     set mag [expr {[dict get $o -mag] ne "" ? [file normalize [dict get $o -mag]] : [file join [utfa_celldir $cell] $cell.mag]}]
     set cdl [expr {[dict get $o -cdl] ne "" ? [file normalize [dict get $o -cdl]] : [file join [utfa_cellsrc $cell] $cell.cdl]}]
     file mkdir $out

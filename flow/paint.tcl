@@ -34,8 +34,8 @@ proc paint_cell {cell src out} {
 if {[info script] eq $::argv0} {
     set o [utfa_opts $argv {-src "" -out ""}]
     set cell [dict get $o cell]
-    set out [file normalize [expr {[dict get $o -out] ne "" ? [dict get $o -out] : [utfa_celldir $cell]}]]
-    set src [expr {[dict get $o -src] ne "" ? [dict get $o -src] : [file join [utfa_cellsrc $cell] $cell.tcl]}]
+    set out [file normalize [utfa_opt $o -out [utfa_celldir $cell]]]
+    set src [utfa_opt $o -src [file join [utfa_cellsrc $cell] $cell.tcl]]
     set src [file normalize $src]
     file mkdir $out
     paint_cell $cell $src $out

@@ -88,3 +88,13 @@ proc phys_layouts {o gds out} {
     return $layouts
 }
 
+# Write JOB's report (OUT/JOB.rpt: TITLE, then the ROWS), print it, and exit with the verdict:
+# 1 if any layout had BAD findings, else 0.
+proc phys_finish {job cell out title rows bad} {
+    set text "$title\n[join $rows \n]\n"
+    utfa_write [file join $out $job.rpt] $text
+    puts -nonewline $text
+    if {$bad} { puts "$job: $cell FAILED"; exit 1 }
+    puts "$job: $cell clean"
+    exit 0
+}

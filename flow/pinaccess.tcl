@@ -205,9 +205,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set o [utfa_opts $argv {-lef "" -gds "" -report ""}]
     set cell [dict get $o cell]
     set dir [utfa_celldir $cell]
-    set lef [expr {[dict get $o -lef] ne "" ? [dict get $o -lef] : [file join $dir $cell.lef]}]
-    set gds [expr {[dict get $o -gds] ne "" ? [dict get $o -gds] : [file join $dir $cell.gds]}]
-    set report [expr {[dict get $o -report] ne "" ? [dict get $o -report] : [file join $dir $cell.pinaccess.txt]}]
+    set lef [utfa_opt $o -lef [file join $dir $cell.lef]]
+    set gds [utfa_opt $o -gds [file join $dir $cell.gds]]
+    set report [utfa_opt $o -report [file join $dir $cell.pinaccess.txt]]
     lassign [pinaccess $cell [lef_macro $lef $cell] [gds_geom $gds $cell]] fails rep
     set head "pin access of $cell ($lef, $gds); via centres on the [spec template grid] um grid\n"
     utfa_write $report $head$rep

@@ -163,7 +163,7 @@ proc simulate_cell {cell spice corner out} {
 if {[info script] eq $::argv0} {
     set o [utfa_opts $argv [list -spice "" -corner [spec ci_corners] -out ""]]
     set cell [dict get $o cell]
-    set out [file normalize [expr {[dict get $o -out] ne "" ? [dict get $o -out] : [utfa_celldir $cell]}]]
+    set out [file normalize [utfa_opt $o -out [utfa_celldir $cell]]]
     set spice [expr {[dict get $o -spice] ne "" ? [file normalize [dict get $o -spice]] : [file join [utfa_celldir $cell] $cell.pex.spice]}]
     set corners [dict get $o -corner]
     foreach c $corners { if {![dict exists [spec corners] $c]} { utfa_die "unknown corner $c" } }

@@ -55,7 +55,7 @@ foreach k {-odb -sdc} { if {![file exists [dict get $o $k]]} { utfa_die "missing
 set corners [dict create]
 foreach c [spec block signoff_corners] {
     set lib utfa__[spec corners $c liberty].lib
-    set ul [file join [expr {[dict get $o -libdir] ne "" ? [dict get $o -libdir] : [file join $::utfa::root lib]}] $lib]
+    set ul [file join [utfa_opt $o -libdir [file join $::utfa::root lib]] $lib]
     set rc [spec block corner_rc $c]
     dict set corners $c [dict create rc $rc \
         rcx_rules [file join $kit libs.tech openlane rules.openrcx.sky130A.$rc.calibre] \
