@@ -1,0 +1,13 @@
+# utfa_fa_hyba_1: what the cell does, read by characterization, Liberty, LEF and tests.
+# Functions use Liberty syntax, which Tcl's expr also evaluates on 0/1 values. `compare`: the kit
+# cells measured beside it on the independent bench, each with its pin map (kit pin -> cell pin).
+# `targets` (issue 6): area <= 0.65 x kit fa_1 (5 sites); power-delay product (total internal energy
+# over all arcs, driver energy included, x worst delay) <= 0.7 x fa_1's.
+dict set cell_func utfa_fa_hyba_1 {
+    inputs    {A B CIN}
+    outputs   {COUT SUM}
+    functions {COUT {(A&B)|(A&CIN)|(B&CIN)} SUM {A^B^CIN}}
+    devices   20
+    compare   {sky130_fd_sc_hd__fa_1 {} sky130_fd_sc_hd__maj3_1 {C CIN X COUT} sky130_fd_sc_hd__xor3_1 {C CIN X SUM}}
+    targets   {sites 5 pdp {sky130_fd_sc_hd__fa_1 0.7}}
+}
