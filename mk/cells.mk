@@ -1,5 +1,8 @@
 # Cells: paint (Magic Tcl) -> GDS + .mag; LVS with extraction -> netlists; device count of the
-# schematic and the extracted layout (devcount.ok exists only while it passes); logic check per corner.
+# schematic and the extracted layout (devcount.ok exists only while it passes); logic check with
+# settling per spec corner (sim.CORNER.rpt), which also writes the swing data (swing.CORNER.tcl);
+# build/swing.md gathers them (flow/swingreport.tcl), `make swing-update` commits it to reports/.
+SIM_CORNERS := $(shell echo 'source spec/utfa_spec.tcl; puts [dict keys [dict get $$utfa_spec corners]]' | $(TCLSH))
 CELL_DEPS := tech/utfa_draw.tcl spec/utfa_spec.tcl flow/common.tcl
 
 define cell_rules
@@ -14,9 +17,18 @@ $(BUILD)/cells/$(1)/devcount.ok: cells/$(1)/$(1).cdl $(BUILD)/cells/$(1)/$(1).lv
 		flow/devcount.tcl $(CELL_DEPS)
 	rm -f $$@; $(TCLSH) flow/devcount.tcl $(1) && touch $$@
 
-$(BUILD)/cells/$(1)/sim.%.rpt: $(BUILD)/cells/$(1)/$(1).pex.spice cells/$(1)/$(1).v cells/$(1)/$(1).func.tcl flow/simulate.tcl
+$(BUILD)/cells/$(1)/sim.%.rpt $(BUILD)/cells/$(1)/swing.%.tcl: $(BUILD)/cells/$(1)/$(1).pex.spice cells/$(1)/$(1).v \
+		cells/$(1)/$(1).func.tcl cells/$(1)/$(1).cdl flow/simulate.tcl flow/devcount.tcl
 	$(TCLSH) flow/simulate.tcl $(1) -corner $$*
 
-all: $(BUILD)/cells/$(1)/lvs.rpt $(BUILD)/cells/$(1)/devcount.ok $(foreach c,$(CORNERS),$(BUILD)/cells/$(1)/sim.$(c).rpt)
+all: $(BUILD)/cells/$(1)/lvs.rpt $(BUILD)/cells/$(1)/devcount.ok $(foreach c,$(SIM_CORNERS),$(BUILD)/cells/$(1)/sim.$(c).rpt)
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
+
+.PHONY: swing-update
+all: $(BUILD)/swing.md
+$(BUILD)/swing.md: $(foreach c,$(CELLS),$(foreach k,$(SIM_CORNERS),$(BUILD)/cells/$c/swing.$k.tcl)) flow/swingreport.tcl Makefile
+	$(TCLSH) flow/swingreport.tcl -out $@
+
+swing-update: $(BUILD)/swing.md
+	cp $(BUILD)/swing.md reports/swing.md

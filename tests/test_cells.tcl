@@ -23,6 +23,27 @@ proc cdl_off_by {cell delta dir} {
     return [utfa_write [file join $dir $cell.cdl] [join $lines \n]]
 }
 
+# A copy of netlist FILE in DIR with LINE added to .subckt CELL (before its .ends).
+proc plant_in_subckt {file cell line dir} {
+    set text [utfa_read $file]
+    set a [string first "\n.subckt $cell " [string tolower "\n$text"]]
+    set e [string first "\n.ends" [string tolower "\n$text"] $a]
+    assert {$a >= 0 && $e > $a} "no .subckt $cell ... .ends in $file"
+    set e [expr {$e - 1}]   ;# the newline before .ends, in TEXT
+    return [utfa_write [file join $dir [file tail $file]] [string replace $text $e $e "\n$line\n"]]
+}
+
+# A copy of CELL's CDL in DIR where the first output's pull-up (a pull-up-type device from the
+# output to VPWR) has FROM replaced by TO.
+proc pullup_changed {cell from to dir} {
+    set out0 [lindex [dict get [utfa_func $cell] outputs] 0]
+    set lines [split [utfa_read [file join [utfa_cellsrc $cell] $cell.cdl]] \n]
+    set i [lsearch -regexp $lines "^\\s*X\\S+\\s+$out0\\s+\\S+\\s+VPWR\\s+VPB\\s+[spec template pull_up_device]\\s"]
+    assert {$i >= 0} "no pull-up from $out0 to VPWR in $cell.cdl"
+    lset lines $i [string map [list $from $to] [lindex $lines $i]]
+    return [utfa_write [file join $dir $cell.cdl] [join $lines \n]]
+}
+
 foreach cell $cells {
     test faults_file/$cell { cell_faults $cell }
 
@@ -62,14 +83,70 @@ foreach cell $cells {
         }
     }
 
-    test logic_matches_model_at_ci_corners/$cell {
+    test logic_matches_model_at_every_corner/$cell {
         # 2^n states, n*2^n single-input transitions: the walk is n*2^n steps plus the start
         set n [llength [dict get [utfa_func $cell] inputs]]
-        foreach c [spec ci_corners] {
+        foreach c [dict keys [spec corners]] {
             set rpt [utfa_read [built $cell sim.$c.rpt]]
             assert {[string match "logic check $cell at $c: pass*" $rpt]} $rpt
-            set rows [regexp -all -line {^\s*\d+\s+[01]+\s} $rpt]
+            set rows [regexp -all -line {^\s*\d+\s+[01 ]+\s+\d} $rpt]
             assert {$rows == $n * (1 << $n) + 1} "walk length in $c: $rows rows for $n inputs"
+        }
+    }
+
+    # Settling: the limit moved 2 ps under the cell's worst output settle and under its worst
+    # supply settle fails, each for its own reason; 2 ps over the worst of both passes.
+    test settle_limit_just_past_the_cell_fails/$cell {
+        set rpt [utfa_read [built $cell sim.tt.rpt]]
+        assert {[regexp {worst output settle (\S+) ns, worst supply settle (\S+) ns} $rpt -> to ts]} $rpt
+        set d [scratch settle/$cell]
+        set sp [built $cell $cell.pex.spice]
+        foreach {lim why} [list [expr {$to - 0.002}] "outputs settle at" [expr {$ts - 0.002}] "supply current above"] {
+            set out [must_fail tclsh [file join $flow simulate.tcl] $cell -spice $sp -corner tt -out $d -settle $lim]
+            assert {[string match "*$why*" $out]} "limit $lim ns: $out"
+        }
+        must_pass tclsh [file join $flow simulate.tcl] $cell -spice $sp -corner tt -out $d -settle [expr {max($to, $ts) + 0.002}]
+    }
+    # A restoring node that recovers slowly (200 fF on the input of the first output's deepest
+    # restoring inverter: a pass node where the cell has one) fails by the settle time.
+    test settle_fails_with_a_slow_restoring_node/$cell {
+        set sp [built $cell $cell.pex.spice]
+        set out0 [lindex [dict get [utfa_func $cell] outputs] 0]
+        set net [lindex [dict get [restoring_inverters [devcount_netlist $sp $cell] [list $out0]] $out0] end 0]
+        assert {$net ne ""} "$out0 has no restoring inverter"
+        set d [scratch slow/$cell]
+        set f [plant_in_subckt $sp $cell "Cslow $net VGND 200f" $d]
+        set out [must_fail tclsh [file join $flow simulate.tcl] $cell -spice $f -corner tt -out $d]
+        assert {[string match "*outputs settle at*" $out]} $out
+    }
+    # A supply current that never settles: a resistor across the supplies drawing 1.05 x the limit
+    # fails; one drawing 0.4 x the limit passes.
+    test settle_supply_current_just_past_fails/$cell {
+        set sp [built $cell $cell.pex.spice]
+        set i [expr {[spec tolerances logic_settle_supply_ua] * 1e-6}]
+        set vdd [spec corners tt vdd]
+        foreach {k verdict} {1.05 fail 0.4 pass} {
+            set d [scratch leak-$k/$cell]
+            set f [plant_in_subckt $sp $cell "Rleak VPWR VGND [expr {$vdd / ($k * $i)}]" $d]
+            if {$verdict eq "fail"} {
+                set out [must_fail tclsh [file join $flow simulate.tcl] $cell -spice $f -corner tt -out $d]
+                assert {[string match "*supply current above*" $out]} $out
+            } else {
+                must_pass tclsh [file join $flow simulate.tcl] $cell -spice $f -corner tt -out $d
+            }
+        }
+    }
+
+    # Restoring inverters (cells the spec counts): the first output's pull-up moved off VPWR, or of
+    # another device type than the spec's pull-up, is no complementary pair on the rails.
+    if {[dict exists [spec device_counts] $cell]} {
+        foreach {name from to} [list off_rail " VPWR VPB " " VPWR_CUT VPB " \
+                                     wrong_type [spec template pull_up_device] sky130_fd_pr__pfet_01v8] {
+            test devcount_output_pullup_${name}_fails/$cell {
+                set cdl [pullup_changed $cell $from $to [scratch devcount_$name/$cell]]
+                set out [must_fail tclsh [file join $flow devcount.tcl] $cell -cdl $cdl]
+                assert {[regexp {schematic: FAIL.*is not driven by a complementary pair} $out]} $out
+            }
         }
     }
 

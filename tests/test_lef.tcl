@@ -1,6 +1,6 @@
 # Site LEF, LEF write/check (flow/lef.tcl) and gate 6 pin access (flow/pinaccess.tcl) of every cell
-# of the list, with damaged LEF copies: a pin moved off its shape, pins reached by one / exactly
-# two met1 tracks.
+# of the list, with damaged LEF copies: a pin moved off its shape, each pin reached by one /
+# exactly two met1 tracks.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow site.tcl]
 source [file join $::utfa::root flow pinaccess.tcl]
@@ -129,15 +129,23 @@ foreach cell $cells {
         set r [foot $x1 $y1]; lset r 0 [expr {[lindex $r 0] - 1}]
         pa_fails $cell [lef_copy grid $cell [set_pin $text $pin [list $r [foot $x2 $y2]]]] "off the 5 nm grid"
     }
-    # Tracks: two mcon footprints on two tracks pass (exactly the minimum); one fails; a footprint
-    # 5 nm short of the mcon does not count.
-    test pin-exactly-two-tracks-passes/$cell {
-        set f [lef_copy two $cell [set_pin $text $pin [list [foot $x1 $y1] [foot $x2 $y2]]]]
-        set out [must_pass $tcl $pagate $cell -lef $f -report [file rootname $f].txt]
-        assert {[regexp "\n$pin +2 " $out]} "table does not show 2 tracks for $pin: $out"
-    }
-    test pin-one-track-fails/$cell {
-        pa_fails $cell [lef_copy one $cell [set_pin $text $pin [list [foot $x1 $y1]]]] "$pin is reached by 1 met1 track"
+    # Tracks, on every signal pin (the customer's case: CIN moved to where only one met1 track
+    # reaches it): the pin cut to the via footprints of its first and last reaching tracks passes
+    # (exactly the minimum); to the first alone it fails.
+    foreach line [lrange [split $table \n] 1 end] {
+        if {[llength $line] <= 2} continue
+        set p [lindex $line 0]
+        regexp {^\S+\s+\d+\s+(\S+) \[(\S+?)-} $line -> ya xa
+        regexp {(\S+) \[(\S+?)-[^\]]*\]\s*$} $line -> yb xb
+        lassign [list [nm $ya] [nm $xa] [nm $yb] [nm $xb]] ya xa yb xb
+        test pin-$p-exactly-two-tracks-passes/$cell {
+            set f [lef_copy two-$p $cell [set_pin $text $p [list [foot $xa $ya] [foot $xb $yb]]]]
+            set out [must_pass $tcl $pagate $cell -lef $f -report [file rootname $f].txt]
+            assert {[regexp "\n$p +2 " $out]} "table does not show 2 tracks for $p: $out"
+        }
+        test pin-$p-one-track-fails/$cell {
+            pa_fails $cell [lef_copy one-$p $cell [set_pin $text $p [list [foot $xa $ya]]]] "$p is reached by 1 met1 track"
+        }
     }
     test pin-mcon-5nm-short-fails/$cell {
         pa_fails $cell [lef_copy short $cell [set_pin $text $pin [list [foot $x1 $y1] [foot $x2 $y2 5]]]] "$pin is reached by 1 met1 track"

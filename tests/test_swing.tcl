@@ -1,0 +1,98 @@
+# The swing report (reports/swing.md, flow/swingreport.tcl from the logic check's swing data) is
+# the regenerated one, and its figures agree with the independent bench (verify/swing.tcl) for
+# every cell at the CI corners; damaged report copies (a level halved, the best level given for
+# the worst, two states' rows swapped) must fail.
+source [file join [file dirname [info script]] lib.tcl]
+
+set swing [file join $::utfa::root verify swing.tcl]
+set report [file join $::utfa::root reports swing.md]
+
+test swing-report-is-the-regenerated-one {
+    assert {[utfa_read $report] eq [utfa_read [file join $::utfa::build swing.md]]} "reports/swing.md is stale: run make swing-update"
+    foreach cell [utfa_cells] {
+        foreach c [dict keys [spec corners]] {
+            assert {[string first "$cell at $c, DC / by the settle time (V):" [utfa_read $report]] >= 0} "no table of $cell at $c"
+        }
+    }
+}
+
+# The lines of the table of CELL at CORNER in TEXT: {first-row-index rows}.
+proc table_rows {text cell corner} {
+    set lines [split $text \n]
+    set h [lsearch -exact $lines "$cell at $corner, DC / by the settle time (V):"]
+    set rows {}
+    for {set i [expr {$h + 4}]} {[string match |* [lindex $lines $i]]} {incr i} { lappend rows [lindex $lines $i] }
+    list [expr {$h + 4}] $rows
+}
+
+# A copy of the report with row I of the lines replaced by LINE(S).
+proc report_copy {name lines} {
+    utfa_write [file join [scratch $name] swing.md] [join $lines \n]
+}
+
+set text [utfa_read $report]
+set lines [split $text \n]
+set degraded ""
+foreach cell [utfa_cells] {
+    foreach corner [spec ci_corners] {
+        set out [file join $::utfa::build tests test_swing bench $cell $corner]
+        test swing-agrees-with-the-bench/$cell/$corner {
+            must_pass tclsh $swing $cell -corner $corner -out $out
+        }
+        lassign [table_rows $text $cell $corner] at rows
+        set vdd [spec corners $corner vdd]
+        # the first high DC figure halved
+        test swing-level-halved-fails/$cell/$corner {
+            set k 0; set done 0
+            foreach r $rows {
+                if {[regexp {^(.*?\| )([\d.]+)( / .*)$} $r -> a v b] && $v > $vdd / 2} {
+                    set f [report_copy halved-$cell-$corner [lreplace $lines [expr {$at + $k}] [expr {$at + $k}] "$a[format %.3f [expr {$v / 2}]]$b"]]
+                    set o [must_fail tclsh $swing $cell -corner $corner -out $out -nosim -report $f]
+                    assert {[string match "*DC report*FAIL*" $o]} $o
+                    set done 1; break
+                }
+                incr k
+            }
+            assert {$done} "no high level in the table of $cell at $corner"
+        }
+        # two states' rows swapped (their figures under each other's inputs)
+        test swing-states-swapped-fails/$cell/$corner {
+            set r0 [lindex $rows 0]; set r1 [lindex $rows end]
+            set cut {^(\|[^|]*\|)(.*)$}
+            regexp $cut $r0 -> i0 f0; regexp $cut $r1 -> i1 f1
+            set l [lreplace $lines $at $at "$i0$f1"]
+            set l [lreplace $l [expr {$at + [llength $rows] - 1}] [expr {$at + [llength $rows] - 1}] "$i1$f0"]
+            must_fail tclsh $swing $cell -corner $corner -out $out -nosim -report [report_copy swapped-$cell-$corner $l]
+        }
+        # a figure whose level by the settle time is 10 % of VDD or more off its DC level
+        if {$degraded eq ""} {
+            set k 0
+            foreach r $rows {
+                foreach {- d w} [regexp -all -inline {([\d.]+) / ([\d.]+)} $r] {
+                    if {abs($d - $w) >= 0.1 * $vdd} { set degraded [list $cell $corner [expr {$at + $k}] $d $w]; break }
+                }
+                if {$degraded ne ""} break
+                incr k
+            }
+        }
+    }
+}
+
+# The best level (DC) given for the worst one by the settle time, on a degraded node.
+test swing-best-for-worst-fails {
+    assert {$degraded ne ""} "no cell of the list has a level by the settle time 10 % of VDD off its DC level"
+    lassign $degraded cell corner i d w
+    set line [string map [list "$d / $w" "$d / $d"] [lindex $lines $i]]
+    set out [file join $::utfa::build tests test_swing bench $cell $corner]
+    set o [must_fail tclsh $swing $cell -corner $corner -out $out -nosim -report [report_copy best-$cell [lreplace $lines $i $i $line]]]
+    assert {[string match "*by settle report*FAIL*" $o]} $o
+}
+
+test swing-missing-table-is-bad-input {
+    set f [utfa_write [file join [scratch empty] swing.md] "# Swing\n"]
+    set cell [lindex [utfa_cells] 0]
+    set rc [catch {exec tclsh $swing $cell -report $f -nosim 2>@1} o opts]
+    assert {$rc && [lindex [dict get $opts -errorcode] end] == 2 && [string match "*$f*" $o]} $o
+}
+
+done_tests
