@@ -37,7 +37,7 @@ command above. Every package named in the requirements was served; none was repl
 | `blocks/` | blocks built from the cells, e.g. `utfa_mac4` (its generator `gen.tcl` writes the Utfa netlist, which places every cell of the list, and the same netlist on kit cells) |
 | `mk/` | the Makefile's rules, one file per area |
 | `tests/` | `tests/run.tcl` runs every `tests/test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
-| `reports/` | short text tables: block routing, comparison with the kit, pin access per pin |
+| `reports/` | short text tables: block routing, comparison with the kit, pin access per pin, swing of pass nodes and outputs |
 | `UNMET.md` | the one list of figures not met yet |
 | `build/` | everything generated (GDS, extraction, Liberty runs, routed blocks); never committed |
 
@@ -56,9 +56,18 @@ committed views come from `make -k` and then the refresh targets of "After chang
 2. `flow/lvs.tcl CELL` — Magic extraction (`extract path`, `extract do local`: nothing is written
    under `$PDK_ROOT`) and netgen against the hand CDL; also writes `CELL.pex.spice` with parasitics.
    `flow/devcount.tcl CELL` counts the transistors of the CDL and of the extraction against the
-   spec's `device_counts` where it names the cell, else the function's `devices`.
-3. `flow/simulate.tcl CELL` — one ngspice session per corner runs every input state and every
+   spec's `device_counts` where it names the cell, else the function's `devices`. For a cell the
+   spec names, the restoring inverters are found from each output back (a complementary pair on
+   the rails, of the spec's pull-down and pull-up types; one or two per output) and the rest, the
+   core, is counted exactly.
+3. `flow/simulate.tcl CELL` — one ngspice session per spec corner runs every input state and every
    single-input transition on the extracted cell; Icarus runs the Verilog model on the same vectors.
+   Settling is part of the check: by the spec's `logic_settle_ns` after each input ramp starts,
+   every output is past its 90 % / 10 % level for good and the supply current (VPWR + VPB) is below
+   `logic_settle_supply_ua` for good. The same run writes the swing data: the DC level of every
+   pass-transistor node (nets that feed a gate, are not driven by a complementary pair and reach
+   an input or driven signal through a device) and output per input state, and the worst level
+   by the settle time; `reports/swing.md` gathers it and `verify/swing.tcl` checks it independently.
 4. Template, DRC in context (Magic `drc(full)` and the kit's KLayout deck), XOR against every kit
    cell, LEF and pin access, Liberty, independent bench, datasheet: see `mk/*.mk`.
 5. Beside the kit: the independent bench runs on each kit cell of the function file's `compare`
@@ -74,8 +83,8 @@ and one corner) and of the whole `make`.
 
 The committed views are checked against regenerated ones, so refresh them with the change:
 
-    make lef-update lib-update verilog verify-update block-update
+    make lef-update lib-update verilog swing-update verify-update block-update
 
 (`lef-update`: `cells/CELL/CELL.lef` and `reports/pinaccess.md`, the met1 tracks that reach each pin; `lib-update`: `lib/*.lib`; `verilog`: the specify block of
-`cells/CELL/CELL.v`; `verify-update`: the datasheet and `reports/compare.md`; `block-update`:
+`cells/CELL/CELL.v`; `swing-update`: `reports/swing.md`; `verify-update`: the datasheet and `reports/compare.md`; `block-update`:
 `reports/block.md`.)
