@@ -1,7 +1,7 @@
 # The swing report (reports/swing.md, flow/swingreport.tcl from the logic check's swing data) is
 # the regenerated one, and its figures agree with the independent bench (verify/swing.tcl) for
 # every cell at the CI corners; damaged report copies (a level halved, the best level given for
-# the worst, two states' rows swapped) must fail.
+# the worst, two states' rows swapped, a worst settle time doubled) must fail.
 source [file join [file dirname [info script]] lib.tcl]
 
 set swing [file join $::utfa::root verify swing.tcl]
@@ -54,6 +54,17 @@ foreach cell [utfa_cells] {
                 incr k
             }
             assert {$done} "no high level in the table of $cell at $corner"
+        }
+        # the worst output settle time and the worst supply settle time, each doubled
+        foreach {what col} {output 3 supply 4} {
+            test swing-$what-settle-doubled-fails/$cell/$corner {
+                set sec [lsearch -exact $lines "## $cell"]
+                set i [lsearch -start $sec -regexp $lines "^\\| $corner \\| "]
+                set f [split [lindex $lines $i] |]
+                lset f [expr {$col + 1}] " [format %.3f [expr {2 * [string trim [lindex $f [expr {$col + 1}]]]}]] "
+                set o [must_fail tclsh $swing $cell -corner $corner -out $out -nosim -report [report_copy settle-$what-$cell-$corner [lreplace $lines $i $i [join $f |]]]]
+                assert {[string match "*worst $what settle*FAIL*" $o]} $o
+            }
         }
         # two states' rows swapped (their figures under each other's inputs)
         test swing-states-swapped-fails/$cell/$corner {

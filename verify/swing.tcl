@@ -8,7 +8,8 @@
 #   tclsh verify/swing.tcl CELL ?-corner tt? ?-report P? ?-netlist P? ?-out DIR? ?-nosim?
 # Tolerances: DC levels 1 % of VDD (the same operating point; only the solver path differs); the
 # worst level by the settle time 5 % of VDD (here each transition starts from DC, in the flow's
-# walk from the last vector; a best-for-worst level is 0.3 V or more off on a degraded node).
+# walk from the last vector; a best-for-worst level is 0.3 V or more off on a degraded node); the
+# worst output and supply settle times 10 % or 20 ps (the same edges from other starting points).
 # Exit 0 pass, 1 a figure disagrees, 2 bad input.
 source [file join [file dirname [info script]] .. flow common.tcl]
 source [file join $::utfa::root verify sim.tcl]
@@ -60,6 +61,36 @@ proc report_table {file cell corner} {
     return [dict create columns $names inputs $ins rows $rows]
 }
 
+# The report's worst output and supply settle times (ns) of CELL at CORNER.
+proc report_settle {file cell corner} {
+    set t [utfa_read $file]
+    set a [string first "\n## $cell\n" $t]
+    if {$a < 0 || ![regexp -start $a -line "^\\| $corner \\| \[^|\]+\\| \[^|\]+\\| (\\S+) \\| (\\S+) \\|" $t -> o s]} {
+        utfa_die "no settle figures of $cell at $corner" $file
+    }
+    list $o $s
+}
+
+# The bench's worst settle times (ns from the ramp start) over every transition of DIR's files:
+# the last time an output is on the wrong side of its 90 % / 10 % level (wrong = other than its
+# level at the end), and the last time the supply current is above the spec's limit.
+proc bench_settle {dir outs vdd} {
+    set lim [expr {[spec tolerances logic_settle_supply_ua] * 1e-6}]
+    set hi [expr {[spec tolerances logic_high_min_frac] * $vdd}]; set lo [expr {[spec tolerances logic_low_max_frac] * $vdd}]
+    set wo 0.0; set wc 0.0
+    foreach f [glob -directory $dir tr_*.txt] {
+        set w [vsim::read_wrdata $f]
+        set time [dict get $w time]
+        foreach o $outs {
+            set v [dict get $w [string tolower v(o_$o)]]
+            set up [expr {[lindex $v end] > $vdd / 2}]
+            foreach t $time x $v { if {$up ? $x < $hi : $x > $lo} { set wo [expr {max($wo, $t)}] } }
+        }
+        foreach t $time i [dict get $w i(vp)] { if {abs($i) > $lim} { set wc [expr {max($wc, $t)}] } }
+    }
+    list [expr {$wo * 1e9 - 0.1}] [expr {$wc * 1e9 - 0.1}]
+}
+
 # One ngspice session: DC per state, then every single-input transition from the DC point of
 # the state it leaves. Writes DIR/dc_S.txt and DIR/tr_FROM_TO.txt (wrdata).
 proc swing_simulate {cell netlist corner cols dir} {
@@ -73,7 +104,7 @@ proc swing_simulate {cell netlist corner cols dir} {
     file mkdir $dir
     utfa_write [file join $dir .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
     set d "* swing bench $cell $corner\n.lib [utfa_kit]/libs.tech/combined/sky130.lib.spice [dict get $c model_section]\n"
-    append d ".temp [dict get $c temperature]\n.option gmin=1e-15\n.include [file normalize $netlist]\n"
+    append d ".temp [dict get $c temperature]\n.option gmin=1e-15 method=gear\n.include [file normalize $netlist]\n"
     append d "VP p 0 $vdd\nVG g 0 0\n"
     foreach p $ins { append d "VS_$p s_$p 0 dc 0 pulse(0 0 0 1n 1n 1n 2n)\n" }
     set conn [lmap p $ports {
@@ -103,7 +134,7 @@ proc swing_simulate {cell netlist corner cols dir} {
                 }
             }
             set t [format %.6g [expr {(0.1 + $settle) * 1e-9}]]
-            append d "tran 1p $t 0 5p\nwrdata tr_${s0}_$s.txt [join $probes]\ndestroy all\n"
+            append d "tran 1p $t 0 5p\nwrdata tr_${s0}_$s.txt [join $probes] i(VP)\ndestroy all\n"
         }
     }
     append d "quit\n.endc\n.end\n"
@@ -146,7 +177,14 @@ proc swing_check {cell corner tab dir} {
 lassign [swing_args $argv] cell o
 set corner [dict get $o corner]
 set tab [report_table [dict get $o report] $cell $corner]
+set rs [report_settle [dict get $o report] $cell $corner]
 if {[dict get $o sim]} { swing_simulate $cell [dict get $o netlist] $corner [dict get $tab columns] [dict get $o out] }
 set bad [swing_check $cell $corner $tab [dict get $o out]]
+set bs [bench_settle [dict get $o out] [dict get [utfa_func $cell] outputs] [spec corners $corner vdd]]
+foreach what {output supply} r $rs b $bs {
+    set ok [expr {abs($r - $b) <= max(0.1 * abs($b), 0.02)}]
+    puts [format "%-4s worst %s settle report %.3f ns bench %.3f ns %s" $corner $what $r $b [expr {$ok ? "ok" : "FAIL"}]]
+    if {!$ok} { lappend bad "worst $what settle" }
+}
 puts "swing $cell $corner: [expr {[llength $bad] ? "FAIL ([join $bad {, }])" : "pass"}]"
 exit [expr {[llength $bad] ? 1 : 0}]
