@@ -1,10 +1,13 @@
 #!/usr/bin/env tclsh
 # Gate: UNMET.md lists exactly the cell targets not met. Targets are the `targets` entry of each
-# cell's function file: sites N (LEF width), and per kit cell a ratio limit on `worst delay ->OUT`
-# (each output, each CI corner) and `total energy`, read from the ratio tables of the compare
-# report. A missed target needs a row whose figure starts with "CELL KEY" (KEY: area, worst delay
-# ->OUT, total energy); a met one must have none. Other rows (block, benchmarks) are not judged.
-#   tclsh flow/unmet.tcl ?-unmet FILE? ?-compare FILE?      exit 0 pass, 1 fail, 2 bad input
+# cell's function file: sites N (LEF width), and per kit cell a ratio limit, read from the ratio
+# tables of the compare report (each CI corner): `delay` on `worst delay ->OUT` (each output),
+# `energy` on `total energy (driver included)`, `pdp` on `PDP` (driver energy included, x the
+# worst delay over the outputs). A missed target needs a row whose figure starts with "CELL KEY"
+# (KEY: area, worst delay ->OUT, total energy (driver included), pdp); a met one must have none.
+# Other rows (block, benchmarks) are not judged.
+#   tclsh flow/unmet.tcl ?-unmet FILE? ?-compare FILE? ?-func-CELL FILE ...?   exit 0 pass, 1 fail, 2 bad input
+# (-func-CELL: read CELL's targets from FILE instead of its function file; the tests plant targets so.)
 source [file join [file dirname [info script]] common.tcl]
 
 # Ratio tables of a compare report: dict "CELL / KIT" -> figure -> {corner value ...}.
@@ -29,25 +32,40 @@ proc unmet_rows {file} {
     return $rows
 }
 
-# {key reached-text met} for every target of CELL.
-proc cell_targets {cell ratios} {
+# Ratio kinds of a `targets` entry: kind -> {ratio-table figure pattern, UNMET key ("" = the figure)}.
+set ::target_kinds {
+    delay  {"worst delay ->*" ""}
+    energy {"total energy (driver included)" ""}
+    pdp    {PDP pdp}
+}
+
+# {key reached-text met} for every target of CELL (its function file, or FUNC).
+proc cell_targets {cell ratios {func ""}} {
     set out {}
-    set t [dict get [utfa_func $cell] targets]
+    set t [dict get [utfa_func $cell $func] targets]
+    foreach kind [dict keys $t] {
+        if {$kind ne "sites" && ![dict exists $::target_kinds $kind]} {
+            utfa_die "$cell: unknown target kind $kind (known: sites [dict keys $::target_kinds])"
+        }
+    }
     if {[dict exists $t sites]} {
         set lef [file join [utfa_cellsrc $cell] $cell.lef]
         if {![regexp {SIZE\s+(\S+)\s+BY} [utfa_read $lef] -> w]} { utfa_die "no SIZE" $lef }
         set n [expr {round($w / [spec template site_width])}]
         lappend out [list area "$n sites" [expr {$n <= [dict get $t sites]}]]
     }
-    foreach kind {delay energy} {
+    dict for {kind how} $::target_kinds {
         if {![dict exists $t $kind]} continue
+        lassign $how pattern key
         lassign [dict get $t $kind] kit lim
         if {![dict exists $ratios "$cell / $kit"]} { utfa_die "no ratio table $cell / $kit in the compare report" }
         set tab [dict get $ratios "$cell / $kit"]
-        foreach fig [dict keys $tab [expr {$kind eq "delay" ? "worst delay ->*" : "total energy"}]] {
+        set figs [dict keys $tab $pattern]
+        if {![llength $figs]} { utfa_die "no '$pattern' row in the ratio table $cell / $kit of the compare report" }
+        foreach fig $figs {
             set vals [dict values [dict get $tab $fig]]
             set met [expr {[tcl::mathfunc::max {*}$vals] <= $lim}]
-            lappend out [list $fig "[join $vals { / }] x $kit (limit $lim)" $met]
+            lappend out [list [expr {$key eq "" ? $fig : $key}] "[join $vals { / }] x $kit (limit $lim)" $met]
         }
     }
     return $out
@@ -55,16 +73,19 @@ proc cell_targets {cell ratios} {
 
 if {[info script] eq $::argv0} {
     set o [dict create -unmet [file join $::utfa::root UNMET.md] -compare [file join $::utfa::root reports compare.md]]
+    set funcs [dict create]
     foreach {k v} $argv {
-        if {![dict exists $o $k]} { utfa_die "unknown option $k (known: [dict keys $o])" $::argv0 }
+        if {[regexp {^-func-(.+)$} $k -> c]} { dict set funcs $c $v; continue }
+        if {![dict exists $o $k]} { utfa_die "unknown option $k (known: [dict keys $o] -func-CELL)" $::argv0 }
         dict set o $k $v
     }
     set ratios [ratio_tables [dict get $o -compare]]
     set rows [unmet_rows [dict get $o -unmet]]
     set bad {}
     foreach cell [utfa_cells] {
-        if {![dict exists [utfa_func $cell] targets]} continue
-        foreach t [cell_targets $cell $ratios] {
+        set func [expr {[dict exists $funcs $cell] ? [dict get $funcs $cell] : ""}]
+        if {![dict exists [utfa_func $cell $func] targets]} continue
+        foreach t [cell_targets $cell $ratios $func] {
             lassign $t key reached met
             set has [llength [lsearch -all -glob $rows "$cell $key*"]]
             puts "unmet: $cell $key: $reached: [expr {$met ? "met" : "NOT met"}], UNMET.md rows $has"

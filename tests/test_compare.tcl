@@ -36,8 +36,15 @@ test every-row-has-real-numbers {
         assert {[string first "## $c vs $k" [utfa_read $report]] >= 0} "no section $c vs $k"
         # the section's own table, then its ratio table
         set sec [lindex [regexp -inline "## $c vs $k\n(.*?)(\n## |$)" [utfa_read $report]] 1]
-        foreach need [list area "delay " "energy " "leakage avg" "worst delay ->" "total energy" "ratio $c / $k"] {
-            assert {[regexp -line "^\\| $need" $sec]} "$c vs $k: no '$need' row"
+        set at [string first "| ratio $c / $k |" $sec]
+        assert {$at >= 0} "$c vs $k: no ratio table"
+        set figs [string range $sec 0 $at-1]; set ratio [string range $sec $at end]
+        foreach need [list area "delay " "energy " "leakage avg" "input capacitance " "driver energy " "worst delay ->" \
+                "worst delay |" "total energy |" "driver energy |" "total energy (driver included) |" "PDP |" "input capacitance (worst pin) |"] {
+            assert {[string first "\n| $need" "\n$figs"] >= 0} "$c vs $k: no '$need' row"
+        }
+        foreach need {area "worst delay ->" "total energy (driver included) |" "PDP |" "input capacitance (worst pin) |" "leakage avg |"} {
+            assert {[string first "\n| $need" $ratio] >= 0} "$c vs $k: no '$need' row in the ratio table"
         }
     }
     assert {$n >= 10} "only $n rows"
@@ -59,7 +66,7 @@ proc damaged {name row col f} {
     utfa_write [file join $d compare.md] [join $lines \n]
 }
 # (the first row of each kind; ROW is a glob pattern)
-foreach row {"delay *" "leakage avg" "energy *"} {
+foreach row {"delay *" "leakage avg" "energy *" "driver energy *" "total energy (driver included)" "PDP"} {
     test "limits $row" {
         foreach f [list [expr {1 + $rel + 0.001}] [expr {1 - $rel - 0.001}]] {
             must_fail $tcl $cmp -diff [damaged out-$f $row 3 $f] $report
@@ -72,6 +79,78 @@ foreach row {"delay *" "leakage avg" "energy *"} {
 test non-number-fails {
     must_fail $tcl $cmp -diff [damaged nan "leakage avg" 4 =nan] $report
     must_fail $tcl $cmp -diff [damaged dash "leakage avg" 4 =-] $report
+}
+
+# The summary: a section for each kit cell that two or more cells of the list are compared with
+# (from their `compare` entries), no other; in each corner's table one line per such cell, its
+# ratios those of the side-by-side sections (worst delay: over the outputs, from the figures).
+proc users_of_kits {cells} {
+    set by [dict create]
+    foreach c $cells { dict for {k -} [dict get [cell_func_of $c] compare] { dict lappend by $k $c } }
+    return $by
+}
+proc section {text title} { lindex [regexp -inline "## [string map {. \\.} $title]\n(.*?)(\n## |$)" $text] 1 }
+proc table_row {text label} {
+    foreach line [split $text \n] {
+        set cells [lmap x [lrange [split $line |] 1 end-1] { string trim $x }]
+        if {[lindex $cells 0] eq $label} { return [lrange $cells 2 end] }
+    }
+    error "no row '$label'"
+}
+test summary-for-kit-cells-of-two-or-more {
+    set text [utfa_read $report]
+    set corners [spec ci_corners]
+    dict for {k users} [users_of_kits [utfa_cells]] {
+        set sec [section $text "Summary beside $k"]
+        if {[llength $users] < 2} { assert {$sec eq ""} "a summary for $k, which only $users is compared with"; continue }
+        assert {$sec ne ""} "no summary for $k ($users)"
+        set tables [lrange [split [string map [list "\n\n|" "\x01|"] $sec] \x01] 1 end]
+        assert {[llength $tables] == [llength $corners]} "summary of $k: [llength $tables] tables for [llength $corners] corners"
+        foreach c $corners t $tables {
+            set rows [lrange [split [string trim $t] \n] 2 end]
+            assert {[lmap r $rows { string trim [lindex [split $r |] 1] }] eq $users} "summary of $k, $c: lines for [lmap r $rows { string trim [lindex [split $r |] 1] }], not $users"
+            set head [lmap x [lrange [split [lindex [split [string trim $t] \n] 0] |] 3 end-1] { string trim $x }]
+            assert {$head eq {area "worst delay" "total energy (driver included)" PDP "input capacitance (worst pin)" "leakage avg"}} "summary header: $head"
+            set ci [lsearch $corners $c]
+            foreach u $users {
+                set vals [table_row $t $u]
+                set sv [section $text "$u vs $k"]
+                set ratio [string range $sv [string first "| ratio " $sv] end]
+                foreach key $head v $vals {
+                    if {$key eq "worst delay"} {
+                        set w [lmap x [list $u $k] {
+                            set col [expr {2 * $ci + ($x eq $k)}]
+                            tcl::mathfunc::max {*}[lmap line [regexp -all -inline -line {^\| worst delay ->.*$} $sv] { lindex [lmap y [lrange [split $line |] 3 end-1] {string trim $y}] $col }]
+                        }]
+                        assert {abs($v - [lindex $w 0] / [lindex $w 1]) < 0.003} "summary of $k, $c, $u: worst delay $v vs [lindex $w 0] / [lindex $w 1]"
+                    } else {
+                        assert {$v eq [lindex [table_row $ratio $key] $ci]} "summary of $k, $c, $u: $key $v, ratio table [lindex [table_row $ratio $key] $ci]"
+                    }
+                }
+            }
+        }
+    }
+}
+
+# The summary itself on made-up ratios: two cells beside one kit cell and one alone give one
+# section, one table per corner, one line per cell in list order.
+test summary-of-made-up-ratios {
+    # (compare.tcl sourced runs nothing: its procs and key lists only)
+    source $cmp
+    set ratios [dict create]
+    foreach cell {cellA cellB} f {1.0 2.0} {
+        foreach kc [expr {$cell eq "cellA" ? {kitX kitY} : {kitX}}] {
+            foreach c {tt ss} {
+                foreach k $summary_keys { dict set ratios $cell $kc $c $k [expr {$f * ($c eq "tt" ? 0.5 : 0.25)}] }
+            }
+        }
+    }
+    set r [join [summary {cellA cellB} $ratios {tt ss}] \n]
+    assert {[regexp -all {(?n)^## } $r] == 1 && [string match "*## Summary beside kitX*" $r]} "sections: $r"
+    assert {[regexp -all -line {^\| (tt|ss): cell / kitX \| unit \|} $r] == 2} "tables: $r"
+    set got [lsearch -all -inline -glob [split $r \n] "| cell*"]
+    set want [lmap {cell v} {cellA 0.500 cellB 1.000 cellA 0.250 cellB 0.500} { format "| %s | - | %s |" $cell [join [lrepeat 6 $v] { | }] }]
+    assert {$got eq $want} "lines: $got"
 }
 
 test kit-cells-extracted-into-build {

@@ -1,7 +1,9 @@
 # Gate 8 on every cell of the list: the independent bench (verify/bench.tcl) against the Liberty and
 # the datasheet, with damaged Liberty copies built here: a factor of 2 per entry type, swapped
 # rise/fall, swapped unateness, min-for-max; and each tolerance just inside (must pass) and just
-# past (must fail) on both sides. Reads the bench results and Liberty that `make` wrote.
+# past (must fail) on both sides. The re-simulated arc (the bench's own driver tuned to the
+# datasheet slew, rows "resim (active driver) ...") gets the same: its tolerance both ways, and the
+# four mistakes planted on its own Liberty group. Reads the bench results and Liberty that `make` wrote.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root verify lib.tcl]
 source [file join $::utfa::root verify check.tcl]
@@ -127,7 +129,7 @@ proc bench_results {cell corner} {
     return $bench
 }
 # The bench value the check compares a group with (one state per group here): first case of
-# output OUT, input IN, output edge EDGE, side matching WHEN; KEY delay|trans|energy, INST d|i.
+# output OUT, input IN, output edge EDGE, side matching WHEN; KEY delay|trans|energy, INST d.
 proc bench_value {res out in edge key inst {when ""}} {
     foreach e [dict get $res edges] {
         if {[dict get $e input] ne $in || ![dict exists $e $inst outs $out]} continue
@@ -139,6 +141,22 @@ proc bench_value {res out in edge key inst {when ""}} {
         return [list [dict get $e $inst outs $out $key] [dict get $e $inst slew]]
     }
     error "no bench edge $in->$out $edge"
+}
+
+# The re-simulated arc of the bench results RES and the Liberty group it is compared with:
+# {name when out in m}, NAME as the check's rows give it, M the tuned input edge that makes the
+# rising output ({cx slew outs}).
+proc resim_of {lib res} {
+    assert {[dict exists $res resim]} "no re-simulated arc in the bench results"
+    set rs [dict get $res resim]
+    set g [vcheck::resim_group_of $lib $res]
+    assert {$g ne ""} "no Liberty group for the re-simulated arc"
+    set when [vlib::attr $g when]
+    set ro [dict get $rs out]; set ri [dict get $rs in]
+    foreach d {rise fall} {
+        if {[dict get $rs edges $d outs $ro dir] eq "rise"} { set m [dict get $rs edges $d] }
+    }
+    return [list "$ri->$ro[expr {$when eq "" ? "" : " when $when"}]" $when $ro $ri $m]
 }
 
 # The first TYPE (timing|internal_power) group of output OUT for input IN in a vlib-loaded Liberty.
@@ -295,21 +313,20 @@ foreach cell $cells {
                 must_catch $cell $corner $kind-out-$f [edit $text [arc $text $cell $out0 $in0 $type] [list map_table $kind [list scale [expr {$f * $bv / $lv}]]]] "$kind $in0->$out0"
             }
         }
-        # the re-simulated arc (ideal ramp at the table point): arc_resim_rel
-        set g [lib_group $lib $out0 $in0 timing]
-        lassign [bench_value $res $out0 $in0 rise delay i [vlib::attr $g when]] bv
-        set t [vlib::table $lib [lindex [vlib::groups $g cell_rise] 0]]
-        set ti [lsearch -real [dict get $t x] $slewdp]
-        set tj [lsearch -real [dict get $t y] $load]
-        assert {$ti >= 0 && $tj >= 0} "datasheet point is not a table point"
+        # the re-simulated arc (the bench's driver tuned to the datasheet slew): arc_resim_rel, the
+        # Liberty group it is compared with scaled so that its value at the measured slew is bench x f
+        lassign [resim_of $lib $res] name when ro ri m
+        set bv [dict get $m outs $ro delay]
+        set g [vcheck::resim_group_of $lib $res]
+        set lv [vlib::lookup [vlib::table $lib [lindex [vlib::groups $g cell_rise] 0]] [dict get $m slew] $load]
         assert {[dict get $tol resim] * $bv > [spec tolerances arc_resim_abs_ns]} "the 2 ps floor governs here: test it instead"
         set r [dict get $tol resim]
-        foreach f [list [expr {1 + $r - 0.001}] [expr {1 - $r + 0.001}]] st {ok ok} {
-            lassign [run_copy $cell $corner resim-in-$f [edit $text [arc $text $cell $out0 $in0] [list map_table cell_rise [list at_point $ti $tj [expr {$f * $bv}]]]]] rc out
-            row_is $out "resim (ideal ramp) cell_rise $in0->$out0" $st
+        foreach f [list [expr {1 + $r - 0.001}] [expr {1 - $r + 0.001}]] {
+            lassign [run_copy $cell $corner resim-in-$f [edit $text [arc $text $cell $ro $ri timing $when] [list map_table cell_rise [list scale [expr {$f * $bv / $lv}]]]]] rc out
+            row_is $out "resim (active driver) cell_rise $name" ok
         }
         foreach f [list [expr {1 + $r + 0.001}] [expr {1 - $r - 0.001}]] {
-            must_catch $cell $corner resim-out-$f [edit $text [arc $text $cell $out0 $in0] [list map_table cell_rise [list at_point $ti $tj [expr {$f * $bv}]]]] "resim (ideal ramp) cell_rise $in0->$out0"
+            must_catch $cell $corner resim-out-$f [edit $text [arc $text $cell $ro $ri timing $when] [list map_table cell_rise [list scale [expr {$f * $bv / $lv}]]]] "resim (active driver) cell_rise $name"
         }
         # leakage of one state: leak_rel
         set b [lindex [dict get $res leak] 0]
@@ -334,6 +351,45 @@ foreach cell $cells {
         foreach v [list [expr {$lo * 0.99}] [expr {$hi * 1.01}]] {
             must_catch $cell $corner cap-out-$v [edit $text $p [list set_cap capacitance $v]] "capacitance $in0"
         }
+    }
+
+    # the re-simulated arc catches the four planted mistakes on its own Liberty group: delay
+    # halved, rise and fall swapped, sense swapped, and min for max (the faster state's figure)
+    test $corner-resim-catches-planted-mistakes/$cell {
+        lassign [resim_of $lib $res] name when ro ri m
+        set sp [arc $text $cell $ro $ri timing $when]
+        set tag "resim (active driver)"
+        must_catch $cell $corner resim-half [edit $text $sp [list map_table cell_rise [list scale 0.5]]] "$tag cell_rise $name"
+        # rise and fall exchanged: caught on the kind whose bench rise and fall differ most
+        set rs [dict get $res resim]
+        set best ""; set bd 0
+        foreach kind {cell trans} key {delay trans} pair {{cell_rise cell_fall} {rise_transition fall_transition}} {
+            set v [dict create]
+            foreach d {rise fall} { dict set v [dict get $rs edges $d outs $ro dir] [dict get $rs edges $d outs $ro $key] }
+            set diff [expr {abs([dict get $v rise] - [dict get $v fall]) / max([dict get $v rise], [dict get $v fall])}]
+            if {$diff > $bd} { set bd $diff; set best $pair }
+        }
+        assert {$bd > 2 * [dict get $tol resim]} "rise and fall of the re-simulated arc differ by only [format %.1f [expr {$bd * 100}]] %"
+        must_catch $cell $corner resim-swap [edit $text $sp [list swap2 {*}$best]] "$tag [lindex $best 0] $name"
+        # the sense flipped
+        set s [lindex [regexp -inline {timing_sense\s*:\s*"?(\w+)"?} [string range $text {*}$sp]] 1]
+        set flip [dict get {positive_unate negative_unate negative_unate positive_unate} $s]
+        must_catch $cell $corner resim-sense [edit $text $sp [list set_attr timing_sense $s $flip]] "$tag timing_sense $name"
+        # min for max: the group given the cell_rise of the fastest other state of its arc
+        set vs {}
+        foreach p [vlib::groups [dict get $lib cell] pin] {
+            if {[lindex $p 2] ne $ro} continue
+            foreach g [vlib::groups $p timing] {
+                if {[vlib::attr $g related_pin] ne $ri} continue
+                lappend vs [list [vlib::attr $g when] [vlib::lookup [vlib::table $lib [lindex [vlib::groups $g cell_rise] 0]] [spec datasheet_point input_slew] $load]]
+            }
+        }
+        assert {[llength $vs] > 1} "the re-simulated arc has one state: no min-for-max to plant"
+        set vs [lsort -real -index 1 $vs]
+        set own [lindex [lsearch -inline -index 0 -exact $vs $when] 1]
+        set k [expr {[lindex $vs 0 1] / $own}]
+        assert {$k < 1 - 2 * [dict get $tol resim]} "the re-simulated state is within [format %.1f [expr {(1 - $k) * 100}]] % of the fastest"
+        must_catch $cell $corner resim-min [edit $text $sp [list map_table cell_rise [list scale $k]]] "$tag cell_rise $name"
     }
 
     # the datasheet: a figure doubled in a copy must fail the bench check

@@ -4,9 +4,11 @@
 # Gate 8: independent bench of a cell's extracted netlist, checked against its Liberty.
 #   tclsh verify/bench.tcl CELL ?-corner tt? ?-netlist P? ?-subckt NAME? ?-out DIR?
 #                        ?-lib P? ?-datasheet P? ?-nosim? ?-nocheck?
-# Simulation (one ngspice session per cell and corner) writes OUT/results.tcl; the check
-# compares every Liberty entry type and the datasheet figures with it. -nosim reuses an
-# existing results.tcl (the tests feed damaged Liberty copies that way).
+# Simulation (one ngspice session per cell and corner, then three short sessions that tune the
+# driver of the re-simulated arc) writes OUT/results.tcl; the check compares every Liberty entry
+# type and the datasheet figures with it. -nosim reuses an existing results.tcl (the tests feed
+# damaged Liberty copies that way). The re-simulated arc is run on the cell's own netlist only
+# (not on a kit counterpart, -subckt other than CELL: no Liberty of ours describes it).
 # Exit 0 pass, 1 the gate failed, 2 bad input.
 source [file join [file dirname [info script]] .. flow common.tcl]
 source [file join $::utfa::root verify lib.tcl]
@@ -80,8 +82,115 @@ proc bench_simulate {cell o} {
     vsim::ngspice $dir
     set res [measure $dir $cfg $func $edges]
     dict set res meta [dict merge $cfg [dict create devices [vsim::device_count $netlist $subckt] cell $cell]]
+    file delete -force [file join $dir resim]
+    if {$subckt eq $cell} {
+        set arc [resim_arc $res $outputs [dict get $func inputs]]
+        dict set res resim [resim_tune [file join $dir resim] $cfg $func $arc res]
+    }
     utfa_write [file join $dir results.tcl] "# bench results of $subckt at $corner (verify/bench.tcl)\nset bench [list $res]\n"
     return $res
+}
+
+# The re-simulated arc, chosen from the function and the bench alone (not from the Liberty it
+# checks): the arc (output, input) with the most sensitizing states of the other inputs, first in
+# output and input order; of its states, the one where the rising output is slowest on the
+# bench (the Liberty's worst state, which a min-for-max table would understate).
+# Returns {out OUT in IN side SIDE sense positive_unate|negative_unate}.
+proc resim_arc {res outputs inputs} {
+    set best {}; set nbest 0
+    foreach out $outputs {
+        foreach in $inputs {
+            set sides [lsort -unique [lmap e [dict get $res edges] {
+                if {[dict get $e input] eq $in && [dict exists $e d outs $out]} { dict get $e side } else continue }]]
+            if {[llength $sides] > $nbest} { set nbest [llength $sides]; set best [list $out $in] }
+        }
+    }
+    if {!$nbest} { error "bench: no input edge switches an output" }
+    lassign $best out in
+    set worst -1
+    foreach e [dict get $res edges] {
+        if {[dict get $e input] ne $in || ![dict exists $e d outs $out]} continue
+        set o [dict get $e d outs $out]
+        if {[dict get $o dir] ne "rise" || [dict get $o delay] <= $worst} continue
+        set worst [dict get $o delay]
+        set arc [dict create out $out in $in side [dict get $e side] \
+            sense [expr {[dict get $e dir] eq "rise" ? "positive_unate" : "negative_unate"}]]
+    }
+    return $arc
+}
+
+# The estimate of the driver load that makes the pin slew TARGET, from the points {cx slew}
+# simulated so far: linear between the nearest points on either side of TARGET, else from the
+# two nearest on one side (no lower than 0, no higher than 4 x the largest load tried).
+proc resim_next {pts target} {
+    set lo {}; set hi {}
+    foreach p [lsort -real -index 1 $pts] {
+        if {[lindex $p 1] <= $target} { set lo $p } elseif {$hi eq ""} { set hi $p }
+    }
+    if {$lo ne "" && $hi ne ""} {
+        set pair [list $lo $hi]
+    } else {
+        set near [lsort -real -index 2 [lmap p $pts { list {*}$p [expr {abs([lindex $p 1] - $target)}] }]]
+        set pair [lrange $near 0 1]
+    }
+    lassign $pair a b
+    lassign $a ca sa; lassign $b cb sb
+    set cmax [tcl::mathfunc::max {*}[lmap p $pts { lindex $p 0 }]]
+    if {$b eq "" || $sa == $sb} { return $ca }
+    set c [expr {$ca + ($target - $sa) * ($cb - $ca) / ($sb - $sa)}]
+    return [expr {min(max($c, 0.0), 4 * $cmax)}]
+}
+
+# Re-simulate ARC with the bench's own driver, its load tuned per input edge so that the
+# measured pin slew is the datasheet slew at the datasheet load: a fixed number of rounds
+# (vsim::resim_spread), each one ngspice session with three candidate loads per input edge
+# around the running estimate (the first estimate is the bench's own load cx); the candidate
+# whose slew came closest is kept. Function errors go to the results RESV names.
+# Returns {in out side sense slew load edges {rise|fall {cx slew outs}} tuning {rise|fall {{cx slew} ...}}}.
+proc resim_tune {dir cfg func arc resv} {
+    upvar 1 $resv res
+    set target [dict get $cfg slew]
+    set guess [dict create rise [dict get $cfg cx] fall [dict get $cfg cx]]
+    set pts [dict create rise {} fall {}]
+    set all [dict create rise {} fall {}]
+    set r 0
+    foreach sp $vsim::resim_spread {
+        set cands {}
+        foreach d {rise fall} {
+            set g [dict get $guess $d]
+            foreach f [list [expr {1 - $sp}] 1.0 [expr {1 + $sp}]] { lappend cands [list $d [expr {$g * $f}]] }
+        }
+        set rd [file join $dir round[incr r]]
+        vsim::resim_deck $rd $cfg $arc $cands
+        vsim::ngspice $rd
+        foreach m [vsim::resim_measure $rd $cfg $cands] {
+            set d [dict get $m dir]
+            if {[dict get $m slew] eq ""} { error "bench: resim round $r: no full $d edge on the pin at load [dict get $m cx] pF" }
+            dict lappend pts $d [list [dict get $m cx] [dict get $m slew]]
+            dict lappend all $d $m
+        }
+        foreach d {rise fall} { dict set guess $d [resim_next [dict get $pts $d] $target] }
+    }
+    set vdd [dict get $cfg vdd]
+    set edges [dict create]
+    foreach d {rise fall} {
+        set m [lindex [lsort -real -index 1 [lmap m [dict get $all $d] { list $m [expr {abs([dict get $m slew] - $target)}] }]] 0 0]
+        set side [dict get $arc side]; set in [dict get $arc in]
+        set before [dict merge $side [list $in [expr {$d eq "fall"}]]]
+        set after  [dict merge $side [list $in [expr {$d eq "rise"}]]]
+        foreach o [dict get $cfg outputs] {
+            set f [dict get $func functions $o]
+            set want0 [vlib::eval_bool $f $before]; set want1 [vlib::eval_bool $f $after]
+            set got0 [logic_of [dict get $m before $o] $vdd]; set got1 [logic_of [dict get $m after $o] $vdd]
+            if {$got0 ne $want0 || $got1 ne $want1} {
+                dict lappend res errors "resim: $o after $in $d with $side: $got0->$got1, function says $want0->$want1"
+            } elseif {$want0 != $want1 && ![dict exists $m outs $o]} {
+                dict lappend res errors "resim: no full edge on $o after $in $d with $side"
+            }
+        }
+        dict set edges $d [dict create cx [dict get $m cx] slew [dict get $m slew] outs [dict get $m outs]]
+    }
+    return [dict merge $arc [dict create slew $target load [dict get $cfg load] edges $edges tuning $pts]]
 }
 
 # Logic value of V (fraction of vdd) with the spec's thresholds, or X in between.
@@ -113,7 +222,7 @@ proc measure {wdir cfg func edges} {
         set before [dict merge [dict get $e side] [list $in [expr {$dir eq "fall"}]]]
         set after  [dict merge [dict get $e side] [list $in [expr {$dir eq "rise"}]]]
         set r [dict create input $in dir $dir side [dict get $e side]]
-        foreach inst {d i} inode [list in_$in ii_$in] {
+        foreach inst {d} inode [list in_$in] {
             set ed [vsim::edge $time [col $w v($inode)] $vdd $dir $i0 $i1]
             if {$ed eq ""} { error "bench: no $dir edge on $inode at $t0 ns" }
             lassign $ed tin sin

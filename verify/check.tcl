@@ -18,8 +18,16 @@
 #   The input charge over a full swing hardly depends on the edge shape (0.1 % seen), but it
 #   depends on the other inputs (Miller, up to 40 %): a pin cap taken from the smallest state
 #   is min-for-max and fails; the average or the largest passes.
-# - the one re-simulated arc: the spec's arc_resim_rel / arc_resim_abs_ns (ideal ramp at a table
-#   point, the same stimulus as the table, so only the measurement code differs).
+# - the one re-simulated arc: the spec's arc_resim_rel / arc_resim_abs_ns. The bench's own active
+#   driver, its load tuned until the pin slew is the datasheet slew within 1 %, at the datasheet
+#   load; the Liberty is read at the measured slew. The pin slew must come within resim_slew_rel.
+#   A Liberty characterized with ideal ramps can differ from it by more than 5 %: at the same
+#   20-80 % slew the driver's edge has a longer tail (at ss its falling pin edge reaches 10 % 96 ps
+#   after its 50 % point, the ramp 82 ps; 2 % at 161 ps, where the ramp is at 0 V after 102 ps),
+#   and a gate whose switching lies in that tail is slower (utfa_ha_1 at ss: 5.4 % on A->SUM when B,
+#   8 % on A->COUT fall, both through the hvt pMOS of its nand2); pass-transistor inputs add the
+#   ramp's zero source resistance. A Liberty characterized with an active driver at the measured
+#   pin slew should have neither difference, as far as its driver's edge is shaped like the bench's.
 
 namespace eval ::vcheck {
     variable tol {
@@ -28,6 +36,7 @@ namespace eval ::vcheck {
         energy_rel 0.15 energy_abs 0.001
         leak_rel 0.10 leak_abs 1e-6
         cap_low 0.9 cap_high 1.1
+        resim_slew_rel 0.01
     }
     variable rows {}
     variable fails 0
@@ -45,7 +54,7 @@ proc ::vcheck::near {a b rel abs} {
 }
 
 # Bench cases (one per input edge and toggled output) for output OUT and input IN.
-# Each: {side S dir INPUT-EDGE odir OUT-EDGE sense positive|negative slew delay trans energy}
+# Each: {side S dir INPUT-EDGE odir OUT-EDGE sense positive|negative slew delay trans energy drv}
 proc ::vcheck::cases {res out in inst} {
     set vdd [dict get $res meta vdd]; set load [dict get $res meta load]
     set list {}
@@ -57,7 +66,7 @@ proc ::vcheck::cases {res out in inst} {
         lappend list [dict create side [dict get $e side] dir [dict get $e dir] odir [dict get $o dir] \
             sense [expr {[dict get $e dir] eq [dict get $o dir] ? "positive_unate" : "negative_unate"}] \
             slew [dict get $m slew] delay [dict get $o delay] trans [dict get $o trans] \
-            energy [edge_energy $res $e]]
+            energy [edge_energy $res $e] drv [edge_driver_energy $res $e]]
     }
     return $list
 }
@@ -73,6 +82,15 @@ proc ::vcheck::edge_energy {res e} {
         if {[dict get $m dir] eq "rise"} { set en [expr {$en - $load * $vdd * $vdd}] }
     }
     return [expr {$en / max(1, [dict size $outs])}]
+}
+
+# Driver energy of one output transition (pJ): the energy the driver draws from its supply to
+# charge the pin, VDD x the charge the pin takes on a rising input edge (none on a falling one),
+# shared like the internal energy among the outputs the edge switched.
+proc ::vcheck::edge_driver_energy {res e} {
+    if {[dict get $e dir] ne "rise"} { return 0.0 }
+    set vdd [dict get $res meta vdd]
+    return [expr {[dict get $e cin] * $vdd * $vdd / max(1, [dict size [dict get $e d outs]])}]
 }
 
 # Does the Liberty group with WHEN (may be "") cover side state SIDE?
@@ -252,50 +270,61 @@ proc ::vcheck::check_caps {lib res} {
     }
 }
 
-# One arc re-simulated with an ideal ramp at the datasheet point (a table point): the first
-# unate group of the first output, preferring one without `when`; a cell whose every arc has
-# several sensitizing states (a full adder) has only `when` groups, each one state.
+# The re-simulated arc (verify/bench.tcl resim_tune): the bench's own driver, its load tuned so
+# that the pin slew is the datasheet slew (within resim_slew_rel) at the datasheet load,
+# against the Liberty group that covers the bench's state with its sense, read at the measured
+# slew and load, at the spec's arc_resim_rel / arc_resim_abs_ns. The arc was chosen by the bench,
+# not from the Liberty, so a damaged Liberty cannot steer the check away from it.
 proc ::vcheck::check_resim {lib res} {
-    foreach whens {0 1} {
-        foreach {out pin} [outputs $lib] {
-            foreach tg [vlib::groups $pin timing] {
-                if {([vlib::attr $tg when] ne "") != $whens} continue
-                if {[vlib::attr $tg timing_sense] ni {positive_unate negative_unate}} continue
-                resim_group $lib $res $out $tg
-                return
-            }
-        }
-    }
-    row "resim" none - 0 "no unate arc to re-simulate"
-}
-
-# The resim rows of timing group TG of output OUT: cell and transition, both edges.
-proc ::vcheck::resim_group {lib res out tg} {
+    set tag "resim (active driver)"
+    if {![dict exists $res resim]} { row $tag none - 0 "no re-simulated arc in the bench results"; return }
+    set rs [dict get $res resim]
     set rel [spec tolerances arc_resim_rel]; set abs [spec tolerances arc_resim_abs_ns]
+    variable tol
+    set srel [dict get $tol resim_slew_rel]
     set tu [dict get $lib units time]
-    set slew [expr {[dict get $res meta slew] / $tu}]
-    set load [expr {[dict get $res meta load] / [dict get $lib units cap]}]
-    set in [vlib::attr $tg related_pin]; set sense [vlib::attr $tg timing_sense]; set when [vlib::attr $tg when]
+    set load [expr {[dict get $rs load] / [dict get $lib units cap]}]
+    dict with rs {}
+    set state [join [lmap {p v} $side { expr {$v ? $p : "!$p"} }] &]
+    foreach d {rise fall} {
+        set s [dict get $edges $d slew]
+        row "$tag pin slew $in $d" $slew $s [near $s $slew $srel 0] "ns, driver load [format %.4g [expr {[dict get $edges $d cx] * 1e3}]] fF"
+    }
+    # the Liberty groups of OUT from IN that cover the state; the one of the bench's sense
+    set pin [dict get [outputs $lib] $out]
+    set cover [lmap tg [vlib::groups $pin timing] {
+        if {[vlib::attr $tg related_pin] eq $in && [covers [vlib::attr $tg when] $side $in]} { set tg } else continue }]
+    if {![llength $cover]} { row "$tag arc $in->$out at $state" none $sense 0 "no Liberty timing group covers the state"; return }
+    set tg ""
+    foreach g $cover { if {[vlib::attr $g timing_sense non_unate] in [list $sense non_unate]} { set tg $g; break } }
+    set g [expr {$tg eq "" ? [lindex $cover 0] : $tg}]
+    set when [vlib::attr $g when]
     set name "$in->$out[expr {$when eq "" ? "" : " when $when"}]"
-    set cs [lmap c [cases $res $out $in i] {
-        if {[dict get $c sense] eq $sense && [covers $when [dict get $c side] $in]} { set c } else continue }]
-    foreach edge {rise fall} {
-        set ce [lmap c $cs { if {[dict get $c odir] eq $edge} { set c } else continue }]
-        if {![llength $ce]} { row "resim (ideal ramp) cell_$edge $name" $sense none 0 "no such bench edge"; continue }
+    row "$tag timing_sense $name" [vlib::attr $g timing_sense non_unate] $sense [expr {$tg ne ""}] "state $state"
+    if {$tg eq ""} return
+    foreach d {rise fall} {
+        set m [dict get $edges $d]
+        if {![dict exists $m outs $out]} continue
+        set o [dict get $m outs $out]
+        set edge [dict get $o dir]
         foreach kind [list cell_$edge ${edge}_transition] key {delay trans} {
-            set t [vlib::table $lib [lindex [vlib::groups $tg $kind] 0]]
-            if {![on_axis [dict get $t x] $slew] || ![on_axis [dict get $t y] $load]} {
-                row "resim $kind $name" off-grid - 0 "datasheet point is not a table point"
-                continue
-            }
-            set lv [expr {[vlib::lookup $t $slew $load] * $tu}]
-            set bv [tcl::mathfunc::max {*}[lmap c $ce { dict get $c $key }]]
-            row "resim (ideal ramp) $kind $name" $lv $bv [near $lv $bv $rel $abs] "ns, table point"
+            set tab [lindex [vlib::groups $tg $kind] 0]
+            if {$tab eq ""} { row "$tag $kind $name" missing - 0; continue }
+            set lv [expr {[vlib::lookup [vlib::table $lib $tab] [expr {[dict get $m slew] / $tu}] $load] * $tu}]
+            set bv [dict get $o $key]
+            row "$tag $kind $name" $lv $bv [near $lv $bv $rel $abs] "ns, input $d at [format %.4g [expr {[dict get $m slew] * 1e3}]] ps"
         }
     }
 }
 
-proc ::vcheck::on_axis {axis x} {
-    foreach a $axis { if {abs($a - $x) <= 1e-6 * abs($x)} { return 1 } }
-    return 0
+# The Liberty timing group the re-simulated arc is compared with, or "" (for the tests).
+proc ::vcheck::resim_group_of {lib res} {
+    set rs [dict get $res resim]
+    set pin [dict get [outputs $lib] [dict get $rs out]]
+    foreach tg [vlib::groups $pin timing] {
+        if {[vlib::attr $tg related_pin] ne [dict get $rs in]} continue
+        if {![covers [vlib::attr $tg when] [dict get $rs side] [dict get $rs in]]} continue
+        if {[vlib::attr $tg timing_sense non_unate] in [list [dict get $rs sense] non_unate]} { return $tg }
+    }
+    return ""
 }

@@ -8,7 +8,8 @@
 #       tolerance (spec liberty_regen_rel, or liberty_regen_abs_ns for ps rows), 1 otherwise
 #       (also when a figure is not a real number)
 # Each cell is set beside the kit cells of its `compare` entry (cells/CELL/CELL.func.tcl), on the
-# outputs the kit cell has. Reads build/bench/CELL/CORNER/results.tcl and
+# outputs the kit cell has; a kit cell that two or more of the cells name gets a summary section
+# with one line per cell (ratios to that kit cell). Reads build/bench/CELL/CORNER/results.tcl and
 # build/compare/CELL/KITCELL/CORNER/results.tcl for each CI corner; area from the cell's LEF
 # (default cells/CELL/CELL.lef) and the kit LEF.
 # Default output build/verify/compare.md (`make verify-update` copies it to reports/).
@@ -33,13 +34,18 @@ proc bench_figures {res {outs ""}} {
     set slews [lmap e [dict get $res edges] { dict get $e d slew }]
     dict set f "bench input slew (mean)" [list ps [expr {[tcl::mathop::+ {*}$slews] / [llength $slews] * 1e3}]]
     set m [dict get $res meta]
+    set vdd [dict get $m vdd]
     if {$outs eq ""} { set outs [dict get $m outputs] }
+    # per energy row, the driver energy of the row's input edges (worst state), summed below
+    set drv {}
     foreach kind {delay energy} key {delay energy} unit {ps fJ} {
         foreach out $outs {
             foreach in [dict get $m inputs] {
                 foreach edge {rise fall} {
-                    set cs [lmap c [vcheck::cases $res $out $in d] { if {[dict get $c odir] eq $edge} { dict get $c $key } else continue }]
-                    if {[llength $cs]} { dict set f "$kind $in->$out $edge" [list $unit [expr {[tcl::mathfunc::max {*}$cs] * 1e3}]] }
+                    set cs [lmap c [vcheck::cases $res $out $in d] { if {[dict get $c odir] eq $edge} { set c } else continue }]
+                    if {![llength $cs]} continue
+                    dict set f "$kind $in->$out $edge" [list $unit [expr {[tcl::mathfunc::max {*}[lmap c $cs { dict get $c $key }]] * 1e3}]]
+                    if {$kind eq "energy"} { lappend drv [expr {[tcl::mathfunc::max {*}[lmap c $cs { dict get $c drv }]] * 1e3}] }
                 }
             }
         }
@@ -52,12 +58,24 @@ proc bench_figures {res {outs ""}} {
         set cs [lmap e [dict get $res edges] { if {[dict get $e input] eq $in} { dict get $e cin } else continue }]
         dict set f "input capacitance $in" [list fF [expr {[tcl::mathop::+ {*}$cs] / [llength $cs] * 1e3}]]
     }
+    # the energy the driver supplies per rising edge of the pin (VDD x its charge), state average
+    foreach in [dict get $m inputs] {
+        set qs [lmap e [dict get $res edges] { if {[dict get $e input] eq $in && [dict get $e dir] eq "rise"} { dict get $e cin } else continue }]
+        dict set f "driver energy $in" [list fJ [expr {[tcl::mathop::+ {*}$qs] / [llength $qs] * $vdd * $vdd * 1e3}]]
+    }
     dict set f devices [list - [dict get $m devices]]
-    # the summary: worst delay per output, energy summed over every arc and edge
+    # the summary: worst delay per output and over all, energy summed over every arc and edge
     foreach out $outs {
         dict set f "worst delay ->$out" [list ps [tcl::mathfunc::max {*}[figs_of $f "delay *->$out *"]]]
     }
-    dict set f "total energy" [list fJ [tcl::mathop::+ {*}[figs_of $f "energy *"]]]
+    dict set f "worst delay" [list ps [tcl::mathfunc::max {*}[figs_of $f "worst delay ->*"]]]
+    dict set f "input capacitance (worst pin)" [list fF [tcl::mathfunc::max {*}[figs_of $f "input capacitance *"]]]
+    set total [tcl::mathop::+ {*}[figs_of $f "energy *"]]
+    set dsum [tcl::mathop::+ {*}$drv]
+    dict set f "total energy" [list fJ $total]
+    dict set f "driver energy" [list fJ $dsum]
+    dict set f "total energy (driver included)" [list fJ [expr {$total + $dsum}]]
+    dict set f PDP [list fJ*ns [expr {($total + $dsum) * [lindex [dict get $f "worst delay"] 1] * 1e-3}]]
     return $f
 }
 
@@ -73,22 +91,26 @@ proc counterparts {cell} {
     return [dict get $f compare]
 }
 
+# The ratios Utfa / kit of the ratio tables and the summary, in this order.
+set ratio_keys {area "worst delay ->*" "total energy (driver included)" PDP "input capacitance (worst pin)" "leakage avg"}
+set summary_keys {area "worst delay" "total energy (driver included)" PDP "input capacitance (worst pin)" "leakage avg"}
+
 # The section of CELL beside kit cell KC: both cells' figures per corner, then their ratios.
+# Returns {lines ratios}; ratios: corner -> figure -> Utfa / kit.
 proc side_by_side {cell kc lef kitlef corners} {
     set figs [dict create]
+    set area [list [vds::lef_area $lef $cell] [vds::lef_area $kitlef $kc]]
     foreach c $corners {
         set kr [results [file join $::utfa::build compare $cell $kc $c results.tcl]]
-        dict set figs $kc $c [bench_figures $kr]
+        dict set figs $kc $c [dict merge [dict create area [list um2 [lindex $area 1]]] [bench_figures $kr]]
         # the cell on the outputs the kit cell has
         set own [results [file join $::utfa::build bench $cell $c results.tcl]]
-        dict set figs $cell $c [bench_figures $own [dict get $kr meta outputs]]
+        dict set figs $cell $c [dict merge [dict create area [list um2 [lindex $area 0]]] [bench_figures $own [dict get $kr meta outputs]]]
     }
     set keys [dict keys [dict get $figs $kc [lindex $corners 0]]]
     set cols {}
     foreach c $corners { lappend cols "$cell $c" "$kc $c" }
     set L [list "## $cell vs $kc" "" "| figure | unit | [join $cols { | }] |" "|[string repeat ---| [expr {[llength $cols] + 2}]]"]
-    set area [list [vds::lef_area $lef $cell] [vds::lef_area $kitlef $kc]]
-    lappend L "| area | um2 | [join [lmap c $corners { join [lmap a $area { fmt4 um2 $a }] { | } }] { | }] |"
     foreach k $keys {
         set unit [lindex [dict get $figs $kc [lindex $corners 0] $k] 0]
         set vals {}
@@ -97,11 +119,43 @@ proc side_by_side {cell kc lef kitlef corners} {
         }
         lappend L "| $k | $unit | [join $vals { | }] |"
     }
+    set ratios [dict create]
+    foreach c $corners {
+        foreach pat [lsort -unique [concat $::ratio_keys $::summary_keys]] {
+            foreach k [lsearch -all -inline -glob $keys $pat] {
+                dict set ratios $c $k [expr {[lindex [dict get $figs $cell $c $k] 1] / [lindex [dict get $figs $kc $c $k] 1]}]
+            }
+        }
+    }
     lappend L "" "| ratio $cell / $kc | unit | [join $corners { | }] |" "|[string repeat ---| [expr {[llength $corners] + 2}]]"
-    lappend L "| area | - | [join [lmap c $corners { format %.3f [expr {[lindex $area 0] / [lindex $area 1]}] }] { | }] |"
-    foreach k [concat [lsearch -all -inline $keys "worst delay *"] {"total energy" "leakage avg"}] {
-        set r [lmap c $corners { expr {[lindex [dict get $figs $cell $c $k] 1] / [lindex [dict get $figs $kc $c $k] 1]} }]
-        lappend L "| $k | - | [join [lmap x $r { format %.3f $x }] { | }] |"
+    foreach pat $::ratio_keys {
+        foreach k [lsearch -all -inline -glob $keys $pat] {
+            lappend L "| $k | - | [join [lmap c $corners { format %.3f [dict get $ratios $c $k] }] { | }] |"
+        }
+    }
+    return [list $L $ratios]
+}
+
+# Summary sections: each kit cell that two or more of CELLS are compared with (their `compare`
+# entries, in the order first named), one table per corner, one line per cell with its ratios to
+# that kit cell. RATIOS: cell -> kit cell -> corner -> figure -> ratio.
+proc summary {cells ratios corners} {
+    set by [dict create]
+    foreach cell $cells {
+        dict for {kc -} [dict get $ratios $cell] { dict lappend by $kc $cell }
+    }
+    set L {}
+    dict for {kc users} $by {
+        if {[llength $users] < 2} continue
+        lappend L "## Summary beside $kc" "" \
+            "Each Utfa cell compared with $kc, as ratios Utfa / kit from the sections above: worst delay over the outputs compared, total energy and PDP with the driver energy included, input capacitance of the worst pin." ""
+        foreach c $corners {
+            lappend L "| $c: cell / $kc | unit | [join $::summary_keys { | }] |" "|[string repeat ---| [expr {[llength $::summary_keys] + 2}]]"
+            foreach cell $users {
+                lappend L "| $cell | - | [join [lmap k $::summary_keys { format %.3f [dict get $ratios $cell $kc $c $k] }] { | }] |"
+            }
+            lappend L ""
+        }
     }
     return $L
 }
@@ -146,31 +200,40 @@ proc report_diff {a b} {
     return $bad
 }
 
-if {[lindex $argv 0] eq "-diff"} {
-    if {[llength $argv] != 3} { utfa_die "usage: compare.tcl -diff COMMITTED REGENERATED" }
-    set bad [report_diff [lindex $argv 1] [lindex $argv 2]]
-    foreach b $bad { puts "FAIL $b" }
-    puts "compare -diff: [llength $bad] problems"
-    exit [expr {[llength $bad] ? 1 : 0}]
+proc compare_main {argv} {
+    if {[lindex $argv 0] eq "-diff"} {
+        if {[llength $argv] != 3} { utfa_die "usage: compare.tcl -diff COMMITTED REGENERATED" }
+        set bad [report_diff [lindex $argv 1] [lindex $argv 2]]
+        foreach b $bad { puts "FAIL $b" }
+        puts "compare -diff: [llength $bad] problems"
+        exit [expr {[llength $bad] ? 1 : 0}]
+    }
+    set out [file join $::utfa::build verify compare.md]
+    set cells {}; set lefs [dict create]
+    for {set k 0} {$k < [llength $argv]} {incr k} {
+        set a [lindex $argv $k]
+        if {$a eq "-o"} { set out [lindex $argv [incr k]]; continue }
+        if {[regexp {^-lef-(.+)$} $a -> c]} { dict set lefs $c [lindex $argv [incr k]]; continue }
+        if {[string match -* $a]} { utfa_die "unknown option $a" }
+        lappend cells $a
+    }
+    if {![llength $cells]} { utfa_die "usage: compare.tcl ?-o FILE? ?-lef-CELL P? CELL ..." }
+    set kitlef [file join [utfa_kit] libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    set corners [spec ci_corners]
+    set L [list "# Utfa cells beside their kit counterparts" "" \
+        "Generated by verify/compare.tcl from the independent bench (verify/bench.tcl): each cell's Magic extraction with parasitic C (the kit cell extracted from the kit GDS the same way), driven by kit inverters (an active driver) near the datasheet slew [spec datasheet_point input_slew] ns, load [spec datasheet_point load] pF on every output. Corners: [join [lmap c $corners { set x "$c = [spec corners $c liberty]" }] {, }]. Delay 50 %-50 %, energy = internal energy per output transition (supply energy less C*V^2 of the rising loads, shared equally between the outputs an input edge switches), both the worst over the states of the other inputs; leakage over all input states (VPWR + VPB); area from the LEFs. A kit cell with fewer outputs (maj3 for COUT, xor3 for SUM) is compared on those arcs only, its pins named as the Utfa cell's; its energy per transition is then not shared with a second output. Total energy: the sum of the energy rows. Driver energy of a pin: the energy its driver draws from the supply per rising edge, VDD x the charge the pin takes (state average); the driver energy of an energy row is that of the row's input edge (none for a falling input; shared between the outputs like the internal energy; the worst state), and \"driver energy\" is their sum. Total energy (driver included) = total energy + driver energy; PDP = total energy (driver included) x worst delay (over the outputs compared). Input capacitance (worst pin): the largest pin's. The ratio table divides the Utfa cell's figure by the kit cell's; a kit cell compared with two or more Utfa cells gets a summary section of those ratios at the end. Simulated figures, not Liberty." ""]
+    set ratios [dict create]
+    foreach cell $cells {
+        set lef [expr {[dict exists $lefs $cell] ? [dict get $lefs $cell] : [file join [utfa_cellsrc $cell] $cell.lef]}]
+        dict for {kc map} [counterparts $cell] {
+            lassign [side_by_side $cell $kc $lef $kitlef $corners] lines r
+            lappend L {*}$lines ""
+            dict set ratios $cell $kc $r
+        }
+    }
+    lappend L {*}[summary $cells $ratios $corners]
+    utfa_write $out "[string trimright [join $L \n] \n]\n"
+    puts "compare: [join $cells { }] -> $out"
 }
 
-set out [file join $::utfa::build verify compare.md]
-set cells {}; set lefs [dict create]
-for {set k 0} {$k < [llength $argv]} {incr k} {
-    set a [lindex $argv $k]
-    if {$a eq "-o"} { set out [lindex $argv [incr k]]; continue }
-    if {[regexp {^-lef-(.+)$} $a -> c]} { dict set lefs $c [lindex $argv [incr k]]; continue }
-    if {[string match -* $a]} { utfa_die "unknown option $a" }
-    lappend cells $a
-}
-if {![llength $cells]} { utfa_die "usage: compare.tcl ?-o FILE? ?-lef-CELL P? CELL ..." }
-set kitlef [file join [utfa_kit] libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
-set corners [spec ci_corners]
-set L [list "# Utfa cells beside their kit counterparts" "" \
-    "Generated by verify/compare.tcl from the independent bench (verify/bench.tcl): each cell's Magic extraction with parasitic C (the kit cell extracted from the kit GDS the same way), driven by kit inverters near the datasheet slew [spec datasheet_point input_slew] ns, load [spec datasheet_point load] pF on every output. Corners: [join [lmap c $corners { set x "$c = [spec corners $c liberty]" }] {, }]. Delay 50 %-50 %, energy = internal energy per output transition (supply energy less C*V^2 of the rising loads, shared equally between the outputs an input edge switches), both the worst over the states of the other inputs; leakage over all input states (VPWR + VPB); area from the LEFs. A kit cell with fewer outputs (maj3 for COUT, xor3 for SUM) is compared on those arcs only, its pins named as the Utfa cell's; its energy per transition is then not shared with a second output. Total energy: the sum of the energy rows. The ratio table divides the Utfa cell's figure by the kit cell's. Simulated figures, not Liberty." ""]
-foreach cell $cells {
-    set lef [expr {[dict exists $lefs $cell] ? [dict get $lefs $cell] : [file join [utfa_cellsrc $cell] $cell.lef]}]
-    dict for {kc map} [counterparts $cell] { lappend L {*}[side_by_side $cell $kc $lef $kitlef $corners] "" }
-}
-utfa_write $out [join $L \n]
-puts "compare: [join $cells { }] -> $out"
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} { compare_main $::argv }

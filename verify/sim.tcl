@@ -4,6 +4,8 @@
 # the characterization code on purpose. The cell input is driven by two kit inverters whose
 # output is loaded to give a realistic (non-linear) edge near the datasheet slew; waveforms are
 # written with `wrdata` and every crossing and integral is measured here in Tcl (no .meas).
+# The re-simulated arc uses the same driver, its load tuned per input edge until the measured
+# pin slew is the datasheet slew (resim_deck, resim_measure; the tuning loop is in bench.tcl).
 # Source after common.tcl and verify/lib.tcl.
 
 namespace eval ::vsim {
@@ -20,6 +22,10 @@ namespace eval ::vsim {
     # strength) drives the cell through an added load.
     variable drv1 sky130_fd_sc_hd__inv_1
     variable drv2 sky130_fd_sc_hd__clkinv_2
+    # Re-simulated arc: rounds of candidate driver loads, each round one ngspice session; the
+    # spread of the candidates around the running estimate per round (the check wants the pin
+    # slew within 1 % of the datasheet slew: vcheck resim_slew_rel).
+    variable resim_spread {0.5 0.05 0.005}
 }
 
 # Ports of subckt NAME in NETLIST, in order (continuation lines joined).
@@ -165,15 +171,6 @@ proc ::vsim::write_deck {dir cfg} {
         lappend L "CX_$i r_$i 0 ${cx}p" "VM_$i r_$i in_$i 0"
     }
     lappend L [inst XD $subckt $ports $map]
-    # instance I: ideal linear ramps at the table slew (0-100 % = slew / 0.6), the arc re-simulation
-    set map [dict create VGND 0 VNB 0 VPB vdd_i VPWR vdd_i]
-    lappend L "VPI vdd_i 0 $vdd"
-    foreach o $outputs { dict set map $o i_$o; lappend L "CLI_$o i_$o 0 ${load}p" }
-    foreach i $inputs {
-        dict set map $i ii_$i
-        lappend L "VI_$i ii_$i 0 [pwl $i $edges $vdd [expr {$slew / 0.6}]]"
-    }
-    lappend L [inst XI $subckt $ports $map]
     # instance L: DC inputs for leakage, supplies measured apart
     set map [dict create VGND 0 VNB 0 VPB bl VPWR pl]
     lappend L "VPL pl 0 $vdd" "VBL bl 0 $vdd"
@@ -182,8 +179,8 @@ proc ::vsim::write_deck {dir cfg} {
     lappend L [inst XL $subckt $ports $map] ""
     # control: one transient for all edges, then one operating point per input state
     set vecs [list v(pd)]
-    foreach i $inputs { lappend vecs v(in_$i) i(VM_$i) v(ii_$i) }
-    foreach o $outputs { lappend vecs v(d_$o) v(i_$o) }
+    foreach i $inputs { lappend vecs v(in_$i) i(VM_$i) }
+    foreach o $outputs { lappend vecs v(d_$o) }
     lappend vecs i(VPD) i(VBD) i(VGD)
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
     lappend L "tran 1p ${tstop}n 0 2p" "wrdata tran.txt [join $vecs { }]"
@@ -198,6 +195,87 @@ proc ::vsim::write_deck {dir cfg} {
     utfa_write [file join $dir bench.spice] [join $L \n]\n
     utfa_write [file join $dir .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
     return $edges
+}
+
+# Deck of one tuning round of the re-simulated arc in DIR: every candidate is its own copy of
+# the bench driver (inv_1, clkinv_2, the candidate load CX on the pin) and of the cell, the side
+# inputs at their DC values, the datasheet load on every output; the driver source makes one
+# input edge DIR at edge_ns. CANDS: list of {dir cx-pF}. Vectors per candidate k: v(rin_k),
+# i(VRM_k) and v(ro_k_OUT).
+proc ::vsim::resim_deck {dir cfg arc cands} {
+    variable src_ns; variable edge_ns; variable seg_ns; variable drv1; variable drv2
+    dict with cfg {}
+    set kit [utfa_kit]
+    set in [dict get $arc in]; set side [dict get $arc side]
+    set L {}
+    lappend L "* Utfa independent bench: re-simulated arc [dict get $arc in]->[dict get $arc out] of $subckt at $corner, active driver (verify/bench.tcl)"
+    lappend L ".lib \"[file join $kit libs.tech combined sky130.lib.spice]\" $model"
+    lappend L ".include \"[file normalize $netlist]\""
+    lappend L [kit_subckt $drv1] [kit_subckt $drv2]
+    lappend L ".temp $temp" ".option gmin=1e-15 reltol=1e-4" "" "VDRV vdrv 0 $vdd"
+    set vecs {}
+    set k 0
+    foreach c $cands {
+        lassign $c d cx
+        set v0 [expr {$d eq "rise" ? 0 : $vdd}]; set v1 [expr {$d eq "rise" ? $vdd : 0}]
+        set map [dict create VGND 0 VNB 0 VPB vdrv VPWR vdrv]
+        foreach p $inputs {
+            if {$p eq $in} { dict set map $p rin_$k; continue }
+            dict set map $p [expr {[dict get $side $p] ? "vdrv" : "0"}]
+        }
+        lappend L "VRS_$k rs_$k 0 PWL(0 $v0 [format %.6gn $edge_ns] $v0 [format %.6gn [expr {$edge_ns + $src_ns}]] $v1)"
+        lappend L "XRA_$k rs_$k 0 0 vdrv vdrv rm_$k $drv1"
+        lappend L "XRB_$k rm_$k 0 0 vdrv vdrv rr_$k $drv2"
+        lappend L "CRX_$k rr_$k 0 [format %.6g $cx]p" "VRM_$k rr_$k rin_$k 0"
+        lappend vecs v(rin_$k) i(VRM_$k)
+        foreach o $outputs {
+            dict set map $o ro_${k}_$o
+            lappend L "CRL_${k}_$o ro_${k}_$o 0 ${load}p"
+            lappend vecs v(ro_${k}_$o)
+        }
+        lappend L [inst XR_$k $subckt $ports $map]
+        incr k
+    }
+    lappend L "" ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
+    lappend L "tran 1p ${seg_ns}n 0 2p" "wrdata tran.txt [join $vecs { }]" "quit" ".endc" ".end"
+    file mkdir $dir
+    foreach f [glob -nocomplain -directory $dir tran.txt] { file delete $f }
+    utfa_write [file join $dir bench.spice] [join $L \n]\n
+    utfa_write [file join $dir .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+}
+
+# Measure a tuning round written by resim_deck and run in DIR: per candidate {dir cx slew
+# outs {OUT {dir delay trans} ...} before {OUT v} after {OUT v}}, the output voltages
+# at the start and at the end (the caller checks them against the function); units ns, pF.
+proc ::vsim::resim_measure {dir cfg cands} {
+    dict with cfg {}
+    set w [read_wrdata [file join $dir tran.txt]]
+    set time [lmap t [dict get $w time] { expr {$t * 1e9} }]
+    set n [llength $time]
+    set out {}
+    set k 0
+    foreach c $cands {
+        lassign $c d cx
+        set m [dict create dir $d cx $cx slew "" outs {} before {} after {}]
+        set ed [edge $time [dict get $w v(rin_$k)] $vdd $d 0 $n]
+        if {$ed ne ""} {
+            lassign $ed tin sin
+            dict set m slew $sin
+            foreach o $outputs {
+                set v [dict get $w [string tolower v(ro_${k}_$o)]]
+                set a [lindex $v 0]; set b [lindex $v end]
+                dict set m before $o $a; dict set m after $o $b
+                set od [expr {$b > $a ? "rise" : "fall"}]
+                set eo [edge $time $v $vdd $od 0 $n]
+                if {$eo eq ""} continue
+                lassign $eo tout sout
+                dict set m outs $o [dict create dir $od delay [expr {$tout - $tin}] trans $sout]
+            }
+        }
+        lappend out $m
+        incr k
+    }
+    return $out
 }
 
 # Read a wrdata file (single scale, names on the first line) -> dict name -> list of values.

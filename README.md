@@ -63,9 +63,11 @@ committed views come from `make -k` and then the refresh targets of "After chang
    cell, LEF and pin access, Liberty, independent bench, datasheet: see `mk/*.mk`.
 5. Beside the kit: the independent bench runs on each kit cell of the function file's `compare`
    entry (kit pin -> cell pin; a kit cell with fewer outputs, such as maj3_1 for COUT, is compared on
-   those), Magic-extracted from the kit GDS; `reports/compare.md` tabulates both and their ratios.
-   The function file's `targets` (sites, and delay / energy ratio limits to a kit cell) are judged
-   by `flow/unmet.tcl` against that report: `UNMET.md` must list exactly the targets not met.
+   those), Magic-extracted from the kit GDS; `reports/compare.md` tabulates both and their ratios
+   (energy with and without the driver's energy, PDP, input capacitance), and sums up every kit
+   cell that two or more cells are compared with. The function file's `targets` (sites, and
+   `delay` / `energy` (driver included) / `pdp` ratio limits to a kit cell) are judged by
+   `flow/unmet.tcl` against that report: `UNMET.md` must list exactly the targets not met.
 
 `make bench` prints the CPU seconds of the full tt Liberty of each cell (target 60 s for one cell
 and one corner) and of the whole `make`.

@@ -1,7 +1,7 @@
 # Unmet figures
 
 One row per figure the library does not meet yet. CI prints this file; no release is cut while it holds a row.
-A cell target's row starts with the cell and the figure (`CELL area`, `CELL worst delay ->OUT`, `CELL total energy`):
+A cell target's row starts with the cell and the figure (`CELL area`, `CELL worst delay ->OUT`, `CELL total energy (driver included)`, `CELL pdp`):
 `flow/unmet.tcl` checks that exactly the cell targets missed in `reports/compare.md` and the LEFs have one.
 
 | figure | target | reached | issue |
