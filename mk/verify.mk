@@ -44,7 +44,7 @@ define VERIFY_CELL
 all: $(BUILD)/verify/$1/$1.datasheet.md
 
 $(BUILD)/verify/$1/$1.datasheet.md: $(foreach k,$(CORNERS),lib/utfa__$(VERIFY_LIB_$k).lib) \
-		cells/$1/$1.lef cells/$1/$1.cdl cells/$1/$1.func.tcl verify/datasheet.tcl verify/ds.tcl verify/lib.tcl
+		cells/$1/$1.lef cells/$1/$1.cdl cells/$1/$1.func.tcl reports/swing.md verify/datasheet.tcl verify/ds.tcl verify/lib.tcl
 	$(TCLSH) verify/datasheet.tcl $1
 endef
 

@@ -115,7 +115,29 @@ proc ::vds::render {cell libs lef cdl} {
     }
     lappend L "| area | um2 | [join [lmap c $corners { fmt um2 $area }] { | }] |"
     lappend L "| devices | - | [join [lmap c $corners { set dev }] { | }] |"
+    lappend L {*}[swing_lines $cell [file join $::utfa::root reports swing.md]]
     return [join $L \n]\n
+}
+
+# The swing summary of CELL from the swing report (its per-corner table), as text lines: per
+# output and pass node the lowest high and highest low level over the input states, DC and by
+# the settle time, and the worst settle times. Not a table: the figure rows above are the ones
+# the bench reads back.
+proc ::vds::swing_lines {cell file} {
+    set lines [split [utfa_read $file] \n]
+    set a [lsearch -exact $lines "## $cell"]
+    if {$a < 0} { utfa_die "no section ## $cell" $file }
+    set h [lsearch -start $a -glob $lines "| corner |*"]
+    set names [lmap c [lrange [split [lindex $lines $h] |] 6 end-1] { lindex [string trim $c] 0 }]
+    set pass [lindex $lines [expr {$a + 2}]]
+    set L [list "" "Swing and settling (extracted cell, every corner; [file tail $file] has each input state). $pass" ""]
+    for {set i [expr {$h + 2}]} {[string match "|*" [lindex $lines $i]]} {incr i} {
+        set f [lmap c [lrange [split [lindex $lines $i] |] 1 end-1] { string trim $c }]
+        lassign $f corner vdd lim so ss
+        set nodes [join [lmap n $names v [lrange $f 5 end] { set x "$n $v" }] "; "]
+        lappend L "- $corner ($vdd V): outputs settle by $so ns, supply current by $ss ns (limit $lim ns); lowest high / highest low level (V): $nodes."
+    }
+    return $L
 }
 
 # Parse a datasheet: dict corner -> dict figure -> {unit value}.
