@@ -12,6 +12,7 @@ export TMPDIR ?= /tmp
 CELLS :=
 CELLS += utfa_ha_1
 CELLS += utfa_fa_mirror_1
+CELLS += utfa_fa_hyba_1
 
 .PHONY: all test bench spec clean kitcheck
 all: kitcheck
