@@ -1,30 +1,30 @@
 # utfa_fa_hyba_1: hybrid full adder (double-pass XOR, lvt pass-transistor muxes, restoring
 # inverters) on the double-height template, painted by Magic Tcl.
 # Bottom row X: the logic. n, from the left:
-#   VGND | b | BB  ||  BB | a | H | bb | A | hb* | N0 | h* | CIN | hb* | N1 | h* | COUTB  ||  HB | h | VGND
+#   VGND | b | BB  ||  BB | a | H | bb | A | hb* | N0 | h* | CIN | hb* | N1 | h* | COUTB  ||  MN3
 # (* lvt pass devices); p: MP0 over MN0 (VPWR | b | BB), the XOR pair over its n pair
-# (B | a | H | b | A) and the HB inverter's p (HB | h | VPWR).
-# Top row Y: the restoring inverters. MN8 and MN10 (0.84, one device each: the device count
-# counts fingers, and 0.84 does not fit the band upright) are rotated: the gate runs along the n band
-# with VGND contacts above it and the drain's below. From the left:
-#   COUT inverter (p VPWR | coutb | COUT, n COUT | coutb | VGND), MN8, the n0 column with MP8
-#   (VPWR | n0 | COUTB), MN10, the n1 column with MP10 and the SUM inverter (SUMB | n1 | VPWR |
-#   sumb | SUM over VGND | sumb | SUM).
+# (B | a | H | b | A) and the HB inverter's p (HB | h | VPWR) at the right end.
+# The 0.84 n devices MN8, MN10 (one device each: the device count counts fingers, and 0.84 does not
+# fit a band upright) and the HB inverter's MN3 are rotated: the gate runs along the band, with
+# source contacts on one side of it and drain contacts on the other.
+# Top row Y, from the left: the COUT inverter (p VPWR | coutb | COUT, n COUT | coutb | VGND), MN8,
+# the n0 column, MN10, the n1 column with MP10 and the SUM inverter (SUMB | n1 | VPWR | sumb | SUM
+# over VGND | sumb | SUM). MP8 sits on the n0 column under the VPWR rail.
 # Only li1 and poly route. The XOR knot is untied with three crossings:
 # - an li1 track under row X's n band (the band sits high, the track under the VGND rail) takes BB
 #   from its contacts to the bb gate's poly contact under the band; a second stretch of that track
-#   takes HB from the HB inverter to the two hb gates (contacted under the band the same way);
+#   takes HB from the two hb* gates (contacted under the band the same way) to the HB riser;
 # - H leaves the XOR on a poly bar in row X's channel (contacted between the bb and b gate ends),
 #   passes under the A wall and the N0/CIN/N1/COUTB walls, is the gate of both h* devices and ends
-#   as the HB inverter's gate;
+#   in the HB inverter's two gate columns;
 # - above the XOR's p pair, B runs on a low li1 track (b gates, the B source) and A on a high one.
 # N0 and N1 leave their contacts on poly (contacts above the H bar) and rise to row Y as the n0 and
 # n1 columns, which end as MN8's and MN10's gates; COUTB runs in row Y's channel from MN8's drain to
-# the coutb contact and MP8's drain, and on an li1 bus under the VPWR rail down to the last lvt
-# source. VPWR contacts reach the rail by li1 and mcons only (the LEF gate wants the rails alone).
+# the coutb contact and down MP8's drain to an li1 bus under the VPWR rail to the last lvt source.
+# VPWR contacts reach the rail by li1 and mcons only (the LEF gate wants the rails alone).
 # Needs ::utfa_root (project) and ::utfa_out (output folder); see flow/paint.tcl.
 source [file join $::utfa_root tech utfa_draw.tcl]
-utfa::begin utfa_fa_hyba_1 12 [file join $::utfa_root spec utfa_spec.tcl]
+utfa::begin utfa_fa_hyba_1 11 [file join $::utfa_root spec utfa_spec.tcl]
 set W $utfa::width
 utfa::rails_strapped {}
 
@@ -40,17 +40,20 @@ proc pcon {x y px py} {
     R polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     R poly [expr {$x - 0.085 - $px}] [expr {$y - 0.085 - $py}] [expr {$x + 0.085 + $px}] [expr {$y + 0.085 + $py}]
 }
-proc vpwr_mcon {x y} { R viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
+proc mcon {x y} { R viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
 
 # ---- bands (um)
 set nX {0.545 0.965}   ;# row X n band (high: the track below it)
 set nX0 {0.235 0.655}  ;# MN0's band: low, so its implant stays clear of a left neighbour's
 set pX {1.975 2.395}   ;# row X p band
+set nX3 {0.135 0.845}  ;# rotated MN3: VGND contacts below its gate, HB above
+set gX3 {0.415 0.565}
 set nY {4.785 5.205}   ;# row Y n band
 set pYw {3.305 3.955}  ;# row Y p, wide devices (0.65)
 set pYn {3.535 3.955}  ;# row Y p, narrow devices (0.42)
-set nYr {4.495 5.205}  ;# row Y n band of the rotated devices
+set nYr {4.495 5.205}  ;# row Y n band of the rotated devices: VGND contacts above, drain below
 set gYr {4.775 4.925}  ;# their gates
+set pB8 {2.67 3.09}    ;# MP8, under the VPWR rail
 set ut {0.185 0.355}   ;# the track under row X's n band
 set e 0.125            ;# diffusion past an end contact's centre
 
@@ -58,45 +61,49 @@ set e 0.125            ;# diffusion past an end contact's centre
 lassign {0.28 0.49 0.70} cG0 gB cBB
 lassign {1.22 1.43 1.64 1.85 2.22} cBB2 gA cH gBB cA
 lassign {2.445 2.66 2.875 3.09 3.305 3.52 3.735 3.95} h1 cN0 h2 cCI h3 cN1 h4 cCB
-lassign {4.47 4.68 4.89} cHB gH cG1
-set xN0 [expr {$cN0 + 0.01}]   ;# N0's poly contact and column: 0.235 clear of the XOR's p corner
-# ---- x of row Y: COUT inverter (left), MN8 rotated, n0 column with MP8, MN10 rotated, n1
-# column with MP10, SUM inverter (right)
-lassign {0.28 0.49 0.70} yV1 yCBg yCO     ;# MP9: VPWR | coutb | COUT; MN9: COUT | coutb | VGND
-set r8 {1.40 2.24}; set r10 {3.40 4.24}           ;# rotated devices' diffusion x
-lassign {2.59 2.80 3.01} yV8 yN0 yCB8              ;# MP8: VPWR | n0 | COUTB
-lassign {4.40 4.19 4.675 4.885 5.16} yN1 ySB yV3 ySBg ySUM
-set xCBc 0.62; set xSBc 4.82                       ;# coutb, sumb contacts (0.34 off the walls)
+set r3 {4.375 4.795}                               ;# rotated MN3's diffusion x
+set xH3 4.225                                      ;# its gate's column up to the H bar
+set xHB 4.29                                       ;# HB riser: the track up to MN3's drain and MP3
+lassign {4.29 4.50 4.71} cHB gH cV3                ;# MP3: HB | h | VPWR
+set xN0 [expr {$cN0 + 0.01}]   ;# N0's poly contact: 0.235 clear of the XOR's p corner
+# ---- x of row Y
+lassign {0.28 0.49 0.70} yV1 yCBg yCO              ;# MP9: VPWR | coutb | COUT; MN9: COUT | coutb | VGND
+set r8 {1.095 1.935}; set r10 {2.57 3.41}          ;# rotated devices' diffusion x
+lassign {2.085 2.59 2.80 3.01} yN0 yV8 yN0p yCB8    ;# n0 column; MP8: VPWR | n0 | COUTB
+lassign {3.56 3.35 3.77 3.835 4.05 4.32} yN1 ySB yVp yVn ySBg ySUM
+set xCBc 0.62; set xSBc 3.98                       ;# coutb, sumb contacts (0.34 off the walls)
+set yPc 4.30                                       ;# their y in row Y's channel
+
 utfa::pwell -0.085 1.10
 utfa::pwell 4.44 5.525
 
 # ---- row X diffusion and gates
 R ndiff [expr {$cG0 - $e}] [lo $nX0] [expr {$cBB + $e}] [hi $nX0]
-foreach {x0 x1} [list $cBB2 $cCB $cHB $cG1] {
-    R ndiff [expr {$x0 - $e}] [lo $nX] [expr {$x1 + $e}] [hi $nX]
-}
-foreach {x0 x1} [list $cG0 $cBB $cBB2 $cA $cHB $cG1] {
+R ndiff [expr {$cBB2 - $e}] [lo $nX] [expr {$cCB + $e}] [hi $nX]
+R ndiff [lo $r3] [lo $nX3] [hi $r3] [hi $nX3]
+R scnfet [lo $r3] [lo $gX3] [hi $r3] [hi $gX3]
+foreach {x0 x1} [list $cG0 $cBB $cBB2 $cA $cHB $cV3] {
     R pdiff [expr {$x0 - $e}] [lo $pX] [expr {$x1 + $e}] [hi $pX]
 }
 gate scnfet $gB {*}$nX0
-foreach g [list $gA $gBB $gH] { gate scnfet $g {*}$nX }
+foreach g [list $gA $gBB] { gate scnfet $g {*}$nX }
 foreach g [list $h1 $h2 $h3 $h4] { gate nfetlvt $g {*}$nX }
 foreach g [list $gB $gA $gBB $gH] { gate scpfethvt $g {*}$pX }
 
 # ---- row Y diffusion and gates
 # COUT and SUM inverters: ordinary columns (n 0.42, p 0.65)
 R ndiff [expr {$yV1 - $e}] [lo $nY] [expr {$yCO + $e}] [hi $nY]
-R ndiff [expr {$yV3 - $e}] [lo $nY] [expr {$ySUM + $e}] [hi $nY]
+R ndiff [expr {$yN1 + 0.15}] [lo $nY] [expr {$ySUM + $e}] [hi $nY]
 R pdiff [expr {$yV1 - $e}] [lo $pYw] [expr {$yCO + $e}] [hi $pYw]
 foreach g [list $yCBg $ySBg] { gate scnfet $g {*}$nY; gate scpfethvt $g {*}$pYw }
-# MN8, MN10 (0.84): rotated, the gate across the whole n band: VGND contacts above, drain below
+# MN8, MN10 (0.84): rotated
 foreach r [list $r8 $r10] {
     R ndiff [lo $r] [lo $nYr] [hi $r] [hi $nYr]
     R scnfet [lo $r] [lo $gYr] [hi $r] [hi $gYr]
 }
-# MP8 on the n0 column; MP10 (n1 column) and MP11 in one strip
-R pdiff [expr {$yV8 - $e}] [lo $pYn] [expr {$yCB8 + $e}] [hi $pYn]
-gate scpfethvt $yN0 {*}$pYn
+# MP8 on the n0 column under the rail; MP10 (n1 column) and MP11 in one strip
+R pdiff [expr {$yV8 - $e}] [lo $pB8] [expr {$yCB8 + $e}] [hi $pB8]
+gate scpfethvt $yN0p {*}$pB8
 R pdiff [expr {$ySB - $e}] [lo $pYn] [expr {$ySUM + $e}] [hi $pYn]
 R pdiff [expr {$yN1 + 0.15}] [lo $pYw] [expr {$ySUM + $e}] [hi $pYw]
 gate scpfethvt $yN1 {*}$pYn
@@ -115,53 +122,61 @@ pcon $gBB 0.27 0.05 0.08
 utfa::poly $gBB 0.105 $nt
 utfa::poly $gBB $pb 2.88
 pcon $gBB 2.715 0.05 0.08
-# H: contact between the bb and b gate ends, bar to the HB inverter's gate
+# H: contact between the bb and b gate ends, bar to the HB inverter's gate columns
 set xH 1.865
 pcon $xH 1.47 0.05 0.08
 R poly $xH 1.395 [expr {$gH + 0.075}] 1.545
 # lvt gates: hb* contacted under the band, h* up to the bar
 foreach g [list $h1 $h3] { pcon $g 0.27 0.05 0.08; utfa::poly $g 0.105 $nt }
 foreach g [list $h2 $h4] { utfa::poly $g $nb 1.545 }
-# HB inverter's gate: from the band through the bar to MP3
-utfa::poly $gH $nb $pt
-# N0: contact above the bar, a column up to a jog right (clear of the A track for MP8's VPWR),
-# the n0 column (MP8's gate) up to MN8's gate
+# HB inverter: MN3's gate (rotated) from its column, MP3's column from the bar
+R poly [expr {$xH3 - 0.075}] [lo $gX3] [expr {[hi $r3] + 0.13}] [hi $gX3]
+utfa::poly $xH3 [lo $gX3] 1.545
+utfa::poly $gH 1.395 $pt
+# N0: contact above the bar, riser, jog right to MP8's gate under the rail, jog back left above
+# it (clear of the XOR's B contact) to the n0 column, which ends as MN8's gate
 pcon $xN0 1.92 0.05 0.08
-utfa::poly $xN0 1.755 3.15
-R poly [expr {$xN0 - 0.075}] 3.0 [expr {$yN0 + 0.075}] 3.15
-utfa::poly $yN0 3.0 [hi $gYr]
+R poly [expr {$xN0 - 0.075}] 2.085 [expr {$yN0p + 0.075}] 2.35
+utfa::poly $yN0p 2.20 3.45
+R poly [expr {$yN0 - 0.075}] 3.30 [expr {$yN0p + 0.075}] 3.45
+utfa::poly $yN0 3.30 [hi $gYr]
 R poly [expr {[lo $r8] - 0.13}] [lo $gYr] [expr {$yN0 + 0.075}] [hi $gYr]
-# N1: contact above the bar, riser, jog right above MP3 to the n1 column (MP10) and MN10's gate
+# N1: contact above the bar, riser to the n1 column (MP10), which ends as MN10's gate
 pcon $cN1 1.92 0.05 0.08
 utfa::poly $cN1 1.755 2.90
 R poly [expr {$cN1 - 0.075}] 2.75 [expr {$yN1 + 0.075}] 2.90
 utfa::poly $yN1 2.75 [hi $gYr]
 R poly [expr {[lo $r10] - 0.13}] [lo $gYr] [expr {$yN1 + 0.075}] [hi $gYr]
 # coutb and sumb columns, contacted in row Y's channel beside them
-foreach {g x y} [list $yCBg $xCBc 4.335 $ySBg $xSBc 4.285] {
+foreach {g x} [list $yCBg $xCBc $ySBg $xSBc] {
     utfa::poly $g [expr {[lo $pYw] - 0.13}] 5.335
-    pcon $x $y 0.05 0.08
+    pcon $x $yPc 0.05 0.08
 }
 
 # ---- row X contacts and li1
 set nC [expr {[lo $nX] + 0.125}]   ;# n contact bottom
 set pC [expr {[lo $pX] + 0.125}]   ;# p contact bottom
-foreach x [list $cBB2 $cH $cA $cN0 $cCI $cN1 $cCB $cHB $cG1] { nc $x $nC }
+foreach x [list $cBB2 $cH $cA $cN0 $cCI $cN1 $cCB] { nc $x $nC }
 foreach x [list $cG0 $cBB] { nc $x [expr {[lo $nX0] + 0.125}] }
-foreach x [list $cG0 $cBB $cBB2 $cH $cA $cHB $cG1] { pcn $x $pC }
+foreach x [list $cG0 $cBB $cBB2 $cH $cA $cHB $cV3] { pcn $x $pC }
 set nL [expr {$nC - 0.08}]; set nU [expr {$nC + 0.25}]
 set pL [expr {$pC - 0.08}]; set pU [expr {$pC + 0.25}]
 # VGND: down to mcons on the rail
 L $cG0 -0.085 [expr {[lo $nX0] + 0.375}]
-L $cG1 -0.085 $nU
-foreach x [list $cG0 $cG1] { vpwr_mcon $x 0.0 }
+mcon $cG0 0.0
+# rotated MN3: VGND contact below the gate (right of the riser), HB contact above it
+set x3v 4.63; set x3h 4.585
+nc $x3v 0.195; nc $x3h 0.615
+L $x3v -0.085 0.445
+mcon $x3v 0.0
+R locali [expr {$xHB - 0.085}] 0.615 [expr {$x3h + 0.165}] 0.785
 # BB: MN0/MP0 wall, down to the track, along it to the bb gate's contact
 L $cBB [lo $ut] $pU
 L $cBB2 [lo $ut] $nU
 R locali [expr {$cBB - 0.085}] [lo $ut] [expr {$gBB + 0.165}] [hi $ut]
-# HB: from the hb* contacts along the track to the HB inverter's wall
-R locali [expr {$h1 - 0.165}] [lo $ut] [expr {$cHB + 0.085}] [hi $ut]
-L $cHB [lo $ut] $pU
+# HB: from the hb* contacts along the track to the riser, up MN3's drain to MP3's
+R locali [expr {$h1 - 0.165}] [lo $ut] [expr {$xHB + 0.085}] [hi $ut]
+L $xHB [lo $ut] $pU
 # H: wall, jog right to the bar's contact
 L $cH $nL $pU
 R locali [expr {$cH - 0.085}] 1.305 [expr {$xH + 0.085}] 1.635
@@ -174,27 +189,30 @@ L $cBB2 1.70 2.80
 R locali [expr {$xB - 0.085}] 2.63 [expr {$gBB + 0.085}] 2.80
 R locali [expr {$xB - 0.085}] 2.55 [expr {$xB + 0.085}] 2.88
 R locali [expr {$gBB - 0.085}] 2.55 [expr {$gBB + 0.085}] 2.88
-# VPWR of MP0 and MP3: up to mcons under the rail
-L $cG0 $pL 2.805; vpwr_mcon $cG0 2.72
-L $cG1 $pL 2.805
-# ... the HB inverter's joined with MP10/MP11's: one mcon between them (two would be too close)
-R locali [expr {$yV3 - 0.085}] 2.635 [expr {$cG1 + 0.085}] 2.805
-vpwr_mcon 4.78 2.72
+# VPWR of MP0 (joined by MP9's above) and MP3: up to mcons under the rail
+L $cG0 $pL 2.805; mcon $cG0 2.72
+L $cV3 $pL 2.805; mcon $cV3 2.72
 # N0, N1: up to their poly contacts; CIN: the pin
 L $cN0 $nL 1.80
 R locali [expr {$cN0 - 0.085}] 1.755 [expr {$xN0 + 0.085}] 2.085
 L $cN1 $nL 2.085
 L $cCI $nL 1.70
-# COUTB: up to the bus under the VPWR rail, along it to MP8's drain column
+# COUTB: up to the bus under the VPWR rail, along it to MP8's drain
 L $cCB $nL 2.56
 R locali [expr {$yCB8 - 0.085}] 2.39 [expr {$cCB + 0.085}] 2.56
 
+# ---- MP8 (under the rail): VPWR straight into an mcon, COUTB on its column up to row Y
+set q8 [expr {[lo $pB8] + 0.09}]
+pcn $yV8 $q8; pcn $yCB8 $q8
+L $yV8 [expr {$q8 - 0.08}] [expr {$q8 + 0.25}]
+mcon $yV8 [expr {$q8 + 0.085}]
+
 # ---- row Y contacts and li1
 set yC [expr {[lo $nY] + 0.125}]
-foreach x [list $yCO $yV1 $yV3 $ySUM] { nc $x $yC }
+foreach x [list $yCO $yV1 $yVn $ySUM] { nc $x $yC }
 set yL [expr {$yC - 0.08}]; set yU [expr {$yC + 0.25}]
 set qC 3.66                          ;# p contact bottom in the narrow band
-foreach x [list $yV8 $yCB8 $ySB $yV3] { pcn $x $qC }
+foreach x [list $ySB $yVp] { pcn $x $qC }
 pcn $ySUM 3.375; pcn $ySUM 3.715
 pcn $yV1 3.375; pcn $yCO 3.715
 # rotated devices: two contacts along each side
@@ -207,34 +225,33 @@ foreach r [list $r8 $r10] {
 }
 # VGND: up to the top strap
 R locali 0 5.355 $W 5.525
-for {set x 0.23} {$x < $W} {set x [expr {$x + 0.46}]} { vpwr_mcon $x 5.44 }
-foreach x [list $yCO $yV3] { L $x $yL 5.44 }
+for {set x 0.23} {$x < $W} {set x [expr {$x + 0.46}]} { mcon $x 5.44 }
+foreach x [list $yCO $yVn] { L $x $yL 5.44 }
 # SUM wall (the pin); COUT: p drain (right) over to the n drain (left), below the coutb contact
 L $ySUM 3.295 $yU
 L $yCO 3.635 3.965
 R locali [expr {$yV1 - 0.085}] 3.795 [expr {$yCO + 0.085}] 3.965
 L $yV1 3.795 $yU
-# COUTB: MN8's drain side, left in the channel to the coutb contact, right to MP8's drain and
-# down it to the bus
+# COUTB: MN8's drain side, along the channel from the coutb contact to MP8's drain column
+set cy0 [expr {$yPc - 0.085}]; set cy1 [expr {$yPc + 0.085}]
 set m8 [expr {([lo $r8] + [hi $r8]) / 2.0}]
-R locali [expr {$m8 - 0.365}] 4.25 [expr {$m8 + 0.365}] [expr {$rcB + 0.17}]
-R locali [expr {$xCBc - 0.085}] 4.25 [expr {$yCB8 + 0.085}] 4.42
-R locali [expr {$xCBc - 0.085}] 4.17 [expr {$xCBc + 0.085}] 4.50
-L $yCB8 2.39 4.42
-# SUMB: MN10's drain side, MP10's drain, right in the channel to the sumb contact
+R locali [expr {$m8 - 0.365}] $cy0 [expr {$m8 + 0.365}] [expr {$rcB + 0.17}]
+R locali [expr {$xCBc - 0.085}] $cy0 [expr {$yCB8 + 0.085}] $cy1
+R locali [expr {$xCBc - 0.085}] [expr {$cy0 - 0.08}] [expr {$xCBc + 0.085}] [expr {$cy1 + 0.08}]
+L $yCB8 2.39 $cy1
+# SUMB: MN10's drain side, down MP10's drain, right in the channel to the sumb contact
 set m10 [expr {([lo $r10] + [hi $r10]) / 2.0}]
 R locali [expr {$m10 - 0.365}] $rcB [expr {$ySB + 0.085}] [expr {$rcB + 0.17}]
 L $ySB [expr {$qC - 0.08}] [expr {$rcB + 0.17}]
-R locali [expr {$ySB - 0.085}] 4.20 [expr {$xSBc + 0.085}] 4.37
-R locali [expr {$xSBc - 0.085}] 4.12 [expr {$xSBc + 0.085}] 4.45
-# VPWR: MP10/MP11 down to the joined mcon; MP8 down beside the A track; MP9 joins MP0's stub
-L $yV3 2.635 [expr {$qC + 0.25}]
-L $yV8 2.76 [expr {$qC + 0.25}]
-vpwr_mcon $yV8 2.845
+R locali [expr {$ySB - 0.085}] $cy0 [expr {$xSBc + 0.085}] $cy1
+R locali [expr {$xSBc - 0.085}] [expr {$cy0 - 0.08}] [expr {$xSBc + 0.085}] [expr {$cy1 + 0.08}]
+# VPWR: MP10/MP11 down to an mcon in the rail; MP9 joins MP0's stub
+L $yVp 2.76 [expr {$qC + 0.25}]
+mcon $yVp 2.845
 L $yV1 2.72 3.625
 
 # ---- internal net names (plain li1 labels)
-foreach {name x y} [list BB $cBB 1.2 H $cH 1.9 HB $cHB 1.2 N0 $cN0 1.25 N1 $cN1 1.25 \
+foreach {name x y} [list BB $cBB 1.2 H $cH 1.9 HB $xHB 1.2 N0 $cN0 1.25 N1 $cN1 1.25 \
                          COUTB $cCB 1.25 SUMB $ySB 4.0] {
     box [utfa::grid [expr {$x - 0.06}]] [utfa::grid [expr {$y - 0.06}]] \
         [utfa::grid [expr {$x + 0.06}]] [utfa::grid [expr {$y + 0.06}]]
@@ -250,11 +267,12 @@ utfa::pin SUM 5 output [expr {$ySUM - 0.085}] 4.0 [expr {$ySUM + 0.085}] 4.4
 utfa::supplies 6
 
 # Implants: at both edges as the kit's (NSDM below 1.01 / above 4.43, PSDM over the p region);
-# NSDM rises to 1.09 over row X's high n band away from the edges; PSDM keeps 0.11 off every poly
-# contact (licon.9); HVTP over the p region, held 0.38 off the lvt devices' LVTN.
+# NSDM reaches 1.09 over row X's high n band and 4.37 under the rotated devices, away from the
+# edges; PSDM keeps 0.11 off every poly contact (licon.9); HVTP over the p region, held 0.38 off
+# the lvt devices' LVTN.
 utfa::finish $::utfa_out {
-    NSDM {0 -0.19 W 1.01  0.97 1.0 5.14 1.09  0 4.43 W 5.63  1.0 4.37 4.6 4.43}
-    PSDM {0 1.36 0.42 4.08  0 1.85 2.47 2.52  0 3.18 0.95 4.08  4.22 1.85 W 2.52  5.14 1.36 W 4.08
-          2.34 3.41 3.26 4.08  3.94 3.18 W 4.08}
+    NSDM {0 -0.19 W 1.01  0.97 1.0 4.20 1.09  0 4.43 W 5.63  0.97 4.37 3.535 4.43}
+    PSDM {0 1.36 0.42 4.08  0 1.85 2.47 2.52  0 3.18 0.95 4.08  4.04 1.85 W 2.52  4.68 1.36 W 4.08
+          2.34 2.52 3.26 3.215  3.10 3.18 W 4.08}
     HVTP {0 1.25 1.81 4.19  1.81 1.525 4.37 4.19  4.37 1.25 W 4.19}
 }
