@@ -20,6 +20,9 @@ proc swing_data {cell corner} {
     return $swing
 }
 
+# Volts to three decimals, without a minus on a rounded zero.
+proc volts {x} { regsub {^-(0\.000)$} [format %.3f $x] {\1} }
+
 # The state's inputs as 0/1 digits, first input most significant.
 proc state_bits {s n} { join [lmap i [lsort -integer -decreasing [lsearch -all [lrepeat $n x] x]] { expr {($s >> $i) & 1} }] " " }
 
@@ -55,7 +58,7 @@ foreach cell [utfa_cells] {
         set i 0
         foreach n [concat [dict get $w outputs] $nodes] {
             lassign [swing_of $w $i] h l
-            append t " [join [lmap x [list $h $l] { if {$x eq "-"} { set x } else { format %.3f $x } }] { / }] |"
+            append t " [join [lmap x [list $h $l] { if {$x eq "-"} { set x } else { volts $x } }] { / }] |"
             incr i
         }
         append t "\n"
@@ -69,7 +72,7 @@ foreach cell [utfa_cells] {
         dict for {s st} [dict get $w states] {
             append t "| [state_bits $s [llength $ins]] |"
             foreach d [dict get $st dc] x [dict get $st worst] {
-                append t [format " %.3f / %.3f |" $d $x]
+                append t " [volts $d] / [volts $x] |"
             }
             append t [format " %.3f |\n" [expr {[dict get $st supply_ua] * 1e3}]]
         }
