@@ -1,11 +1,33 @@
 #!/usr/bin/env tclsh
 # Characterizer: its Liberty is checked by the independent bench in verify/, which shares no code with it.
 # Characterize one cell at one corner in ONE ngspice session:
-#   tclsh flow/characterize.tcl CELL ?-corner tt? ?-netlist PATH? ?-func PATH? ?-out FILE?
+#   tclsh flow/characterize.tcl CELL ?-corner tt? ?-netlist PATH? ?-func PATH? ?-driver PATH? ?-out FILE?
 # Writes a Tcl dict (FILE, default build/char/CORNER/CELL.char.tcl) that flow/liberty.tcl reads:
 # leakage per input state, input pin caps, and per timing group 7x7 delay, transition and
 # internal-energy tables. Arcs and unateness come from the cell's function, not from a list.
 # Exit 0 = done, 1 = a simulation or measurement failed, 2 = bad input.
+#
+# Method: every input is driven by an ACTIVE DRIVER, a kit cell, not an ideal source.
+# - Per input: ideal ramp (0-100 % = index slew / 0.6) -> kit buffer (the cell named in the driver
+#   calibration, sky130_fd_sc_hd__buf_8; flow/driver.tcl says why) -> wire capacitance Cw to ground
+#   -> 0 V sense source -> cell pin. The drivers have their own supply, so the cell's energy is its
+#   VPWR + VPB only, as with ideal sources; the pin current (a pass-transistor input draws from its
+#   driver) is what the sense source sees.
+# - Cw per corner and index slew comes from build/char/CORNER/driver.tcl (flow/driver.tcl: the
+#   buffer, its input ramp at the index slew, into a 2 fF reference pin, reaches the index slew at
+#   the pin, the mean of rise and fall; Cw = 0 where it cannot be that fast).
+# - Each transient (per input and side state, index slew and load; the input rises, then falls)
+#   measures per input edge the real 20-80 % slew AT THE PIN, the delays from the pin's 50 %
+#   crossing, the output transitions, the cell's supply energy, and the pin charge through the
+#   sense source.
+# - Tables: the Liberty index stays the spec's slew_index, read as the slew at the pin. For each
+#   group, load and edge, the 7 measured (pin slew, value) pairs give the table value at each
+#   index slew by piecewise-linear interpolation in the measured pin slew, extrapolating the end
+#   segments linearly beyond the measured range (expected at the fast end: a kit driver cannot
+#   make 10 ps at ss). Input capacitance = |pin charge| / VDD, interpolated the same way at the
+#   datasheet slew and load, the largest over side states. The measured pin-slew range is kept in
+#   the dict (`pin_slew_range`), with per input edge the energy the driver supplies to the pin
+#   (`driver_energy`: VDD x the charge into the pin; not in the Liberty).
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] ngspice.tcl]
 
@@ -81,17 +103,26 @@ proc cell_groups {inputs functions} {
 
 # ---- the deck --------------------------------------------------------------------
 
-# Time after the input ramp that lets the output settle: a fixed part plus a load term (ns).
-# The deck checks the output really settled; raise these only if that check fires.
+# Time after the input edge that lets the output settle: a fixed part plus a load term (ns),
+# counted from the end of an ideal ramp, or where the driven pin comes within 10 % of the rail.
+# The deck checks the output and the pin really settled; raise these only if that check fires.
 proc settle_ns {load_pf vdd} { expr {(1.0 + 80.0 * $load_pf) * 1.8 / $vdd} }
 
+# Per input P: the ideal ramp vin_P into the driver xdrv_P, whose output dr_P carries the wire
+# capacitance cw_P and reaches the pin through the sense source vs_P.
 proc src {pin} { return "vin_$pin" }
+proc sense {pin} { return "vs_$pin" }
 
-# Netlist part: models, cell, supplies, one source per input, one load per output.
-proc deck_netlist {corner cell subckt ports inputs outputs vdd cmin} {
-    set d [ngs_header $corner]\n$subckt\n
+# Netlist part: models, cell, supplies, a driver per input, one load per output.
+proc deck_netlist {corner cell subckt ports inputs outputs vdd cmin drv} {
+    set d [ngs_header $corner]\n$subckt\n[ngs_kit_subckt [dict get $drv cell]]\n
     append d "VVPWR VPWR 0 $vdd\nVVPB VPB 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0\n"
-    foreach p $inputs  { append d "[src $p] $p 0 dc 0 pulse(0 0 0 1n 1n 1n 2n)\n" }
+    append d "VDRV vdrv 0 $vdd\n"
+    foreach p $inputs {
+        append d "[src $p] di_$p 0 dc 0 pulse(0 0 0 1n 1n 1n 2n)\n"
+        append d "xdrv_$p di_$p 0 0 vdrv vdrv dr_$p [dict get $drv cell]\n"
+        append d "cw_$p dr_$p 0 0\n[sense $p] dr_$p $p 0\n"
+    }
     foreach p $outputs { append d "cl_$p $p 0 [ngs_num [expr {$cmin * 1e-12}]]\n" }
     append d "X1 [join $ports] $cell\n"
     return $d
@@ -111,15 +142,25 @@ proc deck_leakage {inputs vdd} {
 
 # Control lines for one transient: input rises then falls, every output it toggles (the groups
 # GS, a list of {index group}, all of one input and side state) carries LOAD; measure both edges
-# of each. One line per group, key gG_S_L. Fields: d1 t1 d2 t2 (delays/transitions, s), e1 e2
-# (supply charge, C), v1 v2 (output just before the fall and at the end), q1 q2 (input charge),
-# w1 w2 (windows). One transient serves all the outputs an edge switches.
-proc deck_point {gs si ci slew load vdd cmin} {
+# of each. The driver's input ramp is the index slew SLEW and its wire capacitance CW (pF); PIN =
+# {reach_rise reach_fall settle_rise settle_fall} (ns from the start of the driver's ramp until the
+# pin is within 10 % and within 0.5 % of the rail; driver calibration). Each edge's window is the
+# time the pin takes to come within 10 % of the rail (at least the ramp; for an ideal ramp its end)
+# plus the output's settle time, and at least the pin's settle time. One line per group, key
+# gG_S_L. Fields: d1 t1 d2 t2 (delays/transitions, s), e1 e2 (supply charge, C), v1 v2 (output
+# just before the fall and at the end), q1 q2 (pin charge through the sense source), w1 w2
+# (windows), s1 s2 (20-80 % slew at the pin, s), pa pb (pin just before the fall and at the end),
+# r1 r2 (charge into the side-input pins, summed).
+# Every input's wire carries the same CW (a side input's driver and wire hold it as in a block).
+# One transient serves all the outputs an edge switches.
+proc deck_point {gs si ci slew load vdd cmin cw pin} {
     set in [dict get [lindex $gs 0 1] input]
     set ramp [expr {$slew / 0.6 * 1e-9}]
-    set half [expr {$ramp + [settle_ns $load $vdd] * 1e-9}]
+    lassign $pin rr rf sr sf
+    lassign [lmap r [list $rr $rf] s [list $sr $sf] {
+        expr {max(max($ramp, $r * 1e-9) + [settle_ns $load $vdd] * 1e-9, $s * 1e-9)} }] half half2
     set td 0.1e-9
-    set t2 [expr {$td + $half}]; set tstop [expr {$td + 2 * $half}]
+    set t2 [expr {$td + $half}]; set tstop [expr {$t2 + $half2}]
     # max step: 1/25 of an estimate of the output edge (load-bound, or a tenth of a slow ramp);
     # checked against a 0.2 ps reference run: within 0.1 % on corner and centre points
     set edge [expr {max(0.1 * $ramp, (0.02 + 8.0 * $load) * 1e-9)}]
@@ -127,6 +168,9 @@ proc deck_point {gs si ci slew load vdd cmin} {
     set vh [expr {$vdd / 2.0}]; set v2 [expr {0.2 * $vdd}]; set v8 [expr {0.8 * $vdd}]
     set c {}
     lappend c "alter [src $in] dc = 0"
+    foreach p [concat $in [dict keys [dict get [lindex $gs 0 1] side]]] {
+        lappend c "alter cw_$p = [ngs_num [expr {$cw * 1e-12}]]"
+    }
     lappend c "alter [src $in] pulse = \[ 0 $vdd [ngs_num $td] [ngs_num $ramp] [ngs_num $ramp] [ngs_num [expr {$half - $ramp}]] [ngs_num [expr {4 * $tstop}]] \]"
     foreach ig $gs { lappend c "alter cl_[dict get [lindex $ig 1] output] = [ngs_num [expr {$load * 1e-12}]]" }
     lappend c "tran [ngs_num [expr {$tmax}]] [ngs_num $tstop] 0 [ngs_num $tmax]"
@@ -135,9 +179,19 @@ proc deck_point {gs si ci slew load vdd cmin} {
         lassign $w a b
         lappend c "meas tran p$n integ i(vvpwr) from=$a to=$b" "meas tran b$n integ i(vvpb) from=$a to=$b"
         lappend c "let e$n = p$n + b$n"
-        lappend c "meas tran q$n integ i([src $in]) from=$a to=$b"
+        lappend c "meas tran q$n integ i([sense $in]) from=$a to=$b"
+        # the side inputs' drivers: a pass-transistor cell also draws from them
+        set sum 0
+        foreach p [dict keys [dict get [lindex $gs 0 1] side]] {
+            lappend c "meas tran r${n}_$p integ i([sense $p]) from=$a to=$b"
+            append sum " + r${n}_$p"
+        }
+        lappend c "let r$n = $sum"
     }
     lappend c "let w1 = [lindex $w1 1] - [lindex $w1 0]" "let w2 = [lindex $w2 1] - [lindex $w2 0]"
+    lappend c "meas tran s1 trig v($in) val=$v2 td=[lindex $w1 0] rise=1 targ v($in) val=$v8 td=[lindex $w1 0] rise=1"
+    lappend c "meas tran s2 trig v($in) val=$v8 td=[lindex $w2 0] fall=1 targ v($in) val=$v2 td=[lindex $w2 0] fall=1"
+    lappend c "meas tran pa find v($in) at=[ngs_num $t2]" "meas tran pb find v($in) at=[ngs_num [expr {$tstop - 1e-12}]]"
     foreach ig $gs {
         lassign $ig gi g
         set out [dict get $g output]
@@ -152,7 +206,7 @@ proc deck_point {gs si ci slew load vdd cmin} {
             }
         }
         lappend c "meas tran v1 find v($out) at=[ngs_num $t2]" "meas tran v2 find v($out) at=[ngs_num [expr {$tstop - 1e-12}]]"
-        lappend c "echo R g${gi}_${si}_$ci \$&d1 \$&t1 \$&d2 \$&t2 \$&e1 \$&e2 \$&v1 \$&v2 \$&q1 \$&q2 \$&w1 \$&w2"
+        lappend c "echo R g${gi}_${si}_$ci \$&d1 \$&t1 \$&d2 \$&t2 \$&e1 \$&e2 \$&v1 \$&v2 \$&q1 \$&q2 \$&w1 \$&w2 \$&s1 \$&s2 \$&pa \$&pb \$&r1 \$&r2"
     }
     lappend c "destroy all"
     foreach ig $gs { lappend c "alter cl_[dict get [lindex $ig 1] output] = [ngs_num [expr {$cmin * 1e-12}]]" }
@@ -183,9 +237,11 @@ proc deck_side {g vdd} {
 
 # ---- results ---------------------------------------------------------------------
 
-# Output values after the input rises and after it falls must be the rails (settled, right sense).
+# Output values after the input rises and after it falls must be the rails (settled, right sense),
+# and so must the input pin (its driver's tail inside the window).
 proc check_settled {key g vals vdd} {
     lassign [lrange $vals 6 7] v1 v2
+    lassign [lrange $vals 14 15] p1 p2
     set hi [expr {[dict get $g sense] eq "positive_unate"}]
     set want1 [expr {$hi ? $vdd : 0.0}]; set want2 [expr {$hi ? 0.0 : $vdd}]
     foreach v [list $v1 $v2] w [list $want1 $want2] {
@@ -193,14 +249,69 @@ proc check_settled {key g vals vdd} {
             error "point $key: output [dict get $g output] at $v V, expected $w V (not settled or wrong sense)"
         }
     }
+    foreach v [list $p1 $p2] w [list $vdd 0.0] {
+        if {abs($v - $w) > 0.02 * $vdd} {
+            error "point $key: input [dict get $g input] at $v V, expected $w V (its driver not settled)"
+        }
+    }
+}
+
+# Value at X of the piecewise-linear function through the points (XS, YS), XS the measured pin
+# slews. The points are taken in order of pin slew, and points whose pin slews lie within MERGE
+# (relative) of the first of their run are replaced by their mean: at the fast end of a heavily
+# loaded output, Miller feedback makes the pin slews of Cw = 0 and of a small Cw nearly equal, or
+# even reverses them, and a segment that short would make the extrapolation noise. Beyond the
+# measured range the end segment is extended (linear extrapolation).
+proc pwl_at {xs ys x {merge 0.1}} {
+    set pts [lsort -real -index 0 [lmap a $xs b $ys { list $a $b }]]
+    set mx {}; set my {}
+    set i 0; set n [llength $pts]
+    while {$i < $n} {
+        set x0 [lindex $pts $i 0]; set sx 0.0; set sy 0.0; set k 0
+        while {$i < $n && [lindex $pts $i 0] <= $x0 * (1 + $merge)} {
+            set sx [expr {$sx + [lindex $pts $i 0]}]; set sy [expr {$sy + [lindex $pts $i 1]}]
+            incr k; incr i
+        }
+        lappend mx [expr {$sx / $k}]; lappend my [expr {$sy / $k}]
+    }
+    set n [llength $mx]
+    if {$n < 2} { error "measured pin slews all within [expr {100 * $merge}] %: $xs" }
+    set i 1
+    while {$i < $n - 1 && $x > [lindex $mx $i]} { incr i }
+    set x0 [lindex $mx [expr {$i - 1}]]; set x1 [lindex $mx $i]
+    set y0 [lindex $my [expr {$i - 1}]]; set y1 [lindex $my $i]
+    return [expr {$y0 + ($x - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
+}
+
+# pwl_at, or exit 1 naming WHAT.
+proc pwl_or_exit {xs ys x what} {
+    if {[catch {pwl_at $xs $ys $x} v]} { puts stderr "utfa: $what: $v"; exit 1 }
+    return $v
+}
+
+# A driver calibration (flow/driver.tcl) that fits the corner and the spec's slew index.
+proc load_driver {file corner slews} {
+    if {![file exists $file]} {
+        utfa_die "no driver calibration for $corner: make $file (tclsh flow/driver.tcl $corner -out $file)" $file
+    }
+    set driver {}
+    source $file
+    foreach k {cell corner slews cw reach_rise reach_fall settle_rise settle_fall} {
+        if {![dict exists $driver $k]} { utfa_die "driver calibration has no $k" $file }
+    }
+    if {[dict get $driver corner] ne $corner} { utfa_die "driver calibration is for [dict get $driver corner], not $corner" $file }
+    set ok [expr {[llength [dict get $driver slews]] == [llength $slews]}]
+    foreach a [dict get $driver slews] b $slews { if {$ok && $a != $b} { set ok 0 } }
+    if {!$ok} { utfa_die "driver calibration is for slews [dict get $driver slews], the spec has $slews: remake it" $file }
+    return $driver
 }
 
 proc main {argv} {
-    if {![llength $argv]} { utfa_die "usage: characterize.tcl CELL ?-corner C? ?-netlist F? ?-func F? ?-out F?" }
+    if {![llength $argv]} { utfa_die "usage: characterize.tcl CELL ?-corner C? ?-netlist F? ?-func F? ?-driver F? ?-out F?" }
     set cell [lindex $argv 0]
     set src [utfa_cellsrc $cell]
     set opt [dict create -corner tt -netlist [file join [utfa_celldir $cell] $cell.pex.spice] \
-        -func [file join $src $cell.func.tcl] -out ""]
+        -func [file join $src $cell.func.tcl] -driver "" -out ""]
     foreach {k v} [lrange $argv 1 end] {
         if {![dict exists $opt $k]} { utfa_die "unknown option $k" }
         dict set opt $k $v
@@ -211,7 +322,10 @@ proc main {argv} {
     if {$out eq ""} { set out [file join $::utfa::build char $corner $cell.char.tcl] }
     set vdd [spec corners $corner vdd]
     set slews [spec liberty slew_index]; set loads [spec liberty load_index]
+    set ns [llength $slews]; set nl [llength $loads]
     set cmin [lindex $loads 0]
+    set drvfile [utfa_opt $opt -driver [file join $::utfa::build char $corner driver.tcl]]
+    set drv [load_driver $drvfile $corner $slews]
 
     set cell_func {}
     source [dict get $opt -func]
@@ -231,14 +345,15 @@ proc main {argv} {
     foreach gs [stimuli $groups] {
         set g [lindex $gs 0 1]
         lappend ctl {*}[deck_side $g $vdd]
-        for {set si 0} {$si < [llength $slews]} {incr si} {
-            for {set ci 0} {$ci < [llength $loads]} {incr ci} {
-                lappend ctl {*}[deck_point $gs $si $ci [lindex $slews $si] [lindex $loads $ci] $vdd $cmin]
+        for {set si 0} {$si < $ns} {incr si} {
+            for {set ci 0} {$ci < $nl} {incr ci} {
+                lappend ctl {*}[deck_point $gs $si $ci [lindex $slews $si] [lindex $loads $ci] $vdd $cmin \
+                    [lindex [dict get $drv cw] $si] [lmap k {reach_rise reach_fall settle_rise settle_fall} { lindex [dict get $drv $k] $si }]]
             }
         }
         lappend ctl "alter [src [dict get $g input]] pulse = \[ 0 0 0 1e-09 1e-09 1e-09 2e-09 \]"
     }
-    set deck [deck_netlist $corner $cell $subckt $ports $inputs $outputs $vdd $cmin]
+    set deck [deck_netlist $corner $cell $subckt $ports $inputs $outputs $vdd $cmin $drv]
     append deck ".control\n[join $ctl \n]\n.endc\n.end\n"
     set dir [file join [file dirname $out] $cell.run]
     file delete -force $dir
@@ -256,27 +371,25 @@ proc main {argv} {
         incr k
     }
 
-    # tables; internal energy (pJ) = supply energy - energy into rising output loads - leakage
-    set gout {}; set caps [dict create]
-    set ds [lsearch -exact -real $slews [spec datasheet_point input_slew]]
-    set dl [lsearch -exact -real $loads [spec datasheet_point load]]
+    # Per point: the measured figures of both input edges. Internal energy (pJ) = supply energy
+    # - energy into rising output loads - leakage. pt(gi,si,ci) = {rise {slew delay trans energy}
+    # fall {...}} by OUTPUT edge, the slew being that of the input edge that made it (s), and
+    # pin(gi,si,ci) = {s1 s2 q1 q2 r1 r2} (input rise, input fall; r: the side pins' charge).
     set gi 0
     foreach g $groups {
-        set in [dict get $g input]; set o [dict get $g output]
+        set in [dict get $g input]
         set pos [expr {[dict get $g sense] eq "positive_unate"}]
-        foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { set tab($t) {} }
-        for {set si 0} {$si < [llength $slews]} {incr si} {
-            for {set ci 0} {$ci < [llength $loads]} {incr ci} {
+        set s0 [in_state $inputs [dict get $g side] $in 0]
+        set s1 [in_state $inputs [dict get $g side] $in 1]
+        for {set si 0} {$si < $ns} {incr si} {
+            for {set ci 0} {$ci < $nl} {incr ci} {
                 set key g${gi}_${si}_$ci
                 if {![dict exists $res $key]} { puts stderr "utfa: no result $key in $log"; exit 1 }
                 set v [dict get $res $key]
-                if {[llength $v] != 12} { puts stderr "utfa: point $key: [llength $v] of 12 results ($log)"; exit 1 }
+                if {[llength $v] != 18} { puts stderr "utfa: point $key: [llength $v] of 18 results ($log)"; exit 1 }
                 if {[catch {check_settled $key $g $v $vdd} err]} { puts stderr "utfa: $err ($log)"; exit 1 }
-                lassign $v d1 t1 d2 t2 e1 e2 v1 v2 q1 q2 w1 w2
+                lassign $v d1 t1 d2 t2 e1 e2 v1 v2 q1 q2 w1 w2 sl1 sl2 pa pb r1 r2
                 set c [expr {[lindex $loads $ci] * 1e-12}]
-                # states before/after each input edge: which outputs rose, and leakage after
-                set s0 [in_state $inputs [dict get $g side] $in 0]
-                set s1 [in_state $inputs [dict get $g side] $in 1]
                 # An edge that switches several outputs shares its energy equally among
                 # their arcs, so summing internal power over output transitions counts it once.
                 set en {}
@@ -294,36 +407,114 @@ proc main {argv} {
                     lappend en [expr {$eint / max(1, $nsw) * 1e12}]
                 }
                 lassign $en ea eb
-                # edge 1 = output rises for a positive arc, falls for a negative one
-                set r [expr {$pos ? [list $d1 $t1 $ea] : [list $d2 $t2 $eb]}]
-                set f [expr {$pos ? [list $d2 $t2 $eb] : [list $d1 $t1 $ea]}]
-                lappend tab(cell_rise) [expr {[lindex $r 0] * 1e9}]
-                lappend tab(rise_transition) [expr {[lindex $r 1] * 1e9}]
-                lappend tab(rise_power) [lindex $r 2]
-                lappend tab(cell_fall) [expr {[lindex $f 0] * 1e9}]
-                lappend tab(fall_transition) [expr {[lindex $f 1] * 1e9}]
-                lappend tab(fall_power) [lindex $f 2]
-                # input capacitance: the largest over the side-input states (every group)
-                if {$si == $ds && $ci == $dl} {
-                    foreach {edge q} [list rise $q1 fall $q2] {
-                        set cq [expr {abs($q) / $vdd * 1e12}]
-                        if {![dict exists $caps $in $edge] || $cq > [dict get $caps $in $edge]} {
-                            dict set caps $in $edge $cq
-                        }
+                # input edge 1 (rise) = output rises for a positive arc, falls for a negative one
+                set a [list [expr {$sl1 * 1e9}] [expr {$d1 * 1e9}] [expr {$t1 * 1e9}] $ea]
+                set b [list [expr {$sl2 * 1e9}] [expr {$d2 * 1e9}] [expr {$t2 * 1e9}] $eb]
+                set pt($gi,$si,$ci) [expr {$pos ? [list rise $a fall $b] : [list rise $b fall $a]}]
+                set pin($gi,$si,$ci) [list [expr {$sl1 * 1e9}] [expr {$sl2 * 1e9}] $q1 $q2 $r1 $r2]
+            }
+        }
+        incr gi
+    }
+
+    # Tables at the index slews, interpolated in the measured pin slew per (group, load, edge).
+    set gout {}; set caps [dict create]; set denergy {}
+    set ds [lsearch -exact -real $slews [spec datasheet_point input_slew]]
+    set dl [lsearch -exact -real $loads [spec datasheet_point load]]
+    set gi 0
+    foreach g $groups {
+        set in [dict get $g input]
+        foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            set tab($t) [lrepeat [expr {$ns * $nl}] 0]
+        }
+        for {set ci 0} {$ci < $nl} {incr ci} {
+            foreach edge {rise fall} {
+                set xs {}
+                for {set si 0} {$si < $ns} {incr si} {
+                    set m [dict get $pt($gi,$si,$ci) $edge]
+                    lappend xs [lindex $m 0]
+                    foreach k {1 2 3} { lappend col($k) [lindex $m $k] }
+                }
+                foreach k {1 2 3} kind [list cell_$edge ${edge}_transition ${edge}_power] {
+                    for {set si 0} {$si < $ns} {incr si} {
+                        lset tab($kind) [expr {$si * $nl + $ci}] \
+                            [pwl_or_exit $xs $col($k) [lindex $slews $si] "group $gi ($in->[dict get $g output]) load $ci $edge ($log)"]
                     }
+                    unset col($k)
                 }
             }
         }
         foreach t [array names tab] { dict set g $t $tab($t) }
         lappend gout $g
+        # input capacitance at the datasheet slew and load: |pin charge| / VDD, the largest over
+        # the side-input states (every group)
+        foreach edge {rise fall} xi {0 1} qi {2 3} {
+            set xs {}; set qs {}
+            for {set si 0} {$si < $ns} {incr si} {
+                lappend xs [lindex $pin($gi,$si,$dl) $xi]
+                lappend qs [expr {abs([lindex $pin($gi,$si,$dl) $qi]) / $vdd * 1e12}]
+            }
+            set cq [pwl_or_exit $xs $qs [lindex $slews $ds] "input $in capacitance ($log)"]
+            if {![dict exists $caps $in $edge] || $cq > [dict get $caps $in $edge]} { dict set caps $in $edge $cq }
+        }
         incr gi
+    }
+
+    # Per stimulus (input and side state) and input edge: the driver energy into the pin (pJ,
+    # VDD x the charge into the pin through the sense source; negative = charge returned to the
+    # driver) and the same for the side-input pins together, 7x7 at the index slews; and the
+    # measured pin slews (ns) of every point.
+    set range {}
+    foreach gs [stimuli $groups] {
+        lassign [lindex $gs 0] gi g
+        set e [dict create input [dict get $g input] side [dict get $g side]]
+        foreach edge {rise fall} xi {0 1} qi {2 3} ri {4 5} {
+            set etab [lrepeat [expr {$ns * $nl}] 0]; set rtab $etab; set stab {}
+            for {set ci 0} {$ci < $nl} {incr ci} {
+                set xs {}; set ys {}; set zs {}
+                for {set si 0} {$si < $ns} {incr si} {
+                    lappend xs [lindex $pin($gi,$si,$ci) $xi]
+                    lappend ys [expr {$vdd * [lindex $pin($gi,$si,$ci) $qi] * 1e12}]
+                    lappend zs [expr {$vdd * [lindex $pin($gi,$si,$ci) $ri] * 1e12}]
+                }
+                for {set si 0} {$si < $ns} {incr si} {
+                    set x [lindex $slews $si]
+                    lset etab [expr {$si * $nl + $ci}] [pwl_or_exit $xs $ys $x "driver energy of [dict get $g input] ($log)"]
+                    lset rtab [expr {$si * $nl + $ci}] [pwl_or_exit $xs $zs $x "side driver energy of [dict get $g input] ($log)"]
+                }
+            }
+            for {set si 0} {$si < $ns} {incr si} {
+                for {set ci 0} {$ci < $nl} {incr ci} {
+                    set x [lindex $pin($gi,$si,$ci) $xi]
+                    lappend stab $x
+                    if {![info exists lo($edge,$si)] || $x < $lo($edge,$si)} { set lo($edge,$si) $x }
+                    if {![info exists hi($edge,$si)] || $x > $hi($edge,$si)} { set hi($edge,$si) $x }
+                }
+            }
+            dict set e ${edge}_energy $etab
+            dict set e ${edge}_side_energy $rtab
+            dict set e ${edge}_pin_slew $stab
+        }
+        lappend denergy $e
+    }
+    foreach edge {rise fall} {
+        set r {}
+        for {set si 0} {$si < $ns} {incr si} { lappend r [list [format %.6g $lo($edge,$si)] [format %.6g $hi($edge,$si)]] }
+        dict set range $edge $r
     }
     set d [dict create cell $cell corner $corner vdd $vdd \
         temperature [spec corners $corner temperature] netlist [file normalize [dict get $opt -netlist]] \
         inputs $inputs outputs $outputs functions $functions slews $slews loads $loads \
-        leakage $leak caps $caps groups $gout]
-    utfa_write $out "# characterization of $cell at $corner (flow/characterize.tcl)\nset char [list $d]\n"
-    puts "characterized $cell at $corner: [llength $groups] groups, [expr {[llength $groups] * [llength $slews] * [llength $loads]}] points -> $out"
+        driver [dict create cell [dict get $drv cell] file [file normalize $drvfile] cw [dict get $drv cw]] \
+        pin_slew_range $range \
+        leakage $leak caps $caps groups $gout driver_energy $denergy]
+    set txt "# characterization of $cell at $corner (flow/characterize.tcl)\n"
+    append txt "# pin_slew_range: per input edge and index slew, the {least largest} 20-80 % slew measured at the pin (ns)\n"
+    append txt "# driver_energy: per stimulus and input edge, VDD x the charge into the pin (pJ; side_energy: into the\n"
+    append txt "# side-input pins together), 7x7 at the index slews; the pin slews measured at every point (ns)\n"
+    utfa_write $out "${txt}set char [list $d]\n"
+    puts "characterized $cell at $corner: [llength $groups] groups, [expr {[llength $groups] * $ns * $nl}] points -> $out"
+    puts "  pin slews measured (ns), per index slew: rise [dict get $range rise]; fall [dict get $range fall]"
 }
 
 # Sourced by other scripts for its procs; run as a script it characterizes.

@@ -41,6 +41,39 @@ proc ngs_subckt {file cell} {
     return [list [join $out \n] $ports]
 }
 
+# The subckt NAME of the kit's standard-cell spice netlist as text (only that .subckt..ends, not
+# the 16,000-line file), with its parallel fingers merged: device lines that differ only in their
+# instance name and in drain/source order (same model, gate, bulk, w, l) become one line with
+# m=N. In ngspice the m= instance is the same circuit (checked on sky130_fd_sc_hd__buf_8 driving
+# utfa_fa_mirror_1 at tt: delays, supply and pin charge equal to 5 digits) and evaluates one
+# device model instead of N, which halves the cost of a driven deck.
+proc ngs_kit_subckt {name} {
+    set f [file join [utfa_kit] libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set text [utfa_read $f]
+    set a [string first "\n.subckt $name " $text]
+    set e [string first "\n.ends" $text [expr {$a + 1}]]
+    if {$a < 0 || $e < 0} { utfa_die "no .subckt $name in the kit spice" $f }
+    set lines [split [string range $text [expr {$a + 1}] [expr {$e + 5}]] \n]
+    set out [list [lindex $lines 0]]
+    set order {}; set count [dict create]; set first [dict create]
+    foreach line [lrange $lines 1 end-1] {
+        set w [regexp -all -inline {\S+} $line]
+        if {![regexp -nocase {^x} [lindex $w 0]] || [llength $w] < 6 || [regexp -nocase {\mm=} $line]} {
+            utfa_die "unexpected line in kit subckt $name: $line" $f
+        }
+        lassign $w inst d g s b model
+        set key [list $model $g $b [lsort [list $d $s]] [lsort [lrange $w 6 end]]]
+        if {![dict exists $count $key]} { lappend order $key; dict set first $key $line }
+        dict incr count $key
+    }
+    foreach key $order {
+        set n [dict get $count $key]
+        lappend out "[dict get $first $key][expr {$n > 1 ? " m=$n" : ""}]"
+    }
+    lappend out [lindex $lines end]
+    return [join $out \n]
+}
+
 # Run DECK (text) in DIR with one thread; returns ngspice's output. Logs to DIR/NAME.log.
 proc ngs_run {dir name deck} {
     set dir [file normalize $dir]

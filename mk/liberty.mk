@@ -1,5 +1,8 @@
 # Characterization and Liberty (gates 7 and 9).
-#   build/char/CORNER/CELL.char.tcl   one ngspice session per cell and corner (flow/characterize.tcl)
+#   build/char/CORNER/driver.tcl      the active input driver's wire capacitance per index slew, one
+#                                      ngspice session per corner (flow/driver.tcl)
+#   build/char/CORNER/CELL.char.tcl   one ngspice session per cell and corner (flow/characterize.tcl),
+#                                      each input driven by that kit driver
 #   build/lib/utfa__<liberty>.lib      per corner in CORNERS (flow/liberty.tcl)
 # `make lib-update` copies build/lib/*.lib to lib/ for committing; `make verilog` writes the
 # specify blocks of cells/CELL/CELL.v from the committed tt Liberty; `make bench` prints CPU seconds.
@@ -18,9 +21,14 @@ lib_lef = $(if $(or $(wildcard mk/cells.mk),$(wildcard $(BUILD)/cells/$1/$1.mag)
 .PHONY: lib-update verilog bench
 all: $(LIB_FILES)
 
+$(foreach k,$(CORNERS),$(eval $(BUILD)/char/$k/driver.tcl: flow/driver.tcl $(LIB_DEPS)))
+$(BUILD)/char/%/driver.tcl:
+	$(TCLSH) flow/driver.tcl $* -out $@
+
 define LIB_CHAR_RULE
-$(BUILD)/char/$2/$1.char.tcl: $(call lib_netlist,$1) cells/$1/$1.func.tcl flow/characterize.tcl $(LIB_DEPS)
-	$(TCLSH) flow/characterize.tcl $1 -corner $2 -netlist $(call lib_netlist,$1) -out $$@
+$(BUILD)/char/$2/$1.char.tcl: $(call lib_netlist,$1) cells/$1/$1.func.tcl flow/characterize.tcl \
+		$(BUILD)/char/$2/driver.tcl $(LIB_DEPS)
+	$(TCLSH) flow/characterize.tcl $1 -corner $2 -netlist $(call lib_netlist,$1) -driver $(BUILD)/char/$2/driver.tcl -out $$@
 endef
 $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(eval $(call LIB_CHAR_RULE,$c,$k))))
 
@@ -36,15 +44,18 @@ lib-update: $(LIB_FILES)
 verilog:
 	for c in $(CELLS); do $(TCLSH) flow/specify.tcl $$c || exit 1; done
 
-# CPU seconds (user+sys of all children, /usr/bin/time): the tt Liberty of each cell from a clean
-# characterization folder, against the target (BENCH_CHAR_S for one cell and one corner), then the
+# CPU seconds (user+sys of all children, /usr/bin/time): the tt driver calibration (once per corner,
+# shared by every cell), then the tt Liberty of each cell from a clean characterization folder with
+# that calibration, against the target (BENCH_CHAR_S for one cell and one corner), then the
 # whole `make` (-k -j2) from a clean build in a temporary copy of the working tree (the flow
 # scripts write under their own tree's build/).
 BENCH_CHAR_S := 60
 bench: $(foreach c,$(CELLS),$(call lib_netlist,$c) $(call lib_lef,$c))
 	@set -e; d=$$(mktemp -d); \
+	/usr/bin/time -f '%U %S' -o $$d/driver.time $(TCLSH) flow/driver.tcl tt -out $$d/char/driver.tcl > $$d/char.log; \
+	echo "bench: tt driver calibration (once per corner): $$(awk '{printf "%.1f", $$1 + $$2}' $$d/driver.time) s CPU"; \
 	$(foreach c,$(CELLS),/usr/bin/time -f '%U %S' -o $$d/$c.time sh -c "$(TCLSH) flow/characterize.tcl $c -corner tt \
-	  -netlist $(call lib_netlist,$c) -out $$d/char/$c.char.tcl > $$d/char.log && \
+	  -netlist $(call lib_netlist,$c) -driver $$d/char/driver.tcl -out $$d/char/$c.char.tcl >> $$d/char.log && \
 	  $(TCLSH) flow/liberty.tcl tt $c -chardir $$d/char -lef $c=$(call lib_lef,$c) -out $$d/$c.lib >> $$d/char.log"; \
 	  echo "bench: tt Liberty of $c: $$(awk '{s = $$1 + $$2; printf "%.1f s CPU (target %d s: %s)", s, $(BENCH_CHAR_S), s <= $(BENCH_CHAR_S) ? "met" : "NOT met"}' $$d/$c.time)";) \
 	mkdir -p $$d/copy; tar -C . --exclude=./build --exclude=./.git -cf - . | tar -C $$d/copy -xf - ; \

@@ -1,9 +1,9 @@
 # The independent bench (verify/) shares no code with the characterizer (flow/characterize.tcl,
-# flow/ngspice.tcl, flow/liberty.tcl): verify/ sources only its own files and flow/common.tcl,
-# nothing in flow/ sources verify/, and no proc is defined on both sides.
+# flow/driver.tcl, flow/ngspice.tcl, flow/liberty.tcl): verify/ sources only its own files and
+# flow/common.tcl, nothing in flow/ sources verify/, and no proc is defined on both sides.
 source [file join [file dirname [info script]] lib.tcl]
 
-set char [lmap f {characterize ngspice liberty} { file join $::utfa::root flow $f.tcl }]
+set char [lmap f {characterize driver ngspice liberty} { file join $::utfa::root flow $f.tcl }]
 
 # Files a Tcl file sources by a literal path (names under the project root), "" for dynamic ones.
 proc sources_of {file} {
@@ -40,6 +40,12 @@ proc separation {vdir fdir} {
 test bench_shares_no_code_with_the_characterizer {
     set bad [separation [file join $::utfa::root verify] [file join $::utfa::root flow]]
     assert {![llength $bad]} [join $bad "; "]
+}
+
+test every_characterizer_file_says_so {
+    foreach f $::char {
+        assert {[string match "*# Characterizer: its Liberty is checked by the independent bench in verify/, which shares no code with it.*" [string range [utfa_read $f] 0 300]]} "[file tail $f] does not say it"
+    }
 }
 
 test every_bench_file_says_so {

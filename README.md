@@ -67,8 +67,40 @@ committed views come from `make -k` and then the refresh targets of "After chang
    The function file's `targets` (sites, and delay / energy ratio limits to a kit cell) are judged
    by `flow/unmet.tcl` against that report: `UNMET.md` must list exactly the targets not met.
 
-`make bench` prints the CPU seconds of the full tt Liberty of each cell (target 60 s for one cell
-and one corner) and of the whole `make`.
+`make bench` prints the CPU seconds of the tt driver calibration, of the full tt Liberty of each
+cell (target 60 s for one cell and one corner) and of the whole `make`.
+
+## Liberty: how the cells are characterized
+
+Every input is driven by an active driver, a kit cell, not an ideal source, so that delay,
+transition, input capacitance and the driver's energy are those a block sees (pass-transistor
+inputs reach sources and drains and draw current from their driver).
+
+- Driver: per input, ideal ramp (0-100 % = index slew / 0.6) -> `sky130_fd_sc_hd__buf_8` (the
+  smallest kit buffer near the least slew a kit cell can make into a ~2 fF pin) -> wire capacitance
+  Cw to ground -> 0 V sense source -> cell pin. Only that `.subckt` is copied from the kit's spice
+  netlist into the deck, its parallel fingers merged into `m=` instances (the same circuit in
+  ngspice, half the CPU). The drivers have their own supply: the cell's energy stays its VPWR + VPB.
+- Cw: `flow/driver.tcl CORNER` (one ngspice session per corner, `build/char/CORNER/driver.tcl`)
+  sweeps Cw on a geometric grid per index slew, the driver's input ramp at that slew, into a 2 fF
+  reference pin, and interpolates the Cw at which the pin's 20-80 % slew (mean of rise and fall)
+  equals the index slew; Cw = 0 where even Cw = 0 is slower (the fast end). The kit buffers pull
+  up 2.5-3.6x weaker than they pull down into a large load, so one Cw gives rise pin slews up to
+  ~1.6x and fall pin slews down to ~0.4x the index at the slow end.
+- Measured in each transient (per input and side state, index slew and load; one ngspice session
+  per cell and corner): per input edge the real 20-80 % slew at the pin, delays from the pin's 50 %
+  crossing, output transitions, the cell's supply energy, and the pin charge through the sense
+  source.
+- Tables: the index stays the spec's `slew_index`, read as the slew at the pin. For each timing
+  group, load and edge, the 7 measured (pin slew, value) pairs give the value at each index slew by
+  piecewise-linear interpolation in the measured pin slew (pairs within 10 % in pin slew merged;
+  end segments extended beyond the measured range: expected at the fast end, where no kit driver
+  makes 10 ps, and for falling inputs at 1.5 ns). Input capacitance = |pin charge| / VDD at the
+  datasheet slew and load, the largest over side states.
+- The char dict (`build/char/CORNER/CELL.char.tcl`) keeps the measured pin-slew range per index
+  slew and input edge (`pin_slew_range`), the measured pin slew of every point, and per input edge
+  the energy the driver supplies to the pin (`driver_energy`: VDD x the charge into the pin, 7x7 at
+  the index slews; not in the Liberty).
 
 ## After changing a cell
 
