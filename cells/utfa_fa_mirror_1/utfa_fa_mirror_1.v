@@ -21,12 +21,12 @@ module utfa_fa_mirror_1 (
     xor (SUM, A, B, CIN);
     specify
         // BEGIN specify (generated)
-        (A => COUT) = (0.231, 0.351);
-        (A => SUM) = (0.507, 0.386);
-        (B => COUT) = (0.232, 0.341);
-        (B => SUM) = (0.503, 0.402);
-        (CIN => COUT) = (0.224, 0.316);
-        (CIN => SUM) = (0.470, 0.431);
+        (A => COUT) = (0.236, 0.358);
+        (A => SUM) = (0.514, 0.397);
+        (B => COUT) = (0.242, 0.354);
+        (B => SUM) = (0.516, 0.409);
+        (CIN => COUT) = (0.232, 0.328);
+        (CIN => SUM) = (0.482, 0.436);
         // END specify
     endspecify
 endmodule

@@ -19,10 +19,10 @@ module utfa_ha_1 (
     xor (SUM, A, B);
     specify
         // BEGIN specify (generated)
-        (A => COUT) = (0.189, 0.174);
-        (A => SUM) = (0.268, 0.224);
-        (B => COUT) = (0.190, 0.186);
-        (B => SUM) = (0.286, 0.224);
+        (A => COUT) = (0.193, 0.183);
+        (A => SUM) = (0.276, 0.227);
+        (B => COUT) = (0.193, 0.196);
+        (B => SUM) = (0.295, 0.226);
         // END specify
     endspecify
 endmodule
