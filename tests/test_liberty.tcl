@@ -189,6 +189,32 @@ test arcs_derivation {
     assert {[lsort -unique [lmap x $g {dict get $x when}]] eq [lsort [list !B&!CIN !B&CIN B&!CIN B&CIN !A&!CIN !A&CIN A&!CIN A&CIN !A&!B !A&B A&!B A&B]]}
 }
 
+# Tables are read at the index slews from the measured (pin slew, value) pairs: piecewise linear
+# inside, the end segments extended outside; pin slews within 10 % merged into their mean (a
+# reversed or nearly equal pair at the fast end would make the extrapolation noise).
+test pin_slew_interpolation {
+    set xs {0.02 0.04 0.08}; set ys {1.0 2.0 2.5}
+    assert {abs([pwl_at $xs $ys 0.03] - 1.5) < 1e-12} "inside: [pwl_at $xs $ys 0.03]"
+    assert {abs([pwl_at $xs $ys 0.01] - 0.5) < 1e-12} "below: [pwl_at $xs $ys 0.01]"
+    assert {abs([pwl_at $xs $ys 0.16] - 3.5) < 1e-12} "above: [pwl_at $xs $ys 0.16]"
+    # the first two 5 % apart and reversed: one point (0.0205, 1.5)
+    set v [pwl_at {0.021 0.020 0.08} {1.0 2.0 3.0} 0.05025]
+    assert {abs($v - 2.25) < 1e-12} "merged: $v"
+    assert {[catch {pwl_at {0.02 0.021} {1 2} 0.01}]} "a single merged point must not extrapolate"
+}
+
+# A characterization without its driver calibration, or with one for other slews, is bad input.
+test driver_calibration_checked {
+    set d [scratch driver]
+    set c [lindex $::cells 0]
+    set char [file join $::utfa::root flow characterize.tcl]
+    set rc [catch {exec tclsh $char $c -corner tt -driver [file join $d none.tcl] -out [file join $d x.char.tcl]} out opts]
+    assert {$rc && [lindex [dict get $opts -errorcode] 2] == 2} "missing calibration: $out"
+    set f [utfa_write [file join $d drv.tcl] "set driver {cell sky130_fd_sc_hd__buf_8 corner tt slews {0.01 0.1} cw {0 0.1} reach_rise {1 1} reach_fall {1 1} settle_rise {1 1} settle_fall {1 1}}\n"]
+    set rc [catch {exec tclsh $char $c -corner tt -driver $f -out [file join $d x.char.tcl]} out opts]
+    assert {$rc && [lindex [dict get $opts -errorcode] 2] == 2 && [string match "*slews*" $out]} "other slews: $out"
+}
+
 test planted_delay_halved {
     lassign [damage [utfa_read $::tt] cell_rise max {$v * 0.5}] t old new
     must_fail tclsh $::cmp [plant halved $t] $::tt

@@ -84,9 +84,10 @@ inputs reach sources and drains and draw current from their driver).
 - Cw: `flow/driver.tcl CORNER` (one ngspice session per corner, `build/char/CORNER/driver.tcl`)
   sweeps Cw on a geometric grid per index slew, the driver's input ramp at that slew, into a 2 fF
   reference pin, and interpolates the Cw at which the pin's 20-80 % slew (mean of rise and fall)
-  equals the index slew; Cw = 0 where even Cw = 0 is slower (the fast end). The kit buffers pull
-  up 2.5-3.6x weaker than they pull down into a large load, so one Cw gives rise pin slews up to
-  ~1.6x and fall pin slews down to ~0.4x the index at the slow end.
+  equals the index slew; Cw = 0 where even Cw = 0 is slower (the fast end: 12-13 ps at tt, 19-20 ps
+  at ss). The kit buffers pull up 2.5-3.6x weaker than they pull down into a large load, so one Cw
+  gives, at the 1.5 ns index, rise pin slews of 2.1 ns (tt) / 2.35 ns (ss) and fall pin slews of
+  0.87 / 0.65 ns.
 - Measured in each transient (per input and side state, index slew and load; one ngspice session
   per cell and corner): per input edge the real 20-80 % slew at the pin, delays from the pin's 50 %
   crossing, output transitions, the cell's supply energy, and the pin charge through the sense
