@@ -9,4 +9,4 @@ A cell target's row starts with the cell and the figure (`CELL area`, `CELL wors
 | block (spec `block`) | `utfa_mac8`: 8x8 MAC, 20-bit accumulator, carry-save tree of utfa_cmp42_1 and utfa_fa_* cells, routed at 65 % and 80 % | `utfa_mac4` (4x4: utfa_ha_1 and utfa_fa_mirror_1) routed at 65 % and 80 % | 7 |
 | central cells (requirement 2) | utfa_fa_mirror_1, utfa_fa_hyba_1, utfa_fa_hybb_1, utfa_cmp42_1 | utfa_ha_1, utfa_fa_mirror_1 | 6, 7 |
 | utfa_fa_mirror_1 area | 8 sites (3.68 x 5.44 = 20.02 um2, the kit fa_1's area) | 10 sites (25.02 um2, 1.25 x fa_1): with li1-only wiring the 8-site 7/7 row split must carry node Z (n and p) across the rows, and no 8- or 9-site arrangement tried closed | 5 |
-| utfa_fa_mirror_1 tt Liberty CPU (`make bench`) | <= 60 s CPU for one cell and one corner | 90.8 s CPU (12 input/side-state stimuli x 49 table points, one transient each) | 5 |
+| utfa_fa_mirror_1 tt Liberty CPU (`make bench`) | <= 60 s CPU for one cell and one corner | 202.1 s CPU on a loaded machine (12 input/side-state stimuli x 49 table points, one transient each, every input through a kit buf_8 driver: about 1.7x the former ideal-source decks, which measured 90.8 s on a quiet machine and 153-161 s beside this run) | 5 |
