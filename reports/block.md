@@ -9,7 +9,7 @@ Utfa inputs: cells/utfa_ha_1/utfa_ha_1.lef cells/utfa_fa_mirror_1/utfa_fa_mirror
 
 | netlist | util % | core um2 | placed util | DRT violations | #stdCellPinNoAp | GRT overflow | tt setup / hold slack | ss setup / hold slack | DRC Magic / KLayout | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|
-| utfa | 65 | 1243.6928 | 0.699 | 0 | 0 | 0 | 13.552 / 0.3313 | 9.055 / 0.9317 | 0 / 0 | match |
-| utfa | 80 | 1040.9984 | 0.834 | 0 | 0 | 0 | 13.5526 / 0.3385 | 9.0504 / 0.931 | 0 / 0 | match |
+| utfa | 65 | 1243.6928 | 0.699 | 0 | 0 | 0 | 13.4827 / 0.3329 | 8.9077 / 0.9439 | 0 / 0 | match |
+| utfa | 80 | 1040.9984 | 0.834 | 0 | 0 | 0 | 13.4834 / 0.3399 | 8.9058 / 0.9432 | 0 / 0 | match |
 | kit | 65 | 1089.7952 | 0.714 | 0 | 0 | 0 | 12.6349 / 0.3062 | 4.7777 / 0.9318 | 0 / 0 | match |
 | kit | 80 | 915.8784 | 0.848 | 0 | 0 | 0 | 12.6155 / 0.3585 | 4.7307 / 1.0035 | 0 / 0 | match |
