@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Characterizer: its Liberty is checked by the independent bench in verify/, which shares no code with it.
 # Characterize one cell at one corner in ONE ngspice session:
-#   tclsh flow/characterize.tcl CELL ?-corner tt? ?-netlist PATH? ?-func PATH? ?-driver PATH? ?-out FILE?
+#   tclsh flow/characterize.tcl CELL ?-corner tt? ?-netlist PATH? ?-func PATH? ?-driver PATH? ?-swing PATH? ?-out FILE?
+#   (-swing: the logic check's swing data, default build/cells/CELL/swing.CORNER.tcl where it exists)
 # Writes a Tcl dict (FILE, default build/char/CORNER/CELL.char.tcl) that flow/liberty.tcl reads:
 # leakage per input state, input pin caps, and per timing group 7x7 delay, transition and
 # internal-energy tables. Arcs and unateness come from the cell's function, not from a list.
@@ -106,7 +107,20 @@ proc cell_groups {inputs functions} {
 # Time after the input edge that lets the output settle: a fixed part plus a load term (ns),
 # counted from the end of an ideal ramp, or where the driven pin comes within 10 % of the rail.
 # The deck checks the output and the pin really settled; raise these only if that check fires.
-proc settle_ns {load_pf vdd} { expr {(1.0 + 80.0 * $load_pf) * 1.8 / $vdd} }
+# ::settle_extra (ns) is added where the cell's own logic check measured a slower settling at the
+# datasheet load (a degraded pass node; see settle_extra).
+set ::settle_extra 0.0
+proc settle_ns {load_pf vdd} { expr {(1.0 + 80.0 * $load_pf) * 1.8 / $vdd + $::settle_extra} }
+
+# Extra settle time (ns) from the swing data of the cell's logic check (flow/simulate.tcl) at this
+# corner: 1.2 x its worst output settle, less what settle_ns already gives at the datasheet load.
+proc settle_extra {file vdd} {
+    if {$file eq "" || ![file exists $file]} { return 0.0 }
+    set swing {}
+    if {[catch {source $file}] || ![dict exists $swing worst_output_settle_ns]} { utfa_die "no worst_output_settle_ns" $file }
+    set base [expr {(1.0 + 80.0 * [spec datasheet_point load]) * 1.8 / $vdd}]
+    return [expr {max(0.0, 1.2 * [dict get $swing worst_output_settle_ns] - $base)}]
+}
 
 # Per input P: the ideal ramp vin_P into the driver xdrv_P, whose output dr_P carries the wire
 # capacitance cw_P and reaches the pin through the sense source vs_P.
@@ -157,8 +171,11 @@ proc deck_point {gs si ci slew load vdd cmin cw pin} {
     set in [dict get [lindex $gs 0 1] input]
     set ramp [expr {$slew / 0.6 * 1e-9}]
     lassign $pin rr rf sr sf
+    # a cell with a slow pass node (::settle_extra) counts from the pin's full settling: its
+    # degraded level follows the pin's last millivolts
     lassign [lmap r [list $rr $rf] s [list $sr $sf] {
-        expr {max(max($ramp, $r * 1e-9) + [settle_ns $load $vdd] * 1e-9, $s * 1e-9)} }] half half2
+        set from [expr {$::settle_extra > 0 ? max($ramp, $r * 1e-9, $s * 1e-9) : max($ramp, $r * 1e-9)}]
+        expr {max($from + [settle_ns $load $vdd] * 1e-9, $s * 1e-9)} }] half half2
     set td 0.1e-9
     set t2 [expr {$td + $half}]; set tstop [expr {$t2 + $half2}]
     # max step: 1/25 of an estimate of the output edge (load-bound, or a tenth of a slow ramp);
@@ -307,11 +324,11 @@ proc load_driver {file corner slews} {
 }
 
 proc main {argv} {
-    if {![llength $argv]} { utfa_die "usage: characterize.tcl CELL ?-corner C? ?-netlist F? ?-func F? ?-driver F? ?-out F?" }
+    if {![llength $argv]} { utfa_die "usage: characterize.tcl CELL ?-corner C? ?-netlist F? ?-func F? ?-driver F? ?-swing F? ?-out F?" }
     set cell [lindex $argv 0]
     set src [utfa_cellsrc $cell]
     set opt [dict create -corner tt -netlist [file join [utfa_celldir $cell] $cell.pex.spice] \
-        -func [file join $src $cell.func.tcl] -driver "" -out ""]
+        -func [file join $src $cell.func.tcl] -driver "" -swing "" -out ""]
     foreach {k v} [lrange $argv 1 end] {
         if {![dict exists $opt $k]} { utfa_die "unknown option $k" }
         dict set opt $k $v
@@ -326,6 +343,7 @@ proc main {argv} {
     set cmin [lindex $loads 0]
     set drvfile [utfa_opt $opt -driver [file join $::utfa::build char $corner driver.tcl]]
     set drv [load_driver $drvfile $corner $slews]
+    set ::settle_extra [settle_extra [utfa_opt $opt -swing [file join $::utfa::build cells $cell swing.$corner.tcl]] $vdd]
 
     set cell_func {}
     source [dict get $opt -func]

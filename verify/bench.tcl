@@ -63,6 +63,7 @@ proc bench_simulate {cell o} {
     set func [utfa_func $cell]
     set corner [dict get $o corner]
     set cs [spec corners $corner]
+    set vsim::seg_ns [expr {max(3.0, [dict get [spec tolerances logic_settle_ns] $corner] + 1.0)}]
     set dir [dict get $o out]
     file mkdir $dir
     set netlist [dict get $o netlist]

@@ -9,7 +9,9 @@
 # Source after common.tcl and verify/lib.tcl.
 
 namespace eval ::vsim {
-    # Each input edge gets its own segment so that everything settles before the next one.
+    # Each input edge gets its own segment so that everything settles before the next one: 3 ns,
+    # or the spec's logic_settle_ns of the corner (by which the logic check holds every cell
+    # settled) plus 1 ns where that is longer (bench.tcl sets it per corner).
     variable seg_ns   3.0
     # Source edge of the driver chain: fast, the inverters shape the real edge.
     variable src_ns   0.02
