@@ -21,12 +21,12 @@ module utfa_fa_hyba_1 (
     xor (SUM, A, B, CIN);
     specify
         // BEGIN specify (generated)
-        (A => COUT) = (0.231, 0.351);
-        (A => SUM) = (0.507, 0.386);
-        (B => COUT) = (0.232, 0.341);
-        (B => SUM) = (0.503, 0.402);
-        (CIN => COUT) = (0.224, 0.316);
-        (CIN => SUM) = (0.470, 0.431);
+        (A => COUT) = (0.495, 0.357);
+        (A => SUM) = (0.508, 0.584);
+        (B => COUT) = (0.617, 0.409);
+        (B => SUM) = (0.528, 0.665);
+        (CIN => COUT) = (0.310, 0.322);
+        (CIN => SUM) = (0.429, 0.356);
         // END specify
     endspecify
 endmodule
