@@ -128,7 +128,7 @@ proc src {pin} { return "vin_$pin" }
 proc sense {pin} { return "vs_$pin" }
 
 # Netlist part: models, cell, supplies, a driver per input, one load per output.
-proc deck_netlist {corner cell subckt ports inputs outputs vdd cmin drv} {
+proc deck_netlist {corner cell subckt ports inputs outputs vdd cidle drv} {
     set d [ngs_header $corner]\n$subckt\n[ngs_kit_subckt [dict get $drv cell]]\n
     append d "VVPWR VPWR 0 $vdd\nVVPB VPB 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0\n"
     append d "VDRV vdrv 0 $vdd\n"
@@ -137,7 +137,7 @@ proc deck_netlist {corner cell subckt ports inputs outputs vdd cmin drv} {
         append d "xdrv_$p di_$p 0 0 vdrv vdrv dr_$p [dict get $drv cell]\n"
         append d "cw_$p dr_$p 0 0\n[sense $p] dr_$p $p 0\n"
     }
-    foreach p $outputs { append d "cl_$p $p 0 [ngs_num [expr {$cmin * 1e-12}]]\n" }
+    foreach p $outputs { append d "cl_$p $p 0 [ngs_num [expr {$cidle * 1e-12}]]\n" }
     append d "X1 [join $ports] $cell\n"
     return $d
 }
@@ -167,7 +167,7 @@ proc deck_leakage {inputs vdd} {
 # r1 r2 (charge into the side-input pins, summed).
 # Every input's wire carries the same CW (a side input's driver and wire hold it as in a block).
 # One transient serves all the outputs an edge switches.
-proc deck_point {gs si ci slew load vdd cmin cw pin} {
+proc deck_point {gs si ci slew load vdd cidle cw pin} {
     set in [dict get [lindex $gs 0 1] input]
     set ramp [expr {$slew / 0.6 * 1e-9}]
     lassign $pin rr rf sr sf
@@ -226,7 +226,7 @@ proc deck_point {gs si ci slew load vdd cmin cw pin} {
         lappend c "echo R g${gi}_${si}_$ci \$&d1 \$&t1 \$&d2 \$&t2 \$&e1 \$&e2 \$&v1 \$&v2 \$&q1 \$&q2 \$&w1 \$&w2 \$&s1 \$&s2 \$&pa \$&pb \$&r1 \$&r2"
     }
     lappend c "destroy all"
-    foreach ig $gs { lappend c "alter cl_[dict get [lindex $ig 1] output] = [ngs_num [expr {$cmin * 1e-12}]]" }
+    foreach ig $gs { lappend c "alter cl_[dict get [lindex $ig 1] output] = [ngs_num [expr {$cidle * 1e-12}]]" }
     return $c
 }
 
@@ -340,7 +340,9 @@ proc main {argv} {
     set vdd [spec corners $corner vdd]
     set slews [spec liberty slew_index]; set loads [spec liberty load_index]
     set ns [llength $slews]; set nl [llength $loads]
-    set cmin [lindex $loads 0]
+    # An output the edge leaves alone carries the datasheet load (as in a block, and as on the
+    # independent bench): a pass-transistor cell can glitch it, and that energy is the arc's.
+    set cidle [spec datasheet_point load]
     set drvfile [utfa_opt $opt -driver [file join $::utfa::build char $corner driver.tcl]]
     set drv [load_driver $drvfile $corner $slews]
     set ::settle_extra [settle_extra [utfa_opt $opt -swing [file join $::utfa::build cells $cell swing.$corner.tcl]] $vdd]
@@ -365,13 +367,13 @@ proc main {argv} {
         lappend ctl {*}[deck_side $g $vdd]
         for {set si 0} {$si < $ns} {incr si} {
             for {set ci 0} {$ci < $nl} {incr ci} {
-                lappend ctl {*}[deck_point $gs $si $ci [lindex $slews $si] [lindex $loads $ci] $vdd $cmin \
+                lappend ctl {*}[deck_point $gs $si $ci [lindex $slews $si] [lindex $loads $ci] $vdd $cidle \
                     [lindex [dict get $drv cw] $si] [lmap k {reach_rise reach_fall settle_rise settle_fall} { lindex [dict get $drv $k] $si }]]
             }
         }
         lappend ctl "alter [src [dict get $g input]] pulse = \[ 0 0 0 1e-09 1e-09 1e-09 2e-09 \]"
     }
-    set deck [deck_netlist $corner $cell $subckt $ports $inputs $outputs $vdd $cmin $drv]
+    set deck [deck_netlist $corner $cell $subckt $ports $inputs $outputs $vdd $cidle $drv]
     append deck ".control\n[join $ctl \n]\n.endc\n.end\n"
     set dir [file join [file dirname $out] $cell.run]
     file delete -force $dir

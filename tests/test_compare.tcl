@@ -110,19 +110,20 @@ test summary-for-kit-cells-of-two-or-more {
             set rows [lrange [split [string trim $t] \n] 2 end]
             assert {[lmap r $rows { string trim [lindex [split $r |] 1] }] eq $users} "summary of $k, $c: lines for [lmap r $rows { string trim [lindex [split $r |] 1] }], not $users"
             set head [lmap x [lrange [split [lindex [split [string trim $t] \n] 0] |] 3 end-1] { string trim $x }]
-            assert {$head eq {area "worst delay" "total energy (driver included)" PDP "input capacitance (worst pin)" "leakage avg"}} "summary header: $head"
+            assert {$head eq [list area "worst delay" "total energy (driver included)" PDP "input capacitance (worst pin)" "leakage avg"]} "summary header: $head"
             set ci [lsearch $corners $c]
             foreach u $users {
                 set vals [table_row $t $u]
                 set sv [section $text "$u vs $k"]
                 set ratio [string range $sv [string first "| ratio " $sv] end]
+                set figs [string range $sv 0 [string first "| ratio " $sv]]
                 foreach key $head v $vals {
                     if {$key eq "worst delay"} {
                         set w [lmap x [list $u $k] {
                             set col [expr {2 * $ci + ($x eq $k)}]
-                            tcl::mathfunc::max {*}[lmap line [regexp -all -inline -line {^\| worst delay ->.*$} $sv] { lindex [lmap y [lrange [split $line |] 3 end-1] {string trim $y}] $col }]
+                            tcl::mathfunc::max {*}[lmap line [regexp -all -inline -line {^\| worst delay ->.*$} $figs] { lindex [lmap y [lrange [split $line |] 3 end-1] {string trim $y}] $col }]
                         }]
-                        assert {abs($v - [lindex $w 0] / [lindex $w 1]) < 0.003} "summary of $k, $c, $u: worst delay $v vs [lindex $w 0] / [lindex $w 1]"
+                        assert {abs($v - double([lindex $w 0]) / [lindex $w 1]) < 0.003} "summary of $k, $c, $u: worst delay $v vs [lindex $w 0] / [lindex $w 1]"
                     } else {
                         assert {$v eq [lindex [table_row $ratio $key] $ci]} "summary of $k, $c, $u: $key $v, ratio table [lindex [table_row $ratio $key] $ci]"
                     }

@@ -11,19 +11,27 @@ set cells [utfa_cells]
 
 proc vfile {c} { file join $::utfa::root cells $c $c.v }
 
-# Text of Liberty T with the datasheet-point entry of CELL's first cell_rise table halved.
+# Text of Liberty T with the datasheet-point entry of every cell_rise table of CELL halved (the
+# specify block takes the worst over an arc's states, so halving one state's table may not show).
 proc halved_lib {t cell} {
     set s [spec datasheet_point input_slew]; set l [spec datasheet_point load]
     set ri [lsearch -exact -real [spec liberty slew_index] $s]; set ci [lsearch -exact -real [spec liberty load_index] $l]
     set c [string first "cell (\"$cell\")" $t]
     assert {$c >= 0} "no cell $cell in the Liberty"
-    set a [string first "cell_rise (" $t $c]
-    set v0 [string first "values (" $t $a]
-    set body [string range $t $v0 [string first ");" $t $v0]]
-    set nums [regexp -all -indices -inline {[-0-9.][0-9.eE+-]*} [string range $body 8 end]]
-    lassign [lindex $nums [expr {$ri * [llength [spec liberty load_index]] + $ci}]] x y
-    set x [expr {$v0 + 8 + $x}]; set y [expr {$v0 + 8 + $y}]
-    string replace $t $x $y [format %.6g [expr {[string range $t $x $y] / 2.0}]]
+    set end [string first "\n    cell (" $t [expr {$c + 1}]]
+    if {$end < 0} { set end [string length $t] }
+    set n 0
+    for {set a [string first "cell_rise (" $t $c]} {$a >= 0 && $a < $end} {set a [string first "cell_rise (" $t [expr {$a + 1}]]} {
+        set v0 [string first "values (" $t $a]
+        set body [string range $t $v0 [string first ");" $t $v0]]
+        set nums [regexp -all -indices -inline {[-0-9.][0-9.eE+-]*} [string range $body 8 end]]
+        lassign [lindex $nums [expr {$ri * [llength [spec liberty load_index]] + $ci}]] x y
+        set x [expr {$v0 + 8 + $x}]; set y [expr {$v0 + 8 + $y}]
+        set t [string replace $t $x $y [format %.6g [expr {[string range $t $x $y] / 2.0}]]]
+        incr n
+    }
+    assert {$n > 0} "no cell_rise table of $cell"
+    return $t
 }
 
 # The model of CELL with its first gate primitive or assign inverted (and -> nand, xor -> xnor,
@@ -59,7 +67,7 @@ foreach c $cells {
         assert {[regexp {(\d+) output changes timed, 0 problems} $out -> n] && $n > 0} $out
     }
 
-    # the datasheet-point entry of the cell's first cell_rise table halved: its committed .v no longer matches
+    # the datasheet-point entry of the cell's cell_rise tables halved: its committed .v no longer matches
     test planted_liberty_delay_halved/$c {
         set f [utfa_write [file join [scratch halved/$c] [file tail $::tt]] [halved_lib [utfa_read $::tt] $c]]
         must_fail tclsh $::spec_tcl $c -lib $f -check

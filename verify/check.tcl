@@ -9,9 +9,9 @@
 #   rest is waveform shape (up to 7 % seen on utfa_ha_1 at ss).
 # - rise/fall order: where the bench's rise and fall differ by more than 30 %, the Liberty must
 #   order them the same way (a swapped rise/fall fails even where 15 % would not see it).
-# - internal energy 15 % or 1 fJ: short-circuit energy depends on the driver's edge shape, and
-#   an output the edge leaves alone carries the datasheet load here but the minimum load in
-#   characterization; the states of a non-unate arc differ by several times, so min-for-max fails.
+# - internal energy 15 % or 1 fJ: short-circuit energy depends on the driver's edge shape (an
+#   output the edge leaves alone carries the datasheet load here and in characterization); the
+#   states of a non-unate arc differ by several times, so min-for-max fails.
 # - leakage 10 % or 1e-6 nW (1 fW, far above the gmin currents): the same DC operating point (gmin 1e-15, VPWR+VPB), only solver
 #   differences remain; states differ by ~45 %, so a min-for-max state fails.
 # - input capacitance: between 0.9 x the average and 1.1 x the largest over the input states.
