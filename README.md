@@ -109,6 +109,10 @@ inputs reach sources and drains and draw current from their driver).
   end segments extended beyond the measured range: expected at the fast end, where no kit driver
   makes 10 ps, and for falling inputs at 1.5 ns). Input capacitance = |pin charge| / VDD at the
   datasheet slew and load, the largest over side states.
+- Loads and windows: the outputs an edge switches carry the point's load, the others the datasheet
+  load (a pass-transistor cell can glitch them, and that energy is the arc's). A cell whose logic
+  check measured a slow settling (a degraded pass node) gets that time in its windows, counted from
+  the pin's full settling (`settle_extra`, from `build/cells/CELL/swing.CORNER.tcl`).
 - The char dict (`build/char/CORNER/CELL.char.tcl`) keeps the measured pin-slew range per index
   slew and input edge (`pin_slew_range`), the measured pin slew of every point, and per input edge
   the energy the driver supplies to the pin (`driver_energy`: VDD x the charge into the pin, 7x7 at
