@@ -13,6 +13,7 @@ CELLS :=
 CELLS += utfa_ha_1
 CELLS += utfa_fa_mirror_1
 CELLS += utfa_fa_hyba_1
+CELLS += utfa_fa_hybb_1
 
 .PHONY: all test bench spec clean kitcheck
 all: kitcheck

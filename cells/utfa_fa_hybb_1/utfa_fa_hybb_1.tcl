@@ -1,0 +1,283 @@
+# utfa_fa_hybb_1: hybrid full adder (double-pass XOR, XOR/XNOR sum, Shannon transmission-gate
+# carry, restoring inverters) on the double-height template, painted by Magic Tcl. Started from
+# utfa_fa_hyba_1's script: row X's left part (BB inverter, XOR, BB track, H bar, A and B tracks)
+# and its HB inverter (moved right) are hyba's.
+# Bottom row X: the logic. n, from the left:
+#   VGND | b | BB  ||  BB | a | H | bb | A | hb | N0 | h | CIN | h | SUMB  ||  MN3
+# p: MP0 over MN0, then one strip  B | a | H | b | A | h | N0 | hb | CIN | hb | SUMB  and the HB
+# inverter's p (HB | h | VPWR). The hb|h column pair after A is the carry's A transmission gate
+# (MN7/MP7), the h|hb pair after N0 its CIN gate (MN6/MP6), the h|hb pair after CIN the sum's
+# CIN -> SUMB transmission gate (MN5/MP5).
+# Top row Y, from the left: the COUT/COUTB inverter pair (one strip COUT | coutb | V | n0 | COUTB),
+# the sum's CIN mux pair MN4/MP4 (n H | cin | SUMB, p HB | cin | SUMB) and the SUM inverter
+# (SUM | sumb | V, its V on the HB inverter's VPWR column).
+# Only li1 and poly route:
+# - H: hyba's bar in row X's channel (from the XOR, under the A/N0/CIN/SUMB walls) is the gate of
+#   MN6, MN5 (from below), MP7 (from above) and ends in the HB inverter's two gate columns; MP7's
+#   column goes on up to row Y's channel, where a contact feeds MN4's H source;
+# - HB: MN7's gate is contacted under the n band on hyba's HB track to the HB riser; MP6's and MP5's
+#   gates are joined above the p band by a poly bridge, contacted at both ends: the left contact
+#   feeds MP4's HB source, the right one the HB riser;
+# - CIN, N0 and SUMB leave their row-X walls upward on li1 over the bridge: CIN to a poly contact
+#   that is the foot of the cin column, N0 to row Y's channel and left over MP7's column to a
+#   contact beside the n0 column, SUMB to the mux's SUMB wall and a contact whose poly runs under
+#   the SUM wall to the sumb column.
+# VPWR and VGND contacts reach the rails by li1 and mcons only (the LEF gate wants the rails alone).
+# Needs ::utfa_root (project) and ::utfa_out (output folder); see flow/paint.tcl.
+source [file join $::utfa_root tech utfa_draw.tcl]
+utfa::begin utfa_fa_hybb_1 12 [file join $::utfa_root spec utfa_spec.tcl]
+set W $utfa::width
+utfa::rails_strapped {}
+
+proc lo {l} { lindex $l 0 }
+proc hi {l} { lindex $l 1 }
+proc gate {fet x y0 y1} { utfa::rect $fet [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1 }
+proc nc {x y0} { utfa::cut ndiffc $x $y0 }
+proc pcn {x y0} { utfa::cut pdiffc $x $y0 }
+proc L {x y0 y1} { utfa::li $x $y0 $y1 }
+proc R {layer x0 y0 x1 y1} { utfa::rect $layer $x0 $y0 $x1 $y1 }
+# poly contact centred at (X, Y): licon and a poly pad PX beyond it in x, PY in y
+proc pcon {x y px py} {
+    R polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    R poly [expr {$x - 0.085 - $px}] [expr {$y - 0.085 - $py}] [expr {$x + 0.085 + $px}] [expr {$y + 0.085 + $py}]
+}
+# li1 over a poly contact centred at (X, Y), 0.08 beyond it in y (li.5)
+proc lp {x y} { R locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}] }
+proc mcon {x y} { R viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
+
+# ---- bands (um)
+set nX {0.545 0.965}   ;# row X n band (high: the track below it)
+set nX0 {0.235 0.655}  ;# MN0's band: low, so its implant stays clear of a left neighbour's
+set pX {1.975 2.395}   ;# row X p band
+set nX3 {0.135 0.845}  ;# rotated MN3: VGND contacts below its gate, HB above
+set gX3 {0.415 0.565}
+set nY {4.785 5.205}   ;# row Y n band
+set pYw {3.305 3.955}  ;# row Y p, wide devices (0.65)
+set pYn {3.535 3.955}  ;# row Y p, narrow devices (0.42)
+set ut {0.185 0.355}   ;# the track under row X's n band
+set e 0.125            ;# diffusion past an end contact's centre
+
+# ---- x of row X (contacts c*, gates g*)
+lassign {0.28 0.49 0.70} cG0 gB cBB
+lassign {1.22 1.43 1.64 1.85 2.22} cBB2 gA cH gBB cA
+lassign {2.445 2.66 2.875 3.555 3.77 3.985} h1 cN0 h2 cCI h3 cSB
+set s 0.36                                         ;# the HB inverter: hyba's, moved right by S
+set r3 [list [expr {4.375 + $s}] [expr {4.795 + $s}]]  ;# rotated MN3's diffusion x
+set xH3 [expr {4.225 + $s}]                        ;# its gate's column up to the H bar
+set xHB [expr {4.29 + $s}]                         ;# HB riser: the track up to MN3's drain and MP3
+lassign [list [expr {4.29 + $s}] [expr {4.50 + $s}] [expr {4.71 + $s}]] cHB gH cV3   ;# MP3
+set xBL 3.00                   ;# bridge's left HB contact (feeds MP4's HB source)
+set xBR 4.38                   ;# bridge's right HB contact (to the HB riser)
+# ---- x of row Y
+lassign {0.28 0.495 0.71 0.93 1.145} yCO yCBg yV yN0g yCB   ;# COUT | coutb | V | n0 | COUTB
+set xCBc 0.51                  ;# coutb contact in the channel
+set xCOw 0.17                  ;# the COUT wall's x in the channel
+set xN0c 1.70                  ;# n0 contact in the channel
+lassign {3.215 3.43 3.645} mH mCI mSB                      ;# mux: H/HB | cin | SUMB
+set xHc 3.00                   ;# H contact feeding MN4's source
+lassign [list [expr {$cV3 - 0.43}] [expr {$cV3 - 0.215}] $cV3] ySUM ySBg yVs  ;# SUM | sumb | V
+set yPc 4.30                   ;# channel contacts' centre
+
+utfa::pwell -0.085 1.10
+utfa::pwell 4.44 5.525
+
+# ---- row X diffusion and gates
+R ndiff [expr {$cG0 - $e}] [lo $nX0] [expr {$cBB + $e}] [hi $nX0]
+R ndiff [expr {$cBB2 - $e}] [lo $nX] [expr {$cSB + $e}] [hi $nX]
+R ndiff [lo $r3] [lo $nX3] [hi $r3] [hi $nX3]
+R scnfet [lo $r3] [lo $gX3] [hi $r3] [hi $gX3]
+foreach {x0 x1} [list $cG0 $cBB $cBB2 $cSB $cHB $cV3] {
+    R pdiff [expr {$x0 - $e}] [lo $pX] [expr {$x1 + $e}] [hi $pX]
+}
+gate scnfet $gB {*}$nX0
+foreach g [list $gA $gBB $h1 $h2 $h3] { gate scnfet $g {*}$nX }
+foreach g [list $gB $gA $gBB $h1 $h2 $h3 $gH] { gate scpfethvt $g {*}$pX }
+
+# ---- row Y diffusion and gates
+# COUT/COUTB strip: MP9 (0.65) wide, MP8 (0.42) narrow; n all 0.42
+R ndiff [expr {$yCO - $e}] [lo $nY] [expr {$yCB + $e}] [hi $nY]
+R pdiff [expr {$yCO - $e}] [lo $pYw] [expr {$yV + 0.07}] [hi $pYw]
+R pdiff [expr {$yV - $e}] [lo $pYn] [expr {$yCB + $e}] [hi $pYn]
+foreach g [list $yCBg $yN0g] { gate scnfet $g {*}$nY }
+gate scpfethvt $yCBg {*}$pYw
+gate scpfethvt $yN0g {*}$pYn
+# mux
+R ndiff [expr {$mH - $e}] [lo $nY] [expr {$mSB + $e}] [hi $nY]
+R pdiff [expr {$mH - $e}] [lo $pYn] [expr {$mSB + $e}] [hi $pYn]
+gate scnfet $mCI {*}$nY
+gate scpfethvt $mCI {*}$pYn
+# SUM inverter
+R ndiff [expr {$ySUM - $e}] [lo $nY] [expr {$yVs + $e}] [hi $nY]
+R pdiff [expr {$ySUM - $e}] [lo $pYw] [expr {$yVs + $e}] [hi $pYw]
+gate scnfet $ySBg {*}$nY
+gate scpfethvt $ySBg {*}$pYw
+
+# ---- poly, row X
+set nb [expr {[lo $nX] - 0.13}]; set nt [expr {[hi $nX] + 0.13}]
+set pb [expr {[lo $pX] - 0.13}]; set pt [expr {[hi $pX] + 0.13}]
+# b column (MN0, MP0) up to B's contact on the B track
+utfa::poly $gB 0.105 2.88
+pcon [expr {$gB + 0.13}] 2.715 0.05 0.08
+# a column (MN1, MP1) up to A's contact on the A track, left of the column
+utfa::poly $gA $nb 3.30
+pcon [expr {$gA - 0.07}] 3.135 0.05 0.08
+# bb (MN2): contacted under the band; b (MP2): contacted on the B track
+pcon $gBB 0.27 0.05 0.08
+utfa::poly $gBB 0.105 $nt
+utfa::poly $gBB $pb 2.88
+pcon $gBB 2.715 0.05 0.08
+# H: contact between the bb and b gate ends, bar to the HB inverter's gate columns
+set xH 1.865
+pcon $xH 1.47 0.05 0.08
+R poly $xH 1.395 [expr {$gH + 0.075}] 1.545
+# hb (MN7) contacted under the band; h (MN6, MN5) up to the bar
+pcon $h1 0.27 0.05 0.08; utfa::poly $h1 0.105 $nt
+foreach g [list $h2 $h3] { utfa::poly $g $nb 1.545 }
+# MP7 (h): from the bar through the p band on up to row Y's channel
+set yHb [expr {$yPc - 0.075}]; set yHt [expr {$yPc + 0.075}]
+utfa::poly $h1 1.395 $yHt
+# MP6, MP5 (hb): up to the bridge; the bridge's two HB contacts
+set bb0 2.47; set bb1 2.62
+foreach g [list $h2 $h3] { utfa::poly $g $pb $bb1 }
+R poly [expr {$h2 - 0.075}] $bb0 [expr {$xBR + 0.135}] $bb1
+pcon $xBL 2.715 0.05 0.08
+pcon $xBR 2.715 0.05 0.08
+# HB inverter: MN3's gate (rotated) from its column, MP3's column from the bar
+R poly [expr {$xH3 - 0.075}] [lo $gX3] [expr {[hi $r3] + 0.13}] [hi $gX3]
+utfa::poly $xH3 [lo $gX3] 1.545
+utfa::poly $gH 1.395 $pt
+# CIN: contact above the bridge, the foot of the cin column
+set yCIc 2.965
+pcon $cCI $yCIc 0.08 0.05
+utfa::poly $mCI [expr {$yCIc - 0.135}] 5.335
+
+# ---- poly, row Y
+# coutb column, contacted in the channel right of it; n0 column, its N0 contact right of COUTB
+utfa::poly $yCBg [expr {[lo $pYw] - 0.13}] 5.335
+pcon $xCBc $yPc 0.05 0.08
+utfa::poly $yN0g [expr {[lo $pYn] - 0.13}] 5.335
+pcon $xN0c $yPc 0.05 0.08
+R poly [expr {$yN0g - 0.075}] $yHb $xN0c $yHt
+# H: MP7's column turns right to the contact of MN4's H source
+R poly [expr {$h1 - 0.075}] $yHb $xHc $yHt
+pcon $xHc $yPc 0.05 0.08
+# sumb column; SUMB's contact on its riser, poly under the SUM wall to the column
+utfa::poly $ySBg [expr {[lo $pYw] - 0.13}] 5.335
+pcon $cSB $yPc 0.05 0.08
+R poly $cSB $yHb $ySBg $yHt
+
+# ---- row X contacts and li1
+set nC [expr {[lo $nX] + 0.125}]   ;# n contact bottom
+set pC [expr {[lo $pX] + 0.125}]   ;# p contact bottom
+foreach x [list $cBB2 $cH $cA $cN0 $cCI $cSB] { nc $x $nC }
+foreach x [list $cG0 $cBB] { nc $x [expr {[lo $nX0] + 0.125}] }
+foreach x [list $cG0 $cBB $cBB2 $cH $cA $cN0 $cCI $cSB $cHB $cV3] { pcn $x $pC }
+set nL [expr {$nC - 0.08}]; set nU [expr {$nC + 0.25}]
+set pL [expr {$pC - 0.08}]; set pU [expr {$pC + 0.25}]
+# VGND: down to mcons on the rail
+L $cG0 -0.085 [expr {[lo $nX0] + 0.375}]
+mcon $cG0 0.0
+# rotated MN3: VGND contact below the gate (right of the riser), HB contact above it
+set x3v [expr {4.63 + $s}]; set x3h [expr {4.585 + $s}]
+nc $x3v 0.195; nc $x3h 0.615
+L $x3v -0.085 0.445
+mcon $x3v 0.0
+R locali [expr {$xHB - 0.085}] 0.615 [expr {$x3h + 0.165}] 0.785
+# BB: MN0/MP0 wall, down to the track, along it to the bb gate's contact
+L $cBB [lo $ut] $pU
+L $cBB2 [lo $ut] $nU
+R locali [expr {$cBB - 0.085}] [lo $ut] [expr {$gBB + 0.165}] [hi $ut]
+# HB: from the hb contact along the track to the riser, up MN3's drain and MP3's to the right
+# bridge contact
+R locali [expr {$h1 - 0.165}] [lo $ut] [expr {$xHB + 0.085}] [hi $ut]
+L $xHB [lo $ut] 2.80
+R locali [expr {$xBR - 0.085}] 2.63 [expr {$xHB + 0.085}] 2.80
+# H: wall, jog right to the bar's contact
+L $cH $nL $pU
+R locali [expr {$cH - 0.085}] 1.305 [expr {$xH + 0.085}] 1.635
+# A: wall up to the A track; A track left to the a column's contact
+L $cA $nL 3.22
+R locali [expr {$gA - 0.07 - 0.165}] 3.05 [expr {$cA + 0.085}] 3.22
+# B: the B source up to the B track; the track from the b column's contact to the b gate's
+set xB [expr {$gB + 0.13}]
+L $cBB2 1.70 2.80
+R locali [expr {$xB - 0.085}] 2.63 [expr {$gBB + 0.085}] 2.80
+R locali [expr {$xB - 0.085}] 2.55 [expr {$xB + 0.085}] 2.88
+R locali [expr {$gBB - 0.085}] 2.55 [expr {$gBB + 0.085}] 2.88
+# VPWR of MP0: up to an mcon under the rail, on up to the strip's V bus; MP3's VPWR: through an
+# mcon on up to the SUM inverter's V
+set vb0 3.05; set vb1 3.22
+L $cG0 $pL $vb1; mcon $cG0 2.72
+L $cV3 $pL 3.90; mcon $cV3 2.72
+# N0 wall: up to row Y's channel, left over MP7's column to the n0 contact
+L $cN0 $nL [expr {$yPc + 0.085}]
+R locali [expr {$xN0c - 0.085}] [expr {$yPc - 0.085}] [expr {$cN0 + 0.085}] [expr {$yPc + 0.085}]
+# CIN wall (the pin): up to the cin column's foot contact
+L $cCI $nL [expr {$yCIc + 0.165}]
+# SUMB wall: up to row Y's channel, its contact there, and left to the mux's SUMB wall
+L $cSB $nL [expr {$yPc + 0.085}]
+R locali [expr {$mSB - 0.085}] [expr {$yPc - 0.085}] [expr {$cSB + 0.085}] [expr {$yPc + 0.085}]
+# MP4's HB source: down to the bridge's left contact
+R locali [expr {$xBL - 0.085}] 2.63 [expr {$mH + 0.085}] 2.80
+
+# ---- row Y contacts and li1
+set yC [expr {[lo $nY] + 0.125}]   ;# n contact bottom
+foreach x [list $yCO $yV $yCB $mH $mSB $ySUM $yVs] { nc $x $yC }
+set yL [expr {$yC - 0.08}]; set yU [expr {$yC + 0.25}]
+set qB 3.56; set qT 3.725          ;# p contact bottoms: low (li1 down) and high (li1 up)
+set qN [expr {[lo $pYn] + 0.06}]  ;# low contact in a narrow band
+pcn $yCO $qT; pcn $yV $qN; pcn $yCB $qT
+pcn $mH $qN; pcn $mSB $qT
+pcn $ySUM 3.385; pcn $ySUM $qT; pcn $yVs 3.385; pcn $yVs $qT
+# VGND: up to the top strap
+R locali 0 5.355 $W 5.525
+for {set x 0.23} {$x < $W} {set x [expr {$x + 0.46}]} { mcon $x 5.44 }
+foreach x [list $yV $yVs] { L $x $yL 5.44 }
+# COUT wall (the pin)
+L $yCO [expr {$qT - 0.08}] [expr {$qT + 0.25}]
+L $yCO $yL $yU
+L $xCOw [expr {$qT - 0.08}] $yU
+# V of the strip: down to the V bus, left to MP0's VPWR column
+L $yV $vb0 [expr {$qN + 0.25}]
+R locali [expr {$cG0 - 0.085}] $vb0 [expr {$yV + 0.085}] $vb1
+# COUTB wall; along the channel to the coutb contact
+L $yCB [expr {$qT - 0.08}] $yU
+R locali [expr {$xCBc - 0.085}] [expr {$yPc - 0.085}] [expr {$yCB + 0.085}] [expr {$yPc + 0.085}]
+# mux: HB source down to the bridge; H source down to its contact, left; SUMB wall
+L $mH 2.63 [expr {$qN + 0.25}]
+L $mH [expr {$yPc - 0.085}] $yU
+R locali [expr {$xHc - 0.085}] [expr {$yPc - 0.085}] [expr {$mH + 0.085}] [expr {$yPc + 0.085}]
+L $mSB [expr {$qT - 0.08}] $yU
+# SUM wall (the pin); the inverter's V down its column to MP3's VPWR
+L $ySUM [expr {3.385 - 0.08}] $yU
+L $yVs 3.80 [expr {$qT + 0.25}]
+
+# li1 0.08 past the poly contacts in y
+foreach {x y} [list $xCBc $yPc $xN0c $yPc $xHc $yPc $cSB $yPc $xBL 2.715 $xBR 2.715] { lp $x $y }
+# ... filled solid to the same net's li1 beside them (KLayout flags narrower notches)
+R locali [expr {$xBL - 0.085}] 2.55 [expr {$mH + 0.085}] 2.88
+R locali [expr {$xHc - 0.085}] [expr {$yPc - 0.165}] [expr {$mH + 0.085}] [expr {$yPc + 0.165}]
+R locali [expr {$xBR - 0.085}] 2.55 [expr {$xHB + 0.085}] 2.88
+
+# ---- internal net names (plain li1 labels)
+foreach {name x y} [list BB $cBB 1.2 H $cH 1.9 HB $xHB 1.2 N0 $cN0 1.25 \
+                         COUTB $yCB 4.6 SUMB $cSB 1.25] {
+    box [utfa::grid [expr {$x - 0.06}]] [utfa::grid [expr {$y - 0.06}]] \
+        [utfa::grid [expr {$x + 0.06}]] [utfa::grid [expr {$y + 0.06}]]
+    label $name FreeSans 0.1 0 0 0 c locali
+}
+
+# ---- pins (spec pin order: inputs, outputs, VGND VNB VPB VPWR)
+utfa::pin A 1 input [expr {$cA - 0.085}] 1.0 [expr {$cA + 0.085}] 1.4
+utfa::pin B 2 input [expr {$cBB2 - 0.085}] 1.8 [expr {$cBB2 + 0.085}] 2.2
+utfa::pin CIN 3 input [expr {$cCI - 0.085}] 1.0 [expr {$cCI + 0.085}] 1.4
+utfa::pin COUT 4 output [expr {$xCOw - 0.085}] 4.0 [expr {$xCOw + 0.085}] 4.4
+utfa::pin SUM 5 output [expr {$ySUM - 0.085}] 4.0 [expr {$ySUM + 0.085}] 4.4
+utfa::supplies 6
+
+# Implants: at both edges as the kit's (NSDM below 1.01 / above 4.43, PSDM over the p region).
+utfa::finish $::utfa_out {
+    NSDM {0 -0.19 W 1.01  0 4.43 W 5.63}
+    PSDM {0 1.36 0.42 4.08  4.68 1.36 W 4.08}
+    HVTP {0 1.25 W 4.19}
+}
