@@ -20,3 +20,8 @@ the pin's li1 clear of the cell's other met1. The gate wants 2 or more on every 
 | utfa_fa_hyba_1 | CIN | 3 | 0.850, 1.190, 1.530 |
 | utfa_fa_hyba_1 | COUT | 4 | 3.910, 4.250, 4.590, 4.930 |
 | utfa_fa_hyba_1 | SUM | 5 | 3.570, 3.910, 4.250, 4.590, 4.930 |
+| utfa_fa_hybb_1 | A | 5 | 0.850, 1.190, 1.530, 1.870, 2.210 |
+| utfa_fa_hybb_1 | B | 2 | 1.870, 2.210 |
+| utfa_fa_hybb_1 | CIN | 5 | 0.850, 1.190, 1.530, 1.870, 2.210 |
+| utfa_fa_hybb_1 | COUT | 4 | 3.910, 4.250, 4.590, 4.930 |
+| utfa_fa_hybb_1 | SUM | 5 | 3.570, 3.910, 4.250, 4.590, 4.930 |
