@@ -1,6 +1,6 @@
 # Builds the context layouts of one cell with kit cells (KLayout's own scripting: klayout.db).
 # usage: $PYTHON_EXE flow/context.py CELL.gds CELL KIT.gds OUTDIR ROW_HEIGHT
-# Writes OUTDIR/{taps,array,inv}.gds, each with one top cell CELL__ctx_{taps,array,inv}.
+# Writes OUTDIR/{taps,array,inv,rows}.gds, each with one top cell CELL__ctx_{taps,array,inv,rows}.
 # Rows alternate as in a hd row pair: even rows R0, odd rows flipped in y (MX).
 import sys
 import klayout.db as db
@@ -37,7 +37,7 @@ def main():
         die("usage: context.py CELL.gds CELL KIT.gds OUTDIR ROW_HEIGHT")
     gds, name, kit_gds, outdir, row_um = sys.argv[1:]
     kit, _ = load(kit_gds, TAP)
-    for ctx, build in (("taps", taps), ("array", array), ("inv", inv)):
+    for ctx, build in (("taps", taps), ("array", array), ("inv", inv), ("rows", rows)):
         ly, cell = load(gds, name)
         dbu = ly.dbu
         row = int(round(float(row_um) / dbu))
@@ -117,6 +117,21 @@ def inv(top, cell, w, row, kits):
     # (c) tap | inv_1 | CELL | inv_1 (mirrored) | tap in both rows.
     put(top, cell, 0, 0)
     row_ends(top, kits, 0, w, 2, row, between=(INV,))
+
+
+def rows(top, cell, w, row, kits):
+    # (d) kit rows sharing the outer VGND rails: below (flipped, as a hd row pair's lower row) and
+    # above, inv_1 cells across the cell's width, taps for the sites left over and at the ends.
+    put(top, cell, 0, 0)
+    row_ends(top, kits, 0, w, 2, row)
+    for r in (-1, 2):
+        x = 0
+        while x + kits[INV][1] <= w:
+            x += kit_at(top, kits, INV, x, r, row)
+        while x < w:
+            x += kit_at(top, kits, TAP, x, r, row)
+        kit_at(top, kits, TAP, -kits[TAP][1], r, row)
+        kit_at(top, kits, TAP, x, r, row)
 
 
 if __name__ == "__main__":

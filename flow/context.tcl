@@ -3,6 +3,7 @@
 #   taps  - kit tap cells at both ends of both rows (the top row flipped, as in a hd row pair)
 #   array - 2x2 abutment array: R0, its left-right mirror, and the X-mirrored pair above sharing VGND
 #   inv   - kit inv_1 abutting on both sides of both rows
+#   rows  - kit rows sharing the outer VGND rails, below (flipped) and above, across the cell
 # Every row also ends in a kit tap so the latch-up rules see a legal placement.
 # usage: tclsh flow/context.tcl CELL ?-gds PATH? ?-out DIR?   (default out build/cells/CELL/context)
 source [file join [file dirname [info script]] common.tcl]
