@@ -109,6 +109,20 @@ foreach {name v verdict} {abutment_below_rule_fails 0.16 must_fail abutment_at_r
     }
 }
 
+# Kit rows sharing the outer VGND rails (context rows): the cell's own bottom-rail li1 and mcons
+# erased and a li1 rect VALUE above that band: clean alone; VALUE from the strap of the kit row
+# below, so below the rule the rows context must fail, at the rule it must pass.
+foreach {name v verdict} {rows_below_rule_fails 0.165 must_fail rows_at_rule_passes 0.17 must_pass} {
+    test $name {
+        set d [scratch $name]
+        exec $py $plant $gds $cell $d/c.gds 67/20 rows $v
+        must_pass {*}[flow drc $cell -gds $d/c.gds -out $d/alone -contexts taps]
+        must_pass {*}[flow kdrc $cell -gds $d/c.gds -out $d/alone -contexts cell]
+        $verdict {*}[flow drc $cell -gds $d/c.gds -out $d -contexts rows]
+        $verdict {*}[flow kdrc $cell -gds $d/c.gds -out $d -contexts rows]
+    }
+}
+
 # A top cell that is not in the GDS must fail, not fall back to another cell (kdrc.tcl also checks
 # the top cell named in each .lyrdb; Magic's run must report the flattened copy of that cell).
 test top_cell_is_checked {

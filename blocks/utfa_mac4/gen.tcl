@@ -1,14 +1,18 @@
 # Writes the structural netlists of utfa_mac4 (acc <= acc + a*b, 4x4 -> 10-bit accumulator,
 # synchronous reset): utfa_mac4.v and utfa_mac4_kit.v, the same netlist apart from the adders.
 # Which cell goes where (all Utfa full adders are drop-ins for kit fa_1: same pins, same
-# function), by the full adder's place in its column's reduction (FAS, in order):
-# - the first full adder of a column takes only primary bits (partial products from kit and2
-#   cells, accumulator bits from flops): utfa_fa_hybb_1, the lowest-energy adder, whose
-#   source-driven inputs draw from those kit drivers, not from another pass network;
-# - the second takes a first-layer sum: utfa_fa_hyba_1, the smallest adder, with the lowest
-#   power-delay product of the hybrids, where a little more delay is still off the carry tail;
+# function), by the full adder's place in its column's reduction (FAS, in order; figures from
+# reports/compare.md, ratios to kit fa_1 at tt):
+# - the first full adder of a column takes the column's first bits, partial products from kit
+#   and2 cells and the accumulator bit from a flop, and its sum travels on to the column's next
+#   adder: utfa_fa_hybb_1, full-swing pass logic whose SUM is its fast output (0.84x fa_1) and
+#   whose source-driven inputs (input capacitance 1.18x) draw from those kit drivers;
+# - the second takes the first one's sum and the carries arriving from the column to the right
+#   on long nets: utfa_fa_hyba_1, the lightest load on CIN (2.9 fF against fa_1's 4.9 fF) and a
+#   CIN->COUT fall of 0.68x fa_1's; at ss its degraded pass nodes make it 2-3x slower than fa_1,
+#   which the 20 ns clock period absorbs (the block's STA reports the slack);
 # - the later ones sit on the ripple into the accumulator flops, the critical path:
-#   utfa_fa_mirror_1, the fastest.
+#   utfa_fa_mirror_1, the fastest (worst delay 0.79x fa_1).
 # Every half adder is utfa_ha_1 (for kit ha_1), so the routed block places every Utfa cell. The
 # kit netlist keeps fa_1 and ha_1. Partial products, reset gating, flops and the top column's
 # xor cells (no carry survives the wrap-around) are kit cells in both.
