@@ -7,6 +7,6 @@
 #                 cut-off piece SUM too (two labels of one signal must be rejected)
 dict set cell_faults utfa_fa_hybb_1 {
     node_cut     {{locali 1.55 1.0 1.73 1.2}}
-    only_contact {{ndiffc 2.575 0.67 2.745 0.84}}
-    output_split {{locali 4.50 4.45 4.78 4.65} {SUM locali 4.58 4.8 4.70 5.0}}
+    only_contact {{ndiffc 3.035 0.675 3.205 0.845}}
+    output_split {{locali 4.96 4.45 5.24 4.65} {SUM locali 5.04 4.8 5.16 5.0}}
 }
