@@ -6,6 +6,6 @@
 #                 (two labels of one signal must be rejected)
 dict set cell_faults utfa_fa_hyba_1 {
     node_cut     {{locali 1.55 1.0 1.73 1.2}}
-    only_contact {{ndiffc 2.575 0.67 2.745 0.84}}
+    only_contact {{ndiffc 3.235 0.675 3.405 0.845}}
     output_split {{locali 4.23 4.45 4.41 4.65} {SUM locali 4.26 4.8 4.38 5.0}}
 }
