@@ -5,11 +5,11 @@
 # reports/compare.md, ratios to kit fa_1 at tt):
 # - the first full adder of a column takes the column's first bits, partial products from kit
 #   and2 cells and the accumulator bit from a flop, and its sum travels on to the column's next
-#   adder: utfa_fa_hybb_1, full-swing pass logic whose SUM is its fast output (0.84x fa_1) and
-#   whose source-driven inputs (input capacitance 1.18x) draw from those kit drivers;
+#   adder: utfa_fa_hybb_1, full-swing pass logic whose SUM is its fast output (0.87x fa_1) and
+#   whose source-driven inputs (up to 9.2 fF, 1.26x fa_1's worst pin) draw from those kit drivers;
 # - the second takes the first one's sum and the carries arriving from the column to the right
-#   on long nets: utfa_fa_hyba_1, the lightest load on CIN (2.9 fF against fa_1's 4.9 fF) and a
-#   CIN->COUT fall of 0.68x fa_1's; at ss its degraded pass nodes make it 2-3x slower than fa_1,
+#   on long nets: utfa_fa_hyba_1, the lightest load on CIN (3.1 fF against fa_1's 4.9 fF) and a
+#   CIN->COUT fall of 0.70x fa_1's; at ss its degraded pass nodes make it 2-3x slower than fa_1,
 #   which the 20 ns clock period absorbs (the block's STA reports the slack);
 # - the later ones sit on the ripple into the accumulator flops, the critical path:
 #   utfa_fa_mirror_1, the fastest (worst delay 0.79x fa_1).

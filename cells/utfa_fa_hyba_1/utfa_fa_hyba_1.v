@@ -21,12 +21,12 @@ module utfa_fa_hyba_1 (
     xor (SUM, A, B, CIN);
     specify
         // BEGIN specify (generated)
-        (A => COUT) = (0.495, 0.357);
-        (A => SUM) = (0.508, 0.584);
-        (B => COUT) = (0.617, 0.409);
-        (B => SUM) = (0.528, 0.665);
-        (CIN => COUT) = (0.310, 0.322);
-        (CIN => SUM) = (0.429, 0.356);
+        (A => COUT) = (0.542, 0.385);
+        (A => SUM) = (0.539, 0.627);
+        (B => COUT) = (0.656, 0.441);
+        (B => SUM) = (0.560, 0.706);
+        (CIN => COUT) = (0.317, 0.329);
+        (CIN => SUM) = (0.437, 0.364);
         // END specify
     endspecify
 endmodule

@@ -21,12 +21,12 @@ module utfa_fa_hybb_1 (
     xor (SUM, A, B, CIN);
     specify
         // BEGIN specify (generated)
-        (A => COUT) = (0.231, 0.351);
-        (A => SUM) = (0.507, 0.386);
-        (B => COUT) = (0.232, 0.341);
-        (B => SUM) = (0.503, 0.402);
-        (CIN => COUT) = (0.224, 0.316);
-        (CIN => SUM) = (0.470, 0.431);
+        (A => COUT) = (0.403, 0.454);
+        (A => SUM) = (0.410, 0.525);
+        (B => COUT) = (0.576, 0.510);
+        (B => SUM) = (0.420, 0.561);
+        (CIN => COUT) = (0.241, 0.230);
+        (CIN => SUM) = (0.256, 0.331);
         // END specify
     endspecify
 endmodule
