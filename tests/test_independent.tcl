@@ -270,27 +270,29 @@ foreach cell $cells {
         assert {$vmax > (1 + 2 * [dict get $tol leak]) * $vmin} "leakage states too close to test"
         set lg [group $text [cellspan $text $cell] {leakage_power\s*\(\s*\)} [list "when\\s*:\\s*\"[string map {! \\! & \\&} $wmax]\""]]
         must_catch $cell $corner leak-min [edit $text $lg [list set_value $vmin]] "leakage_power when $wmax"
-        # of the arcs with several when-groups, the one whose states differ most: give the slower
-        # state the faster's cell_rise
+        # of the arcs with several when-groups and their two delay tables, the one whose states differ
+        # most: give the slower state the faster's delay
         set best {}; set ratio 0
-        foreach p [vlib::groups [dict get $lib cell] pin] {
-            set byin [dict create]
-            foreach g [vlib::groups $p timing] {
-                if {[vlib::attr $g when] eq ""} continue
-                set v [vlib::lookup [vlib::table $lib [lindex [vlib::groups $g cell_rise] 0]] [spec datasheet_point input_slew] $load]
-                dict lappend byin [vlib::attr $g related_pin] [list [vlib::attr $g when] $v]
-            }
-            dict for {i gs} $byin {
-                if {[llength $gs] < 2} continue
-                set gs [lsort -real -index 1 $gs]
-                lassign [lindex $gs 0] wf vf; lassign [lindex $gs end] ws vs
-                if {$vs / $vf > $ratio} { set ratio [expr {$vs / $vf}]; set best [list [lindex $p 2] $i $ws [expr {$vf / $vs}]] }
+        foreach kind {cell_rise cell_fall} {
+            foreach p [vlib::groups [dict get $lib cell] pin] {
+                set byin [dict create]
+                foreach g [vlib::groups $p timing] {
+                    if {[vlib::attr $g when] eq ""} continue
+                    set v [vlib::lookup [vlib::table $lib [lindex [vlib::groups $g $kind] 0]] [spec datasheet_point input_slew] $load]
+                    dict lappend byin [vlib::attr $g related_pin] [list [vlib::attr $g when] $v]
+                }
+                dict for {i gs} $byin {
+                    if {[llength $gs] < 2} continue
+                    set gs [lsort -real -index 1 $gs]
+                    lassign [lindex $gs 0] wf vf; lassign [lindex $gs end] ws vs
+                    if {$vs / $vf > $ratio} { set ratio [expr {$vs / $vf}]; set best [list [lindex $p 2] $i $ws [expr {$vf / $vs}] $kind] }
+                }
             }
         }
         assert {$best ne ""} "no arc with several when-groups"
-        lassign $best o i ws k
+        lassign $best o i ws k kind
         assert {$ratio > 1 + 2 * [dict get $tol delay]} "states of $i->$o too close to test"
-        must_catch $cell $corner when-min [edit $text [arc $text $cell $o $i timing $ws] [list map_table cell_rise [list scale $k]]] "cell_rise $i->$o when $ws"
+        must_catch $cell $corner when-min [edit $text [arc $text $cell $o $i timing $ws] [list map_table $kind [list scale $k]]] "$kind $i->$o when $ws"
     }
 
     # each tolerance: the Liberty entry set to bench x (1 +- (tol -+ 1 %)); rows must follow
@@ -375,21 +377,27 @@ foreach cell $cells {
         set s [lindex [regexp -inline {timing_sense\s*:\s*"?(\w+)"?} [string range $text {*}$sp]] 1]
         set flip [dict get {positive_unate negative_unate negative_unate positive_unate} $s]
         must_catch $cell $corner resim-sense [edit $text $sp [list set_attr timing_sense $s $flip]] "$tag timing_sense $name"
-        # min for max: the group given the cell_rise of the fastest other state of its arc
-        set vs {}
-        foreach p [vlib::groups [dict get $lib cell] pin] {
-            if {[lindex $p 2] ne $ro} continue
-            foreach g [vlib::groups $p timing] {
-                if {[vlib::attr $g related_pin] ne $ri} continue
-                lappend vs [list [vlib::attr $g when] [vlib::lookup [vlib::table $lib [lindex [vlib::groups $g cell_rise] 0]] [spec datasheet_point input_slew] $load]]
+        # min for max: the group given the delay of the fastest other state of its arc (the delay
+        # table, rise or fall, where the states differ most)
+        set best {}
+        foreach kind {cell_rise cell_fall} {
+            set vs {}
+            foreach p [vlib::groups [dict get $lib cell] pin] {
+                if {[lindex $p 2] ne $ro} continue
+                foreach g [vlib::groups $p timing] {
+                    if {[vlib::attr $g related_pin] ne $ri} continue
+                    lappend vs [list [vlib::attr $g when] [vlib::lookup [vlib::table $lib [lindex [vlib::groups $g $kind] 0]] [spec datasheet_point input_slew] $load]]
+                }
             }
+            assert {[llength $vs] > 1} "the re-simulated arc has one state: no min-for-max to plant"
+            set vs [lsort -real -index 1 $vs]
+            set own [lindex [lsearch -inline -index 0 -exact $vs $when] 1]
+            set k [expr {[lindex $vs 0 1] / $own}]
+            if {$best eq "" || $k < [lindex $best 1]} { set best [list $kind $k] }
         }
-        assert {[llength $vs] > 1} "the re-simulated arc has one state: no min-for-max to plant"
-        set vs [lsort -real -index 1 $vs]
-        set own [lindex [lsearch -inline -index 0 -exact $vs $when] 1]
-        set k [expr {[lindex $vs 0 1] / $own}]
+        lassign $best kind k
         assert {$k < 1 - 2 * [dict get $tol resim]} "the re-simulated state is within [format %.1f [expr {(1 - $k) * 100}]] % of the fastest"
-        must_catch $cell $corner resim-min [edit $text $sp [list map_table cell_rise [list scale $k]]] "$tag cell_rise $name"
+        must_catch $cell $corner resim-min [edit $text $sp [list map_table $kind [list scale $k]]] "$tag $kind $name"
     }
 
     # the datasheet: a figure doubled in a copy must fail the bench check

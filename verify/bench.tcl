@@ -93,20 +93,35 @@ proc bench_simulate {cell o} {
 }
 
 # The re-simulated arc, chosen from the function and the bench alone (not from the Liberty it
-# checks): the arc (output, input) with the most sensitizing states of the other inputs, first in
-# output and input order; of its states, the one where the rising output is slowest on the
-# bench (the Liberty's worst state, which a min-for-max table would understate).
+# checks): of the arcs (output, input) with the most sensitizing states of the other inputs, the
+# one whose states' rising-output delays spread most on the bench (first in output and input
+# order on a tie), so that a min-for-max table is far from the truth; of its states, the one
+# where the rising output is slowest (the Liberty's worst state, which min-for-max understates).
 # Returns {out OUT in IN side SIDE sense positive_unate|negative_unate}.
 proc resim_arc {res outputs inputs} {
-    set best {}; set nbest 0
+    set cand {}; set nbest 0
     foreach out $outputs {
         foreach in $inputs {
             set sides [lsort -unique [lmap e [dict get $res edges] {
                 if {[dict get $e input] eq $in && [dict exists $e d outs $out]} { dict get $e side } else continue }]]
-            if {[llength $sides] > $nbest} { set nbest [llength $sides]; set best [list $out $in] }
+            if {[llength $sides] > $nbest} { set nbest [llength $sides]; set cand {} }
+            if {[llength $sides] == $nbest && $nbest} { lappend cand [list $out $in] }
         }
     }
     if {!$nbest} { error "bench: no input edge switches an output" }
+    set spread 0
+    foreach c $cand {
+        lassign $c out in
+        set ds [lmap e [dict get $res edges] {
+            if {[dict get $e input] ne $in || ![dict exists $e d outs $out]} continue
+            set o [dict get $e d outs $out]
+            if {[dict get $o dir] ne "rise"} continue
+            dict get $o delay
+        }]
+        if {[llength $ds] < 1} continue
+        set s [expr {[tcl::mathfunc::max {*}$ds] / [tcl::mathfunc::min {*}$ds]}]
+        if {$s > $spread} { set spread $s; set best $c }
+    }
     lassign $best out in
     set worst -1
     foreach e [dict get $res edges] {
