@@ -68,8 +68,10 @@ committed views come from `make -k` and then the refresh targets of "After chang
    pass-transistor node (nets that feed a gate, are not driven by a complementary pair and reach
    an input or driven signal through a device) and output per input state, and the worst level
    by the settle time; `reports/swing.md` gathers it and `verify/swing.tcl` checks it independently.
-4. Template, DRC in context (Magic `drc(full)` and the kit's KLayout deck), XOR against every kit
-   cell, LEF and pin access, Liberty, independent bench, datasheet: see `mk/*.mk`.
+4. Template, DRC in context (Magic `drc(full)` and the kit's KLayout deck, on the cell between kit
+   taps, in a 2x2 abutment array, between kit inv_1 cells, and under and over kit rows that share
+   its outer VGND rails), XOR against every kit cell, LEF and pin access (each pin cut to one met1
+   track's via must fail, to two must pass), Liberty, independent bench, datasheet: see `mk/*.mk`.
 5. Beside the kit: the independent bench runs on each kit cell of the function file's `compare`
    entry (kit pin -> cell pin; a kit cell with fewer outputs, such as maj3_1 for COUT, is compared on
    those), Magic-extracted from the kit GDS; `reports/compare.md` tabulates both and their ratios
