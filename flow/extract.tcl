@@ -27,8 +27,37 @@ proc extract_cell {cell mag out} {
         if {![file exists [file join $out $cell.$kind.spice]]} {
             utfa_die "extraction of $cell wrote no $kind netlist (log $work/extract.magic.log)" $mag
         }
+        canonical_netlist [file join $out $cell.$kind.spice]
     }
     return $log
+}
+
+# Rewrite netlist FILE with the elements of each subckt in one canonical order (sorted by what
+# they connect and their values, then renamed in that order): Magic writes the same elements in
+# an order that changes from run to run, and ngspice's results move in the last digits with it.
+proc canonical_netlist {file} {
+    set lines {}
+    foreach line [split [utfa_read $file] \n] {
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else { lappend lines $line }
+    }
+    set out {}; set body {}
+    foreach line $lines {
+        set k [string toupper [string index $line 0]]
+        if {$k in {X C R M} && [regexp {^\S+\s+(.*)$} $line -> rest]} { lappend body [list $k $rest]; continue }
+        if {[llength $body]} {
+            set n [dict create]
+            foreach e [lsort -index 1 [lsort -index 0 $body]] {
+                lassign $e k rest
+                dict incr n $k
+                lappend out "$k[dict get $n $k] $rest"
+            }
+            set body {}
+        }
+        lappend out $line
+    }
+    utfa_write $file [join $out \n]
 }
 
 # Signal labels attached to more than one unconnected node hide opens from LVS.
