@@ -34,7 +34,7 @@ Characterization: each input is driven by a kit cell (an active driver) through 
 | energy B->SUM fall | fJ | 35.573 | 27.499 |
 | energy CIN->SUM rise | fJ | 12.616 | 9.199 |
 | energy CIN->SUM fall | fJ | 12.638 | 9.515 |
-| leakage min | nW | 0.006573 | 0.0006766 |
+| leakage min | nW | 0.006573 | 0.0006765 |
 | leakage avg | nW | 0.0149 | 0.002568 |
 | leakage max | nW | 0.01952 | 0.003518 |
 | input capacitance A | fF | 10.070 | 9.588 |

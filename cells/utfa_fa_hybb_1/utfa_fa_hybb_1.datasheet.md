@@ -34,7 +34,7 @@ Characterization: each input is driven by a kit cell (an active driver) through 
 | energy B->SUM fall | fJ | 34.737 | 27.423 |
 | energy CIN->SUM rise | fJ | 9.888 | 7.758 |
 | energy CIN->SUM fall | fJ | 13.757 | 10.914 |
-| leakage min | nW | 0.01495 | 0.003426 |
+| leakage min | nW | 0.01495 | 0.003425 |
 | leakage avg | nW | 0.02103 | 0.004845 |
 | leakage max | nW | 0.02714 | 0.006266 |
 | input capacitance A | fF | 15.033 | 14.527 |

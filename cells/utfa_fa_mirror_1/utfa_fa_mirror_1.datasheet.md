@@ -34,9 +34,9 @@ Characterization: each input is driven by a kit cell (an active driver) through 
 | energy B->SUM fall | fJ | 23.694 | 17.267 |
 | energy CIN->SUM rise | fJ | 15.865 | 11.890 |
 | energy CIN->SUM fall | fJ | 22.783 | 16.556 |
-| leakage min | nW | 0.005456 | 0.0009709 |
-| leakage avg | nW | 0.00661 | 0.001277 |
-| leakage max | nW | 0.008434 | 0.001727 |
+| leakage min | nW | 0.005456 | 0.0009704 |
+| leakage avg | nW | 0.00661 | 0.001278 |
+| leakage max | nW | 0.008434 | 0.001728 |
 | input capacitance A | fF | 7.503 | 7.008 |
 | input capacitance B | fF | 6.821 | 6.441 |
 | input capacitance CIN | fF | 5.266 | 4.921 |

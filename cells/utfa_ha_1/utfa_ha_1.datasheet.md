@@ -26,9 +26,9 @@ Characterization: each input is driven by a kit cell (an active driver) through 
 | energy A->SUM fall | fJ | 20.913 | 15.396 |
 | energy B->SUM rise | fJ | 18.281 | 13.736 |
 | energy B->SUM fall | fJ | 18.579 | 14.113 |
-| leakage min | nW | 0.005858 | 0.0008034 |
+| leakage min | nW | 0.005858 | 0.0008035 |
 | leakage avg | nW | 0.007212 | 0.001005 |
-| leakage max | nW | 0.008548 | 0.001207 |
+| leakage max | nW | 0.008547 | 0.001207 |
 | input capacitance A | fF | 4.109 | 3.794 |
 | input capacitance B | fF | 4.603 | 4.247 |
 | driver energy A | fJ | 13.219 | 9.644 |
