@@ -323,6 +323,167 @@ proc load_driver {file corner slews} {
     return $driver
 }
 
+# ---- results -> tables ------------------------------------------------------------
+
+# Leakage per input state: {leak pleak}, leak a list of {when nW}, pleak when -> W.
+proc char_leakage {res inputs vdd log} {
+    set leak {}; set pleak {}; set k 0
+    foreach s [all_states $inputs] {
+        if {![dict exists $res leak$k]} { puts stderr "utfa: no leakage result $k in $log"; exit 1 }
+        set i [lindex [dict get $res leak$k] 0]
+        lappend leak [list [state_when $s] [expr {-$i * $vdd * 1e9}]]
+        dict set pleak [state_when $s] [expr {-$i * $vdd}]
+        incr k
+    }
+    return [list $leak $pleak]
+}
+
+# Per point the measured figures of both input edges: {pts pins}, keyed "gi,si,ci".
+# pts: {rise {slew delay trans energy} fall {...}} by OUTPUT edge, the slew being that of the
+# input edge that made it; pins: {s1 s2 q1 q2 r1 r2} (input rise, input fall; r: the side pins'
+# charge). Internal energy (pJ) = supply energy - energy into rising output loads - leakage.
+proc char_points {res groups inputs outputs functions ns nl loads vdd pleak log} {
+    set pts {}; set pins {}
+    set gi 0
+    foreach g $groups {
+        set in [dict get $g input]
+        set pos [expr {[dict get $g sense] eq "positive_unate"}]
+        set s0 [in_state $inputs [dict get $g side] $in 0]
+        set s1 [in_state $inputs [dict get $g side] $in 1]
+        for {set si 0} {$si < $ns} {incr si} {
+            for {set ci 0} {$ci < $nl} {incr ci} {
+                set key g${gi}_${si}_$ci
+                if {![dict exists $res $key]} { puts stderr "utfa: no result $key in $log"; exit 1 }
+                set v [dict get $res $key]
+                if {[llength $v] != 18} { puts stderr "utfa: point $key: [llength $v] of 18 results ($log)"; exit 1 }
+                if {[catch {check_settled $key $g $v $vdd} err]} { puts stderr "utfa: $err ($log)"; exit 1 }
+                lassign $v d1 t1 d2 t2 e1 e2 v1 v2 q1 q2 w1 w2 sl1 sl2 pa pb r1 r2
+                set c [expr {[lindex $loads $ci] * 1e-12}]
+                # An edge that switches several outputs shares its energy equally among
+                # their arcs, so summing internal power over output transitions counts it once.
+                set en {}
+                foreach {sa sb e w} [list $s0 $s1 $e1 $w1 $s1 $s0 $e2 $w2] {
+                    set eint [expr {-$e * $vdd - [dict get $pleak [state_when $sb]] * $w}]
+                    set nsw 0
+                    foreach p $outputs {
+                        set f [dict get $functions $p]
+                        if {[func_eval $f $sa] != [func_eval $f $sb]} { incr nsw }
+                        # every output the edge switches carries the point's load
+                        if {![func_eval $f $sa] && [func_eval $f $sb]} {
+                            set eint [expr {$eint - $c * $vdd * $vdd}]
+                        }
+                    }
+                    lappend en [expr {$eint / max(1, $nsw) * 1e12}]
+                }
+                lassign $en ea eb
+                # input edge 1 (rise) = output rises for a positive arc, falls for a negative one
+                set a [list [expr {$sl1 * 1e9}] [expr {$d1 * 1e9}] [expr {$t1 * 1e9}] $ea]
+                set b [list [expr {$sl2 * 1e9}] [expr {$d2 * 1e9}] [expr {$t2 * 1e9}] $eb]
+                dict set pts $gi,$si,$ci [expr {$pos ? [list rise $a fall $b] : [list rise $b fall $a]}]
+                dict set pins $gi,$si,$ci [list [expr {$sl1 * 1e9}] [expr {$sl2 * 1e9}] $q1 $q2 $r1 $r2]
+            }
+        }
+        incr gi
+    }
+    return [list $pts $pins]
+}
+
+# Tables at the index slews, interpolated in the measured pin slew per (group, load, edge), and
+# the input capacitance at the datasheet slew and load (|pin charge| / VDD, the largest over the
+# side-input states): {groups-with-tables caps}.
+proc char_tables {groups pts pins slews loads vdd log} {
+    set ns [llength $slews]; set nl [llength $loads]
+    set gout {}; set caps [dict create]
+    set ds [lsearch -exact -real $slews [spec datasheet_point input_slew]]
+    set dl [lsearch -exact -real $loads [spec datasheet_point load]]
+    set gi 0
+    foreach g $groups {
+        set in [dict get $g input]
+        foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            set tab($t) [lrepeat [expr {$ns * $nl}] 0]
+        }
+        for {set ci 0} {$ci < $nl} {incr ci} {
+            foreach edge {rise fall} {
+                set xs {}
+                for {set si 0} {$si < $ns} {incr si} {
+                    set m [dict get $pts $gi,$si,$ci $edge]
+                    lappend xs [lindex $m 0]
+                    foreach k {1 2 3} { lappend col($k) [lindex $m $k] }
+                }
+                foreach k {1 2 3} kind [list cell_$edge ${edge}_transition ${edge}_power] {
+                    for {set si 0} {$si < $ns} {incr si} {
+                        lset tab($kind) [expr {$si * $nl + $ci}] \
+                            [pwl_or_exit $xs $col($k) [lindex $slews $si] "group $gi ($in->[dict get $g output]) load $ci $edge ($log)"]
+                    }
+                    unset col($k)
+                }
+            }
+        }
+        foreach t [array names tab] { dict set g $t $tab($t) }
+        lappend gout $g
+        foreach edge {rise fall} xi {0 1} qi {2 3} {
+            set xs {}; set qs {}
+            for {set si 0} {$si < $ns} {incr si} {
+                lappend xs [lindex [dict get $pins $gi,$si,$dl] $xi]
+                lappend qs [expr {abs([lindex [dict get $pins $gi,$si,$dl] $qi]) / $vdd * 1e12}]
+            }
+            set cq [pwl_or_exit $xs $qs [lindex $slews $ds] "input $in capacitance ($log)"]
+            if {![dict exists $caps $in $edge] || $cq > [dict get $caps $in $edge]} { dict set caps $in $edge $cq }
+        }
+        incr gi
+    }
+    return [list $gout $caps]
+}
+
+# Per stimulus (input and side state) and input edge: the driver energy into the pin (pJ,
+# VDD x the charge into the pin through the sense source; negative = charge returned to the
+# driver) and the same for the side-input pins together, 7x7 at the index slews; the measured
+# pin slews (ns) of every point; and per input edge and index slew the {least largest} measured
+# pin slew: {driver-energy range}.
+proc char_driver_energy {groups pins slews nl vdd log} {
+    set ns [llength $slews]
+    set denergy {}; set range {}
+    foreach gs [stimuli $groups] {
+        lassign [lindex $gs 0] gi g
+        set e [dict create input [dict get $g input] side [dict get $g side]]
+        foreach edge {rise fall} xi {0 1} qi {2 3} ri {4 5} {
+            set etab [lrepeat [expr {$ns * $nl}] 0]; set rtab $etab; set stab {}
+            for {set ci 0} {$ci < $nl} {incr ci} {
+                set xs {}; set ys {}; set zs {}
+                for {set si 0} {$si < $ns} {incr si} {
+                    set p [dict get $pins $gi,$si,$ci]
+                    lappend xs [lindex $p $xi]
+                    lappend ys [expr {$vdd * [lindex $p $qi] * 1e12}]
+                    lappend zs [expr {$vdd * [lindex $p $ri] * 1e12}]
+                }
+                for {set si 0} {$si < $ns} {incr si} {
+                    set x [lindex $slews $si]
+                    lset etab [expr {$si * $nl + $ci}] [pwl_or_exit $xs $ys $x "driver energy of [dict get $g input] ($log)"]
+                    lset rtab [expr {$si * $nl + $ci}] [pwl_or_exit $xs $zs $x "side driver energy of [dict get $g input] ($log)"]
+                }
+            }
+            for {set si 0} {$si < $ns} {incr si} {
+                for {set ci 0} {$ci < $nl} {incr ci} {
+                    set x [lindex [dict get $pins $gi,$si,$ci] $xi]
+                    lappend stab $x
+                    if {![info exists lo($edge,$si)] || $x < $lo($edge,$si)} { set lo($edge,$si) $x }
+                    if {![info exists hi($edge,$si)] || $x > $hi($edge,$si)} { set hi($edge,$si) $x }
+                }
+            }
+            dict set e ${edge}_energy $etab
+            dict set e ${edge}_side_energy $rtab
+            dict set e ${edge}_pin_slew $stab
+        }
+        lappend denergy $e
+    }
+    foreach edge {rise fall} {
+        set r {}
+        for {set si 0} {$si < $ns} {incr si} { lappend r [list [format %.6g $lo($edge,$si)] [format %.6g $hi($edge,$si)]] }
+        dict set range $edge $r
+    }
+    return [list $denergy $range]
+}
+
 proc main {argv} {
     if {![llength $argv]} { utfa_die "usage: characterize.tcl CELL ?-corner C? ?-netlist F? ?-func F? ?-driver F? ?-swing F? ?-out F?" }
     set cell [lindex $argv 0]
@@ -381,147 +542,10 @@ proc main {argv} {
     set log [file join $dir $cell.log]
     if {[catch {ngs_results $text $log} res]} { puts stderr "utfa: $res"; exit 1 }
 
-    # leakage (nW), both supplies counted
-    set leak {}; set k 0
-    foreach s [all_states $inputs] {
-        if {![dict exists $res leak$k]} { puts stderr "utfa: no leakage result $k in $log"; exit 1 }
-        set i [lindex [dict get $res leak$k] 0]
-        lappend leak [list [state_when $s] [expr {-$i * $vdd * 1e9}]]
-        dict set pleak [state_when $s] [expr {-$i * $vdd}]
-        incr k
-    }
-
-    # Per point: the measured figures of both input edges. Internal energy (pJ) = supply energy
-    # - energy into rising output loads - leakage. pt(gi,si,ci) = {rise {slew delay trans energy}
-    # fall {...}} by OUTPUT edge, the slew being that of the input edge that made it (s), and
-    # pin(gi,si,ci) = {s1 s2 q1 q2 r1 r2} (input rise, input fall; r: the side pins' charge).
-    set gi 0
-    foreach g $groups {
-        set in [dict get $g input]
-        set pos [expr {[dict get $g sense] eq "positive_unate"}]
-        set s0 [in_state $inputs [dict get $g side] $in 0]
-        set s1 [in_state $inputs [dict get $g side] $in 1]
-        for {set si 0} {$si < $ns} {incr si} {
-            for {set ci 0} {$ci < $nl} {incr ci} {
-                set key g${gi}_${si}_$ci
-                if {![dict exists $res $key]} { puts stderr "utfa: no result $key in $log"; exit 1 }
-                set v [dict get $res $key]
-                if {[llength $v] != 18} { puts stderr "utfa: point $key: [llength $v] of 18 results ($log)"; exit 1 }
-                if {[catch {check_settled $key $g $v $vdd} err]} { puts stderr "utfa: $err ($log)"; exit 1 }
-                lassign $v d1 t1 d2 t2 e1 e2 v1 v2 q1 q2 w1 w2 sl1 sl2 pa pb r1 r2
-                set c [expr {[lindex $loads $ci] * 1e-12}]
-                # An edge that switches several outputs shares its energy equally among
-                # their arcs, so summing internal power over output transitions counts it once.
-                set en {}
-                foreach {sa sb e w} [list $s0 $s1 $e1 $w1 $s1 $s0 $e2 $w2] {
-                    set eint [expr {-$e * $vdd - [dict get $pleak [state_when $sb]] * $w}]
-                    set nsw 0
-                    foreach p $outputs {
-                        set f [dict get $functions $p]
-                        if {[func_eval $f $sa] != [func_eval $f $sb]} { incr nsw }
-                        # every output the edge switches carries the point's load
-                        if {![func_eval $f $sa] && [func_eval $f $sb]} {
-                            set eint [expr {$eint - $c * $vdd * $vdd}]
-                        }
-                    }
-                    lappend en [expr {$eint / max(1, $nsw) * 1e12}]
-                }
-                lassign $en ea eb
-                # input edge 1 (rise) = output rises for a positive arc, falls for a negative one
-                set a [list [expr {$sl1 * 1e9}] [expr {$d1 * 1e9}] [expr {$t1 * 1e9}] $ea]
-                set b [list [expr {$sl2 * 1e9}] [expr {$d2 * 1e9}] [expr {$t2 * 1e9}] $eb]
-                set pt($gi,$si,$ci) [expr {$pos ? [list rise $a fall $b] : [list rise $b fall $a]}]
-                set pin($gi,$si,$ci) [list [expr {$sl1 * 1e9}] [expr {$sl2 * 1e9}] $q1 $q2 $r1 $r2]
-            }
-        }
-        incr gi
-    }
-
-    # Tables at the index slews, interpolated in the measured pin slew per (group, load, edge).
-    set gout {}; set caps [dict create]; set denergy {}
-    set ds [lsearch -exact -real $slews [spec datasheet_point input_slew]]
-    set dl [lsearch -exact -real $loads [spec datasheet_point load]]
-    set gi 0
-    foreach g $groups {
-        set in [dict get $g input]
-        foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            set tab($t) [lrepeat [expr {$ns * $nl}] 0]
-        }
-        for {set ci 0} {$ci < $nl} {incr ci} {
-            foreach edge {rise fall} {
-                set xs {}
-                for {set si 0} {$si < $ns} {incr si} {
-                    set m [dict get $pt($gi,$si,$ci) $edge]
-                    lappend xs [lindex $m 0]
-                    foreach k {1 2 3} { lappend col($k) [lindex $m $k] }
-                }
-                foreach k {1 2 3} kind [list cell_$edge ${edge}_transition ${edge}_power] {
-                    for {set si 0} {$si < $ns} {incr si} {
-                        lset tab($kind) [expr {$si * $nl + $ci}] \
-                            [pwl_or_exit $xs $col($k) [lindex $slews $si] "group $gi ($in->[dict get $g output]) load $ci $edge ($log)"]
-                    }
-                    unset col($k)
-                }
-            }
-        }
-        foreach t [array names tab] { dict set g $t $tab($t) }
-        lappend gout $g
-        # input capacitance at the datasheet slew and load: |pin charge| / VDD, the largest over
-        # the side-input states (every group)
-        foreach edge {rise fall} xi {0 1} qi {2 3} {
-            set xs {}; set qs {}
-            for {set si 0} {$si < $ns} {incr si} {
-                lappend xs [lindex $pin($gi,$si,$dl) $xi]
-                lappend qs [expr {abs([lindex $pin($gi,$si,$dl) $qi]) / $vdd * 1e12}]
-            }
-            set cq [pwl_or_exit $xs $qs [lindex $slews $ds] "input $in capacitance ($log)"]
-            if {![dict exists $caps $in $edge] || $cq > [dict get $caps $in $edge]} { dict set caps $in $edge $cq }
-        }
-        incr gi
-    }
-
-    # Per stimulus (input and side state) and input edge: the driver energy into the pin (pJ,
-    # VDD x the charge into the pin through the sense source; negative = charge returned to the
-    # driver) and the same for the side-input pins together, 7x7 at the index slews; and the
-    # measured pin slews (ns) of every point.
-    set range {}
-    foreach gs [stimuli $groups] {
-        lassign [lindex $gs 0] gi g
-        set e [dict create input [dict get $g input] side [dict get $g side]]
-        foreach edge {rise fall} xi {0 1} qi {2 3} ri {4 5} {
-            set etab [lrepeat [expr {$ns * $nl}] 0]; set rtab $etab; set stab {}
-            for {set ci 0} {$ci < $nl} {incr ci} {
-                set xs {}; set ys {}; set zs {}
-                for {set si 0} {$si < $ns} {incr si} {
-                    lappend xs [lindex $pin($gi,$si,$ci) $xi]
-                    lappend ys [expr {$vdd * [lindex $pin($gi,$si,$ci) $qi] * 1e12}]
-                    lappend zs [expr {$vdd * [lindex $pin($gi,$si,$ci) $ri] * 1e12}]
-                }
-                for {set si 0} {$si < $ns} {incr si} {
-                    set x [lindex $slews $si]
-                    lset etab [expr {$si * $nl + $ci}] [pwl_or_exit $xs $ys $x "driver energy of [dict get $g input] ($log)"]
-                    lset rtab [expr {$si * $nl + $ci}] [pwl_or_exit $xs $zs $x "side driver energy of [dict get $g input] ($log)"]
-                }
-            }
-            for {set si 0} {$si < $ns} {incr si} {
-                for {set ci 0} {$ci < $nl} {incr ci} {
-                    set x [lindex $pin($gi,$si,$ci) $xi]
-                    lappend stab $x
-                    if {![info exists lo($edge,$si)] || $x < $lo($edge,$si)} { set lo($edge,$si) $x }
-                    if {![info exists hi($edge,$si)] || $x > $hi($edge,$si)} { set hi($edge,$si) $x }
-                }
-            }
-            dict set e ${edge}_energy $etab
-            dict set e ${edge}_side_energy $rtab
-            dict set e ${edge}_pin_slew $stab
-        }
-        lappend denergy $e
-    }
-    foreach edge {rise fall} {
-        set r {}
-        for {set si 0} {$si < $ns} {incr si} { lappend r [list [format %.6g $lo($edge,$si)] [format %.6g $hi($edge,$si)]] }
-        dict set range $edge $r
-    }
+    lassign [char_leakage $res $inputs $vdd $log] leak pleak
+    lassign [char_points $res $groups $inputs $outputs $functions $ns $nl $loads $vdd $pleak $log] pts pins
+    lassign [char_tables $groups $pts $pins $slews $loads $vdd $log] gout caps
+    lassign [char_driver_energy $groups $pins $slews $nl $vdd $log] denergy range
     set d [dict create cell $cell corner $corner vdd $vdd \
         temperature [spec corners $corner temperature] netlist [file normalize [dict get $opt -netlist]] \
         inputs $inputs outputs $outputs functions $functions slews $slews loads $loads \
