@@ -186,3 +186,24 @@ proc utfa::finish {outdir hints} {
     save $cell
     gds write $cell.gds
 }
+
+# Short names for cell scripts that place shapes by hand, defined in the caller's (global)
+# namespace: lo/hi of a {y0 y1} pair, gate (a 0.15 gate of FET centred at X), nc/pcn (n / p
+# diffusion contact at X, bottom Y0), L (vertical li1), R (any rect), pcon (poly contact centred at
+# X Y with its poly pad PX beyond it in x and PY in y), mcon (li1-met1 cut alone, onto a rail).
+proc utfa::shorthands {} {
+    uplevel #0 {
+        proc lo {l} { lindex $l 0 }
+        proc hi {l} { lindex $l 1 }
+        proc gate {fet x y0 y1} { utfa::rect $fet [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1 }
+        proc nc {x y0} { utfa::cut ndiffc $x $y0 }
+        proc pcn {x y0} { utfa::cut pdiffc $x $y0 }
+        proc L {x y0 y1} { utfa::li $x $y0 $y1 }
+        proc R {layer x0 y0 x1 y1} { utfa::rect $layer $x0 $y0 $x1 $y1 }
+        proc pcon {x y px py} {
+            R polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            R poly [expr {$x - 0.085 - $px}] [expr {$y - 0.085 - $py}] [expr {$x + 0.085 + $px}] [expr {$y + 0.085 + $py}]
+        }
+        proc mcon {x y} { R viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
+    }
+}

@@ -36,19 +36,7 @@ utfa::begin utfa_fa_hyba_1 12 [file join $::utfa_root spec utfa_spec.tcl]
 set W $utfa::width
 utfa::rails_strapped {VGND}
 
-proc lo {l} { lindex $l 0 }
-proc hi {l} { lindex $l 1 }
-proc gate {fet x y0 y1} { utfa::rect $fet [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1 }
-proc nc {x y0} { utfa::cut ndiffc $x $y0 }
-proc pcn {x y0} { utfa::cut pdiffc $x $y0 }
-proc L {x y0 y1} { utfa::li $x $y0 $y1 }
-proc R {layer x0 y0 x1 y1} { utfa::rect $layer $x0 $y0 $x1 $y1 }
-# poly contact centred at (X, Y): licon and a poly pad PX beyond it in x, PY in y
-proc pcon {x y px py} {
-    R polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    R poly [expr {$x - 0.085 - $px}] [expr {$y - 0.085 - $py}] [expr {$x + 0.085 + $px}] [expr {$y + 0.085 + $py}]
-}
-proc mcon {x y} { R viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
+utfa::shorthands
 
 # ---- bands (um)
 set nX {0.465 0.885}   ;# row X n band: the track below it, its gate contacts above it

@@ -39,21 +39,9 @@ set W $utfa::width
 # li1 straps with mcons on the kit's grid under both outer VGND rails (kit rows abut there)
 utfa::rails_strapped {VGND}
 
-proc lo {l} { lindex $l 0 }
-proc hi {l} { lindex $l 1 }
-proc gate {fet x y0 y1} { utfa::rect $fet [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1 }
-proc nc {x y0} { utfa::cut ndiffc $x $y0 }
-proc pcn {x y0} { utfa::cut pdiffc $x $y0 }
-proc L {x y0 y1} { utfa::li $x $y0 $y1 }
-proc R {layer x0 y0 x1 y1} { utfa::rect $layer $x0 $y0 $x1 $y1 }
-# poly contact centred at (X, Y): licon and a poly pad PX beyond it in x, PY in y
-proc pcon {x y px py} {
-    R polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    R poly [expr {$x - 0.085 - $px}] [expr {$y - 0.085 - $py}] [expr {$x + 0.085 + $px}] [expr {$y + 0.085 + $py}]
-}
+utfa::shorthands
 # li1 over a poly contact centred at (X, Y), 0.08 beyond it in y (li.5)
 proc lp {x y} { R locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}] }
-proc mcon {x y} { R viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
 
 # ---- bands (um)
 set nX {0.465 0.885}   ;# row X n band: contacts high (li1 from 0.595), the tracks below it

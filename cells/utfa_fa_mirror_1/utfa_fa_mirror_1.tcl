@@ -52,8 +52,7 @@ set yHi  {3.695 3.865}    ;# row S high layer: Zp arc, SUMB (p side)
 set yMid {4.035 4.205}    ;# row S middle: CIN
 set yLo  {4.375 4.545}    ;# row S low layer: Zn arc, SUMB (n side)
 
-proc lo {l} { lindex $l 0 }
-proc hi {l} { lindex $l 1 }
+utfa::shorthands
 proc mid {l} { expr {([lindex $l 0] + [lindex $l 1]) / 2.0} }
 
 utfa::pwell -0.085 1.0
@@ -74,7 +73,6 @@ utfa::rect pdiff [expr {$gIS - 0.325}] $pSb [expr {$sSUM + 0.145}] $pSi
 utfa::rect ndiff [expr {$sG0 - $e}] $nS0 [expr {$sSUM + $e}] $nS1
 utfa::rect ndiff [expr {$gIS - 0.325}] $nSi [expr {$sSUM + 0.145}] $nS1
 
-proc gate {fet x y0 y1} { utfa::rect $fet [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1 }
 gate scnfet $gIC $nC0 $nCi
 gate scpfethvt $gIC $pC0 $pCi
 foreach g [list $gQ $gP $gCI $gA $gB] { gate scnfet $g $nC0 $nC1; gate scpfethvt $g $pC0 $pC1 }
@@ -107,8 +105,6 @@ pcz $gz [mid $yMid] $gz
 utfa::pc 3.605 4.275 $gIS
 
 # ---- row C contacts and li1
-proc nc {x y0} { utfa::cut ndiffc $x $y0 }
-proc pcn {x y0} { utfa::cut pdiffc $x $y0 }
 set nT [expr {$nC1 - 0.23}]   ;# row C n contacts at the band top (to the channel)
 set nB [expr {$nC0 + 0.06}]   ;# ... at the band bottom (GND, to the rail)
 set pB [expr {$pC0 + 0.06}]   ;# row C p contacts at the band bottom (to the channel)
