@@ -207,3 +207,12 @@ proc utfa::shorthands {} {
         proc mcon {x y} { R viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
     }
 }
+
+# Plain (non-port) li1 labels naming internal nets, so the extracted netlist carries them (the
+# swing report probes pass nodes by name): NAMES is a flat list of name x y (a point on the net's li1).
+proc utfa::labels {names} {
+    foreach {name x y} $names {
+        box [grid [expr {$x - 0.06}]] [grid [expr {$y - 0.06}]] [grid [expr {$x + 0.06}]] [grid [expr {$y + 0.06}]]
+        label $name FreeSans 0.1 0 0 0 c locali
+    }
+}

@@ -250,12 +250,8 @@ L $yV1 2.72 3.625
 L $xHB $tL $yU
 
 # ---- internal net names (plain li1 labels)
-foreach {name x y} [list BB $cBB 1.2 H $cH 1.9 HB $xHB 1.2 N0 $cN0 1.25 N1 $cN1 1.25 \
-                         COUTB $cCB 1.25 SUMB $ySB 4.0] {
-    box [utfa::grid [expr {$x - 0.06}]] [utfa::grid [expr {$y - 0.06}]] \
-        [utfa::grid [expr {$x + 0.06}]] [utfa::grid [expr {$y + 0.06}]]
-    label $name FreeSans 0.1 0 0 0 c locali
-}
+utfa::labels [list BB $cBB 1.2 H $cH 1.9 HB $xHB 1.2 N0 $cN0 1.25 N1 $cN1 1.25 \
+                         COUTB $cCB 1.25 SUMB $ySB 4.0]
 
 # ---- pins (spec pin order: inputs, outputs, VGND VNB VPB VPWR)
 utfa::pin A 1 input [expr {$cA - 0.085}] 1.0 [expr {$cA + 0.085}] 1.4

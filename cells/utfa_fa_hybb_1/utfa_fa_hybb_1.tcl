@@ -279,12 +279,8 @@ R locali [expr {$xHc - 0.085}] [expr {$yPc - 0.165}] [expr {$mH + 0.085}] [expr 
 R locali [expr {$xBR - 0.085}] [expr {$yPB - 0.165}] [expr {$xHB + 0.085}] [expr {$yPB + 0.165}]
 
 # ---- internal net names (plain li1 labels)
-foreach {name x y} [list BB $cBB 1.2 H $cH 1.9 HB $xHB 1.2 N0 $cN0 1.25 \
-                         COUTB $yCB 4.6 SUMB $cSB 1.25] {
-    box [utfa::grid [expr {$x - 0.06}]] [utfa::grid [expr {$y - 0.06}]] \
-        [utfa::grid [expr {$x + 0.06}]] [utfa::grid [expr {$y + 0.06}]]
-    label $name FreeSans 0.1 0 0 0 c locali
-}
+utfa::labels [list BB $cBB 1.2 H $cH 1.9 HB $xHB 1.2 N0 $cN0 1.25 \
+                         COUTB $yCB 4.6 SUMB $cSB 1.25]
 
 # ---- pins (spec pin order: inputs, outputs, VGND VNB VPB VPWR)
 utfa::pin A 1 input [expr {$nA - 0.085}] 1.0 [expr {$nA + 0.085}] 1.4
