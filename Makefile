@@ -16,8 +16,12 @@ CELLS += utfa_fa_hyba_1
 CELLS += utfa_fa_hybb_1
 CELLS += utfa_cmp42_1
 
-.PHONY: all test bench spec clean kitcheck
-all: kitcheck
+# The stages (.ci/run times each): cells (paint, sign-off, logic check, LEF, pin access), then
+# char (Liberty), verify (independent bench, comparison with the kit, datasheets) and block
+# (routing and sign-off of the block), which need only the cells and run side by side.
+.PHONY: all test bench spec clean kitcheck cells char verify block
+all: kitcheck cells char verify block
+cells char verify block: kitcheck
 
 # The run's start, so a test can prove nothing under $PDK_ROOT is newer.
 $(shell mkdir -p $(BUILD) && { [ -f $(BUILD)/run.start ] || touch $(BUILD)/run.start; })

@@ -187,10 +187,6 @@ proc deck_point {gs si ci slew load vdd cidle cw pin} {
         expr {max($from + [settle_ns $load $vdd] * 1e-9, $s * 1e-9)} }] half half2
     set td 0.1e-9
     set t2 [expr {$td + $half}]; set tstop [expr {$t2 + $half2}]
-    # max step: 1/25 of an estimate of the output edge (load-bound, or a tenth of a slow ramp);
-    # checked against a 0.2 ps reference run: within 0.1 % on corner and centre points
-    set edge [expr {max(0.1 * $ramp, (0.02 + 8.0 * $load) * 1e-9)}]
-    set tmax [expr {max(1e-12, min(50e-12, $edge / 25.0))}]
     set vh [expr {$vdd / 2.0}]; set v2 [expr {0.2 * $vdd}]; set v8 [expr {0.8 * $vdd}]
     set c {}
     lappend c "alter [src $in] dc = 0"
@@ -199,7 +195,7 @@ proc deck_point {gs si ci slew load vdd cidle cw pin} {
     }
     lappend c "alter [src $in] pulse = \[ 0 $vdd [ngs_num $td] [ngs_num $ramp] [ngs_num $ramp] [ngs_num [expr {$half - $ramp}]] [ngs_num [expr {4 * $tstop}]] \]"
     foreach ig $gs { lappend c "alter cl_[dict get [lindex $ig 1] output] = [ngs_num [expr {$load * 1e-12}]]" }
-    lappend c "tran [ngs_num [expr {$tmax}]] [ngs_num $tstop] 0 [ngs_num $tmax]"
+    lappend c {*}[ngs_tran $tstop]
     set w1 [list [ngs_num $td] [ngs_num $t2]]; set w2 [list [ngs_num $t2] [ngs_num $tstop]]
     foreach {n w} [list 1 $w1 2 $w2] {
         lassign $w a b

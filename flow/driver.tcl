@@ -50,7 +50,6 @@ proc ::chdrv::sweep {si s vdd} {
     set td 0.1e-9
     set half [expr {[half_ns $s] * 1e-9}]
     set t2 [expr {$td + $half}]; set tstop [expr {$td + 2 * $half}]
-    set tmax [expr {max(0.5e-12, min(50e-12, max(0.1 * $ramp, $s * 1e-9) / 25.0))}]
     set v2 [expr {0.2 * $vdd}]; set v8 [expr {0.8 * $vdd}]
     set vh [expr {(1 - $settle_frac) * $vdd}]; set vl [expr {$settle_frac * $vdd}]
     # `below` is a shell variable: vectors do not outlive `destroy all`
@@ -59,7 +58,7 @@ proc ::chdrv::sweep {si s vdd} {
     set cw 0.0; set k 0
     while {$cw <= $cw_max_pf} {
         lappend c "if \$below > 0" "alter cw = [ngs_num [expr {$cw * 1e-12}]]" \
-            "tran [ngs_num $tmax] [ngs_num $tstop] 0 [ngs_num $tmax]" \
+            {*}[ngs_tran $tstop] \
             "meas tran r trig v(pin) val=$v2 rise=1 targ v(pin) val=$v8 rise=1" \
             "meas tran f trig v(pin) val=$v8 td=[ngs_num $t2] fall=1 targ v(pin) val=$v2 td=[ngs_num $t2] fall=1" \
             "meas tran u when v(pin)=$vh rise=1" \

@@ -21,12 +21,12 @@ $(BUILD)/cells/$(1)/sim.%.rpt $(BUILD)/cells/$(1)/swing.%.tcl: $(BUILD)/cells/$(
 		cells/$(1)/$(1).func.tcl cells/$(1)/$(1).cdl flow/simulate.tcl flow/devcount.tcl
 	$(TCLSH) flow/simulate.tcl $(1) -corner $$*
 
-all: $(BUILD)/cells/$(1)/lvs.rpt $(BUILD)/cells/$(1)/devcount.ok $(foreach c,$(SIM_CORNERS),$(BUILD)/cells/$(1)/sim.$(c).rpt)
+cells: $(BUILD)/cells/$(1)/lvs.rpt $(BUILD)/cells/$(1)/devcount.ok $(foreach c,$(SIM_CORNERS),$(BUILD)/cells/$(1)/sim.$(c).rpt)
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 
 .PHONY: swing-update
-all: $(BUILD)/swing.md
+cells: $(BUILD)/swing.md
 $(BUILD)/swing.md: $(foreach c,$(CELLS),$(foreach k,$(SIM_CORNERS),$(BUILD)/cells/$c/swing.$k.tcl)) flow/swingreport.tcl Makefile
 	$(TCLSH) flow/swingreport.tcl -out $@
 

@@ -7,7 +7,7 @@ LEF_DEPS := flow/common.tcl spec/utfa_spec.tcl
 GDS_DEPS := flow/template.tcl flow/gdsgeom.py $(LEF_DEPS)
 
 .PHONY: lef-update
-all: tech/utfa_dh.lef $(foreach c,$(CELLS),$(BUILD)/cells/$c/$c.lef \
+cells: tech/utfa_dh.lef $(foreach c,$(CELLS),$(BUILD)/cells/$c/$c.lef \
      $(BUILD)/cells/$c/$c.template.ok $(BUILD)/cells/$c/$c.pinaccess.ok)
 
 tech/utfa_dh.lef: flow/site.tcl $(LEF_DEPS)
@@ -23,7 +23,7 @@ $(BUILD)/cells/%.pinaccess.ok: $(BUILD)/cells/%.lef $(BUILD)/cells/%.gds flow/pi
 	$(TCLSH) flow/pinaccess.tcl $(notdir $*) && touch $@
 
 # The per-pin track counts of every cell, committed as reports/pinaccess.md.
-all: $(BUILD)/pinaccess.md
+cells: $(BUILD)/pinaccess.md
 $(BUILD)/pinaccess.md: $(foreach c,$(CELLS),$(BUILD)/cells/$c/$c.pinaccess.ok) flow/pinreport.tcl Makefile
 	$(TCLSH) flow/pinreport.tcl -out $@
 

@@ -19,7 +19,7 @@ lib_netlist = $(if $(or $(wildcard mk/cells.mk),$(wildcard $(BUILD)/cells/$1/$1.
 lib_lef = $(if $(or $(wildcard mk/cells.mk),$(wildcard $(BUILD)/cells/$1/$1.mag)),$(BUILD)/cells/$1/$1.lef,cells/$1/$1.lef)
 
 .PHONY: lib-update verilog bench
-all: $(LIB_FILES)
+char: $(LIB_FILES)
 
 $(foreach k,$(CORNERS),$(eval $(BUILD)/char/$k/driver.tcl: flow/driver.tcl $(LIB_DEPS)))
 $(BUILD)/char/%/driver.tcl:

@@ -7,7 +7,7 @@
 PHYS_DEPS := flow/common.tcl flow/physical.tcl spec/utfa_spec.tcl
 
 define PHYS_CELL
-all: $(BUILD)/cells/$1/drc.ok $(BUILD)/cells/$1/kdrc.ok $(BUILD)/cells/$1/xor.ok
+cells: $(BUILD)/cells/$1/drc.ok $(BUILD)/cells/$1/kdrc.ok $(BUILD)/cells/$1/xor.ok
 
 $(BUILD)/cells/$1/context/contexts.txt: $(BUILD)/cells/$1/$1.gds flow/context.tcl flow/context.py $(PHYS_DEPS)
 	$(TCLSH) flow/context.tcl $1

@@ -20,10 +20,10 @@ $(foreach k,$(CORNERS),$(eval VERIFY_LIB_$k := $(shell echo 'source spec/utfa_sp
 $(foreach c,$(CELLS),$(eval VERIFY_KITS_$c := $(shell echo 'source cells/$c/$c.func.tcl; puts [dict keys [dict get $$cell_func $c compare]]' | $(TCLSH))))
 
 .PHONY: verify-update verify-check
-all: $(BUILD)/verify/compare.md
+verify: $(BUILD)/verify/compare.md
 
 define VERIFY_CELL_CORNER
-all: $(BUILD)/bench/$1/$2/results.tcl
+verify: $(BUILD)/bench/$1/$2/results.tcl
 verify-check: $(BUILD)/bench/$1/$2/gate8.ok
 
 $(BUILD)/bench/$1/$2/results.tcl: $(BUILD)/cells/$1/$1.pex.spice cells/$1/$1.func.tcl $(VERIFY_SIM)
@@ -53,7 +53,7 @@ $(BUILD)/compare/$1/$2/$2.spice: cells/$1/$2.sp flow/kit_composite.tcl flow/comm
 endef
 
 define VERIFY_CELL
-all: $(BUILD)/verify/$1/$1.datasheet.md
+verify: $(BUILD)/verify/$1/$1.datasheet.md
 
 $(BUILD)/verify/$1/$1.datasheet.md: $(foreach k,$(CORNERS),lib/utfa__$(VERIFY_LIB_$k).lib) \
 		cells/$1/$1.lef cells/$1/$1.cdl cells/$1/$1.func.tcl reports/swing.md verify/datasheet.tcl verify/ds.tcl verify/lib.tcl
