@@ -92,6 +92,8 @@ proc utfa_home {} {
 }
 
 # Run a Magic batch script (text) in DIR; returns the log text. Logs to DIR/NAME.magic.log.
+# A non-zero exit (a crash) is an error: what Magic wrote before it cannot be trusted.
+# Magic exits 0 after a Tcl error in the script or an unreadable input: callers check their outputs.
 proc utfa_magic {dir name script} {
     utfa_home
     set kit [utfa_kit]
@@ -101,7 +103,7 @@ proc utfa_magic {dir name script} {
     set rc [catch {exec -ignorestderr magic -dnull -noconsole \
         -rcfile [file join $kit libs.tech/magic/sky130A.magicrc] $tcl < /dev/null > $log 2>@1} err]
     set fh [open $log]; set text [read $fh]; close $fh
-    if {$rc} { puts stderr "utfa: magic failed in $dir ($name): $err" }
+    if {$rc} { error "magic failed in $dir ($name): $err (log $log)" }
     return $text
 }
 
