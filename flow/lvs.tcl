@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
-# LVS of a cell: Magic's extracted netlist against the hand-written CDL, with netgen.
+# LVS of a cell: the extraction of its GDS (flow/extract.tcl: the GDS read back into Magic, the
+# view that ships) against the hand-written CDL, with netgen.
 # Pass only on "Circuits match uniquely." as the last final result, no property errors, empty
 # bad nets and bad elements in the JSON (netgen always exits 0), and no signal label that
-# names two unconnected pieces (ext2spice would merge them by name and hide the open).
-# Usage: tclsh flow/lvs.tcl CELL ?-mag PATH? ?-cdl PATH? ?-out DIR?
+# names two unconnected pieces (ext2spice would merge them by name and hide the open). A failed
+# extraction, a netgen that fails or a report or JSON it did not finish is a FAIL with its reason.
+# Usage: tclsh flow/lvs.tcl CELL ?-gds PATH | -mag PATH? ?-cdl PATH? ?-out DIR?
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] extract.tcl]
 package require json
@@ -24,13 +26,18 @@ proc repeated_signal_labels {mag} {
 # Read netgen's report and JSON; return a list of reasons it is not a clean match.
 proc lvs_verdict {report json} {
     set why {}
-    set finals [regexp -all -inline {Final result: [^\n]*} [utfa_read $report]]
+    if {![file exists $report]} { return [list "netgen wrote no report ($report)"] }
+    set text [utfa_read $report]
+    set finals [regexp -all -inline {Final result: [^\n]*} $text]
     if {![llength $finals]} { return [list "netgen wrote no final result ($report)"] }
     if {[lindex $finals end] ne "Final result: Circuits match uniquely."} {
         lappend why "netgen: [lindex $finals end]"
     }
-    if {[string match "*Property errors*" [utfa_read $report]]} { lappend why "property errors" }
-    foreach c [json::json2dict [utfa_read $json]] {
+    if {[string match "*Property errors*" $text]} { lappend why "property errors" }
+    if {![file exists $json] || [catch {json::json2dict [utfa_read $json]} cs]} {
+        return [lappend why "netgen's JSON is missing or unreadable ($json)"]
+    }
+    foreach c $cs {
         foreach key {badnets badelements} {
             if {[dict exists $c $key] && [llength [dict get $c $key]]} {
                 lappend why "$key: [string range [dict get $c $key] 0 200]"
@@ -40,30 +47,35 @@ proc lvs_verdict {report json} {
     return $why
 }
 
-proc lvs_cell {cell mag cdl out} {
-    set why {}
-    foreach name [repeated_signal_labels $mag] { lappend why "signal $name is labelled more than once" }
-    set log [extract_cell $cell $mag $out]
-    foreach name [split_labels $log] { lappend why "label $name is attached to unconnected pieces" }
-    set kit [utfa_kit]
+# Reasons the layout (KIND PATH, as flow/extract.tcl takes it) does not match CDL; none = match.
+proc lvs_cell {cell kind path cdl out} {
     set report [file join $out lvs.out]
     file delete -force $report [file rootname $report].json
-    utfa_run [file join $out lvs.netgen.log] netgen -batch lvs \
-        "[file join $out $cell.lvs.spice] $cell" "$cdl $cell" \
-        [file join $kit libs.tech/netgen/sky130A_setup.tcl] $report -json
+    if {[catch {extract_cell $cell $kind $path $out} log]} { return [list "extraction: $log"] }
+    # the labels of the cell as read back from its GDS
+    set why {}
+    foreach name [repeated_signal_labels [file join $out extract $cell.mag]] { lappend why "signal $name is labelled more than once" }
+    foreach name [split_labels $log] { lappend why "label $name is attached to unconnected pieces" }
+    if {[catch {utfa_run [file join $out lvs.netgen.log] netgen -batch lvs \
+            "[file join $out $cell.lvs.spice] $cell" "$cdl $cell" \
+            [file join [utfa_kit] libs.tech/netgen/sky130A_setup.tcl] $report -json} err]} {
+        return [lappend why $err]
+    }
     lappend why {*}[lvs_verdict $report [file rootname $report].json]
     return $why
 }
 
 if {[info script] eq $::argv0} {
-    set o [utfa_opts $argv {-mag "" -cdl "" -out ""}]
+    set o [utfa_opts $argv {-gds "" -mag "" -cdl "" -out ""}]
     set cell [dict get $o cell]
     set out [file normalize [utfa_opt $o -out [utfa_celldir $cell]]]
-    set mag [expr {[dict get $o -mag] ne "" ? [file normalize [dict get $o -mag]] : [file join [utfa_celldir $cell] $cell.mag]}]
+    lassign [extract_input $o] kind path
     set cdl [expr {[dict get $o -cdl] ne "" ? [file normalize [dict get $o -cdl]] : [file join [utfa_cellsrc $cell] $cell.cdl]}]
     file mkdir $out
-    set why [lvs_cell $cell $mag $cdl $out]
+    # no verdict of an earlier run survives this one
     set rpt [file join $out lvs.rpt]
+    file delete -force $rpt
+    set why [lvs_cell $cell $kind $path $cdl $out]
     if {[llength $why]} {
         utfa_write $rpt "LVS $cell: FAIL\n[join $why \n]\n"
         puts "LVS $cell: FAIL"; foreach w $why { puts "  $w" }

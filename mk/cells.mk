@@ -1,4 +1,4 @@
-# Cells: paint (Magic Tcl) -> GDS + .mag; LVS with extraction -> netlists; device count of the
+# Cells: paint (Magic Tcl) -> GDS + .mag; LVS on the extraction of the GDS -> netlists; device count of the
 # schematic and the extracted layout (devcount.ok exists only while it passes); logic check with
 # settling per spec corner (sim.CORNER.rpt), which also writes the swing data (swing.CORNER.tcl);
 # build/swing.md gathers them (flow/swingreport.tcl), `make swing-update` commits it to reports/.
@@ -10,7 +10,7 @@ $(BUILD)/cells/$(1)/$(1).gds $(BUILD)/cells/$(1)/$(1).mag &: cells/$(1)/$(1).tcl
 	$(TCLSH) flow/paint.tcl $(1)
 
 $(BUILD)/cells/$(1)/lvs.rpt $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/$(1).lvs.spice &: \
-		$(BUILD)/cells/$(1)/$(1).mag cells/$(1)/$(1).cdl flow/lvs.tcl flow/extract.tcl
+		$(BUILD)/cells/$(1)/$(1).gds cells/$(1)/$(1).cdl flow/lvs.tcl flow/extract.tcl flow/common.tcl
 	$(TCLSH) flow/lvs.tcl $(1)
 
 $(BUILD)/cells/$(1)/devcount.ok: cells/$(1)/$(1).cdl $(BUILD)/cells/$(1)/$(1).lvs.spice cells/$(1)/$(1).func.tcl \

@@ -53,8 +53,19 @@ committed views come from `make -k` and then the refresh targets of "After chang
 ## The flow of one cell
 
 1. `flow/paint.tcl CELL` — Magic runs `cells/CELL/CELL.tcl` and writes `build/cells/CELL/CELL.{mag,gds}`.
-2. `flow/lvs.tcl CELL` — Magic extraction (`extract path`, `extract do local`: nothing is written
-   under `$PDK_ROOT`) and netgen against the hand CDL; also writes `CELL.pex.spice` with parasitics.
+2. `flow/lvs.tcl CELL` — Magic extraction of the GDS that ships (`flow/extract.tcl`: a fresh Magic
+   reads `build/cells/CELL/CELL.gds` back and extracts it, with `extract path` and `extract do local`:
+   nothing is written under `$PDK_ROOT`) and netgen against the hand CDL; the same extraction writes
+   `CELL.pex.spice` with parasitics, which the logic check and the Liberty simulate. A `.mag` can
+   connect through shapes Magic writes no GDS for (a contact drawn 0.165 um wide, below licon.1, has
+   no cut in the GDS), so the `.mag` itself is never extracted: `-mag PATH` (the tests' damaged
+   copies) is first written to a GDS by Magic and read back; `-gds PATH` takes a GDS. Extraction
+   first deletes the previous netlists and `.ext` files, and fails with its reason (deleting them
+   again) on a Magic that exits non-zero, an input Magic cannot read, a script that stops early or a
+   netlist without the cell's devices; LVS then reports FAIL with that reason. Pass is netgen's last
+   `Final result` being `Circuits match uniquely.`, no property errors, empty bad nets and elements in
+   its JSON, and no signal labelled twice or on unconnected pieces in the cell read back from the GDS;
+   a report cut before its final result fails.
    `flow/devcount.tcl CELL` counts the transistors of the CDL and of the extraction against the
    spec's `device_counts` where it names the cell, else the function's `devices`. For a cell the
    spec names, the restoring inverters are found from each output back (a complementary pair on
