@@ -51,13 +51,18 @@ proc must_pass {args} {
     return $out
 }
 
-# Damaged copy of a cell's .mag: load SRC in Magic, erase each {layer x0 y0 x1 y1}, add each
-# label {name layer x0 y0 x1 y1}, save to DIR/CELL.mag. Returns the new path.
-proc damage_mag {cell src dir erases {labels {}}} {
+# Damaged copy of a cell's .mag: load SRC in Magic, erase each {layer x0 y0 x1 y1}, then paint
+# each of PAINTS (same form), add each label {name layer x0 y0 x1 y1}, save to DIR/CELL.mag.
+# Returns the new path.
+proc damage_mag {cell src dir erases {labels {}} {paints {}}} {
     set script "load [list [file rootname $src]]\nunits microns\nsnap internal\n"
     foreach e $erases {
         lassign $e layer x0 y0 x1 y1
         append script "box $x0 $y0 $x1 $y1\nerase $layer\n"
+    }
+    foreach e $paints {
+        lassign $e layer x0 y0 x1 y1
+        append script "box $x0 $y0 $x1 $y1\npaint $layer\n"
     }
     foreach l $labels {
         lassign $l name layer x0 y0 x1 y1

@@ -3,6 +3,7 @@
 # at the sites of the cell's cells/CELL/CELL.faults.tcl.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow devcount.tcl]
+source [file join $::utfa::root flow lvs.tcl]   ;# lvs_verdict
 set flow [file join $::utfa::root flow]
 set cells [utfa_cells]
 
@@ -24,6 +25,50 @@ proc swapped_mag {cell name a b} {
     set want [lmap l $was { set n [lindex $l 0]; lset l 0 [expr {$n eq $a ? $b : ($n eq $b ? $a : $n)}] }]
     assert {$now eq $want && $now ne $was} "the copy's labels are not $cell's with $a and $b exchanged: $now"
     return [list $d $mag]
+}
+
+# The layers a Magic contact type stands on (its residues, e.g. ndiff and locali under ndiffc),
+# from the `types` and `contact` sections of the kit's Magic tech file.
+proc contact_residues {layer} {
+    set section ""; set names {}
+    foreach line [split [utfa_read [file join [utfa_kit] libs.tech magic sky130A.tech]] \n] {
+        set w [regexp -inline -all {\S+} $line]
+        if {[llength $w] == 1 && [lindex $w 0] in {types contact end}} { set section [lindex $w 0]; continue }
+        if {$section eq "types" && [llength $w] == 2 && $layer in [split [lindex $w 1] ,]} {
+            set names [split [lindex $w 1] ,]
+        }
+        if {$section eq "contact" && [llength $w] == 3 && [lindex $w 0] in $names} { return [lrange $w 1 2] }
+    }
+    error "$layer is no contact type of the kit's Magic tech file"
+}
+
+# A copy of CELL's layout in scratch NAME with each only_contact site repainted SIZE um square from
+# its lower left corner (below the contact's minimum size, Magic writes no cut for it into a GDS);
+# the layers it stood on are painted back first, so only the cut shrinks.
+proc undersize_contact_mag {cell name size} {
+    set d [scratch $name/$cell]
+    lassign [fault_edits [dict get [cell_faults $cell] only_contact]] erases
+    set paints {}
+    foreach e $erases {
+        lassign $e layer x0 y0 x1 y1
+        assert {$x1 - $x0 > $size && $y1 - $y0 > $size} "only_contact site $e is not wider than $size um"
+        foreach r [contact_residues $layer] { lappend paints [lreplace $e 0 0 $r] }
+        lappend paints [list $layer $x0 $y0 [format %.3f [expr {$x0 + $size}]] [format %.3f [expr {$y0 + $size}]]]
+    }
+    return [list $d [damage_mag $cell [built $cell $cell.mag] $d $erases {} $paints]]
+}
+
+# Reasons the .mag MAG of CELL does not match its CDL when Magic extracts the .mag itself, not a GDS
+# of it (how LVS ran before it read the GDS back); none = a match.
+proc mag_lvs {cell mag dir} {
+    file mkdir $dir
+    file copy -force $mag [file join $dir $cell.mag]
+    set sp [file join $dir $cell.spice]
+    utfa_magic $dir direct [join [list "cd [list $dir]" "load $cell" "extract path [list $dir]" \
+        "extract do local" "extract all" "ext2spice lvs" "ext2spice -o [list $sp]"] \n]
+    utfa_run [file join $dir netgen.log] netgen -batch lvs "$sp $cell" "[file join [utfa_cellsrc $cell] $cell.cdl] $cell" \
+        [file join [utfa_kit] libs.tech netgen sky130A_setup.tcl] [file join $dir lvs.out] -json
+    lvs_verdict [file join $dir lvs.out] [file join $dir lvs.json]
 }
 
 # The cell's CDL with the first transistor line dropped (-1) or repeated under a new name (+1).
@@ -68,12 +113,23 @@ foreach cell $cells {
     test lvs_fails_without_the_only_contact_of_a_node/$cell {
         lassign [faulty_mag $cell no_contact only_contact] d mag
         set out [must_fail tclsh [file join $flow lvs.tcl] $cell -mag $mag -out $d]
-        assert {[string match "*FAIL*" $out]}
+        assert {[string match "*LVS $cell: FAIL*netgen: Final result: *" $out]} $out
+    }
+
+    # The node's only contact drawn 0.165 um square (licon.1 / ct.1 want 0.17): the .mag still
+    # connects through it, and extracted directly it matches; the GDS that ships has no cut there.
+    test lvs_fails_with_an_undersize_only_contact/$cell {
+        lassign [undersize_contact_mag $cell undersize 0.165] d mag
+        set direct [mag_lvs $cell $mag [file join $d direct]]
+        assert {![llength $direct]} "the damaged .mag extracted directly does not match (the plant shows no hole): $direct"
+        set out [must_fail tclsh [file join $flow lvs.tcl] $cell -mag $mag -out $d]
+        assert {[string match "*LVS $cell: FAIL*netgen: Final result: *" $out]} $out
     }
 
     test lvs_fails_with_the_inner_node_cut/$cell {
         lassign [faulty_mag $cell inner_cut node_cut] d mag
-        must_fail tclsh [file join $flow lvs.tcl] $cell -mag $mag -out $d
+        set out [must_fail tclsh [file join $flow lvs.tcl] $cell -mag $mag -out $d]
+        assert {[string match "*LVS $cell: FAIL*netgen: Final result: *" $out]} $out
     }
 
     test lvs_rejects_two_labels_of_one_signal/$cell {
@@ -204,6 +260,73 @@ test broken_script_names_file_and_line_and_keeps_the_views {
     foreach ext {gds mag} {
         assert {[utfa_read [file join $d $cell.$ext]] eq [utfa_read [built $cell $cell.$ext]]} "$ext lost"
     }
+}
+
+# A wrapper for TOOL in DIR/bin, to put first on PATH: it runs the real TOOL, then the shell lines
+# AFTER (a crash, a cut report). Returns DIR/bin.
+proc tool_wrapper {dir tool after} {
+    set real [lindex [auto_execok $tool] 0]
+    assert {$real ne ""} "no $tool on PATH"
+    set f [utfa_write [file join $dir bin $tool] "#!/bin/sh\n\"$real\" \"\$@\" || exit\n$after\n"]
+    file attributes $f -permissions 0755
+    return [file join $dir bin]
+}
+
+# Extraction and LVS of a layout Magic cannot read (missing, not a GDS, a GDS cut short, a .mag that
+# is not one) or of a Magic that crashes after writing its netlists fail with the reason, and leave
+# none of the netlists or .ext files of an earlier run in the folder (nor its match report).
+proc unreadable_input {cell case d} {
+    switch $case {
+        missing     { list -gds [file join $d none.gds] }
+        not_gds     { list -gds [utfa_write [file join $d text.gds] "not a layout\n"] }
+        not_mag     { list -mag [utfa_write [file join $d $cell.mag] "not a layout\n"] }
+        cut_gds     {
+            set fh [open [built $cell $cell.gds] rb]; set bytes [read $fh]; close $fh
+            set fh [open [file join $d cut.gds] wb]
+            puts -nonewline $fh [string range $bytes 0 [expr {[string length $bytes] / 2}]]; close $fh
+            list -gds [file join $d cut.gds]
+        }
+        magic_crash { list -gds [built $cell $cell.gds] }
+    }
+}
+foreach {case why wrap} {
+        missing     "no layout: "          {}
+        not_gds     "Magic could not read" {}
+        cut_gds     "Magic could not read" {}
+        not_mag     "Magic wrote no GDS"   {}
+        magic_crash "magic failed"         {magic {kill -SEGV $$}}} {
+    test extraction_and_lvs_fail_with_no_stale_netlist/$case {
+        set d [scratch unreadable_$case]
+        lassign [unreadable_input $cell $case $d] opt path
+        set pre {}
+        if {[llength $wrap]} { set pre [list env PATH=[tool_wrapper $d {*}$wrap]:$::env(PATH)] }
+        foreach {job line} [list extract "extract $cell: FAIL" lvs "LVS $cell: FAIL"] {
+            set o [file join $d $job]
+            foreach f [list $cell.lvs.spice $cell.pex.spice extract/$cell.ext {*}[expr {$job eq "lvs" ? "lvs.rpt" : ""}]] {
+                file mkdir [file dirname [file join $o $f]]
+                file copy [built $cell $f] [file join $o $f]
+            }
+            set out [must_fail {*}$pre tclsh [file join $flow $job.tcl] $cell $opt $path -out $o]
+            assert {[string match "*$line*$why*" $out]} "$job: $out"
+            foreach f [list $cell.lvs.spice $cell.pex.spice extract/$cell.ext] {
+                assert {![file exists [file join $o $f]]} "$job: $f of the earlier run is left: $out"
+            }
+            if {$job eq "lvs"} {
+                set rpt [utfa_read [file join $o lvs.rpt]]
+                assert {[string match "$line\nextraction: *$why*" $rpt]} "lvs.rpt: $rpt"
+            }
+        }
+    }
+}
+
+# netgen's report cut before its final result: LVS fails for that reason.
+test lvs_fails_on_a_netgen_report_cut_before_its_final_result {
+    set d [scratch cut_report]
+    set bin [tool_wrapper $d netgen {sed -i '/Final result/,$d' "$6"}]
+    set out [must_fail env PATH=$bin:$::env(PATH) tclsh [file join $flow lvs.tcl] $cell -out $d]
+    assert {[string match "*LVS $cell: FAIL*netgen wrote no final result*" $out]} $out
+    set rpt [utfa_read [file join $d lvs.out]]
+    assert {[string length $rpt] > 100 && ![string match "*Final result*" $rpt]} "the report was not cut: $rpt"
 }
 
 test unknown_option_is_bad_input {
