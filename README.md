@@ -38,7 +38,7 @@ command above. Every package named in the requirements was served; none was repl
 | `mk/` | the Makefile's rules, one file per area |
 | `tests/` | `tests/run.tcl` runs every `tests/test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 | `reports/` | short text tables: block routing, comparison with the kit, pin access per pin, swing of pass nodes and outputs |
-| `UNMET.md` | the one list of figures not met yet |
+| `UNMET.md` | the one list of figures not met yet and of requirement items not built yet: `spec/requirement_items.tcl` lists every cell, make target, corner and CI stage the requirements name, and `flow/unmet.tcl` holds `UNMET.md` to one "not built yet" row per item not built and none per item built (a cell: in the cell list with its folder; a make target: `make -n` runs and its file exists; the ff corner: in `CORNERS`, its Liberty in `lib/`; CI: `.ci/run` runs its stages in order) |
 | `build/` | everything generated (GDS, extraction, Liberty runs, routed blocks); never committed |
 
 ## The cell list

@@ -1,8 +1,10 @@
 # Unmet figures
 
-One row per figure the library does not meet yet. CI prints this file; no release is cut while it holds a row.
+One row per figure the library does not meet yet and per requirement item not built yet. CI prints this file; no release is cut while it holds a row.
 A cell target's row starts with the cell and the figure (`CELL area`, `CELL worst delay ->OUT`, `CELL total energy (driver included)`, `CELL pdp`):
 `flow/unmet.tcl` checks that exactly the cell targets missed in `reports/compare.md` and the LEFs have one.
+A requirement item's row starts with the item's id from `spec/requirement_items.tcl` (every cell, view and make target the
+requirements name) and says "not built yet": `flow/unmet.tcl` checks that exactly the items not built have one.
 
 | figure | target | reached | issue |
 |---|---|---|---|
@@ -15,3 +17,28 @@ A cell target's row starts with the cell and the figure (`CELL area`, `CELL wors
 | utfa_fa_hybb_1 total energy (driver included) | <= 0.7 x the kit fa_1's | 1.209 x at tt, 1.237 x at ss: the full-swing pass network lets each input charge sources and drains (driver energy with A's 9.2 fF pin), and three restoring inverters add their own; the 13-site layout's wiring adds the rest | 6 |
 | utfa_cmp42_1 tt Liberty CPU (`make bench`) | <= 60 s CPU for one cell and one corner | 2141 s CPU on the extraction of the 20-site layout (1430 s on the hand CDL): the worst-side-state method screens the 80 stimuli at the datasheet point, then tabulates 35 of them (29 on the CDL) x 49 points through kit drivers; every state would be 80 x 49. Four sessions side by side bring its wall time to about a quarter, not its CPU | 7 |
 | utfa_cmp42_1 area | 14 sites (36.0 um2: 0.9 x two kit fa_1) | 20 sites (9.2 x 5.44 = 50.05 um2, 1.25 x two fa_1): two 10-site mirror full-adder stages side by side, S1 on a li1 bridge at the junction; the mirror stage itself missed its own 8 sites (row above), and a compressor that shares devices between the stages (XOR-based 4:2) was not drawn | 7 |
+| utfa_fa_mirror_2 | x2 drive of utfa_fa_mirror_1 (requirement 4) | not built yet | 12 |
+| utfa_fa_mirror_4 | x4 drive of utfa_fa_mirror_1 (requirement 4) | not built yet | 12 |
+| utfa_fa_hyba_2 | x2 drive of utfa_fa_hyba_1 (requirement 4) | not built yet | 12 |
+| utfa_fa_hyba_4 | x4 drive of utfa_fa_hyba_1 (requirement 4) | not built yet | 12 |
+| utfa_fa_hybb_2 | x2 drive of utfa_fa_hybb_1 (requirement 4) | not built yet | 12 |
+| utfa_fa_hybb_4 | x4 drive of utfa_fa_hybb_1 (requirement 4) | not built yet | 12 |
+| utfa_ha_2 | x2 drive of utfa_ha_1 (requirement 4) | not built yet | 12 |
+| utfa_ha_4 | x4 drive of utfa_ha_1 (requirement 4) | not built yet | 12 |
+| utfa_cmp42_2 | x2 drive of utfa_cmp42_1 (requirement 4) | not built yet | 12 |
+| utfa_cmp42_4 | x4 drive of utfa_cmp42_1 (requirement 4) | not built yet | 12 |
+| utfa_fa_mirror_con_1 | mirror adder with inverted carry output (CON), for alternating-polarity ripple chains (requirement 4) | not built yet | 12 |
+| utfa_fa_mirror_sn_1 | mirror adder with inverted sum output (SN), for alternating-polarity ripple chains (requirement 4) | not built yet | 12 |
+| utfa_maj3_1 | 3-input majority cell (requirement 4) | not built yet | 12 |
+| utfa_xor3_1 | 3-input XOR cell (requirement 4) | not built yet | 12 |
+| utfa_fa_shannon8_1 | raw 8T modified-Shannon adder, unbuffered reduced-swing study cell (requirement 4) | not built yet | 12 |
+| utfa_fa_shannon8_1_swing | the study cell's swing stated at each spec corner (tt, ss, ff) in its function file (requirement 4; acceptance: the study cell meets it) | not built yet | 12 |
+| ff_liberty | Liberty at the spec's ff corner (ff_n40C_1v95): ff in the Makefile's CORNERS (today tt ss) and lib/utfa__ff_n40C_1v95.lib (requirement 5) | not built yet | 12 |
+| utfa_fa_ama1_1 | approximate mirror adder 1, with Verilog of its own approximate truth table (requirement 6) | not built yet | 12 |
+| utfa_fa_ama2_1 | approximate mirror adder 2, with Verilog of its own approximate truth table (requirement 6) | not built yet | 12 |
+| utfa_fa_ama3_1 | approximate mirror adder 3, with Verilog of its own approximate truth table (requirement 6) | not built yet | 12 |
+| utfa_fa_ama4_1 | approximate mirror adder 4, with Verilog of its own approximate truth table (requirement 6) | not built yet | 12 |
+| utfa_fa_9t_1 | 9T adder with body tied to the rails (requirement 6) | not built yet | 12 |
+| utfa_cnt53_1 | 5:3 counter (requirement 6) | not built yet | 12 |
+| vsweep | `make vsweep`: voltage sweep at 1.8, 1.6 and 1.4 V tabulating the power-delay product in reports/vsweep.md (requirement 6) | not built yet | 12 |
+| ci_order | CI in stages: `make ci-central` (central cells and the routed block), then `make ci-sequential` (sequential cells with their Liberty arcs), then `make ci-rest`; .ci/run runs `make test` as one step today (acceptance, CI) | not built yet | 12 |
