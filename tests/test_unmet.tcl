@@ -1,11 +1,31 @@
-# UNMET.md lists exactly the cell targets not met (flow/unmet.tcl), and the gate fails on damaged
-# copies: a missed target's row removed, a row added for a met target, and a ratio just past its
-# limit (at the limit it is met). The same plants for every target kind (sites, delay, energy,
-# pdp, delay_to), each planted on a copy of a cell's function file (-func-CELL), met and missed.
+# UNMET.md lists exactly the cell targets not met and the requirement items not built
+# (flow/unmet.tcl), and the gate fails on damaged copies: a missed target's row removed, a row
+# added for a met target, and a ratio just past its limit (at the limit it is met). The same plants
+# for every target kind (sites, delay, energy, pdp, delay_to), each planted on a copy of a cell's
+# function file (-func-CELL), met and missed. The requirement items' plants are below.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow unmet.tcl]
 
 set job [file join $::utfa::root flow unmet.tcl]
+
+# The gate with ARGS must fail (exit 1) with the line "unmet: FAIL REASON..." (REASON a prefix; the
+# line must also hold each of MORE). Returns the output.
+proc gate_fails {reason more args} {
+    set rc [catch {exec -ignorestderr tclsh $::job {*}$args 2>@1} out opts]
+    assert {$rc && [lindex [dict get $opts -errorcode] end] == 1} "expected exit 1 from the gate $args, got: [string range $out end-600 end]"
+    set fl [lsearch -inline -glob [split $out \n] "unmet: FAIL [string map {* \\* ? \\? [ \\[ ] \\]} $reason]*"]
+    assert {$fl ne ""} "no line 'unmet: FAIL $reason...' in: [string range $out end-800 end]"
+    foreach m $more { assert {[string first $m $fl] >= 0} "the FAIL line lacks '$m': $fl" }
+    return $out
+}
+# The gate with ARGS is bad input (exit 2) whose error line is "utfa: WHERE: REASON..." (WHERE:
+# the file, or FILE:LINE).
+proc gate_bad {where reason args} {
+    set rc [catch {exec -ignorestderr tclsh $::job {*}$args 2>@1} out opts]
+    assert {$rc && [lindex [dict get $opts -errorcode] end] == 2} "expected exit 2 from the gate $args, got: [string range $out end-600 end]"
+    assert {[string first "utfa: $where: $reason" $out] >= 0} "no 'utfa: $where: $reason' in: [string range $out end-600 end]"
+}
+
 set unmet [file join $::utfa::root UNMET.md]
 set report [file join $::utfa::root reports compare.md]
 set cols0 [figure_columns $report]
@@ -41,11 +61,13 @@ foreach {c key reached met} $judged {
         set i [lsearch -glob $lines "| $c $key*"]
         if {$i >= 0} {
             set lines [lreplace $lines $i $i]
+            set why [list "$c $key is not met (" {"and UNMET.md has no row for it"}]
         } else {
             lappend lines "| $c $key | planted | $reached | - |"
+            set why [list "$c $key is met (" {"but UNMET.md lists it"}]
         }
         set f [utfa_write [file join [scratch row] UNMET.md] [join $lines \n]]
-        must_fail tclsh $job -unmet $f
+        gate_fails {*}$why -unmet $f
     }
 }
 
@@ -67,7 +89,11 @@ test ratio_at_and_past_the_limit {
         set n [llength [lrange [split [string range $text $i $e-1] |] 3 end-1]]
         set row "| [ratio_row $key] | - | [join [lrepeat $n [format %.3f $v]] { | }] |"
         utfa_write $d/compare_$v.md [string replace $text $i $e-1 $row]
-        $verdict tclsh $::job -unmet $d/UNMET.md -compare $d/compare_$v.md
+        if {$verdict eq "must_pass"} {
+            must_pass tclsh $::job -unmet $d/UNMET.md -compare $d/compare_$v.md
+        } else {
+            gate_fails "$c $key is not met (" {"and UNMET.md has no row for it"} -unmet $d/UNMET.md -compare $d/compare_$v.md
+        }
     }
 }
 
@@ -123,7 +149,11 @@ proc ratio_limit {kind v fm} {
         set d [scratch $kind-limit-$x]
         set row "| $fig | - | [join [lrepeat $ncol [format %.3f $x]] { | }] |"
         utfa_write $d/compare.md [string replace $text $i $e-1 $row]
-        $verdict tclsh $job -func-$c0 $fm -compare $d/compare.md
+        if {$verdict eq "must_pass"} {
+            must_pass tclsh $job -func-$c0 $fm -compare $d/compare.md
+        } else {
+            gate_fails "$c0 [expr {$kind eq "pdp" ? "pdp" : $fig}] is not met (" {"and UNMET.md has no row for it"} -func-$c0 $fm -compare $d/compare.md
+        }
     }
 }
 # delay_to: C0's figure in its own first section set to V (then V + 0.001) x the kit cell's, per
@@ -144,7 +174,11 @@ proc delay_to_limit {v fm} {
         }
         set d [scratch delay_to-limit-$x]
         utfa_write $d/compare.md [join [lreplace $lines $r $r [join $row |]] \n]
-        $verdict tclsh $job -func-$c0 $fm -compare $d/compare.md
+        if {$verdict eq "must_pass"} {
+            must_pass tclsh $job -func-$c0 $fm -compare $d/compare.md
+        } else {
+            gate_fails "$c0 $out delay / $kit $kout is not met (" {"and UNMET.md has no row for it"} -func-$c0 $fm -compare $d/compare.md
+        }
     }
 }
 foreach kind {sites delay energy pdp delay_to} {
@@ -158,14 +192,17 @@ foreach kind {sites delay energy pdp delay_to} {
         assert {[llength $keys]} "no target of kind $kind judged"
         foreach t [cell_targets $c0 $ratios0 $fm $cols0] { assert {[lindex $t 2]} "$kind at its own figure is not met: $t" }
         must_pass tclsh $job -func-$c0 $fm
-        foreach k $keys { must_fail tclsh $job -func-$c0 $fm -unmet [unmet_with $kind-met-[incr n] [list $k]] }
+        foreach k $keys {
+            gate_fails "$c0 $k is met (" {"but UNMET.md lists it"} -func-$c0 $fm -unmet [unmet_with $kind-met-[incr n] [list $k]]
+        }
         # missed just below: rows for all of its figures pass, each row removed fails
         set fx [func_copy $kind-missed [list $kind $below]]
         set missed [lmap t [cell_targets $c0 $ratios0 $fx $cols0] { if {![lindex $t 2]} { lindex $t 0 } else continue }]
         assert {[llength $missed]} "$kind just below its figure is met"
         must_pass tclsh $job -func-$c0 $fx -unmet [unmet_with $kind-all $missed]
         foreach k $missed {
-            must_fail tclsh $job -func-$c0 $fx -unmet [unmet_with $kind-less-[incr n] [lsearch -all -inline -exact -not $missed $k]]
+            gate_fails "$c0 $k is not met (" {"and UNMET.md has no row for it"} \
+                -func-$c0 $fx -unmet [unmet_with $kind-less-[incr n] [lsearch -all -inline -exact -not $missed $k]]
         }
         # a ratio just past the limit in a copy of the report fails; at the limit it passes
         if {$kind eq "delay_to"} { delay_to_limit $v $fm } elseif {$kind ne "sites"} { ratio_limit $kind $v $fm }
@@ -182,13 +219,260 @@ test delay_to_of_whole_figures {
 
 test unknown_target_kind_is_bad_input {
     set f [func_copy bogus {speed {x 1}}]
-    set rc [catch {exec tclsh $job -func-$c0 $f 2>@1} out opts]
-    assert {$rc && [lindex [dict get $opts -errorcode] end] == 2} $out
+    gate_bad $f "$c0: unknown target kind speed" -func-$c0 $f
 }
 
 test unknown_option_is_bad_input {
-    set rc [catch {exec tclsh $job -bogus 1 2>@1} out opts]
-    assert {$rc && [lindex [dict get $opts -errorcode] end] == 2} $out
+    gate_bad $job "unknown option -bogus" -bogus 1
+}
+
+# ---- Requirement items (spec/requirement_items.tcl) -----------------------------------------
+# UNMET.md holds exactly one "not built yet" row per item not built and none for a built one. The
+# plants: a copy of UNMET.md without an item's row, with a row for a built item, with a row twice,
+# with a row that does not say "not built yet"; project copies (build/tests/test_unmet/proj-NAME,
+# every top-level entry linked, the changed ones made there) where an item gets built: a cell added
+# to the copy's cell list with its folder faked, a swing stated in such a cell's function file, a
+# make target with its file, the ff corner with its Liberty, CI's stages in .ci/run; the item list missing or garbled, an UNMET.md row that names
+# nothing known. Each asserts the gate's own FAIL line (or, for bad input, its error line naming
+# the file and line, exit 2).
+set items_file [file join $::utfa::root spec requirement_items.tcl]
+set items [requirement_items $items_file]
+unset -nocomplain ::env(MAKEFLAGS) ::env(MFLAGS) ::env(MAKELEVEL)
+# {id built why} per item, as the gate judges the project
+set judged_items [lmap i $items { list [dict get $i id] {*}[item_built $i $::utfa::root [utfa_cells]] }]
+proc items_of {kind} { lmap i $::items { if {[dict get $i kind] eq $kind} { set i } else continue } }
+proc is_built {id} { lindex [lsearch -inline -index 0 -exact $::judged_items $id] 1 }
+set built_ids [lmap j $judged_items { if {[lindex $j 1]} { lindex $j 0 } else continue }]
+set unbuilt_ids [lmap j $judged_items { if {![lindex $j 1]} { lindex $j 0 } else continue }]
+# the first item of KIND not built
+proc unbuilt_of {kind} {
+    foreach i [items_of $kind] { if {![is_built [dict get $i id]]} { return $i } }
+    error "no item of kind $kind is left to build"
+}
+
+# The indices (0-based) of the lines of LINES (UNMET.md) that are rows of item ID.
+proc item_lines {lines id} { lsearch -all -regexp $lines "^\\|\\s*[regsub -all {\W} $id {\\&}]\\s*\\|" }
+# A copy of UNMET.md in scratch NAME made of LINES.
+proc unmet_lines {name lines} { utfa_write [file join [scratch unmet-$name] UNMET.md] "[join $lines \n]\n" }
+proc unmet_list {} { split [string trimright [utfa_read $::unmet] \n] \n }
+
+# A project copy: scratch NAME with every top-level entry of the project linked but build, .git
+# and those of OWN, which the caller makes.
+proc project_copy {name {own {}}} {
+    set d [scratch proj-$name]
+    foreach e [glob -nocomplain -tails -directory $::utfa::root * .*] {
+        if {$e in {. .. build .git} || $e in $own} continue
+        file link -symbolic [file join $d $e] [file join $::utfa::root $e]
+    }
+    return $d
+}
+# In project copy D, folder SUB made real, its entries linked to the project's.
+proc own_dir {d sub} {
+    file mkdir [file join $d $sub]
+    foreach e [glob -nocomplain -tails -directory [file join $::utfa::root $sub] * .*] {
+        if {$e in {. ..}} continue
+        file link -symbolic [file join $d $sub $e] [file join $::utfa::root $sub $e]
+    }
+}
+# A copy of the Makefile in D with TEXT appended.
+proc makefile_copy {d text} {
+    utfa_write [file join $d Makefile] "[utfa_read [file join $::utfa::root Makefile]]\n$text"
+}
+# A make rule for each of TARGETS that does nothing.
+proc noop_rules {targets} { join [lmap t $targets { format ".PHONY: %s\n%s:\n\t@true\n" $t $t }] "" }
+
+test items/list_covers_the_cell_list {
+    assert {[llength $items] && [llength $unbuilt_ids] && [llength $built_ids]} "items [llength $items], built [llength $built_ids]"
+    set cellitems [lmap i [items_of cell] { dict get $i args }]
+    foreach c [utfa_cells] { assert {$c in $cellitems} "cell $c of the cell list is no cell item of $items_file" }
+    foreach k {cell swing target corner ci} { assert {[llength [items_of $k]]} "no item of kind $k" }
+}
+
+# Each item not built: its row removed fails naming it.
+foreach id $unbuilt_ids {
+    test items/row_removed/$id {
+        set lines [unmet_list]
+        set at [item_lines $lines $id]
+        assert {[llength $at] == 1} "UNMET.md has [llength $at] rows for $id"
+        set f [unmet_lines removed-$id [lreplace $lines $at $at]]
+        gate_fails "item $id is not built (" {"and UNMET.md has no row for it"} -unmet $f
+    }
+}
+
+# Each built item: a row added for it fails naming it and the row's line.
+foreach id $built_ids {
+    test items/row_for_built/$id {
+        set lines [unmet_list]
+        lappend lines "| $id | planted | not built yet | 12 |"
+        set f [unmet_lines built-$id $lines]
+        gate_fails "item $id is built (" [list "but UNMET.md has a row for it (line [llength $lines])"] -unmet $f
+    }
+}
+
+test items/row_twice {
+    set id [lindex $unbuilt_ids 0]
+    set lines [unmet_list]
+    set at [item_lines $lines $id]
+    set f [unmet_lines twice [linsert $lines $at [lindex $lines $at]]]
+    gate_fails "item $id has 2 rows in UNMET.md (lines [expr {$at + 1}],[expr {$at + 2}]); one is wanted" {} -unmet $f
+}
+
+test items/row_not_saying_not_built_yet {
+    set id [lindex $unbuilt_ids 0]
+    set lines [unmet_list]
+    set at [item_lines $lines $id]
+    set f [unmet_lines unsaid [lreplace $lines $at $at "| $id | planted | pending | 12 |"]]
+    gate_fails "item $id: its UNMET.md row (line [expr {$at + 1}]) does not say 'not built yet'" {} -unmet $f
+}
+
+# A cell item added to a copy of the cell list, its folder (a function file) faked in the copy:
+# built, so its row must go; without the row the copy passes.
+test items/cell_list_adds_a_cell {
+    set c [dict get [unbuilt_of cell] args]
+    set d [project_copy cell {Makefile cells}]
+    makefile_copy $d "CELLS += $c\n"
+    own_dir $d cells
+    utfa_write [file join $d cells $c $c.func.tcl] "dict set cell_func $c {inputs {A} outputs {Y} functions {Y A}}\n"
+    gate_fails "item $c is built (in the cell list, with cells/$c/)" {"but UNMET.md has a row for it"} -project $d
+    set lines [unmet_list]
+    set at [item_lines $lines $c]
+    must_pass tclsh $job -project $d -unmet [unmet_lines cell-gone [lreplace $lines $at $at]]
+    # the folder alone, without the cell list's line, builds nothing
+    file delete [file join $d Makefile]
+    file link -symbolic [file join $d Makefile] [file join $::utfa::root Makefile]
+    must_pass tclsh $job -project $d
+}
+
+# A swing item: its cell added to a copy's cell list with a faked function file that states a
+# swing at every spec corner but the last is not built; at every corner it is, and its row (and
+# its cell's) must go.
+test items/swing_stated {
+    set it [unbuilt_of swing]
+    set id [dict get $it id]; set c [dict get $it args]
+    set d [project_copy swing {Makefile cells}]
+    makefile_copy $d "CELLS += $c\n"
+    own_dir $d cells
+    set ks [dict keys [spec corners]]
+    set func [file join $d cells $c $c.func.tcl]
+    set sw [join [lmap k $ks { list $k {Y 0.5} }]]
+    utfa_write $func "dict set cell_func $c {inputs {A} outputs {Y} functions {Y A} swing {[lrange $sw 0 end-2]}}\n"
+    set lines [unmet_list]
+    set at [item_lines $lines $c]
+    set lines [lreplace $lines $at $at]
+    set out [must_pass tclsh $job -project $d -unmet [unmet_lines swing-cell $lines]]
+    assert {[string first "item $id (swing $c): not built (the function file of $c states no swing at [lindex $ks end])" $out] >= 0} [string range $out end-800 end]
+    utfa_write $func "dict set cell_func $c {inputs {A} outputs {Y} functions {Y A} swing {$sw}}\n"
+    gate_fails "item $id is built (swing of $c stated at [join $ks {, }])" {"but UNMET.md has a row for it"} -project $d -unmet [unmet_lines swing-cell $lines]
+    set at [item_lines $lines $id]
+    must_pass tclsh $job -project $d -unmet [unmet_lines swing-both [lreplace $lines $at $at]]
+}
+
+# A target item: its rule alone (no file) is not built; rule and file are, and its row must go.
+test items/target_built {
+    set it [unbuilt_of target]
+    set id [dict get $it id]
+    set files [lrange [dict get $it args] 1 end]
+    set d [project_copy target {Makefile}]
+    makefile_copy $d [noop_rules [lindex [dict get $it args] 0]]
+    set out [must_pass tclsh $job -project $d]
+    if {[llength $files]} {
+        assert {[string match "*item $id (*not built (make -n * runs, but no [lindex $files 0])*" $out]} "the rule alone: [string range $out end-800 end]"
+        foreach f $files {
+            set top [lindex [file split $f] 0]
+            if {[file type [file join $d $top]] eq "link"} { file delete [file join $d $top]; own_dir $d $top }
+            utfa_write [file join $d $f] "planted\n"
+        }
+    }
+    gate_fails "item $id is built (make -n" {"but UNMET.md has a row for it"} -project $d
+}
+
+# The corner item: the corner in a copy's CORNERS alone is not built; with its Liberty faked in the
+# copy's lib/ it is, and its row must go.
+test items/corner_built {
+    set it [unbuilt_of corner]
+    set id [dict get $it id]; set k [dict get $it args]
+    set lib lib/utfa__[spec corners $k liberty].lib
+    set d [project_copy corner {Makefile}]
+    makefile_copy $d "CORNERS += $k\n"
+    set out [must_pass tclsh $job -project $d]
+    assert {[string first "item $id (corner $k): not built ($k is in CORNERS, but no $lib)" $out] >= 0} [string range $out end-800 end]
+    file delete [file join $d lib]; own_dir $d lib
+    utfa_write [file join $d $lib] "planted\n"
+    gate_fails "item $id is built ($k in CORNERS, $lib exists)" {"but UNMET.md has a row for it"} -project $d
+    # the Liberty alone, the corner not in CORNERS, builds nothing
+    makefile_copy $d ""
+    must_pass tclsh $job -project $d
+}
+
+# The CI item: its stages as rules and run by a copy of .ci/run in reverse order are not built; in
+# order they are, and its row must go.
+test items/ci_stages_built {
+    set it [unbuilt_of ci]
+    set id [dict get $it id]; set stages [dict get $it args]
+    set d [project_copy ci {Makefile .ci}]
+    makefile_copy $d [noop_rules $stages]
+    set run [file join $d .ci run]
+    set ci [string trimright [utfa_read [file join $::utfa::root .ci run]] \n]
+    utfa_write $run "$ci\n[join [lmap s [lreverse $stages] { format "make %s" $s }] \n]\n"
+    set out [must_pass tclsh $job -project $d]
+    assert {[string match "*item $id (*not built (.ci/run runs `make [lindex $stages 1]` (line *) before `make [lindex $stages 0]`*" $out]} [string range $out end-800 end]
+    utfa_write $run "$ci\n[join [lmap s $stages { format "make %s" $s }] \n]\n"
+    gate_fails "item $id is built (.ci/run runs make on [join $stages {, }] in this order)" {"but UNMET.md has a row for it"} -project $d
+}
+
+test items/list_missing {
+    set f [file join [scratch items-missing] requirement_items.tcl]
+    gate_bad $f "missing file" -items $f
+}
+
+# Garbled item lists: the first item's line replaced by each bad line; the gate names the line.
+set garbled {
+    unbalanced   {ID "\{SECTION cell ID"               "an item is a Tcl list of four elements"}
+    three        {ID {{SECTION} cell}                  "an item is a Tcl list of four elements"}
+    kind         {ID {{SECTION} nosuchkind ID}         "item ID: unknown kind 'nosuchkind'"}
+    cellargs     {ID {{SECTION} cell {a b}}            "item ID: kind cell wants one cell name"}
+    corner       {ID {{SECTION} corner nocorner}       "item ID: kind corner wants one corner of the spec"}
+    path         {ID {{SECTION} target {t ../outside}} "item ID: '../outside' is not a path inside the project"}
+    section      {ID {{} cell ID}                      "item ID names no requirement section"}
+    twice        {ID {DUP}                             "item ID listed twice"}
+}
+foreach {name case} $garbled {
+    test items/list_garbled/$name {
+        lassign $case _ body reason
+        set lines [split [utfa_read $items_file] \n]
+        set at [lsearch -regexp $lines {^[^#\s]}]
+        set id [lindex [lindex $lines $at] 0]
+        if {$body eq "DUP"} {
+            set at2 [lsearch -start [expr {$at + 1}] -regexp $lines {^[^#\s]}]
+            set lines [lreplace $lines $at2 $at2 [lindex $lines $at]]
+            set at $at2
+        } else {
+            set lines [lreplace $lines $at $at "$id [string map [list ID $id SECTION section] $body]"]
+        }
+        set f [utfa_write [file join [scratch items-$name] requirement_items.tcl] [join $lines \n]]
+        gate_bad "$f:[expr {$at + 1}]" [string map [list ID $id] $reason] -items $f
+    }
+}
+
+# UNMET.md rows naming nothing known: an item id with a typo, a figure of a cell not in the cell
+# list, a row of three columns.
+test items/row_names_nothing_known {
+    set id [lindex $unbuilt_ids 0]
+    set c [dict get [unbuilt_of cell] args]
+    set lines [unmet_list]
+    set n [expr {[llength $lines] + 1}]
+    foreach {name row reason} [list \
+        typo "| ${id}x | planted | not built yet | 12 |" "the row '${id}x' names no requirement item" \
+        figure "| $c area | planted | - | 12 |" "the row '$c area' names no requirement item" \
+        columns "| $id | not built yet | 12 |" "a row of 3 columns; the table has 4"] {
+        set f [unmet_lines nothing-$name [linsert $lines end $row]]
+        gate_bad "$f:$n" $reason -unmet $f
+    }
+}
+
+test items/bad_project_is_bad_input {
+    set d [file join [scratch noproject] none]
+    gate_bad $::job "-project: no folder" -project $d
 }
 
 done_tests
