@@ -202,9 +202,9 @@ proc ngs_run_all {runs} {
         set rc [catch {close $chan} err]
         set text [utfa_read $log]
         set deck [utfa_read [file join $dir [file rootname [file tail $log]].sp]]
-        if {$rc && $bad eq ""} { set bad "ngspice failed in $dir: $err\n[string range $text end-1500 end]" }
         set why [ngs_incomplete $deck $text]
         if {$why ne "" && $bad eq ""} { set bad "ngspice did not finish in $dir ($log): $why" }
+        if {$rc && $bad eq ""} { set bad "ngspice failed in $dir: $err\n[string range $text end-1500 end]" }
         lappend texts $text
     }
     if {$bad ne ""} { error $bad }

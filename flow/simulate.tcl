@@ -111,12 +111,22 @@ proc run_spice {cell func spice corner walk period nodes out} {
     set log [file join $d logic.log]
     file delete [file join $d walk.dat]
     set here [pwd]; cd $d
-    catch {exec ngspice -b logic.sp > $log 2>@1}
+    set rc [catch {exec ngspice -b logic.sp > $log 2>@1} err]
     cd $here
+    # a run that exits non-zero, or whose transient aborted or stopped short, is no check: the
+    # waveform it leaves can still pass every level
+    foreach pat {{Timestep too small} {simulation(s) aborted}} {
+        if {[string first $pat [utfa_read $log]] >= 0} { error "ngspice: $pat (log $log)" }
+    }
+    if {$rc} { error "ngspice failed: $err (log $log)" }
     if {![file exists [file join $d walk.dat]]} { error "ngspice wrote no waveforms (log $log)" }
     set data {}
     foreach line [lrange [split [utfa_read [file join $d walk.dat]] \n] 1 end] {
         if {[llength $line] == [llength $vecs] + 1} { lappend data $line }
+    }
+    set tstop [expr {[llength $walk] * $period * 1e-9}]
+    if {![llength $data] || [lindex $data end 0] < $tstop * (1 - 1e-6)} {
+        error "the walk's waveform ends at [lindex $data end 0] s, before its stop time $tstop s (log $log)"
     }
     # the operating points, in state order: "name = value" lines
     set dc {}; set vals {}

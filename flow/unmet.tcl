@@ -12,16 +12,20 @@
 # pdp, OUT delay / KIT KITOUT); a met one must have none. Other figure rows (block, benchmarks)
 # are not judged, but each must start with a listed cell or the spec's block name.
 #
+# Bench figures are the rows of reports/bench.md (`make bench`) that have a target: one NOT met
+# needs a row whose figure starts with the bench row's figure (e.g. `CI time`, `CELL tt Liberty
+# CPU`), a met one must have none.
+#
 # Requirement items are the lines of spec/requirement_items.tcl (every cell, make target, corner
 # and CI stage the requirements name; that file says when each kind of item is built). An item
 # not built has exactly one row whose first column is the item id and whose third says "not built
 # yet"; a built item has none. An item line that does not parse, or an UNMET.md row that names no
 # item and no figure (or has not the table's four columns), is bad input naming the file and line.
-#   tclsh flow/unmet.tcl ?-project DIR? ?-unmet FILE? ?-compare FILE? ?-items FILE? ?-func-CELL FILE ...?
+#   tclsh flow/unmet.tcl ?-project DIR? ?-unmet FILE? ?-compare FILE? ?-items FILE? ?-bench FILE? ?-func-CELL FILE ...?
 #   exit 0 pass, 1 fail, 2 bad input
 # -project: the project folder whose Makefile (cell list, CORNERS, make targets), cells/, lib/,
-# .ci/run and reports are judged (default this one); -unmet, -compare and -items default to its
-# UNMET.md, reports/compare.md and spec/requirement_items.tcl.
+# .ci/run and reports are judged (default this one); -unmet, -compare, -items and -bench default to
+# its UNMET.md, reports/compare.md, spec/requirement_items.tcl and reports/bench.md.
 # (-func-CELL: read CELL's targets from FILE instead of its function file; the tests plant targets so.)
 source [file join [file dirname [info script]] common.tcl]
 
@@ -252,6 +256,22 @@ proc item_built {item proj cells} {
 }
 
 # The rows of the UNMET.md table FILE: {line cells} per row (cells: the trimmed columns).
+# The judged rows of a bench report (reports/bench.md, `make bench`): dict figure -> verdict (met
+# or NOT met), for each row with a target; a row of the table that does not parse is bad input.
+proc bench_rows {file} {
+    set r [dict create]; set n 0
+    foreach line [split [utfa_read $file] \n] {
+        incr n
+        if {![string match "|*" $line]} continue
+        set c [lmap x [lrange [split $line |] 1 end-1] { string trim $x }]
+        if {[lindex $c 0] eq "figure" || [string match ---* [lindex $c 0]]} continue
+        if {[llength $c] != 7 || [lindex $c 6] ni {met {NOT met} -}} { utfa_die "not a bench row (7 columns, verdict met, NOT met or -)" $file $n }
+        if {[lindex $c 5] ne "-"} { dict set r [lindex $c 0] [lindex $c 6] }
+    }
+    if {![dict size $r]} { utfa_die "no judged row" $file }
+    return $r
+}
+
 proc unmet_table {file} {
     set rows {}; set n 0
     foreach line [split [utfa_read $file] \n] {
@@ -265,7 +285,7 @@ proc unmet_table {file} {
 }
 
 if {[info script] eq $::argv0} {
-    set o [dict create -project $::utfa::root -unmet "" -compare "" -items ""]
+    set o [dict create -project $::utfa::root -unmet "" -compare "" -items "" -bench ""]
     set funcs [dict create]
     foreach {k v} $argv {
         if {[regexp {^-func-(.+)$} $k -> c]} { dict set funcs $c $v; continue }
@@ -275,7 +295,7 @@ if {[info script] eq $::argv0} {
     }
     set proj [file normalize [dict get $o -project]]
     if {![file isdirectory $proj]} { utfa_die "-project: no folder $proj" $::argv0 }
-    foreach {k f} {-unmet UNMET.md -compare reports/compare.md -items spec/requirement_items.tcl} {
+    foreach {k f} {-unmet UNMET.md -compare reports/compare.md -items spec/requirement_items.tcl -bench reports/bench.md} {
         if {[dict get $o $k] eq ""} { dict set o $k [file join $proj $f] }
     }
     # make runs the dry runs on its own, not as part of a calling make's jobs
@@ -285,6 +305,7 @@ if {[info script] eq $::argv0} {
     set ratios [ratio_tables [dict get $o -compare]]
     set cols [figure_columns [dict get $o -compare]]
     set table [unmet_table [dict get $o -unmet]]
+    set bench [bench_rows [dict get $o -bench]]
     set ids [lmap i $items { dict get $i id }]
     # every row names an item (first column its id) or a figure (first word a listed cell or the block)
     set rows {}; set itemrows [dict create]
@@ -294,6 +315,7 @@ if {[info script] eq $::argv0} {
         if {[llength $c] != 4} { utfa_die "a row of [llength $c] columns; the table has 4 (figure, target, reached, issue)" [dict get $o -unmet] $n }
         if {$f in $ids} { dict lappend itemrows $f [list $n [lindex $c 2]]; continue }
         set first [lindex [split $f " "] 0]
+        if {[llength [lmap b [dict keys $bench] { if {[string match "$b*" $f]} { set b } else continue }]]} { lappend rows $f; continue }
         if {[string first " " $f] < 0 || ($first ni $cells && $first ne [spec block name])} {
             utfa_die "the row '$f' names no requirement item (of [dict get $o -items]) and no figure (a figure starts with a listed cell or [spec block name])" [dict get $o -unmet] $n
         }
@@ -310,6 +332,12 @@ if {[info script] eq $::argv0} {
             if {$met && $has} { lappend bad "$cell $key is met ($reached) but UNMET.md lists it" }
             if {!$met && !$has} { lappend bad "$cell $key is not met ($reached) and UNMET.md has no row for it" }
         }
+    }
+    dict for {b verdict} $bench {
+        set has [llength [lsearch -all -glob $rows "$b*"]]
+        puts "unmet: bench $b: $verdict, UNMET.md rows $has"
+        if {$verdict eq "met" && $has} { lappend bad "$b is met in [dict get $o -bench] but UNMET.md lists it" }
+        if {$verdict ne "met" && !$has} { lappend bad "$b is not met in [dict get $o -bench] and UNMET.md has no row for it" }
     }
     foreach item $items {
         set id [dict get $item id]

@@ -46,22 +46,23 @@ lib-update: $(LIB_FILES)
 verilog:
 	for c in $(CELLS); do $(TCLSH) flow/specify.tcl $$c || exit 1; done
 
-# CPU seconds (user+sys of all children, /usr/bin/time): the tt driver calibration (once per corner,
-# shared by every cell), then the tt Liberty of each cell from a clean characterization folder with
-# that calibration, against the target (BENCH_CHAR_S for one cell and one corner), then the
-# whole `make` (-k -j2) from a clean build in a temporary copy of the working tree (the flow
-# scripts write under their own tree's build/).
-BENCH_CHAR_S := 60
+# `make bench` writes reports/bench.md (flow/benchreport.tcl): CPU and wall seconds (GNU time,
+# user + system of all children) of the tt driver calibration, then of the tt Liberty of each cell
+# from a clean characterization folder with that calibration (target: the function file's
+# liberty_cpu_s, else BENCH_CHAR_S), then of the CI stages (.ci/stages) in a clean copy of the tree
+# (the flow scripts write under their own tree's build/), against BENCH_CI_WALL_S and BENCH_CI_CPU_S.
+BENCH_CHAR_S    := 60
+BENCH_CI_WALL_S := 900
+BENCH_CI_CPU_S  := 5400
 bench: $(foreach c,$(CELLS),$(call lib_netlist,$c) $(call lib_lef,$c))
-	@set -e; d=$$(mktemp -d); \
-	/usr/bin/time -f '%U %S' -o $$d/driver.time $(TCLSH) flow/driver.tcl tt -out $$d/char/driver.tcl > $$d/char.log; \
-	echo "bench: tt driver calibration (once per corner): $$(awk '{printf "%.1f", $$1 + $$2}' $$d/driver.time) s CPU"; \
-	$(foreach c,$(CELLS),/usr/bin/time -f '%U %S' -o $$d/$c.time sh -c "$(TCLSH) flow/characterize.tcl $c -corner tt \
+	@set -e; d=$$(mktemp -d); nproc > $$d/cores; mkdir -p $$d/char $$d/ci; \
+	/usr/bin/time -f '%e %U %S' -o $$d/driver.time $(TCLSH) flow/driver.tcl tt -out $$d/char/driver.tcl > $$d/char.log; \
+	$(foreach c,$(CELLS),/usr/bin/time -f '%e %U %S' -o $$d/char_$c.time sh -c "$(TCLSH) flow/characterize.tcl $c -corner tt \
 	  -netlist $(call lib_netlist,$c) -driver $$d/char/driver.tcl -out $$d/char/$c.char.tcl >> $$d/char.log && \
 	  $(TCLSH) flow/liberty.tcl tt $c -chardir $$d/char -lef $c=$(call lib_lef,$c) -out $$d/$c.lib >> $$d/char.log"; \
-	  echo "bench: tt Liberty of $c: $$(awk '{s = $$1 + $$2; printf "%.1f s CPU (target %d s: %s)", s, $(BENCH_CHAR_S), s <= $(BENCH_CHAR_S) ? "met" : "NOT met"}' $$d/$c.time)";) \
+	  echo "bench: tt Liberty of $c: $$(cat $$d/char_$c.time)";) \
 	mkdir -p $$d/copy; tar -C . --exclude=./build --exclude=./.git -cf - . | tar -C $$d/copy -xf - ; \
-	rc=0; /usr/bin/time -f '%U %S' -o $$d/make.time $(MAKE) -C $$d/copy -k -j2 all > $$d/make.log 2>&1 || rc=$$?; \
-	echo "bench: whole make from a clean build: $$(awk 'END {printf "%.1f", $$1 + $$2}' $$d/make.time) s CPU"; \
-	if [ $$rc != 0 ]; then echo "bench: make failed (exit $$rc), see $$d/make.log"; exit 1; fi; \
+	bash $$d/copy/.ci/stages > $$d/stages.log 2>&1 || { tail -40 $$d/stages.log; echo "bench: CI stages failed, see $$d/stages.log"; exit 1; }; \
+	cp $$d/copy/build/ci/*.time $$d/copy/build/ci/*.rc $$d/copy/build/ci/total.wall $$d/ci/; \
+	$(TCLSH) flow/benchreport.tcl -dir $$d -char-cpu $(BENCH_CHAR_S) -ci-wall $(BENCH_CI_WALL_S) -ci-cpu $(BENCH_CI_CPU_S); \
 	rm -rf $$d

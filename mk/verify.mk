@@ -41,9 +41,16 @@ endef
 # The netlist of counterpart $2 of cell $1: a composite's (cells/$1/$2.sp) or the kit cell's extraction.
 kit_netlist = $(if $(wildcard cells/$1/$2.sp),$(BUILD)/compare/$1/$2/$2.spice,$(BUILD)/compare/$2/$2.pex.spice)
 
+# $4: the cell whose run of kit counterpart $2 cell $1 shares (verify/kitruns.tcl): itself, or an
+# earlier cell of the list with the same pin map, inputs, outputs and functions, whose results it copies.
 define VERIFY_KIT_CORNER
+ifeq ($1,$4)
 $(BUILD)/compare/$1/$2/$3/results.tcl: $(call kit_netlist,$1,$2) cells/$1/$1.func.tcl $(VERIFY_SIM)
 	$(TCLSH) verify/bench.tcl $1 -corner $3 -netlist $$< -subckt $2 -out $(BUILD)/compare/$1/$2/$3 -nocheck
+else
+$(BUILD)/compare/$1/$2/$3/results.tcl: $(BUILD)/compare/$4/$2/$3/results.tcl cells/$1/$1.func.tcl verify/kitruns.tcl
+	mkdir -p $$(dir $$@) && cp $$< $$@
+endif
 endef
 
 define VERIFY_COMPOSITE
@@ -62,7 +69,8 @@ endef
 
 $(foreach c,$(CELLS),$(eval $(call VERIFY_CELL,$c)))
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call VERIFY_CELL_CORNER,$c,$k))))
-$(foreach c,$(CELLS),$(foreach m,$(VERIFY_KITS_$c),$(foreach k,$(CORNERS),$(eval $(call VERIFY_KIT_CORNER,$c,$m,$k)))))
+VERIFY_KITRUNS := $(shell $(TCLSH) verify/kitruns.tcl $(CELLS))
+$(foreach k,$(CORNERS),$(foreach i,$(shell seq 1 3 $(words $(VERIFY_KITRUNS))),$(eval $(call VERIFY_KIT_CORNER,$(word $i,$(VERIFY_KITRUNS)),$(word $(shell echo $$(($i + 1))),$(VERIFY_KITRUNS)),$k,$(word $(shell echo $$(($i + 2))),$(VERIFY_KITRUNS))))))
 $(foreach c,$(CELLS),$(foreach m,$(VERIFY_KITS_$c),$(if $(wildcard cells/$c/$m.sp),$(eval $(call VERIFY_COMPOSITE,$c,$m)))))
 
 $(BUILD)/compare/%.pex.spice: flow/kit_extract.tcl flow/common.tcl

@@ -150,3 +150,13 @@ proc built {cell file} {
     if {![file exists $f]} { error "missing build output $f: run make first" }
     return $f
 }
+
+# A copy of netlist FILE in DIR with LINE added to .subckt CELL (before its .ends).
+proc plant_in_subckt {file cell line dir} {
+    set text [utfa_read $file]
+    set a [string first "\n.subckt $cell " [string tolower "\n$text"]]
+    set e [string first "\n.ends" [string tolower "\n$text"] $a]
+    assert {$a >= 0 && $e > $a} "no .subckt $cell ... .ends in $file"
+    set e [expr {$e - 1}]   ;# the newline before .ends, in TEXT
+    return [utfa_write [file join $dir [file tail $file]] [string replace $text $e $e "\n$line\n"]]
+}

@@ -81,16 +81,6 @@ proc cdl_off_by {cell delta dir} {
     return [utfa_write [file join $dir $cell.cdl] [join $lines \n]]
 }
 
-# A copy of netlist FILE in DIR with LINE added to .subckt CELL (before its .ends).
-proc plant_in_subckt {file cell line dir} {
-    set text [utfa_read $file]
-    set a [string first "\n.subckt $cell " [string tolower "\n$text"]]
-    set e [string first "\n.ends" [string tolower "\n$text"] $a]
-    assert {$a >= 0 && $e > $a} "no .subckt $cell ... .ends in $file"
-    set e [expr {$e - 1}]   ;# the newline before .ends, in TEXT
-    return [utfa_write [file join $dir [file tail $file]] [string replace $text $e $e "\n$line\n"]]
-}
-
 # A copy of CELL's CDL in DIR where the first output's pull-up (a pull-up-type device from the
 # output to VPWR) has FROM replaced by TO.
 proc pullup_changed {cell from to dir} {

@@ -276,8 +276,9 @@ proc ::vsim::resim_deck {dir cfg arc cands} {
 # outs {OUT {dir delay trans} ...} before {OUT v} after {OUT v}}, the output voltages
 # at the start and at the end (the caller checks them against the function); units ns, pF.
 proc ::vsim::resim_measure {dir cfg cands} {
+    variable seg_ns
     dict with cfg {}
-    set w [read_wrdata [file join $dir tran.txt]]
+    set w [read_tran [file join $dir tran.txt] $seg_ns]
     set time [lmap t [dict get $w time] { expr {$t * 1e9} }]
     set n [llength $time]
     set out {}
@@ -322,6 +323,17 @@ proc ::vsim::read_wrdata {file} {
         incr k
     }
     return $data
+}
+
+# A transient's wrdata FILE, which must reach its stop time TSTOP_NS (ns): a transient cut
+# short (aborted, or a session that died) can leave a file whose edges still look whole.
+proc ::vsim::read_tran {file tstop_ns} {
+    set w [read_wrdata $file]
+    set t [lindex [dict get $w time] end]
+    if {![string is double -strict $t] || $t * 1e9 < $tstop_ns * (1 - 1e-6)} {
+        error "bench: $file ends at '$t' s, before its stop time $tstop_ns ns"
+    }
+    return $w
 }
 
 # Index of the first sample with time >= T (binary search).

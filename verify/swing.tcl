@@ -144,7 +144,7 @@ proc walk_levels {dir walk corner probes outs} {
     set per [expr {$settle + 1e-9}]
     set lim [expr {[spec tolerances logic_settle_supply_ua] * 1e-6}]
     set hi [expr {[spec tolerances logic_high_min_frac] * $vdd}]; set lo [expr {[spec tolerances logic_low_max_frac] * $vdd}]
-    set w [vsim::read_wrdata [file join $dir walk.txt]]
+    set w [vsim::read_tran [file join $dir walk.txt] [expr {[llength $walk] * $per * 1e9}]]
     set time [dict get $w time]
     set cur [dict get $w i(vp)]
     set wo 0.0; set wc 0.0; set lev [dict create]

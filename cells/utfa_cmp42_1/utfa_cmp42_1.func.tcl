@@ -6,12 +6,14 @@
 # `compare`: kit_fa_1x2.sp beside it, two kit fa_1 wired as the same 4:2 (its pins are the cell's).
 # `targets` (issue 7): area <= 0.9 x two kit fa_1 (36.0 um2: 14 sites); worst delay to SUM
 # <= 1.5 x the kit fa_1's worst delay to SUM.
+# `liberty_cpu_s` (issue 12): its tt Liberty in <= 300 s CPU (`make bench`; a cell without it: 60 s).
 dict set cell_func utfa_cmp42_1 {
     inputs      {X1 X2 X3 X4 CIN}
     outputs     {SUM CARRY COUT}
     functions   {SUM {X1^X2^X3^X4^CIN} CARRY {((X1^X2^X3)&X4)|((X1^X2^X3)&CIN)|(X4&CIN)} COUT {(X1&X2)|(X1&X3)|(X2&X3)}}
     devices     56
     side_states worst
+    liberty_cpu_s 300
     compare     {kit_fa_1x2 {}}
     targets     {sites 14 delay_to {SUM sky130_fd_sc_hd__fa_1 SUM 1.5}}
 }
