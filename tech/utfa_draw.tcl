@@ -429,7 +429,8 @@ proc utfa::mirror_rows {} {
 # Paint the stage with its left edge at X0; returns its implant hints for utfa::finish. They reach
 # the stage's edges (as the kit's: PSDM and HVTP over the whole p band near the edges); inside,
 # PSDM keeps 0.11 off the zone's and row S's poly contacts (licon.9) and NPC covers the
-# poly-contact rows but no diffusion.
+# poly-contact rows but no diffusion. The zone's NPC starts at y 2.50, 0.09 above the icout p
+# gate's top (2.41): npc.4 of the kit's sky130A.lydrc (NPC to gate 0.09).
 proc utfa::mirror_fa_stage {x0} {
     at $x0 { mirror_devices; mirror_poly; mirror_rowc; mirror_zone; mirror_rows }
     shift_hints $x0 [dict get [mirror_geom] W] {
@@ -437,7 +438,7 @@ proc utfa::mirror_fa_stage {x0} {
         PSDM {0 1.36 W 2.195  1.23 2.195 2.215 2.535  0 2.925 W 3.76  3.28 3.76 4.215 4.08
               0 1.36 0.66 3.925  4.19 1.36 W 4.085}
         HVTP {0 1.25 W 4.19}
-        NPC  {0 0.975 W 1.345  0 2.205 1.255 2.49  2.19 2.205 W 2.49  0 2.49 W 2.915
+        NPC  {0 0.975 W 1.345  0 2.205 1.255 2.50  2.19 2.205 W 2.50  0 2.50 W 2.915
               0 3.935 3.42 4.465  3.40 4.09 3.845 4.46}
     }
 }

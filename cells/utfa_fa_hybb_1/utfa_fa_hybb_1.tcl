@@ -77,7 +77,9 @@ set xBL [expr {3.00 + $D}]     ;# bridge's left HB contact (feeds MP4's HB sourc
 set xBR [expr {4.38 + $D}]     ;# bridge's right HB contact (to the HB riser)
 set xb2 2.22                   ;# MP2's B contact, left of the A wall
 # ---- x of row Y
-lassign {0.28 0.495 0.71 0.93 1.145} yCO yCBg yV yN0g yCB   ;# COUT | coutb | V | n0 | COUTB
+# n0 and COUTB sit 0.04 right of hyba's places, so MP9's wide band reaches 0.25 past the coutb gate
+# (poly.7 of the kit's sky130A.lydrc) and still keeps 0.075 off the n0 column's end cap (poly.4)
+lassign {0.28 0.495 0.71 0.97 1.185} yCO yCBg yV yN0g yCB   ;# COUT | coutb | V | n0 | COUTB
 set xCBc 0.51                  ;# coutb contact in the channel
 set xCOw 0.17                  ;# the COUT wall's x in the channel
 set xN0c 1.70                  ;# n0 contact in the channel
@@ -110,7 +112,7 @@ foreach g [list $gB $gA $gBBp $h1p $h2 $h3 $gH] { gate scpfethvt $g {*}$pX }
 # ---- row Y diffusion and gates
 # COUT/COUTB strip: MP9 (0.65) wide, MP8 (0.42) narrow; n all 0.42
 R ndiff [expr {$yCO - $e}] [lo $nY] [expr {$yCB + $e}] [hi $nY]
-R pdiff [expr {$yCO - $e}] [lo $pYw] [expr {$yV + 0.07}] [hi $pYw]
+R pdiff [expr {$yCO - $e}] [lo $pYw] [expr {$yCBg + 0.075 + 0.25}] [hi $pYw]
 R pdiff [expr {$yV - $e}] [lo $pYn] [expr {$yCB + $e}] [hi $pYn]
 foreach g [list $yCBg $yN0g] { gate scnfet $g {*}$nY }
 gate scpfethvt $yCBg {*}$pYw
@@ -133,9 +135,10 @@ set hb0 1.505; set hb1 1.655   ;# the H bar: 0.21 over the bb/hb pads, 0.21 unde
 # b column (MN0, MP0) up to B's contact on the B track
 utfa::poly $gB 0.105 [expr {$yPB + 0.165}]
 pcon [expr {$gB + 0.13}] $yPB 0.05 0.08
-# a column (MN1, MP1) up to A's contact on the A track, left of the column
+# a column (MN1, MP1) up to A's contact on the A track, left of the column (0.015 right of hyba's
+# place: its pad keeps 0.21 off the moved n0 column's end cap, poly.2)
 utfa::poly $gA $nb [expr {$yA1 + 0.08}]
-pcon [expr {$gA - 0.07}] [expr {($yA0 + $yA1) / 2.0}] 0.05 0.08
+pcon [expr {$gA - 0.055}] [expr {($yA0 + $yA1) / 2.0}] 0.05 0.08
 # bb (MN2): contacted above the band (li1 down over the gate to the BB track); the H contact
 # sits over it and starts the bar
 utfa::poly $gBBn $nb $yGc
