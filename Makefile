@@ -25,6 +25,10 @@ $(shell mkdir -p $(BUILD) && { [ -f $(BUILD)/run.start ] || touch $(BUILD)/run.s
 kitcheck:
 	@$(TCLSH) flow/kitcheck.tcl
 
+# The kit's sky130A.lydrc with its front-end group switched on (flow/kdeck.tcl), a DRC deck of the
+# cell and block gates; its rule is in mk/physical.mk (the block's rules read this name first).
+KDECK := $(BUILD)/klayout/sky130A_feol.lydrc
+
 include $(sort $(wildcard mk/*.mk))
 
 # Copy the customer's figures into the project, by command.

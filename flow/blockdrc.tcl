@@ -1,20 +1,24 @@
-# Gate: DRC of a block's merged GDS with Magic (drc(full)) and with the kit KLayout deck
-# (feol, beol, offgrid on). Both must report zero (spec tolerances drc_errors).
-#   tclsh flow/blockdrc.tcl NETLIST UTIL ?-gds F? ?-out DIR?
-# Writes drc_magic.log, drc_klayout.lyrdb and drc.rec (Tcl dict magic N klayout N, wall seconds)
-# in OUT.
-# Exit 0 = both zero, 1 = errors (the first rules printed), 2 = bad input.
+# Gate: DRC of a block's merged GDS with Magic (drc(full)) and with the kit's two KLayout decks
+# (flow/kdeck.tcl: sky130A_mr.drc with feol, beol, offgrid on; sky130A.lydrc from its copy with
+# FEOL on, which alone codes npc.4 and poly.7). All must report zero (spec tolerances drc_errors);
+# a deck that did not check the top cell fails (no or a broken report, another top cell, a rule
+# group absent).
+#   tclsh flow/blockdrc.tcl NETLIST UTIL ?-gds F? ?-out DIR? ?-lydrc COPY?
+# Writes drc_magic.log, drc_klayout.lyrdb (mr), drc_klayout_lydrc.lyrdb and drc.rec (Tcl dict
+# magic N klayout N klayout_lydrc N, wall seconds) in OUT.
+# Exit 0 = all zero, 1 = errors (the first rules printed), 2 = bad input.
 set here [file dirname [file normalize [info script]]]
 source [file join $here blocklib.tcl]
+source [file join $here kdeck.tcl]
 
 set which [lindex $argv 0]; set util [lindex $argv 1]
 lassign [blk_netlist $which] - top
 set dir [blk_dir $which $util]
-set o [blk_opts [dict create -gds [file join $dir merged.gds] -out $dir] [lrange $argv 2 end]]
+set o [blk_opts [dict create -gds [file join $dir merged.gds] -out $dir -lydrc $::kdeck::copy] [lrange $argv 2 end]]
 set gds [file normalize [dict get $o -gds]]
 if {![file exists $gds]} { utfa_die "missing input" $gds }
 set out [file normalize [dict get $o -out]]; file mkdir $out
-set kit [utfa_kit]
+utfa_kit   ;# nokit before any tool runs
 set limit [spec tolerances drc_errors]
 set bad {}
 set t0 [clock milliseconds]
@@ -48,24 +52,20 @@ if {$mcount eq "none" || $mcount > $limit} {
     lappend bad "Magic DRC: $mcount errors [string range [expr {[info exists why] ? $why : $log}] 0 600]"
 }
 
-# KLayout kit deck; an absolute report path, all three switches on
-set db [file join $out drc_klayout.lyrdb]
-file delete $db
-set rc [catch {blk_run [file join $out drc_klayout.log] klayout -b \
-    -r [file join $kit libs.tech klayout drc sky130A_mr.drc] -rd input=$gds -rd top_cell=$top \
-    -rd report=$db -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2} err]
-set kcount none
-if {!$rc && [file exists $db]} {
-    set x [utfa_read $db]
-    set kcount [regexp -all {<item>} $x]
-    if {![regexp "<top-cell>$top</top-cell>" $x]} { lappend bad "KLayout report is not for top cell $top" }
+# The kit's KLayout decks, each on the top cell (absolute report paths)
+set kcount [dict create]
+foreach deck $::kdeck::decks {
+    set f [dict get $::kdeck::file $deck]
+    set base [file join $out drc_klayout[expr {$deck eq "mr" ? "" : "_$deck"}]]
+    if {[catch {kdeck_run $deck $gds $top $base.lyrdb $base.log [file normalize [dict get $o -lydrc]]} items]} {
+        dict set kcount $deck none
+        lappend bad "KLayout $f: not checked: [lindex [split $items \n] 0]"
+        continue
+    }
+    dict set kcount $deck [tcl::mathop::+ 0 {*}[dict values $items]]
+    if {[dict get $kcount $deck] > $limit} { lappend bad "KLayout $f: [dict get $kcount $deck] errors $items" }
 }
-if {$kcount eq "none" || $kcount > $limit} {
-    set cats {}
-    if {[info exists x]} { foreach {- c} [regexp -all -inline {<category>'?([^<']*)'?</category>} $x] { dict incr cats $c } }
-    lappend bad "KLayout DRC: $kcount errors $cats [expr {$rc ? $err : ""}]"
-}
-utfa_write [file join $out drc.rec] [dict create magic $mcount klayout $kcount gds $gds \
-    wall_s [blk_since $t0]]
+utfa_write [file join $out drc.rec] [dict create magic $mcount klayout [dict get $kcount mr] \
+    klayout_lydrc [dict get $kcount lydrc] gds $gds wall_s [blk_since $t0]]
 if {[llength $bad]} { puts "blockdrc $which $util: FAIL\n[join $bad \n]"; exit 1 }
-puts "blockdrc $which $util: pass (Magic $mcount, KLayout $kcount)"
+puts "blockdrc $which $util: pass (Magic $mcount, KLayout sky130A_mr.drc [dict get $kcount mr], sky130A.lydrc [dict get $kcount lydrc])"

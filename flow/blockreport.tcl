@@ -41,7 +41,7 @@ foreach n {utfa kit} {
             lappend row [expr {$nl ni {? ""} ? "not timed: no Liberty cell for [join $nl {, }]" : \
                 "[get $s corners $c setup_slack] / [get $s corners $c hold_slack]"}]
         }
-        lappend row [get $s power total_mw] "[get $d magic] / [get $d klayout]" [get $l result]
+        lappend row [get $s power total_mw] "[get $d magic] / [get $d klayout] / [get $d klayout_lydrc]" [get $l result]
         lappend sign $row
         lappend times [list $n $u [get $r wall_s] [get $s wall_s] [get $d wall_s] [get $l wall_s]]
     }
@@ -80,10 +80,11 @@ foreach c $corners { append t " $c:[spec block corner_rc $c]" }
 append t "), SDC from flow/sdc.tcl (clock period [spec block sdc clock_period] ns).\n"
 append t "Total power at [get $p corner] (OpenSTA report_power, the same parasitics): the SDC's clock, every data input\n"
 append t "at activity [get $p activity] (set_power_activity -input -activity [get $p activity]: transitions per clock period).\n"
-append t "Sign-off: Magic drc(full) and the kit KLayout deck on the merged GDS; Magic extraction + netgen LVS.\n\n"
+append t "Sign-off: Magic drc(full) and the kit's two KLayout decks (sky130A_mr.drc; sky130A.lydrc with its front-end\n"
+append t "group on) on the merged GDS; Magic extraction + netgen LVS.\n\n"
 set head [list netlist {util %}]
 foreach c $corners { lappend head "$c setup / hold slack" }
-lappend head "[get $p corner] power mW" {DRC Magic / KLayout} LVS
+lappend head "[get $p corner] power mW" {DRC Magic / sky130A_mr.drc / sky130A.lydrc} LVS
 append t [table $head $sign] \n
 
 append t "## Bench: highest clean utilisation (make bench)\n\n"

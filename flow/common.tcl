@@ -25,6 +25,7 @@ proc utfa_kit {} {
     set k [file join $::env(PDK_ROOT) sky130A]
     foreach f {libs.tech/magic/sky130A.magicrc libs.tech/combined/sky130.lib.spice
                libs.tech/netgen/sky130A_setup.tcl libs.tech/klayout/drc/sky130A_mr.drc
+               libs.tech/klayout/drc/sky130A.lydrc
                libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds} {
         if {![file exists [file join $k $f]]} {
             utfa_die "nokit: $k has no $f (PDK_ROOT=$::env(PDK_ROOT))"

@@ -1,6 +1,6 @@
 # The block (gates 11, 12; name from spec `block name`, sources in blocks/<name>/): netlist
 # simulation, OpenROAD place & route at each density, OpenRCX + OpenSTA (slack, power) per
-# corner, merged GDS, Magic + KLayout DRC, Magic/netgen LVS, report.
+# corner, merged GDS, Magic + KLayout DRC (both kit decks), Magic/netgen LVS, report.
 # Per netlist N (utfa, kit) and density U (spec block utilisations), in build/block/N_U/:
 #   route.ok  sta.ok  merged.gds  drc.ok  lvs.ok   (stamps exist only while the gate passes)
 # The four routes are independent, so `make -j` runs them together (2 threads each).
@@ -54,7 +54,7 @@ $(BLK)/$1_$2/sta.ok: $(BLK)/$1_$2/route.ok $(BLK_LIBS) flow/sta.tcl flow/sdc.tcl
 $(BLK)/$1_$2/merged.gds: $(BLK)/$1_$2/route.ok $(if $(filter utfa,$1),$(BLK_CELLGDS)) flow/blockgds.tcl
 	$(TCLSH) flow/blockgds.tcl $1 $2 || { rm -f $$@; exit 1; }
 
-$(BLK)/$1_$2/drc.ok: $(BLK)/$1_$2/merged.gds flow/blockdrc.tcl
+$(BLK)/$1_$2/drc.ok: $(BLK)/$1_$2/merged.gds flow/blockdrc.tcl flow/kdeck.tcl $(KDECK)
 	rm -f $$@; $(TCLSH) flow/blockdrc.tcl $1 $2 && touch $$@
 
 $(BLK)/$1_$2/lvs.ok: $(BLK)/$1_$2/merged.gds $(if $(filter utfa,$1),$(BLK_CELLCDL)) flow/blocklvs.tcl

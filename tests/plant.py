@@ -1,5 +1,6 @@
-# Test helper (KLayout's own scripting): writes a damaged copy of a cell's GDS with one planted rect.
-# usage: $PYTHON_EXE tests/plant.py IN.gds CELL OUT.gds LAYER/DT space|width VALUE_UM
+# Test helper (KLayout's own scripting): writes a damaged copy of a cell's GDS with one planted rect
+# (sd: one planted device).
+# usage: $PYTHON_EXE tests/plant.py IN.gds CELL OUT.gds LAYER/DT space|width|abut|rows|npc|sd VALUE_UM
 #   space: a rect 0.7 um high whose top edge lies VALUE below the layer's lowest edge (a rail or a
 #          pin shape), spanning up to 1 um of that edge, so its gap to the layer is exactly VALUE.
 #   width: an isolated rect VALUE high and 1 um long, 2 um below the layer's lowest edge.
@@ -8,6 +9,12 @@
 #   rows:  (li1) the cell's own li1 and mcons on its bottom rail (y within +-0.085 of the outline's
 #          bottom) erased, and a 0.35 x 0.17 um rect VALUE above that band where no li1 is within
 #          0.17: clean alone, VALUE from the li1 strap of a kit row abutting below.
+#   npc:   (LAYER npc) of the cell's npc edges facing a gate (poly and diff) in projection, the one
+#          nearest a gate but at least 0.1 from it (so a plant at 0.09 is a real shape) is moved
+#          out to VALUE from that gate: a rect over the whole edge's length, npc widths unchanged.
+#   sd:    (LAYER diff) an isolated device 2 um below the layer's lowest edge: diff 0.5 high, a
+#          0.15 poly gate across it with 0.13 end caps, the diff VALUE past the gate on its left
+#          (the source/drain length of poly.7) and 0.3 on its right.
 import sys
 import klayout.db as db
 
@@ -45,6 +52,27 @@ if kind == "rows":
     ly.write(out)
     print("planted %s rows %s um: %s" % (ld, value, db.CplxTrans(ly.dbu) * rect))
     sys.exit(0)
+if kind == "npc":
+    gate = (db.Region(cell.begin_shapes_rec(ly.layer(66, 20))) & db.Region(cell.begin_shapes_rec(ly.layer(65, 20)))).merged()
+    pairs = [p for p in region.separation_check(gate, um(0.3), False, db.Metrics.Projection).each()
+             if p.distance() >= um(0.1)]
+    if not pairs:
+        sys.exit("plant.py: no npc edge of %s faces a gate between 0.1 and 0.3 um" % name)
+    pair = min(pairs, key=lambda p: (p.distance(), p.first.p1.y, p.first.p1.x))
+    f, g = pair.first, pair.second
+    edge = [e for e in region.edges() if e.contains(f.p1) and e.contains(f.p2)][0]
+    if edge.dy() == 0:
+        x0, x1 = sorted((edge.p1.x, edge.p2.x))
+        y = g.p1.y + um(value) if g.p1.y < edge.p1.y else g.p1.y - um(value)
+        rect = db.Box(x0, min(y, edge.p1.y), x1, max(y, edge.p1.y))
+    else:
+        y0, y1 = sorted((edge.p1.y, edge.p2.y))
+        x = g.p1.x + um(value) if g.p1.x < edge.p1.x else g.p1.x - um(value)
+        rect = db.Box(min(x, edge.p1.x), y0, max(x, edge.p1.x), y1)
+    cell.shapes(layer).insert(rect)
+    ly.write(out)
+    print("planted %s npc %s um from the gate edge %s: %s" % (ld, value, db.CplxTrans(ly.dbu) * g, db.CplxTrans(ly.dbu) * rect))
+    sys.exit(0)
 bottom = region.bbox().bottom
 low = [e for e in region.edges() if e.p1.y == bottom and e.p2.y == bottom]
 edge = max(low, key=lambda e: abs(e.p2.x - e.p1.x))
@@ -66,8 +94,13 @@ elif kind == "abut":
         sys.exit("plant.py: abut needs a gap of whole 10 nm steps (a mirrored pair), not %s" % value)
     x = right + um(value) // 2
     rect = db.Box(x, bottom - um(1.5), x + um(0.3), bottom - um(0.8))
+elif kind == "sd":
+    top = bottom - um(2.0)
+    gx = x0 + um(value)
+    rect = db.Box(x0, top - um(0.5), gx + um(0.15 + 0.3), top)
+    cell.shapes(ly.layer(66, 20)).insert(db.Box(gx, top - um(0.5 + 0.13), gx + um(0.15), top + um(0.13)))
 else:
-    sys.exit("plant.py: kind must be space, width or abut, not %s" % kind)
+    sys.exit("plant.py: kind must be space, width, abut, rows, npc or sd, not %s" % kind)
 cell.shapes(layer).insert(rect)
 ly.write(out)
 print("planted %s %s %s um: %s" % (ld, kind, value, db.CplxTrans(ly.dbu) * rect))

@@ -318,7 +318,7 @@ test drc_zero_on_merged_gds {
     foreach n {utfa kit} {
         foreach u $utils {
             set r [rec $n $u drc.rec]
-            assert {[dict get $r magic] == 0 && [dict get $r klayout] == 0} "$n $u: DRC $r"
+            assert {[dict get $r magic] == 0 && [dict get $r klayout] == 0 && [dict get $r klayout_lydrc] == 0} "$n $u: DRC $r"
         }
     }
 }
@@ -336,6 +336,31 @@ test drc_catches_met1_below_width {
             assert {[dict get $r magic] >= 1 && [dict get $r klayout] >= 1} "one checker missed it: $r"
         } else {
             must_pass tclsh $::flow/blockdrc.tcl utfa [lindex $::utils 0] -gds $d/w$w.gds -out $d/w$w
+        }
+    }
+}
+
+# poly.7 (source/drain length 0.25 um) is coded, of the kit's KLayout decks, only in sky130A.lydrc:
+# an n device whose diffusion reaches 0.245 um (one 5 nm step under the rule) past its gate, planted
+# in the merged GDS, fails blockdrc on that deck naming poly.7, while sky130A_mr.drc sees nothing.
+# Its twin at 0.25 um is clean on that deck (blockdrc still fails it: Magic wants a tap near the
+# lone device, LU.2).
+test drc_catches_sd_below_poly7 {
+    set d [scratch drc_poly7]
+    set u [lindex $utils 0]
+    set gds [file join [blk_dir utfa $u] merged.gds]
+    foreach sd {0.245 0.25} {
+        exec klayout -zz -rd input=$gds -rd output=$d/sd$sd.gds -rd x=0.6 -rd y=0.6 -rd sd=$sd \
+            -r [file join $::utfa::root tests cases block_plant_sd.rb]
+        set out [must_fail tclsh $::flow/blockdrc.tcl utfa $u -gds $d/sd$sd.gds -out $d/sd$sd]
+        set r [utfa_read $d/sd$sd/drc.rec]
+        assert {[dict get $r klayout] == 0} "sky130A_mr.drc flagged the plant at $sd: $r"
+        if {$sd == 0.245} {
+            assert {[regexp "blockdrc utfa $u: FAIL\n" $out]} "no FAIL line: $out"
+            assert {[regexp -line {^KLayout sky130A\.lydrc: \d+ errors .*\mpoly\.7\M} $out]} "sky130A.lydrc did not name poly.7: $out"
+            assert {[dict get $r klayout_lydrc] >= 1} "drc.rec: $r"
+        } else {
+            assert {[dict get $r klayout_lydrc] == 0 && ![string match "*sky130A.lydrc*" $out]} "the twin at the rule: $r $out"
         }
     }
 }
@@ -457,7 +482,7 @@ test report_has_the_measured_figures {
             incr i
         }
         assert {[lindex $row $i] == [dict get $s power total_mw]} "$n $u power in report is stale"
-        assert {[regexp {^0 / 0$} [lindex $row $i+1]] && [lindex $row $i+2] eq "match"} "sign-off columns: $row"
+        assert {[regexp {^0 / 0 / 0$} [lindex $row $i+1]] && [lindex $row $i+2] eq "match"} "sign-off columns: $row"
     }
     set a [dict get [rec utfa [lindex $utils 0] sta.rec] power activity]
     assert {[string match "*-activity $a*" $t]} "the report does not state the input activity"

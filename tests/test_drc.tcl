@@ -1,8 +1,11 @@
-# Gates 2 and 3: Magic DRC (flow/drc.tcl) and the kit KLayout deck (flow/kdrc.tcl) on every cell and
-# its context layouts, and planted spacing/width faults just below and at the li1 and met1 rules
-# (properties of the gates, not of a cell: planted in the first cell of the list).
+# Gates 2 and 3: Magic DRC (flow/drc.tcl) and the kit's two KLayout decks (flow/kdrc.tcl:
+# sky130A_mr.drc and sky130A.lydrc with FEOL on) on every cell and its context layouts, planted
+# spacing/width faults just below and at the li1 and met1 rules, npc.4 and poly.7 shapes just past
+# and at their rules, and sky130A.lydrc runs that did not check the layout (properties of the
+# gates, not of a cell: planted in the first cell of the list).
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow physical.tcl]
+source [file join $::utfa::root flow kdeck.tcl]
 
 set cells [utfa_cells]
 set cell [lindex $cells 0]
@@ -18,9 +21,9 @@ proc tech_rule {pattern} {
     if {![regexp $pattern $t -> v]} { error "rule not found in sky130A.tech: $pattern" }
     return [expr {$v / 1000.0}]  ;# drc scalefactor 10 on a 10 nm lambda: the values are in nm
 }
-proc deck_rule {pattern} {
-    set t [utfa_read [file join [utfa_kit] libs.tech/klayout/drc/sky130A_mr.drc]]
-    if {![regexp $pattern $t -> v]} { error "rule not found in sky130A_mr.drc: $pattern" }
+proc deck_rule {pattern {deck sky130A_mr.drc}} {
+    set t [utfa_read [file join [utfa_kit] libs.tech/klayout/drc/$deck]]
+    if {![regexp $pattern $t -> v]} { error "rule not found in $deck: $pattern" }
     return $v
 }
 set rules [dict create]
@@ -42,18 +45,53 @@ test rule_values_from_tech_and_deck {
     assert {[dict get $magic li1/space] == 0.17 && [dict get $magic met1/width] == 0.14} "rules: $magic"
 }
 
-# Reports of the make run: every layout of every cell checked and clean.
+# npc.4 (npc to gate) and poly.7 (source/drain length) as sky130A.lydrc codes them, in its
+# front-end group; sky130A_mr.drc has neither.
+test lydrc_rule_values {
+    dict set ::rules npc.4 [deck_rule {npc\.separation\(gate, ([0-9.]+),[^\n]*"npc\.4"} sky130A.lydrc]
+    dict set ::rules poly.7 [deck_rule {diff\.enclosing\(gate, ([0-9.]+),[^\n]*"poly\.7"} sky130A.lydrc]
+    assert {[dict get $::rules npc.4] == 0.09 && [dict get $::rules poly.7] == 0.25} "rules: $::rules"
+    set mr [utfa_read [file join [utfa_kit] libs.tech/klayout/drc/sky130A_mr.drc]]
+    assert {![regexp {"npc\.4"|"poly\.7"} $mr]} "sky130A_mr.drc codes npc.4 or poly.7 now"
+}
+
+# The rows of a kdrc report: {layout deck top verdict {rule count ...}} per layout and deck.
+proc kdrc_rows {rpt} {
+    set rows {}
+    foreach line [lrange [split [utfa_read $rpt] \n] 1 end] {
+        if {[regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(ok|FAIL|NOT CHECKED)} $line -> l dk top v]} {
+            lappend rows [list $l $dk $top $v {}]
+        } elseif {[regexp {^\s+(\d+)\s+(.+)$} $line -> k rule] && [llength $rows]} {
+            set r [lindex $rows end]
+            lset rows end 4 [list {*}[lindex $r 4] $rule $k]
+        }
+    }
+    return $rows
+}
+# The row of LAYOUT and DECK (file name) in kdrc report RPT.
+proc kdrc_row {rpt layout deck} {
+    foreach r [kdrc_rows $rpt] { if {[lindex $r 0] eq $layout && [lindex $r 1] eq $deck} { return $r } }
+    error "$rpt has no row for $layout and $deck:\n[utfa_read $rpt]"
+}
+
+# Reports of the make run: every layout of every cell checked and clean, by Magic and both decks.
 foreach c $cells {
     test reports_cover_cell_and_contexts/$c {
-        # Magic's tap rules need a tap, so its lone-cell run is not a gate; the deck has no tap rule.
-        foreach {rpt layouts} [list drc.rpt $::phys::contexts kdrc.rpt [list cell {*}$::phys::contexts]] {
-            set t [utfa_read [built $c $rpt]]
-            assert {[string match "* cell $c from *" [lindex [split $t \n] 0]]} "$rpt is not of $c:\n$t"
-            foreach l $layouts {
-                assert {[regexp -line "^$l\\s+\\S+\\s+ok\\s" $t]} "$rpt: $l not reported clean:\n$t"
-            }
-            assert {[file exists [built $c [file rootname $rpt].ok]]}
+        # Magic's tap rules need a tap, so its lone-cell run is not a gate; the decks have no tap rule.
+        set t [utfa_read [built $c drc.rpt]]
+        assert {[string match "* cell $c from *" [lindex [split $t \n] 0]]} "drc.rpt is not of $c:\n$t"
+        foreach l $::phys::contexts {
+            assert {[regexp -line "^$l\\s+\\S+\\s+ok\\s" $t]} "drc.rpt: $l not reported clean:\n$t"
         }
+        set rpt [built $c kdrc.rpt]
+        assert {[string match "* cell $c from *" [lindex [split [utfa_read $rpt] \n] 0]]} "kdrc.rpt is not of $c"
+        foreach l [list cell {*}$::phys::contexts] {
+            foreach f {sky130A_mr.drc sky130A.lydrc} {
+                lassign [kdrc_row $rpt $l $f] - - top v items
+                assert {$v eq "ok" && $items eq ""} "kdrc.rpt: $l on $f not clean: $v $items"
+            }
+        }
+        foreach ok {drc.ok kdrc.ok} { assert {[file exists [built $c $ok]]} }
     }
 }
 
@@ -82,6 +120,94 @@ foreach layer {li1 met1} {
             must_pass {*}[flow drc $cell -gds $d/c.gds -out $d -contexts taps]
             must_pass {*}[flow kdrc $cell -gds $d/c.gds -out $d -contexts cell]
         }
+    }
+}
+
+# npc.4 and poly.7 planted one 5 nm grid step past the rule fail the gate on sky130A.lydrc, naming
+# the rule (sky130A_mr.drc does not see them); their twins at the rule pass both decks. npc: the
+# cell's npc edge nearest a gate (at least 0.1 away) moved out to VALUE from it; poly.7: a lone
+# device whose diffusion reaches VALUE past its gate (tests/plant.py).
+foreach {rule ld kind} {npc.4 95/20 npc poly.7 65/20 sd} {
+    test ${rule}_below_rule_fails {
+        set v [format %.3f [expr {[dict get $::rules $rule] - 0.005}]]
+        set d [scratch ${rule}_below]
+        exec $py $plant $gds $cell $d/c.gds $ld $kind $v
+        set out [must_fail {*}[flow kdrc $cell -gds $d/c.gds -out $d -contexts cell]]
+        assert {[regexp -line "^kdrc: $cell FAILED\$" $out]} "no FAIL line:\n$out"
+        lassign [kdrc_row $d/kdrc.rpt cell sky130A.lydrc] - - - verdict items
+        assert {$verdict eq "FAIL" && [dict exists $items $rule]} "sky130A.lydrc did not name $rule: $verdict $items\n$out"
+        lassign [kdrc_row $d/kdrc.rpt cell sky130A_mr.drc] - - - verdict items
+        assert {$verdict eq "ok"} "sky130A_mr.drc: $verdict $items"
+    }
+    test ${rule}_at_rule_passes {
+        set v [format %.3f [dict get $::rules $rule]]
+        set d [scratch ${rule}_at]
+        exec $py $plant $gds $cell $d/c.gds $ld $kind $v
+        set out [must_pass {*}[flow kdrc $cell -gds $d/c.gds -out $d -contexts cell]]
+        assert {[regexp -line "^kdrc: $cell clean\$" $out]} $out
+    }
+}
+
+# sky130A.lydrc must have checked the layout. A klayout in front of the real one (test damage in
+# DIR/bin, first on PATH) for the copy's run removes its report, cuts it in half, or runs the kit's
+# file as shipped (FEOL off: no npc.4, poly.7, licon.15); the copy itself missing, without its FEOL
+# line, with it false (the kit's file), or with another line changed. Each fails the gate on that
+# deck, naming why.
+proc klayout_in_front {dir how} {
+    set real [lindex [auto_execok klayout] 0]
+    set shipped [file join [utfa_kit] libs.tech/klayout/drc/sky130A.lydrc]
+    utfa_write $dir/bin/klayout [string map [list @HOW@ $how @REAL@ $real @SHIPPED@ $shipped] {#!/bin/bash
+# Deliberate test damage (tests/test_drc.tcl): runs KLayout with the gate's arguments; for a run of a
+# sky130A.lydrc copy it then does @HOW@ (noreport: removes the report; cut: keeps its first half;
+# shipped: runs the kit's file as shipped, FEOL off, instead of the copy).
+args=(); rep=; lyd=0
+for a in "$@"; do
+    case "$a" in
+        report=*) rep="${a#report=}" ;;
+        *.lydrc) lyd=1; [ @HOW@ = shipped ] && a="@SHIPPED@" ;;
+    esac
+    args+=("$a")
+done
+"@REAL@" "${args[@]}"; rc=$?
+if [ $lyd = 1 ] && [ -f "$rep" ]; then
+    case @HOW@ in
+        noreport) rm -f "$rep" ;;
+        cut) head -c $(( $(stat -c %s "$rep") / 2 )) "$rep" > "$rep.cut" && mv "$rep.cut" "$rep" ;;
+    esac
+fi
+exit $rc
+}]
+    file attributes $dir/bin/klayout -permissions 0755
+}
+set kitdeck [utfa_read [file join $kit libs.tech/klayout/drc/sky130A.lydrc]]
+set copy [expr {[file exists $::kdeck::copy] ? [utfa_read $::kdeck::copy] : ""}]
+foreach {case why} {
+    noreport {no report }
+    cut      {is not a whole report database}
+    shipped  {rule groups did not run (no category npc.4 poly.7 licon.15 in }
+    nocopy   {no deck copy }
+    noswitch {has 0 FEOL switch lines, not one}
+    off      {does not switch FEOL on}
+    edited   {differs from the kit's sky130A.lydrc beyond its FEOL switch}
+} {
+    test lydrc_not_run_fails/$case {
+        set d [scratch lydrc_$case]
+        set envs {}; set deck $::kdeck::copy
+        switch $case {
+            noreport - cut - shipped { klayout_in_front $d $case; set envs [list PATH=$d/bin:$::env(PATH)] }
+            nocopy   { set deck $d/none.lydrc }
+            noswitch { set deck [utfa_write $d/c.lydrc [regsub -line {^FEOL\s*=.*\n} $::copy ""]] }
+            off      { set deck [utfa_write $d/c.lydrc $::kitdeck] }
+            edited   { set deck [utfa_write $d/c.lydrc [string map {threads(4) threads(8)} $::copy]] }
+        }
+        if {$case in {noswitch edited}} { assert {[utfa_read $deck] ne $::copy} "case $case changed nothing" }
+        set out [must_fail env {*}$envs {*}[flow kdrc $cell -gds $gds -out $d -contexts cell -lydrc $deck]]
+        assert {[regexp -line "^kdrc: $cell FAILED\$" $out]} "no FAIL line:\n$out"
+        lassign [kdrc_row $d/kdrc.rpt cell sky130A.lydrc] - - - verdict
+        assert {$verdict eq "NOT CHECKED"} "sky130A.lydrc row: $verdict"
+        assert {[string first $why $out] >= 0 && [string first $why [utfa_read $d/kdrc.rpt]] >= 0} "reason '$why' not given:\n$out"
+        lassign [kdrc_row $d/kdrc.rpt cell sky130A_mr.drc] - - - verdict
+        assert {$verdict eq "ok"} "sky130A_mr.drc row: $verdict"
     }
 }
 
@@ -142,6 +268,8 @@ test top_cell_is_checked {
     file copy $gds $d/c.gds
     set out [must_fail {*}[flow kdrc utfa_no_such_cell -gds $d/c.gds -out $d -contexts cell]]
     assert {[regexp {utfa_no_such_cell not found|not utfa_no_such_cell} $out]} $out
+    # sky130A.lydrc has no top-cell switch: it checks the GDS's own top cell, which is not the one named
+    assert {[string match "*sky130A.lydrc: report is for top cell '$cell', not utfa_no_such_cell*" $out]} $out
     set out [must_fail {*}[flow drc utfa_no_such_cell -gds $d/c.gds -out $d -contexts cell]]
     assert {[string match "*did not complete*" $out]} $out
 }

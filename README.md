@@ -68,10 +68,20 @@ committed views come from `make -k` and then the refresh targets of "After chang
    pass-transistor node (nets that feed a gate, are not driven by a complementary pair and reach
    an input or driven signal through a device) and output per input state, and the worst level
    by the settle time; `reports/swing.md` gathers it and `verify/swing.tcl` checks it independently.
-4. Template, DRC in context (Magic `drc(full)` and the kit's KLayout deck, on the cell between kit
-   taps, in a 2x2 abutment array, beside unflipped copies of itself (right edge to left, left to left), between kit inv_1 cells, and under and over kit rows that share
-   its outer VGND rails), XOR against every kit cell, LEF and pin access (each pin cut to one met1
-   track's via must fail, to two must pass), Liberty, independent bench, datasheet: see `mk/*.mk`.
+4. Template, DRC in context (Magic `drc(full)` and the kit's two KLayout decks, on the lone cell
+   (the decks only) and on the cell between kit taps, in a 2x2 abutment array, beside unflipped
+   copies of itself (right edge to left, left to left), between kit inv_1 cells, and under and over
+   kit rows that share its outer VGND rails), XOR against every kit cell, LEF and pin access (each
+   pin cut to one met1 track's via must fail, to two must pass), Liberty, independent bench,
+   datasheet: see `mk/*.mk`. The decks (`flow/kdeck.tcl`, run by `flow/kdrc.tcl`): `sky130A_mr.drc`
+   with its switches feol, beol and offgrid, and `sky130A.lydrc`, which alone codes npc.4 (npc to
+   gate 0.09 um) and poly.7 (source/drain length 0.25 um) in its front-end group, switched off in
+   the file as shipped (`FEOL = false`): make copies it to `build/klayout/sky130A_feol.lydrc` with
+   that one line set true (nothing is written under `$PDK_ROOT`), and the gate runs the copy only
+   while it equals the kit's file but for that line. A deck's run counts only if its report is
+   whole, names the layout's top cell and lists the categories of every rule group (npc.4 and
+   poly.7 exist only when the front-end group ran). The copy takes 4.1-5.3 s of CPU per layout
+   here (one core, although the file asks for `threads(4)`): 26-29 s per cell, its six layouts.
 5. Beside the kit: the independent bench runs on each kit cell of the function file's `compare`
    entry (kit pin -> cell pin; a kit cell with fewer outputs, such as maj3_1 for COUT, is compared on
    those), Magic-extracted from the kit GDS. An entry may instead name a composite of kit cells,
@@ -116,8 +126,10 @@ in `build/block/NETLIST_UTIL/` (`mk/block.mk`; the block's name and folder come 
    a master without a Liberty cell fails. `flow/sdc.tcl check` holds the SDC and the corner-RC
    pairs to the spec.
 5. `flow/blockgds.tcl`, `flow/blockdrc.tcl`, `flow/blocklvs.tcl` — the merged GDS (the block's own
-   pins drawn on their metal, `flow/pinmetal.py`), Magic `drc(full)` and the kit KLayout deck, Magic
-   extraction and netgen LVS against the routed netlist.
+   pins drawn on their metal, `flow/pinmetal.py`), Magic `drc(full)` and the kit's two KLayout decks
+   (`sky130A_mr.drc` and the `sky130A.lydrc` copy with its front-end group on, as for a cell; the
+   copy takes about 36 s of CPU on a merged block, the other deck 4.5 s), Magic extraction and
+   netgen LVS against the routed netlist.
 
 `flow/blockreport.tcl` writes `build/block/block.md` (`make block-update` commits it as
 `reports/block.md`) and the wall seconds of each step in `build/block/times.md` (not committed: they
