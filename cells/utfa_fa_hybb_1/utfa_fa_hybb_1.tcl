@@ -77,8 +77,9 @@ set xBL [expr {3.00 + $D}]     ;# bridge's left HB contact (feeds MP4's HB sourc
 set xBR [expr {4.38 + $D}]     ;# bridge's right HB contact (to the HB riser)
 set xb2 2.22                   ;# MP2's B contact, left of the A wall
 # ---- x of row Y
-# n0 and COUTB sit 0.04 right of hyba's places, so MP9's wide band reaches 0.25 past the coutb gate
-# (poly.7 of the kit's sky130A.lydrc) and still keeps 0.075 off the n0 column's end cap (poly.4)
+# n0 and COUTB sit 0.04 right of where they were first drawn (0.93, 1.145), so MP9's wide band
+# reaches 0.25 past the coutb gate (poly.7 of the kit's sky130A.lydrc) and still keeps 0.075 off
+# the n0 column's end cap (poly.4)
 lassign {0.28 0.495 0.71 0.97 1.185} yCO yCBg yV yN0g yCB   ;# COUT | coutb | V | n0 | COUTB
 set xCBc 0.51                  ;# coutb contact in the channel
 set xCOw 0.17                  ;# the COUT wall's x in the channel
