@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Characterizer: its Liberty is checked by the independent bench in verify/, which shares no code with it.
-# Characterize one cell at one corner: the grid's stimuli dealt round-robin to ::char_sessions (4)
-# ngspice sessions run side by side (a fixed split: the tables are the same on any machine; a
+# Characterize one cell at one corner: the grid's stimuli dealt round-robin to ngspice sessions
+# run side by side, one per ::char_per_session (3) stimuli (a fixed split: the tables are the same on any machine; a
 # worst-side-state cell first has one screening session):
 #   tclsh flow/characterize.tcl CELL ?-corner tt? ?-netlist PATH? ?-func PATH? ?-driver PATH? ?-swing PATH? ?-out FILE?
 #   (-swing: the logic check's swing data, default build/cells/CELL/swing.CORNER.tcl where it exists)
@@ -538,12 +538,13 @@ proc run_sessions {dir name net ctls} {
     return [list $res [file join [lindex $runs 0 0] $name.log]]
 }
 
-# The grid's control lines for GROUPS split over up to ::char_sessions sessions run side by side
-# (a five-input cell's tables take half an hour in one): a list of control-line lists, the first
-# with PRE in front.
-set ::char_sessions 4
+# The grid's control lines for GROUPS split over sessions run side by side, ::char_per_session
+# stimuli a session (a five-input cell's 35 tabulated stimuli took half an hour in one; the count
+# follows from the cell alone, so the split, and with it the tables, is the same on any machine):
+# a list of control-line lists, the first with PRE in front.
+set ::char_per_session 3
 proc grid_parts {groups pre slews loads vdd cidle drv} {
-    set n [expr {max(1, min($::char_sessions, [llength [stimuli $groups]]))}]
+    set n [expr {max(1, ([llength [stimuli $groups]] + $::char_per_session - 1) / $::char_per_session)}]
     set ctls {}
     for {set k 0} {$k < $n} {incr k} {
         set c [expr {$k ? [list "set noaskquit"] : $pre}]

@@ -12,6 +12,7 @@
 #   (-settle / -supply replace the spec's limits: the tests move them just past the cell's figures)
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] devcount.tcl]
+source [file join [file dirname [info script]] ngspice.tcl]
 
 # A walk over the input hypercube that takes every single-input edge in both directions
 # (an Euler circuit of the directed n-cube, by Hierholzer's method), from state 0.
@@ -74,9 +75,12 @@ proc run_spice {cell func spice corner walk period nodes out} {
     file mkdir $d
     utfa_write [file join $d .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
     set deck "* $cell logic check at $corner\n"
-    append deck ".lib $kit/libs.tech/combined/sky130.lib.spice [dict get $c model_section]\n"
-    # gear: trapezoidal integration rings (a +-1 uA supply-current sawtooth seen at ff) on a node at rest
-    append deck ".include $spice\n.temp [dict get $c temperature]\n.option gmin=1e-15 method=gear\n"
+    append deck ".include [ngs_models [dict get $c model_section]]\n"
+    # gear: trapezoidal integration rings (a +-1 uA supply-current sawtooth seen at ff) on a node at
+    # rest. trtol 1, reltol 2e-5: the step follows the waveforms below a 50 ps maximum (before, a
+    # fixed 5 ps maximum: utfa_cmp42_1 at tt took 47 s instead of 21 s, its worst output settle
+    # 1.0915 ns against 1.0918 ns now, its worst supply settle 1.3234 ns against 1.3177 ns)
+    append deck ".include $spice\n.temp [dict get $c temperature]\n.option gmin=1e-15 method=gear trtol=1 reltol=2e-5\n"
     append deck "Vpwr vpwr 0 $vdd\nVgnd vgnd 0 0\n"
     for {set i 0} {$i < $n} {incr i} {
         set p [lindex $ins $i]
@@ -101,7 +105,7 @@ proc run_spice {cell func spice corner walk period nodes out} {
     set vecs [concat [lmap o [dict get $func outputs] {string cat "v(out_$o)"}] i(vpwr) \
                      [lmap x $nodes {string cat "v(xdut.$x)"}]]
     append deck ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    append deck "tran 1p [expr {[llength $walk] * $period}]n 0 5p\nwrdata walk.dat [join $vecs]\n"
+    append deck "tran 1p [expr {[llength $walk] * $period}]n 0 50p\nwrdata walk.dat [join $vecs]\n"
     for {set s 0} {$s < (1 << $n)} {incr s} {
         for {set i 0} {$i < $n} {incr i} { append deck "alter Vdc[lindex $ins $i] dc = [expr {[bit $s $i $n] * $vdd}]\n" }
         append deck "op\nprint [join $vecs]\n"

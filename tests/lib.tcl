@@ -21,9 +21,25 @@ proc test {name body} {
 
 proc done_tests {} { exit [expr {$::tests_failed ? 1 : 0}] }
 
-# A fresh scratch folder for one test: build/tests/FILE/NAME
+# The cells this run of a test file covers: every cell of the list, or the one cell of its shard
+# (tests/run.tcl runs a file that has a line `# shard: cell` once per cell of the list, side by
+# side, with UTFA_SHARD_CELL set; a test's name carries the cell either way).
+proc test_cells {} {
+    if {![info exists ::env(UTFA_SHARD_CELL)]} { return [utfa_cells] }
+    set c $::env(UTFA_SHARD_CELL)
+    if {$c ni [utfa_cells]} { error "UTFA_SHARD_CELL $c is not in the cell list" }
+    return [list $c]
+}
+
+# Whether this run holds the tests that run once per file (a gate's own limits, on the first cell
+# of the list): every run but the shards of the other cells.
+proc test_once {} {
+    expr {![info exists ::env(UTFA_SHARD_CELL)] || $::env(UTFA_SHARD_CELL) eq [lindex [utfa_cells] 0]}
+}
+
+# A fresh scratch folder for one test: build/tests/FILE/NAME (FILE.CELL/NAME in a shard)
 proc scratch {name} {
-    set d [file join $::utfa::build tests $::tests_file $name]
+    set d [file join $::utfa::build tests $::tests_file[expr {[info exists ::env(UTFA_SHARD_CELL)] ? ".$::env(UTFA_SHARD_CELL)" : ""}] $name]
     file delete -force $d
     file mkdir $d
     return $d

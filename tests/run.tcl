@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Runs every tests/test_*.tcl (or those named) as its own process, several at once,
-# and ends with "N passed, M failed". Exit 1 if anything failed.
+# Runs every tests/test_*.tcl (or those named) as its own process, several at once (a file with a
+# line `# shard: cell` once per cell of the list, see test_cells in lib.tcl), prints each run's
+# wall seconds, and ends with "N passed, M failed". Exit 1 if anything failed.
 source [file join [file dirname [info script]] .. flow common.tcl]
 
 set dir [file dirname [file normalize [info script]]]
@@ -20,23 +21,36 @@ proc collect {chan file} {
     }
     fconfigure $chan -blocking 1
     if {[catch {close $chan} err] && ![dict exists $::failedfiles $file]} {
-        puts "FAIL [file rootname [file tail $file]]: exited with an error: [string range $err end-800 end]"
+        puts "FAIL [file rootname [file tail [lindex $file 0]]][expr {[llength $file] > 1 ? "/[lindex $file 1]" : ""}]: exited with an error: [string range $err end-800 end]"
         incr failed
     }
+    puts "# [file tail [lindex $file 0]][expr {[llength $file] > 1 ? " ([lindex $file 1])" : ""}]: [expr {[clock seconds] - [dict get $::started $file]}] s"
     incr running -1
     set done 1
 }
 
+# Jobs: one per file, or one per cell of the list for a file with a line `# shard: cell`.
+set jobsq {}
+foreach f $files {
+    if {[regexp -line {^# shard: cell\M} [utfa_read $f]]} {
+        foreach c [utfa_cells] { lappend jobsq [list $f $c] }
+    } else { lappend jobsq [list $f ""] }
+}
 set ::failedfiles [dict create]
-while {[llength $queue] || $running} {
-    while {$running < $jobs && [llength $queue]} {
-        set f [lindex $queue 0]; set queue [lrange $queue 1 end]
+set ::started [dict create]
+while {[llength $jobsq] || $running} {
+    while {$running < $jobs && [llength $jobsq]} {
+        lassign [lindex $jobsq 0] f c; set jobsq [lrange $jobsq 1 end]
+        set job [expr {$c eq "" ? $f : "$f $c"}]
+        if {$c eq ""} { unset -nocomplain ::env(UTFA_SHARD_CELL) } else { set ::env(UTFA_SHARD_CELL) $c }
         set chan [open "| tclsh [list $f] 2>@1" r]
         fconfigure $chan -blocking 0 -buffering line
-        fileevent $chan readable [list collect $chan $f]
+        fileevent $chan readable [list collect $chan $job]
+        dict set ::started $job [clock seconds]
         incr running
     }
     vwait done
 }
+unset -nocomplain ::env(UTFA_SHARD_CELL)
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

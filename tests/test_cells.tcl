@@ -1,11 +1,12 @@
 # Gates 4 and 5 on every cell of the list: LVS against the hand CDL, the device count, and the
 # extracted cell's logic check against the Verilog model; each with damaged copies that must fail,
 # at the sites of the cell's cells/CELL/CELL.faults.tcl.
+# shard: cell (tests/run.tcl runs this file once per cell of the list, side by side)
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow devcount.tcl]
 source [file join $::utfa::root flow lvs.tcl]   ;# lvs_verdict
 set flow [file join $::utfa::root flow]
-set cells [utfa_cells]
+set cells [test_cells]
 
 # A damaged copy of CELL's layout in scratch NAME with the erases and labels of fault KEY.
 proc faulty_mag {cell name key} {
@@ -234,8 +235,9 @@ foreach cell $cells {
     }
 }
 
-# Properties of the jobs, not of a cell: run on the first cell of the list.
-set cell [lindex $cells 0]
+# Properties of the jobs, not of a cell: run on the first cell of the list, once.
+if {![test_once]} { done_tests }
+set cell [lindex [utfa_cells] 0]
 
 test broken_script_names_file_and_line_and_keeps_the_views {
     set d [scratch broken_script]

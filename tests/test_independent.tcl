@@ -8,13 +8,14 @@
 # the bench's fastest state (the "worst state" row must fail, and that row's own limit is tested
 # just inside and past), and the states swapped is its negative group labeled positive.
 # Reads the bench results and Liberty that `make` wrote.
+# shard: cell (tests/run.tcl runs this file once per cell of the list, side by side)
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root verify lib.tcl]
 source [file join $::utfa::root verify check.tcl]
 
 set tcl [info nameofexecutable]
 set bench [file join $::utfa::root verify bench.tcl]
-set cells [utfa_cells]
+set cells [test_cells]
 set tol {delay 0.15 energy 0.15 leak 0.10 resim 0.05}
 # the absolute floors beside them (ns, pJ): where the floor is the larger, it is the limit tested
 set tol_abs {delay 0.005 energy 0.001}

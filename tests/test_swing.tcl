@@ -2,11 +2,13 @@
 # the regenerated one, and its figures agree with the independent bench (verify/swing.tcl) for
 # every cell at the CI corners; damaged report copies (a level halved, the best level given for
 # the worst, two states' rows swapped, a worst settle time doubled) must fail.
+# shard: cell (tests/run.tcl runs this file once per cell of the list, side by side)
 source [file join [file dirname [info script]] lib.tcl]
 
 set swing [file join $::utfa::root verify swing.tcl]
 set report [file join $::utfa::root reports swing.md]
 
+if {[test_once]} {
 test swing-report-is-the-regenerated-one {
     assert {[utfa_read $report] eq [utfa_read [file join $::utfa::build swing.md]]} "reports/swing.md is stale: run make swing-update"
     foreach cell [utfa_cells] {
@@ -14,6 +16,7 @@ test swing-report-is-the-regenerated-one {
             assert {[string first "$cell at $c, DC / by the settle time (V):" [utfa_read $report]] >= 0} "no table of $cell at $c"
         }
     }
+}
 }
 
 # The lines of the table of CELL at CORNER in TEXT: {first-row-index rows}.
@@ -32,8 +35,24 @@ proc report_copy {name lines} {
 
 set text [utfa_read $report]
 set lines [split $text \n]
+# A figure whose level by the settle time is 10 % of VDD or more off its DC level, the first of
+# the report over every cell and CI corner: {cell corner line dc worst}.
 set degraded ""
 foreach cell [utfa_cells] {
+    foreach corner [spec ci_corners] {
+        lassign [table_rows $text $cell $corner] at rows
+        set vdd [spec corners $corner vdd]
+        set k 0
+        foreach r $rows {
+            foreach {- d w} [regexp -all -inline {([\d.]+) / ([\d.]+)} $r] {
+                if {$degraded eq "" && abs($d - $w) >= 0.1 * $vdd} { set degraded [list $cell $corner [expr {$at + $k}] $d $w] }
+            }
+            incr k
+        }
+    }
+}
+
+foreach cell [test_cells] {
     foreach corner [spec ci_corners] {
         set out [file join $::utfa::build tests test_swing bench $cell $corner]
         test swing-agrees-with-the-bench/$cell/$corner {
@@ -75,21 +94,12 @@ foreach cell [utfa_cells] {
             set l [lreplace $l [expr {$at + [llength $rows] - 1}] [expr {$at + [llength $rows] - 1}] "$i1$f0"]
             must_fail tclsh $swing $cell -corner $corner -out $out -nosim -report [report_copy swapped-$cell-$corner $l]
         }
-        # a figure whose level by the settle time is 10 % of VDD or more off its DC level
-        if {$degraded eq ""} {
-            set k 0
-            foreach r $rows {
-                foreach {- d w} [regexp -all -inline {([\d.]+) / ([\d.]+)} $r] {
-                    if {abs($d - $w) >= 0.1 * $vdd} { set degraded [list $cell $corner [expr {$at + $k}] $d $w]; break }
-                }
-                if {$degraded ne ""} break
-                incr k
-            }
-        }
     }
 }
 
-# The best level (DC) given for the worst one by the settle time, on a degraded node.
+# The best level (DC) given for the worst one by the settle time, on a degraded node (in the run
+# that covers its cell; with none, in the run of the tests run once, where it fails).
+if {($degraded ne "" && [lindex $degraded 0] in [test_cells]) || ($degraded eq "" && [test_once])} {
 test swing-best-for-worst-fails {
     assert {$degraded ne ""} "no cell of the list has a level by the settle time 10 % of VDD off its DC level"
     lassign $degraded cell corner i d w
@@ -99,11 +109,15 @@ test swing-best-for-worst-fails {
     assert {[string match "*by settle report*FAIL*" $o]} $o
 }
 
+}
+
+if {[test_once]} {
 test swing-missing-table-is-bad-input {
     set f [utfa_write [file join [scratch empty] swing.md] "# Swing\n"]
     set cell [lindex [utfa_cells] 0]
     set rc [catch {exec tclsh $swing $cell -report $f -nosim 2>@1} o opts]
     assert {$rc && [lindex [dict get $opts -errorcode] end] == 2 && [string match "*$f*" $o]} $o
+}
 }
 
 done_tests

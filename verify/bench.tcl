@@ -4,7 +4,7 @@
 # Gate 8: independent bench of a cell's extracted netlist, checked against its Liberty.
 #   tclsh verify/bench.tcl CELL ?-corner tt? ?-netlist P? ?-subckt NAME? ?-out DIR?
 #                        ?-lib P? ?-datasheet P? ?-nosim? ?-nocheck?
-# Simulation (per cell and corner the stimuli dealt to vsim::parts sessions side by side, then
+# Simulation (per cell and corner the stimuli dealt to sessions side by side, vsim::per_part each, then
 # short sessions that tune the driver of the re-simulated arc) writes OUT/results.tcl; the check compares every Liberty entry
 # type and the datasheet figures with it. -nosim reuses an existing results.tcl (the tests feed
 # damaged Liberty copies that way). The re-simulated arc is run on the cell's own netlist only

@@ -104,7 +104,7 @@ proc swing_simulate {cell netlist corner cols walk dir} {
     set per [expr {[dict get [spec tolerances logic_settle_ns] $corner] + 1.0}]
     file mkdir $dir
     utfa_write [file join $dir .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-    set d "* swing bench $cell $corner\n.lib [utfa_kit]/libs.tech/combined/sky130.lib.spice [dict get $c model_section]\n"
+    set d "* swing bench $cell $corner\n.include [vsim::models [dict get $c model_section] [list [utfa_read $netlist]]]\n"
     append d ".temp [dict get $c temperature]\n.option gmin=1e-15 method=gear\n.include [file normalize $netlist]\n"
     append d "VP p 0 $vdd\nVG g 0 0\n"
     foreach p $ins k [lsearch -all $ins *] {
