@@ -8,8 +8,8 @@
 # levels are right. The same run gives the swing data: the DC level of every pass-transistor node
 # (flow/devcount.tcl pass_nodes) and output per input state, and the worst level reached by the
 # settle time over the transitions into that state (build/cells/CELL/swing.CORNER.tcl).
-# Usage: tclsh flow/simulate.tcl CELL ?-spice PATH? ?-corner C? ?-out DIR? ?-settle NS? ?-supply UA?
-#   (-settle / -supply replace the spec's limits: the tests move them just past the cell's figures)
+# Usage: tclsh flow/simulate.tcl CELL ?-spice PATH? ?-corner C? ?-out DIR?
+# (The tests judge a finished run again with other limits through read_run and logic_verdict.)
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] devcount.tcl]
 source [file join [file dirname [info script]] ngspice.tcl]
@@ -117,18 +117,23 @@ proc run_spice {cell func spice corner walk period nodes out} {
     set here [pwd]; cd $d
     set rc [catch {exec ngspice -b logic.sp > $log 2>@1} err]
     cd $here
-    # a run that exits non-zero, or whose transient aborted or stopped short, is no check: the
-    # waveform it leaves can still pass every level
+    if {$rc && ![regexp {Timestep too small|simulation\(s\) aborted} [utfa_read $log]]} { error "ngspice failed: $err (log $log)" }
+    return [read_spice $d [llength $vecs] $n [expr {[llength $walk] * $period * 1e-9}] $vdd]
+}
+
+# The results of a logic-check run in folder D (NV vectors, N inputs, a walk of TSTOP seconds):
+# a dict vdd, data (rows of time and the vectors), dc (per state the vectors' values). A run whose
+# transient aborted or stopped short is no check: the waveform it leaves can still pass every level.
+proc read_spice {d nv n tstop vdd} {
+    set log [file join $d logic.log]
     foreach pat {{Timestep too small} {simulation(s) aborted}} {
         if {[string first $pat [utfa_read $log]] >= 0} { error "ngspice: $pat (log $log)" }
     }
-    if {$rc} { error "ngspice failed: $err (log $log)" }
     if {![file exists [file join $d walk.dat]]} { error "ngspice wrote no waveforms (log $log)" }
     set data {}
     foreach line [lrange [split [utfa_read [file join $d walk.dat]] \n] 1 end] {
-        if {[llength $line] == [llength $vecs] + 1} { lappend data $line }
+        if {[llength $line] == $nv + 1} { lappend data $line }
     }
-    set tstop [expr {[llength $walk] * $period * 1e-9}]
     if {![llength $data] || [lindex $data end 0] < $tstop * (1 - 1e-6)} {
         error "the walk's waveform ends at [lindex $data end 0] s, before its stop time $tstop s (log $log)"
     }
@@ -136,7 +141,7 @@ proc run_spice {cell func spice corner walk period nodes out} {
     set dc {}; set vals {}
     foreach line [split [utfa_read $log] \n] {
         if {[regexp {^(\S+) = (\S+)$} $line -> name v] && [string is double -strict $v]} { lappend vals $v }
-        if {[llength $vals] == [llength $vecs]} { lappend dc $vals; set vals {} }
+        if {[llength $vals] == $nv} { lappend dc $vals; set vals {} }
     }
     if {[llength $dc] != (1 << $n)} { error "ngspice gave [llength $dc] of [expr {1 << $n}] operating points (log $log)" }
     return [dict create vdd $vdd data $data dc $dc]
@@ -222,21 +227,42 @@ proc settle_pass {data expect P S hi lo limit nout} {
     return $res
 }
 
-# Logic, settling and swing of CELL at CORNER; SETTLE (ns) and SUPPLY (uA) default to the spec's.
-# Returns {why rows swing}.
-proc simulate_cell {cell spice corner out {settle ""} {supply ""}} {
+# The walk of CELL at CORNER: {walk period nodes}: every single-input transition, one vector per
+# PERIOD ns (the spec's settle time and a margin past it), and the pass nodes whose swing it keeps.
+proc walk_of {cell corner} {
+    list [transition_walk [llength [dict get [utfa_func $cell] inputs]]] \
+         [expr {[dict get [spec tolerances logic_settle_ns] $corner] + 1.0}] [pass_nodes $cell]
+}
+
+# Logic, settling and swing of CELL at CORNER, simulated in OUT against the spec's limits:
+# {why rows swing}.
+proc simulate_cell {cell spice corner out} {
+    set func [utfa_func $cell]
+    lassign [walk_of $cell $corner] walk period nodes
+    set sim [run_spice $cell $func $spice $corner $walk $period $nodes $out]
+    set model [run_icarus $cell $func $walk $out $corner]
+    logic_verdict $cell $corner $sim $model [dict get [spec tolerances logic_settle_ns] $corner] [spec tolerances logic_settle_supply_ua]
+}
+
+# The logic check's run of CELL at CORNER in OUT read back (its ngspice results and the Verilog
+# model's bits, Icarus run again in SCRATCH): {sim model}, to be judged again by logic_verdict.
+proc read_run {cell corner out scratch} {
+    set func [utfa_func $cell]
+    lassign [walk_of $cell $corner] walk period nodes
+    set nv [expr {[llength [dict get $func outputs]] + 1 + [llength $nodes]}]
+    set sim [read_spice [file join $out sim $corner] $nv [llength [dict get $func inputs]] \
+        [expr {[llength $walk] * $period * 1e-9}] [spec corners $corner vdd]]
+    list $sim [run_icarus $cell $func $walk $scratch $corner]
+}
+
+# The verdict on a run (SIM from run_spice, MODEL from run_icarus) with the limits SETTLE (ns,
+# below the walk's period) and SUPPLY (uA): {why rows swing}.
+proc logic_verdict {cell corner sim model settle supply} {
     set func [utfa_func $cell]
     set outs [dict get $func outputs]; set nout [llength $outs]
-    if {$settle eq ""} { set settle [dict get [spec tolerances logic_settle_ns] $corner] }
-    if {$supply eq ""} { set supply [spec tolerances logic_settle_supply_ua] }
-    # ns per vector: the spec's settle time (or a longer limit given) and a margin past it; a limit
-    # given below the spec's leaves the waveforms as they are
-    set period [expr {max($settle, [dict get [spec tolerances logic_settle_ns] $corner]) + 1.0}]
-    set nodes [pass_nodes $cell]
-    set walk [transition_walk [llength [dict get $func inputs]]]
-    set sim [run_spice $cell $func $spice $corner $walk $period $nodes $out]
+    lassign [walk_of $cell $corner] walk period nodes
+    if {$settle >= $period} { error "a settle limit of $settle ns is past the walk's $period ns per vector" }
     set vdd [dict get $sim vdd]
-    set model [run_icarus $cell $func $walk $out $corner]
     set hi [expr {[spec tolerances logic_high_min_frac] * $vdd}]
     set lo [expr {[spec tolerances logic_low_max_frac] * $vdd}]
     set expect $model
@@ -284,20 +310,16 @@ proc simulate_cell {cell spice corner out {settle ""} {supply ""}} {
 }
 
 if {[info script] eq $::argv0} {
-    set o [utfa_opts $argv [list -spice "" -corner [dict keys [spec corners]] -out "" -settle "" -supply ""]]
+    set o [utfa_opts $argv [list -spice "" -corner [dict keys [spec corners]] -out ""]]
     set cell [dict get $o cell]
     set out [file normalize [utfa_opt $o -out [utfa_celldir $cell]]]
     set spice [expr {[dict get $o -spice] ne "" ? [file normalize [dict get $o -spice]] : [file join [utfa_celldir $cell] $cell.pex.spice]}]
     set corners [dict get $o -corner]
     foreach c $corners { if {![dict exists [spec corners] $c]} { utfa_die "unknown corner $c" } }
-    foreach k {-settle -supply} {
-        set v [dict get $o $k]
-        if {$v ne "" && !([string is double -strict $v] && $v > 0)} { utfa_die "$k wants a positive number, not '$v'" }
-    }
     if {![file exists $spice]} { utfa_die "no extracted netlist" $spice }
     set fail 0
     foreach corner $corners {
-        lassign [simulate_cell $cell $spice $corner $out [dict get $o -settle] [dict get $o -supply]] why rows swing
+        lassign [simulate_cell $cell $spice $corner $out] why rows swing
         set head "logic check $cell at $corner: [expr {[llength $why] ? "FAIL" : "pass"}]"
         append head "\nsettle limit [dict get $swing settle_ns] ns, supply [dict get $swing supply_ua] uA;"
         append head " worst output settle [format %.4f [dict get $swing worst_output_settle_ns]] ns,"

@@ -157,15 +157,17 @@ foreach cell $cells {
     # Settling: the limit moved 2 ps under the cell's worst output settle and under its worst
     # supply settle fails, each for its own reason; 2 ps over the worst of both passes.
     test settle_limit_just_past_the_cell_fails/$cell {
+        # the make run's walk (build/cells/CELL/sim/tt), judged again with the limits moved
         set rpt [utfa_read [built $cell sim.tt.rpt]]
         assert {[regexp {worst output settle (\S+) ns, worst supply settle (\S+) ns} $rpt -> to ts]} $rpt
-        set d [scratch settle/$cell]
-        set sp [built $cell $cell.pex.spice]
+        lassign [read_run $cell tt [file dirname [built $cell sim.tt.rpt]] [scratch settle/$cell]] sim model
+        set supply [spec tolerances logic_settle_supply_ua]
         foreach {lim why} [list [expr {$to - 0.002}] "outputs settle at" [expr {$ts - 0.002}] "supply current above"] {
-            set out [must_fail tclsh [file join $flow simulate.tcl] $cell -spice $sp -corner tt -out $d -settle $lim]
-            assert {[string match "*$why*" $out]} "limit $lim ns: $out"
+            set v [lindex [logic_verdict $cell tt $sim $model $lim $supply] 0]
+            assert {[string match "*$why*" $v]} "limit $lim ns: [join $v {; }]"
         }
-        must_pass tclsh [file join $flow simulate.tcl] $cell -spice $sp -corner tt -out $d -settle [expr {max($to, $ts) + 0.002}]
+        set v [lindex [logic_verdict $cell tt $sim $model [expr {max($to, $ts) + 0.002}] $supply] 0]
+        assert {![llength $v]} "limit 2 ps past the worst: [join $v {; }]"
     }
     # A restoring node that recovers slowly (200 fF on the input of the first output's deepest
     # restoring inverter: a pass node where the cell has one) fails by the settle time.

@@ -21,11 +21,11 @@ module utfa_fa_hybb_1 (
     xor (SUM, A, B, CIN);
     specify
         // BEGIN specify (generated)
-        (A => COUT) = (0.403, 0.454);
+        (A => COUT) = (0.402, 0.453);
         (A => SUM) = (0.410, 0.525);
-        (B => COUT) = (0.576, 0.510);
+        (B => COUT) = (0.576, 0.509);
         (B => SUM) = (0.420, 0.561);
-        (CIN => COUT) = (0.241, 0.230);
+        (CIN => COUT) = (0.240, 0.230);
         (CIN => SUM) = (0.256, 0.331);
         // END specify
     endspecify

@@ -22,7 +22,7 @@ module utfa_ha_1 (
         (A => COUT) = (0.193, 0.183);
         (A => SUM) = (0.276, 0.227);
         (B => COUT) = (0.193, 0.196);
-        (B => SUM) = (0.295, 0.226);
+        (B => SUM) = (0.295, 0.227);
         // END specify
     endspecify
 endmodule

@@ -18,10 +18,21 @@ Tests — every gate and its planted faults (ends with `N passed, M failed`):
 
     make -j"$(nproc)" test
 
-`bash .ci/run` installs what is missing (Debian: tcl, tcllib, make, time; PyPI: klayout for
+`make` is four stages (the `Makefile`'s phony targets): `cells` (paint, LVS, device count, logic
+check, LEF, pin access, DRC, XOR), then `char` (Liberty), `verify` (independent bench, comparison
+with the kit, datasheets) and `block` (the routed block and its sign-off), which need only the
+cells and run side by side.
+
+`bash .ci/run` installs what is missing (Debian: tcl, tcllib, make, time, bc; PyPI: klayout for
 `$PYTHON_EXE`), checks the machine's tools (Magic, netgen, ngspice, KLayout, OpenROAD,
-OpenSTA, Yosys, Icarus Verilog) and `$PDK_ROOT/sky130A`, prints `UNMET.md`, then runs the test
-command above. Every package named in the requirements was served; none was replaced.
+OpenSTA, Yosys, Icarus Verilog) and `$PDK_ROOT/sky130A`, prints `UNMET.md`, then runs
+`.ci/stages`: `make -j cells`, then `make -j char`, `make -j verify` and `make -j block` side by
+side, then the test command above, and prints at its end the wall and CPU seconds of each stage
+and the closing line once more (a stage of make that failed counts as a failure there).
+`reports/bench.md` (`make bench`) holds the measured figures: the CI's wall time on this machine's
+cores and its CPU seconds in total, which bound the wall time on a machine with fewer cores (on
+2 cores, at least the CPU total / 2). Every package named in the requirements was served; none
+was replaced.
 
 ## Layout of the repository
 
@@ -36,7 +47,7 @@ command above. Every package named in the requirements was served; none was repl
 | `verify/` | the independent bench that checks the Liberty, the datasheets and writes `reports/compare.md`: its own decks, measurements and Liberty reader, sharing no code with the characterizer (of `flow/` it uses only `common.tcl`; `tests/test_separation.tcl` holds it to that) |
 | `blocks/` | the block of spec `block name`, `blocks/utfa_mac8/`: its generator `gen.tcl` (which cell goes where, and why) writes the Utfa netlist, which places every cell of the list, and the same netlist on kit cells; the behavioural model and test bench |
 | `mk/` | the Makefile's rules, one file per area |
-| `tests/` | `tests/run.tcl` runs every `tests/test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `tests/` | `tests/run.tcl` runs every `tests/test_*.tcl` side by side (a file with a line `# shard: cell` once per cell, `test_cells` in `tests/lib.tcl`) and prints each run's seconds; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 | `reports/` | short text tables: block routing, comparison with the kit, pin access per pin, swing of pass nodes and outputs |
 | `UNMET.md` | the one list of figures not met yet and of requirement items not built yet: `spec/requirement_items.tcl` lists every cell, make target, corner and CI stage the requirements name, and `flow/unmet.tcl` holds `UNMET.md` to one "not built yet" row per item not built and none per item built (a cell: in the cell list with its folder; a make target: `make -n` runs and its file exists; the ff corner: in `CORNERS`, its Liberty in `lib/`; CI: `.ci/run` runs its stages in order) |
 | `build/` | everything generated (GDS, extraction, Liberty runs, routed blocks); never committed |
@@ -107,9 +118,12 @@ committed views come from `make -k` and then the refresh targets of "After chang
    to KITOUT, each from its own bench column of the report) are judged by `flow/unmet.tcl` against
    that report: `UNMET.md` must list exactly the targets not met.
 
-`make bench` prints the CPU seconds of the tt driver calibration, of the full tt Liberty of each
-cell (target 60 s for one cell and one corner) and of the whole `make`, and runs the block sweep
-(below).
+`make bench` writes `reports/bench.md` (`flow/benchreport.tcl`): the CPU and wall seconds of the
+tt driver calibration, of the tt Liberty of each cell from a clean characterization folder (target
+the function file's `liberty_cpu_s`, else 60 s), and of each CI stage run by `.ci/stages` in a clean
+copy of the tree (target 15 min wall and 90 min CPU in total), each with its command and the
+machine's core count; a target not met is an `UNMET.md` row (`flow/unmet.tcl` holds the two to
+each other). It also runs the block sweep (below).
 
 ## The block
 
@@ -172,10 +186,24 @@ inputs reach sources and drains and draw current from their driver).
   gives, at the 1.5 ns index, rise pin slews of 2.1 ns (tt) / 2.35 ns (ss) and fall pin slews of
   0.87 / 0.65 ns.
 - Measured in each transient (per input and side state, index slew and load; per cell and corner
-  the stimuli are dealt round-robin to four ngspice sessions run side by side, one thread each, a
-  fixed split so that the Liberty is the same on any machine): per input edge the real 20-80 % slew at the pin, delays from the pin's 50 %
+  the stimuli are dealt round-robin to ngspice sessions run side by side, one thread each, one
+  session per three stimuli, a split fixed by the cell so that the Liberty is the same on any
+  machine): per input edge the real 20-80 % slew at the pin, delays from the pin's 50 %
   crossing, output transitions, the cell's supply energy, and the pin charge through the sense
   source.
+- The decks (`flow/ngspice.tcl`): the models are the kit's combined library cut down to the
+  standard-cell FETs (`build/char/models/SECTION.lib`: its parameter files as they are, of
+  `models_fet.spice` only the `.subckt` blocks of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and
+  pfet_01v8_hvt; the same results to every digit, read in 0.1 s instead of about 3 s a session).
+  The time step follows the waveforms (`trtol=1 reltol=2e-5 bypass=1`) below a maximum of a
+  fiftieth of the transient: against a reference with a sixteenth of the old fixed steps (49
+  points of utfa_fa_mirror_1 at tt), delays within 0.24 %, transitions 2.3 %, energies 0.7 %,
+  pin charge 0.8 %; the old decks, with a maximum step set from the load, were off by up to 4x on
+  a fast input edge's pin charge and slew beside a large load. Every session is held to having
+  finished: a run that exits non-zero, prints "Timestep too small" or "simulation(s) aborted",
+  or has a transient whose last time point ("T stop end" lines) falls short of its stop time,
+  fails (the logic check and the bench have checks of their own; `tests/test_runs.tcl` plants a
+  deck that aborts into each).
 - Tables: the index stays the spec's `slew_index`, read as the slew at the pin. For each timing
   group, load and edge, the 7 measured (pin slew, value) pairs give the value at each index slew by
   piecewise-linear interpolation in the measured pin slew (pairs within 10 % in pin slew merged;
@@ -204,8 +232,12 @@ inputs reach sources and drains and draw current from their driver).
   and, for a worst-state transition table, in the largest-transition state.
 - The bench (`verify/bench.tcl`) runs each stimulus as its own transient from the operating point
   (one transient over 80 stimuli stopped ngspice 45 near 490 ns with "Timestep too small"), the
-  transients dealt round-robin to four sessions side by side (`vsim::parts`; its own runner, not
-  the characterizer's).
+  transients dealt round-robin to sessions side by side, one per three stimuli (`vsim::per_part`;
+  its own runner, not the characterizer's), with a fixed 2 ps maximum step; the leakage instance
+  has a session of its own, and the models are the kit's library cut down to the devices the deck
+  names (`vsim::models`, its own code). A kit counterpart's bench depends only on the kit netlist,
+  the pin map and the cell's function, so cells that agree on these share one run
+  (`verify/kitruns.tcl`: the full adders' fa_1, maj3_1 and xor3_1).
 - The char dict (`build/char/CORNER/CELL.char.tcl`) keeps the measured pin-slew range per index
   slew and input edge (`pin_slew_range`), the measured pin slew of every point, and per input edge
   the energy the driver supplies to the pin (`driver_energy`: VDD x the charge into the pin, 7x7 at

@@ -36,7 +36,7 @@ Placed utilisation: every instance (taps and antenna diodes included) over the c
 
 | netlist | util % | core um2 | placed util | DRT violations | #stdCellPinNoAp | DRT-0073 | GRT overflow | violations after iteration 1 | of them at adder pins | DRT iterations |
 |---|---|---|---|---|---|---|---|---|---|---|
-| utfa | 65 | 4694.5024 | 0.66 | 0 | 0 | 0 | 0 | 6 | 0 | 4 |
+| utfa | 65 | 4694.5024 | 0.66 | 0 | 0 | 0 | 0 | 7 | 0 | 4 |
 | utfa | 80 | 3806.1504 | 0.809 | 0 | 0 | 0 | 0 | 5 | 0 | 4 |
 | kit | 65 | 4001.3376 | 0.661 | 0 | 0 | 0 | 0 | 10 | 0 | 4 |
 | kit | 80 | 3243.1104 | 0.81 | 0 | 0 | 0 | 0 | 13 | 5 | 4 |
@@ -46,14 +46,15 @@ Placed utilisation: every instance (taps and antenna diodes included) over the c
 Slack in ns from OpenSTA with OpenRCX parasitics (corner:RC tt:nom ss:max), SDC from flow/sdc.tcl (clock period 20.0 ns).
 Total power at tt (OpenSTA report_power, the same parasitics): the SDC's clock, every data input
 at activity 0.2 (set_power_activity -input -activity 0.2: transitions per clock period).
-Sign-off: Magic drc(full) and the kit KLayout deck on the merged GDS; Magic extraction + netgen LVS.
+Sign-off: Magic drc(full) and the kit's two KLayout decks (sky130A_mr.drc; sky130A.lydrc with its front-end
+group on) on the merged GDS; Magic extraction + netgen LVS.
 
-| netlist | util % | tt setup / hold slack | ss setup / hold slack | tt power mW | DRC Magic / KLayout | LVS |
+| netlist | util % | tt setup / hold slack | ss setup / hold slack | tt power mW | DRC Magic / sky130A_mr.drc / sky130A.lydrc | LVS |
 |---|---|---|---|---|---|---|
-| utfa | 65 | 12.863 / 0.4123 | 7.3636 / 1.1344 | 0.5654 | 0 / 0 | match |
-| utfa | 80 | 12.783 / 0.3868 | 7.2127 / 1.0902 | 0.5838 | 0 / 0 | match |
-| kit | 65 | 11.811 / 0.3588 | 2.6044 / 1.0805 | 0.4544 | 0 / 0 | match |
-| kit | 80 | 11.8415 / 0.3562 | 2.6652 / 1.0754 | 0.4641 | 0 / 0 | match |
+| utfa | 65 | 12.8629 / 0.4123 | 7.3626 / 1.1345 | 0.5653 | 0 / 0 / 0 | match |
+| utfa | 80 | 12.7831 / 0.3869 | 7.2122 / 1.0903 | 0.5838 | 0 / 0 / 0 | match |
+| kit | 65 | 11.811 / 0.3588 | 2.6044 / 1.0805 | 0.4544 | 0 / 0 / 0 | match |
+| kit | 80 | 11.8415 / 0.3562 | 2.6652 / 1.0754 | 0.4641 | 0 / 0 / 0 | match |
 
 ## Bench: highest clean utilisation (make bench)
 

@@ -10,76 +10,76 @@ Characterization: each input is driven by a kit cell (an active driver) through 
 
 | figure | unit | tt | ss |
 |---|---|---|---|
-| delay X1->SUM rise | ps | 820.6 | 1704.4 |
-| delay X1->SUM fall | ps | 818.8 | 1665.4 |
-| delay X2->SUM rise | ps | 832.4 | 1722.7 |
-| delay X2->SUM fall | ps | 820.7 | 1683.8 |
-| delay X3->SUM rise | ps | 859.3 | 1790.7 |
-| delay X3->SUM fall | ps | 822.1 | 1751.8 |
-| delay X4->SUM rise | ps | 513.6 | 1025.5 |
-| delay X4->SUM fall | ps | 397.2 | 820.9 |
-| delay CIN->SUM rise | ps | 515.3 | 1012.2 |
-| delay CIN->SUM fall | ps | 408.8 | 838.9 |
-| delay X1->CARRY rise | ps | 697.5 | 1337.7 |
-| delay X1->CARRY fall | ps | 666.6 | 1389.3 |
-| delay X2->CARRY rise | ps | 699.4 | 1324.9 |
-| delay X2->CARRY fall | ps | 678.4 | 1407.6 |
-| delay X3->CARRY rise | ps | 665.5 | 1259.6 |
-| delay X3->CARRY fall | ps | 705.4 | 1475.6 |
-| delay X4->CARRY rise | ps | 236.9 | 390.3 |
-| delay X4->CARRY fall | ps | 357.8 | 708.2 |
+| delay X1->SUM rise | ps | 820.5 | 1704.7 |
+| delay X1->SUM fall | ps | 818.8 | 1665.3 |
+| delay X2->SUM rise | ps | 832.3 | 1723.0 |
+| delay X2->SUM fall | ps | 820.6 | 1683.5 |
+| delay X3->SUM rise | ps | 859.3 | 1791.1 |
+| delay X3->SUM fall | ps | 822.0 | 1752.0 |
+| delay X4->SUM rise | ps | 513.5 | 1025.5 |
+| delay X4->SUM fall | ps | 397.1 | 820.8 |
+| delay CIN->SUM rise | ps | 515.2 | 1012.3 |
+| delay CIN->SUM fall | ps | 408.6 | 838.6 |
+| delay X1->CARRY rise | ps | 697.5 | 1337.8 |
+| delay X1->CARRY fall | ps | 666.5 | 1389.2 |
+| delay X2->CARRY rise | ps | 699.4 | 1325.0 |
+| delay X2->CARRY fall | ps | 678.3 | 1407.4 |
+| delay X3->CARRY rise | ps | 665.5 | 1259.7 |
+| delay X3->CARRY fall | ps | 705.2 | 1475.5 |
+| delay X4->CARRY rise | ps | 237.0 | 390.4 |
+| delay X4->CARRY fall | ps | 357.7 | 708.0 |
 | delay CIN->CARRY rise | ps | 241.5 | 384.0 |
-| delay CIN->CARRY fall | ps | 353.7 | 688.2 |
-| delay X1->COUT rise | ps | 235.6 | 387.3 |
-| delay X1->COUT fall | ps | 357.8 | 708.0 |
+| delay CIN->CARRY fall | ps | 353.5 | 688.0 |
+| delay X1->COUT rise | ps | 235.7 | 387.3 |
+| delay X1->COUT fall | ps | 357.7 | 707.9 |
 | delay X2->COUT rise | ps | 241.5 | 384.0 |
-| delay X2->COUT fall | ps | 353.9 | 688.6 |
-| delay X3->COUT rise | ps | 232.1 | 379.1 |
-| delay X3->COUT fall | ps | 327.6 | 631.8 |
-| energy X1->SUM rise | fJ | 29.738 | 21.999 |
-| energy X1->SUM fall | fJ | 47.536 | 34.990 |
-| energy X2->SUM rise | fJ | 28.371 | 21.127 |
-| energy X2->SUM fall | fJ | 46.648 | 33.943 |
-| energy X3->SUM rise | fJ | 27.744 | 21.000 |
-| energy X3->SUM fall | fJ | 45.754 | 33.247 |
-| energy X4->SUM rise | fJ | 19.309 | 14.258 |
-| energy X4->SUM fall | fJ | 24.804 | 18.521 |
-| energy CIN->SUM rise | fJ | 18.368 | 13.721 |
-| energy CIN->SUM fall | fJ | 23.700 | 17.304 |
-| energy X1->CARRY rise | fJ | 23.747 | 17.666 |
-| energy X1->CARRY fall | fJ | 28.218 | 21.076 |
-| energy X2->CARRY rise | fJ | 22.836 | 17.085 |
-| energy X2->CARRY fall | fJ | 27.783 | 20.559 |
-| energy X3->CARRY rise | fJ | 21.387 | 16.093 |
-| energy X3->CARRY fall | fJ | 27.336 | 20.212 |
-| energy X4->CARRY rise | fJ | 7.908 | 6.068 |
-| energy X4->CARRY fall | fJ | 19.309 | 14.258 |
-| energy CIN->CARRY rise | fJ | 8.567 | 6.571 |
-| energy CIN->CARRY fall | fJ | 18.368 | 13.721 |
-| energy X1->COUT rise | fJ | 19.904 | 14.825 |
-| energy X1->COUT fall | fJ | 29.738 | 21.999 |
-| energy X2->COUT rise | fJ | 20.451 | 15.239 |
-| energy X2->COUT fall | fJ | 28.371 | 21.127 |
-| energy X3->COUT rise | fJ | 20.247 | 15.216 |
-| energy X3->COUT fall | fJ | 26.197 | 19.637 |
+| delay X2->COUT fall | ps | 353.8 | 688.5 |
+| delay X3->COUT rise | ps | 232.0 | 379.1 |
+| delay X3->COUT fall | ps | 327.6 | 631.6 |
+| energy X1->SUM rise | fJ | 29.743 | 22.000 |
+| energy X1->SUM fall | fJ | 47.559 | 34.988 |
+| energy X2->SUM rise | fJ | 28.374 | 21.128 |
+| energy X2->SUM fall | fJ | 46.668 | 33.941 |
+| energy X3->SUM rise | fJ | 27.761 | 21.001 |
+| energy X3->SUM fall | fJ | 45.773 | 33.250 |
+| energy X4->SUM rise | fJ | 19.312 | 14.259 |
+| energy X4->SUM fall | fJ | 24.804 | 18.519 |
+| energy CIN->SUM rise | fJ | 18.371 | 13.721 |
+| energy CIN->SUM fall | fJ | 23.699 | 17.301 |
+| energy X1->CARRY rise | fJ | 23.744 | 17.667 |
+| energy X1->CARRY fall | fJ | 28.226 | 21.077 |
+| energy X2->CARRY rise | fJ | 22.841 | 17.086 |
+| energy X2->CARRY fall | fJ | 27.790 | 20.560 |
+| energy X3->CARRY rise | fJ | 21.392 | 16.092 |
+| energy X3->CARRY fall | fJ | 27.344 | 20.214 |
+| energy X4->CARRY rise | fJ | 7.915 | 6.067 |
+| energy X4->CARRY fall | fJ | 19.312 | 14.259 |
+| energy CIN->CARRY rise | fJ | 8.576 | 6.571 |
+| energy CIN->CARRY fall | fJ | 18.371 | 13.721 |
+| energy X1->COUT rise | fJ | 19.918 | 14.828 |
+| energy X1->COUT fall | fJ | 29.743 | 22.000 |
+| energy X2->COUT rise | fJ | 20.466 | 15.244 |
+| energy X2->COUT fall | fJ | 28.374 | 21.128 |
+| energy X3->COUT rise | fJ | 20.259 | 15.219 |
+| energy X3->COUT fall | fJ | 26.203 | 19.637 |
 | leakage min | nW | 0.01092 | 0.001939 |
 | leakage avg | nW | 0.01323 | 0.002554 |
 | leakage max | nW | 0.01687 | 0.003455 |
 | input capacitance X1 | fF | 7.515 | 7.021 |
-| input capacitance X2 | fF | 6.819 | 6.437 |
+| input capacitance X2 | fF | 6.818 | 6.437 |
 | input capacitance X3 | fF | 5.259 | 4.915 |
 | input capacitance X4 | fF | 7.533 | 7.039 |
-| input capacitance CIN | fF | 6.822 | 6.440 |
-| driver energy X1 | fJ | 24.471 | 18.058 |
-| driver energy X2 | fJ | 22.108 | 16.489 |
-| driver energy X3 | fJ | 17.048 | 12.599 |
-| driver energy X4 | fJ | 24.530 | 18.105 |
-| driver energy CIN | fJ | 22.117 | 16.497 |
+| input capacitance CIN | fF | 6.821 | 6.440 |
+| driver energy X1 | fJ | 24.472 | 18.061 |
+| driver energy X2 | fJ | 22.109 | 16.492 |
+| driver energy X3 | fJ | 17.049 | 12.601 |
+| driver energy X4 | fJ | 24.534 | 18.107 |
+| driver energy CIN | fJ | 22.116 | 16.498 |
 | area | um2 | 50.0480 | 50.0480 |
 | devices | - | 56 | 56 |
 
 Swing and settling (extracted cell, every corner; swing.md has each input state). Pass nodes: none (every gate is driven by a complementary stage).
 
-- tt (1.80 V): outputs settle by 1.091 ns, supply current by 1.323 ns (limit 2.0 ns); lowest high / highest low level (V): SUM 1.800 / 0.000; CARRY 1.800 / 0.000; COUT 1.800 / 0.000.
-- ss (1.60 V): outputs settle by 2.119 ns, supply current by 2.404 ns (limit 4.0 ns); lowest high / highest low level (V): SUM 1.600 / 0.000; CARRY 1.600 / 0.000; COUT 1.600 / 0.000.
-- ff (1.95 V): outputs settle by 0.806 ns, supply current by 1.009 ns (limit 2.0 ns); lowest high / highest low level (V): SUM 1.950 / 0.000; CARRY 1.950 / 0.000; COUT 1.950 / 0.000.
+- tt (1.80 V): outputs settle by 1.092 ns, supply current by 1.318 ns (limit 2.0 ns); lowest high / highest low level (V): SUM 1.800 / 0.000; CARRY 1.800 / 0.000; COUT 1.800 / 0.000.
+- ss (1.60 V): outputs settle by 2.121 ns, supply current by 2.400 ns (limit 4.0 ns); lowest high / highest low level (V): SUM 1.600 / 0.000; CARRY 1.600 / 0.000; COUT 1.600 / 0.000.
+- ff (1.95 V): outputs settle by 0.806 ns, supply current by 1.004 ns (limit 2.0 ns); lowest high / highest low level (V): SUM 1.950 / 0.000; CARRY 1.950 / 0.000; COUT 1.950 / 0.000.

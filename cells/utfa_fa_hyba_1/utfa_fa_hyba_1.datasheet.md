@@ -10,44 +10,44 @@ Characterization: each input is driven by a kit cell (an active driver) through 
 
 | figure | unit | tt | ss |
 |---|---|---|---|
-| delay A->COUT rise | ps | 542.1 | 2480.6 |
-| delay A->COUT fall | ps | 384.9 | 648.9 |
-| delay B->COUT rise | ps | 656.3 | 3219.2 |
-| delay B->COUT fall | ps | 441.4 | 794.3 |
-| delay CIN->COUT rise | ps | 317.2 | 2635.4 |
-| delay CIN->COUT fall | ps | 329.0 | 518.9 |
-| delay A->SUM rise | ps | 538.7 | 2197.4 |
-| delay A->SUM fall | ps | 627.2 | 2662.6 |
-| delay B->SUM rise | ps | 560.3 | 2205.2 |
-| delay B->SUM fall | ps | 706.2 | 3170.9 |
-| delay CIN->SUM rise | ps | 436.6 | 1925.6 |
-| delay CIN->SUM fall | ps | 364.4 | 2587.1 |
-| energy A->COUT rise | fJ | 14.135 | 10.860 |
-| energy A->COUT fall | fJ | 17.394 | 13.359 |
-| energy B->COUT rise | fJ | 14.198 | 11.008 |
-| energy B->COUT fall | fJ | 20.320 | 15.743 |
-| energy CIN->COUT rise | fJ | 8.283 | 6.232 |
-| energy CIN->COUT fall | fJ | 12.616 | 9.199 |
-| energy A->SUM rise | fJ | 17.394 | 13.359 |
-| energy A->SUM fall | fJ | 47.704 | 44.514 |
-| energy B->SUM rise | fJ | 20.320 | 15.743 |
-| energy B->SUM fall | fJ | 35.573 | 27.499 |
-| energy CIN->SUM rise | fJ | 12.616 | 9.199 |
-| energy CIN->SUM fall | fJ | 12.638 | 9.515 |
-| leakage min | nW | 0.006573 | 0.0006765 |
+| delay A->COUT rise | ps | 541.9 | 2479.5 |
+| delay A->COUT fall | ps | 384.8 | 648.8 |
+| delay B->COUT rise | ps | 656.2 | 3213.8 |
+| delay B->COUT fall | ps | 441.2 | 794.1 |
+| delay CIN->COUT rise | ps | 317.0 | 2632.6 |
+| delay CIN->COUT fall | ps | 328.9 | 518.9 |
+| delay A->SUM rise | ps | 538.7 | 2196.6 |
+| delay A->SUM fall | ps | 627.2 | 2660.9 |
+| delay B->SUM rise | ps | 560.3 | 2201.6 |
+| delay B->SUM fall | ps | 706.1 | 3165.5 |
+| delay CIN->SUM rise | ps | 436.6 | 1924.6 |
+| delay CIN->SUM fall | ps | 364.3 | 2584.2 |
+| energy A->COUT rise | fJ | 14.140 | 10.858 |
+| energy A->COUT fall | fJ | 17.394 | 13.357 |
+| energy B->COUT rise | fJ | 14.205 | 11.003 |
+| energy B->COUT fall | fJ | 20.322 | 15.741 |
+| energy CIN->COUT rise | fJ | 8.287 | 6.233 |
+| energy CIN->COUT fall | fJ | 12.618 | 9.198 |
+| energy A->SUM rise | fJ | 17.394 | 13.357 |
+| energy A->SUM fall | fJ | 47.708 | 44.513 |
+| energy B->SUM rise | fJ | 20.322 | 15.741 |
+| energy B->SUM fall | fJ | 35.577 | 27.497 |
+| energy CIN->SUM rise | fJ | 12.618 | 9.198 |
+| energy CIN->SUM fall | fJ | 12.637 | 9.514 |
+| leakage min | nW | 0.006579 | 0.0006765 |
 | leakage avg | nW | 0.0149 | 0.002568 |
 | leakage max | nW | 0.01952 | 0.003518 |
-| input capacitance A | fF | 10.070 | 9.588 |
-| input capacitance B | fF | 6.017 | 5.581 |
-| input capacitance CIN | fF | 3.153 | 2.764 |
-| driver energy A | fJ | 32.730 | 24.768 |
-| driver energy B | fJ | 25.535 | 19.547 |
-| driver energy CIN | fJ | 10.209 | 7.065 |
+| input capacitance A | fF | 10.068 | 9.586 |
+| input capacitance B | fF | 6.016 | 5.581 |
+| input capacitance CIN | fF | 3.152 | 2.764 |
+| driver energy A | fJ | 32.713 | 24.760 |
+| driver energy B | fJ | 25.535 | 19.550 |
+| driver energy CIN | fJ | 10.205 | 7.065 |
 | area | um2 | 30.0288 | 30.0288 |
 | devices | - | 20 | 20 |
 
 Swing and settling (extracted cell, every corner; swing.md has each input state). Pass nodes: H, N0, N1.
 
-- tt (1.80 V): outputs settle by 0.837 ns, supply current by 1.064 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.800 / 0.000; SUM 1.800 / 0.000; H 1.800 / 0.000; N0 1.169 / 0.000; N1 1.173 / 0.000.
-- ss (1.60 V): outputs settle by 3.415 ns, supply current by 3.763 ns (limit 4.0 ns); lowest high / highest low level (V): COUT 1.599 / 0.000; SUM 1.600 / 0.000; H 1.600 / 0.000; N0 0.853 / 0.000; N1 0.876 / 0.003.
-- ff (1.95 V): outputs settle by 0.599 ns, supply current by 0.795 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.950 / 0.000; SUM 1.950 / 0.000; H 1.950 / 0.000; N0 1.329 / 0.000; N1 1.331 / 0.000.
+- tt (1.80 V): outputs settle by 0.837 ns, supply current by 1.060 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.800 / 0.000; SUM 1.800 / 0.000; H 1.800 / 0.000; N0 1.169 / 0.000; N1 1.173 / 0.000.
+- ss (1.60 V): outputs settle by 3.402 ns, supply current by 3.745 ns (limit 4.0 ns); lowest high / highest low level (V): COUT 1.599 / 0.000; SUM 1.600 / 0.000; H 1.600 / 0.000; N0 0.853 / 0.000; N1 0.876 / 0.002.
+- ff (1.95 V): outputs settle by 0.599 ns, supply current by 0.790 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.950 / 0.000; SUM 1.950 / 0.000; H 1.950 / 0.000; N0 1.329 / 0.000; N1 1.331 / 0.000.

@@ -10,44 +10,44 @@ Characterization: each input is driven by a kit cell (an active driver) through 
 
 | figure | unit | tt | ss |
 |---|---|---|---|
-| delay A->COUT rise | ps | 402.7 | 760.7 |
-| delay A->COUT fall | ps | 453.5 | 785.4 |
-| delay B->COUT rise | ps | 576.3 | 1059.2 |
-| delay B->COUT fall | ps | 510.0 | 932.7 |
-| delay CIN->COUT rise | ps | 241.1 | 488.0 |
-| delay CIN->COUT fall | ps | 229.9 | 365.4 |
-| delay A->SUM rise | ps | 410.0 | 776.6 |
-| delay A->SUM fall | ps | 525.0 | 972.0 |
-| delay B->SUM rise | ps | 419.6 | 775.4 |
-| delay B->SUM fall | ps | 560.7 | 1082.2 |
-| delay CIN->SUM rise | ps | 255.8 | 460.0 |
-| delay CIN->SUM fall | ps | 330.7 | 615.0 |
-| energy A->COUT rise | fJ | 11.141 | 8.773 |
-| energy A->COUT fall | fJ | 19.804 | 15.310 |
-| energy B->COUT rise | fJ | 10.942 | 8.712 |
-| energy B->COUT fall | fJ | 22.923 | 17.851 |
-| energy CIN->COUT rise | fJ | -1.197 | -0.856 |
-| energy CIN->COUT fall | fJ | 9.888 | 7.758 |
-| energy A->SUM rise | fJ | 20.087 | 15.469 |
-| energy A->SUM fall | fJ | 41.610 | 33.173 |
-| energy B->SUM rise | fJ | 22.923 | 17.851 |
-| energy B->SUM fall | fJ | 34.737 | 27.423 |
-| energy CIN->SUM rise | fJ | 9.888 | 7.758 |
-| energy CIN->SUM fall | fJ | 13.757 | 10.914 |
+| delay A->COUT rise | ps | 402.0 | 759.8 |
+| delay A->COUT fall | ps | 453.0 | 784.6 |
+| delay B->COUT rise | ps | 575.9 | 1058.5 |
+| delay B->COUT fall | ps | 509.5 | 931.8 |
+| delay CIN->COUT rise | ps | 240.4 | 487.1 |
+| delay CIN->COUT fall | ps | 229.5 | 364.6 |
+| delay A->SUM rise | ps | 409.9 | 776.7 |
+| delay A->SUM fall | ps | 524.9 | 971.6 |
+| delay B->SUM rise | ps | 419.7 | 775.5 |
+| delay B->SUM fall | ps | 560.6 | 1082.0 |
+| delay CIN->SUM rise | ps | 255.8 | 459.9 |
+| delay CIN->SUM fall | ps | 330.6 | 614.9 |
+| energy A->COUT rise | fJ | 11.151 | 8.772 |
+| energy A->COUT fall | fJ | 19.788 | 15.294 |
+| energy B->COUT rise | fJ | 10.955 | 8.709 |
+| energy B->COUT fall | fJ | 22.913 | 17.836 |
+| energy CIN->COUT rise | fJ | -1.185 | -0.852 |
+| energy CIN->COUT fall | fJ | 9.873 | 7.744 |
+| energy A->SUM rise | fJ | 20.095 | 15.469 |
+| energy A->SUM fall | fJ | 41.593 | 33.151 |
+| energy B->SUM rise | fJ | 22.913 | 17.836 |
+| energy B->SUM fall | fJ | 34.738 | 27.417 |
+| energy CIN->SUM rise | fJ | 9.873 | 7.744 |
+| energy CIN->SUM fall | fJ | 13.757 | 10.912 |
 | leakage min | nW | 0.01495 | 0.003425 |
 | leakage avg | nW | 0.02103 | 0.004845 |
 | leakage max | nW | 0.02714 | 0.006266 |
-| input capacitance A | fF | 15.033 | 14.527 |
-| input capacitance B | fF | 7.434 | 6.833 |
-| input capacitance CIN | fF | 9.695 | 9.466 |
-| driver energy A | fJ | 37.321 | 27.810 |
-| driver energy B | fJ | 33.445 | 25.218 |
-| driver energy CIN | fJ | 31.416 | 24.232 |
+| input capacitance A | fF | 15.020 | 14.518 |
+| input capacitance B | fF | 7.433 | 6.832 |
+| input capacitance CIN | fF | 9.675 | 9.448 |
+| driver energy A | fJ | 37.287 | 27.798 |
+| driver energy B | fJ | 33.442 | 25.218 |
+| driver energy CIN | fJ | 31.347 | 24.186 |
 | area | um2 | 32.5312 | 32.5312 |
 | devices | - | 22 | 22 |
 
 Swing and settling (extracted cell, every corner; swing.md has each input state). Pass nodes: H, N0, SUMB.
 
-- tt (1.80 V): outputs settle by 0.788 ns, supply current by 1.014 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.800 / 0.000; SUM 1.800 / 0.000; H 1.800 / 0.000; N0 1.800 / 0.000; SUMB 1.800 / 0.000.
-- ss (1.60 V): outputs settle by 1.374 ns, supply current by 1.664 ns (limit 4.0 ns); lowest high / highest low level (V): COUT 1.600 / 0.000; SUM 1.600 / 0.000; H 1.600 / 0.000; N0 1.600 / 0.000; SUMB 1.600 / 0.000.
-- ff (1.95 V): outputs settle by 0.609 ns, supply current by 0.806 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.950 / 0.000; SUM 1.950 / 0.000; H 1.950 / 0.000; N0 1.950 / 0.000; SUMB 1.950 / 0.000.
+- tt (1.80 V): outputs settle by 0.787 ns, supply current by 1.009 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.800 / 0.000; SUM 1.800 / 0.000; H 1.800 / 0.000; N0 1.800 / 0.000; SUMB 1.800 / 0.000.
+- ss (1.60 V): outputs settle by 1.373 ns, supply current by 1.658 ns (limit 4.0 ns); lowest high / highest low level (V): COUT 1.600 / 0.000; SUM 1.600 / 0.000; H 1.600 / 0.000; N0 1.600 / 0.000; SUMB 1.600 / 0.000.
+- ff (1.95 V): outputs settle by 0.609 ns, supply current by 0.801 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.950 / 0.000; SUM 1.950 / 0.000; H 1.950 / 0.000; N0 1.950 / 0.000; SUMB 1.950 / 0.000.
