@@ -6,7 +6,8 @@
 # seconds and its target. A time file holds "wall user system" (GNU time -f '%e %U %S').
 #   tclsh flow/benchreport.tcl -dir DIR -char-cpu S -ci-wall S -ci-cpu S ?-out FILE?
 # DIR: driver.time, char_CELL.time per cell of the list, cores, ci/STAGE.time and ci/STAGE.rc
-# per stage. A cell's Liberty target is its function file's `liberty_cpu_s`, else -char-cpu.
+# per stage. A cell's Liberty target is its function file's `liberty_cpu_s`, else -char-cpu; the
+# CI's: -ci-wall and -ci-cpu, and every stage passing (its exit status is in its row).
 # Exit 0 written (a target not met is a row saying so, and an UNMET.md row), 2 bad input.
 source [file join [file dirname [info script]] common.tcl]
 
@@ -48,19 +49,22 @@ proc main {argv} {
         lappend rows [row "$cell tt Liberty CPU" "tclsh flow/characterize.tcl $cell -corner tt; tclsh flow/liberty.tcl tt $cell" \
             $cores $t "<= $lim s CPU" $met]
     }
-    set wall 0.0; set cpu 0.0
+    set wall 0.0; set cpu 0.0; set failed {}
     foreach s $::stages {
         set t [times [file join $dir ci $s.time]]
-        set rc [string trim [utfa_read [file join $dir ci $s.rc]]]
-        if {$rc ne "0"} { utfa_die "stage $s exited $rc: its time is not a CI figure" [file join $dir ci $s.rc] }
+        set f [file join $dir ci $s.rc]
+        set rc [string trim [utfa_read $f]]
+        if {![string is integer -strict $rc]} { utfa_die "not an exit status: '$rc'" $f }
+        if {$rc} { lappend failed $s }
         set cpu [expr {$cpu + [lindex $t 1]}]
-        lappend rows [row "CI stage $s" "make -j$cores [expr {$s eq "tests" ? "test" : $s}]" $cores $t - -]
+        lappend rows [row "CI stage $s" "make -j$cores [expr {$s eq "tests" ? "test" : $s}] (exit $rc)" $cores $t - -]
     }
     set wall [string trim [utfa_read [file join $dir ci total.wall]]]
     if {![string is double -strict $wall]} { utfa_die "not seconds: '$wall'" [file join $dir ci total.wall] }
     set lw [dict get $o -ci-wall]; set lc [dict get $o -ci-cpu]
-    set met [expr {$wall <= $lw && $cpu <= $lc ? "met" : "NOT met"}]
-    lappend rows [row "CI time" "bash .ci/stages" $cores [list $wall $cpu] "<= $lw s wall, <= $lc s CPU" $met]
+    # a CI that failed meets nothing, however fast
+    set met [expr {$wall <= $lw && $cpu <= $lc && ![llength $failed] ? "met" : "NOT met"}]
+    lappend rows [row "CI time" "bash .ci/stages" $cores [list $wall $cpu] "<= $lw s wall, <= $lc s CPU, every stage passing" $met]
     set txt "# Bench\n\nMeasured by `make bench` (mk/liberty.mk) on a machine with $cores cores: CPU seconds are user +\n"
     append txt "system of every process the command waited for. Each tt Liberty runs alone, from a clean\n"
     append txt "characterization folder; the CI stages run in a clean copy of the tree (`.ci/stages`: cells, then\n"

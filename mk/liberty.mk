@@ -62,7 +62,8 @@ bench: $(foreach c,$(CELLS),$(call lib_netlist,$c) $(call lib_lef,$c))
 	  $(TCLSH) flow/liberty.tcl tt $c -chardir $$d/char -lef $c=$(call lib_lef,$c) -out $$d/$c.lib >> $$d/char.log"; \
 	  echo "bench: tt Liberty of $c: $$(cat $$d/char_$c.time)";) \
 	mkdir -p $$d/copy; tar -C . --exclude=./build --exclude=./.git -cf - . | tar -C $$d/copy -xf - ; \
-	bash $$d/copy/.ci/stages > $$d/stages.log 2>&1 || { tail -40 $$d/stages.log; echo "bench: CI stages failed, see $$d/stages.log"; exit 1; }; \
+	rc=0; bash $$d/copy/.ci/stages > $$d/stages.log 2>&1 || rc=$$?; tail -12 $$d/stages.log; \
 	cp $$d/copy/build/ci/*.time $$d/copy/build/ci/*.rc $$d/copy/build/ci/total.wall $$d/ci/; \
 	$(TCLSH) flow/benchreport.tcl -dir $$d -char-cpu $(BENCH_CHAR_S) -ci-wall $(BENCH_CI_WALL_S) -ci-cpu $(BENCH_CI_CPU_S); \
+	if [ $$rc != 0 ]; then echo "bench: the CI stages failed (exit $$rc; the report says so), see $$d/stages.log"; exit 1; fi; \
 	rm -rf $$d

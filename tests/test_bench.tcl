@@ -1,7 +1,7 @@
 # The bench report (reports/bench.md, flow/benchreport.tcl from the times `make bench` measured)
 # and its hold on UNMET.md (flow/unmet.tcl): a figure at its target is met, one just past it is
-# not, for a cell's tt Liberty and for each term of the CI target (wall, CPU); a time file
-# missing or garbled, or a stage that failed, is bad input naming the file; a bench row not met
+# not, for a cell's tt Liberty and for each term of the CI target (wall, CPU, every stage passing);
+# a time file missing or garbled is bad input naming the file; a bench row not met
 # without its UNMET.md row, or met with one, fails the unmet gate; a bench report garbled fails it.
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -53,10 +53,17 @@ foreach {name wall cpus want} {at 900 {900 900 900 900 1800} met wall 901 {900 9
     }
 }
 
+# a stage that failed: its row says so and the CI meets nothing, its times under the limits
+test ci_time_failed_stage {
+    set t [write_report [times_dir ci-failed [dict create ci/block.rc "2\n"]]]
+    assert {[verdict_of $t "CI time"] eq "NOT met"} [verdict_of $t "CI time"]
+    assert {[string match "*`make -j8 block (exit 2)`*" $t]} $t
+}
+
 foreach {name file text why} {
     missing  char_X.time  ""            "missing file"
     garbled  ci/char.time "12.5 oops\n" "not 'wall user system'"
-    failed   ci/block.rc  "2\n"         "stage block exited 2"
+    failed   ci/block.rc  "two\n"       "not an exit status"
     cores    cores        "eight\n"     "not a core count"
 } {
     test bad_input_$name {
