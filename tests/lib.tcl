@@ -7,7 +7,27 @@ set ::tests_failed 0
 set ::tests_file [file rootname [file tail [info script]]]
 if {[info exists ::argv0]} { set ::tests_file [file rootname [file tail $::argv0]] }
 
+# A file with a line `# shard: N` runs as N processes side by side (tests/run.tcl), UTFA_SHARD_PART
+# "K/N" in each: the K-th runs the tests whose place in the file is K modulo N. A test that
+# another depends on is a `test_setup`: it runs in every part, reported by part 0 alone.
+set ::test_ordinal -1
+proc test_mine {} {
+    if {![info exists ::env(UTFA_SHARD_PART)]} { return 1 }
+    lassign [split $::env(UTFA_SHARD_PART) /] k n
+    expr {[incr ::test_ordinal] % $n == $k}
+}
+proc test_setup {name body} {
+    if {![info exists ::env(UTFA_SHARD_PART)] || [string match 0/* $::env(UTFA_SHARD_PART)]} {
+        uplevel 1 [list test_run $name $body]
+    } elseif {[catch {uplevel 1 $body} err]} {
+        error "setup test $name failed in part $::env(UTFA_SHARD_PART): $err"
+    }
+}
 proc test {name body} {
+    if {![test_mine]} return
+    uplevel 1 [list test_run $name $body]
+}
+proc test_run {name body} {
     set t0 [clock milliseconds]
     if {[catch {uplevel 1 $body} err opts]} {
         regsub -all {\s+} $err { } err
@@ -39,7 +59,7 @@ proc test_once {} {
 
 # A fresh scratch folder for one test: build/tests/FILE/NAME (FILE.CELL/NAME in a shard)
 proc scratch {name} {
-    set d [file join $::utfa::build tests $::tests_file[expr {[info exists ::env(UTFA_SHARD_CELL)] ? ".$::env(UTFA_SHARD_CELL)" : ""}] $name]
+    set d [file join $::utfa::build tests $::tests_file[expr {[info exists ::env(UTFA_SHARD_CELL)] ? ".$::env(UTFA_SHARD_CELL)" : ""}][expr {[info exists ::env(UTFA_SHARD_PART)] ? ".p[lindex [split $::env(UTFA_SHARD_PART) /] 0]" : ""}] $name]
     file delete -force $d
     file mkdir $d
     return $d

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Runs every tests/test_*.tcl (or those named) as its own process, several at once (a file with a
-# line `# shard: cell` once per cell of the list, see test_cells in lib.tcl), prints each run's
+# line `# shard: cell` once per cell of the list, see test_cells in lib.tcl, one with `# shard: N`
+# as N processes that share its tests, see test_mine), prints each run's
 # wall seconds, and ends with "N passed, M failed". Exit 1 if anything failed.
 source [file join [file dirname [info script]] .. flow common.tcl]
 
@@ -29,20 +30,26 @@ proc collect {chan file} {
     set done 1
 }
 
-# Jobs: one per file, or one per cell of the list for a file with a line `# shard: cell`.
+# Jobs: one per file; one per cell of the list for a file with a line `# shard: cell`; N for a file
+# with a line `# shard: N` (lib.tcl test_mine).
 set jobsq {}
 foreach f $files {
-    if {[regexp -line {^# shard: cell\M} [utfa_read $f]]} {
-        foreach c [utfa_cells] { lappend jobsq [list $f $c] }
-    } else { lappend jobsq [list $f ""] }
+    set t [utfa_read $f]
+    if {[regexp -line {^# shard: cell\M} $t]} {
+        foreach c [utfa_cells] { lappend jobsq [list $f cell $c] }
+    } elseif {[regexp -line {^# shard: (\d+)\M} $t -> n]} {
+        for {set k 0} {$k < $n} {incr k} { lappend jobsq [list $f part $k/$n] }
+    } else { lappend jobsq [list $f "" ""] }
 }
 set ::failedfiles [dict create]
 set ::started [dict create]
 while {[llength $jobsq] || $running} {
     while {$running < $jobs && [llength $jobsq]} {
-        lassign [lindex $jobsq 0] f c; set jobsq [lrange $jobsq 1 end]
+        lassign [lindex $jobsq 0] f kind c; set jobsq [lrange $jobsq 1 end]
         set job [expr {$c eq "" ? $f : "$f $c"}]
-        if {$c eq ""} { unset -nocomplain ::env(UTFA_SHARD_CELL) } else { set ::env(UTFA_SHARD_CELL) $c }
+        unset -nocomplain ::env(UTFA_SHARD_CELL) ::env(UTFA_SHARD_PART)
+        if {$kind eq "cell"} { set ::env(UTFA_SHARD_CELL) $c }
+        if {$kind eq "part"} { set ::env(UTFA_SHARD_PART) $c }
         set chan [open "| tclsh [list $f] 2>@1" r]
         fconfigure $chan -blocking 0 -buffering line
         fileevent $chan readable [list collect $chan $job]
@@ -51,6 +58,6 @@ while {[llength $jobsq] || $running} {
     }
     vwait done
 }
-unset -nocomplain ::env(UTFA_SHARD_CELL)
+unset -nocomplain ::env(UTFA_SHARD_CELL) ::env(UTFA_SHARD_PART)
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

@@ -3,6 +3,7 @@
 # spacing/width faults just below and at the li1 and met1 rules, npc.4 and poly.7 shapes just past
 # and at their rules, and sky130A.lydrc runs that did not check the layout (properties of the
 # gates, not of a cell: planted in the first cell of the list).
+# shard: 4 (tests/run.tcl runs this file as 4 processes side by side, lib.tcl test_mine)
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow physical.tcl]
 source [file join $::utfa::root flow kdeck.tcl]
@@ -27,7 +28,7 @@ proc deck_rule {pattern {deck sky130A_mr.drc}} {
     return $v
 }
 set rules [dict create]
-test rule_values_from_tech_and_deck {
+test_setup rule_values_from_tech_and_deck {
     set magic [dict create \
         li1/width  [tech_rule {\swidth \*li (\d+) "Local interconnect width}] \
         li1/space  [tech_rule {\sspacing \*locali,rli \S+ (\d+) touching_ok\s*\\\s*"Local interconnect spacing}] \
@@ -47,7 +48,7 @@ test rule_values_from_tech_and_deck {
 
 # npc.4 (npc to gate) and poly.7 (source/drain length) as sky130A.lydrc codes them, in its
 # front-end group; sky130A_mr.drc has neither.
-test lydrc_rule_values {
+test_setup lydrc_rule_values {
     dict set ::rules npc.4 [deck_rule {npc\.separation\(gate, ([0-9.]+),[^\n]*"npc\.4"} sky130A.lydrc]
     dict set ::rules poly.7 [deck_rule {diff\.enclosing\(gate, ([0-9.]+),[^\n]*"poly\.7"} sky130A.lydrc]
     assert {[dict get $::rules npc.4] == 0.09 && [dict get $::rules poly.7] == 0.25} "rules: $::rules"

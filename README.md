@@ -47,7 +47,7 @@ was replaced.
 | `verify/` | the independent bench that checks the Liberty, the datasheets and writes `reports/compare.md`: its own decks, measurements and Liberty reader, sharing no code with the characterizer (of `flow/` it uses only `common.tcl`; `tests/test_separation.tcl` holds it to that) |
 | `blocks/` | the block of spec `block name`, `blocks/utfa_mac8/`: its generator `gen.tcl` (which cell goes where, and why) writes the Utfa netlist, which places every cell of the list, and the same netlist on kit cells; the behavioural model and test bench |
 | `mk/` | the Makefile's rules, one file per area |
-| `tests/` | `tests/run.tcl` runs every `tests/test_*.tcl` side by side (a file with a line `# shard: cell` once per cell, `test_cells` in `tests/lib.tcl`) and prints each run's seconds; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `tests/` | `tests/run.tcl` runs every `tests/test_*.tcl` side by side (a file with a line `# shard: cell` once per cell, `test_cells` in `tests/lib.tcl`; one with `# shard: N` as N processes that deal its tests among them, `test_mine`) and prints each run's seconds; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 | `reports/` | short text tables: block routing, comparison with the kit, pin access per pin, swing of pass nodes and outputs |
 | `UNMET.md` | the one list of figures not met yet and of requirement items not built yet: `spec/requirement_items.tcl` lists every cell, make target, corner and CI stage the requirements name, and `flow/unmet.tcl` holds `UNMET.md` to one "not built yet" row per item not built and none per item built (a cell: in the cell list with its folder; a make target: `make -n` runs and its file exists; the ff corner: in `CORNERS`, its Liberty in `lib/`; CI: `.ci/run` runs its stages in order) |
 | `build/` | everything generated (GDS, extraction, Liberty runs, routed blocks); never committed |
