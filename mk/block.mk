@@ -28,7 +28,6 @@ blk_netv     = $(if $(filter utfa,$1),$(BLK_UTFAV) $(BLK_CELLLEF),$(BLK_KITV))
 
 .PHONY: block block-update block-sweep
 block: $(BLK)/block.md
-bench: block-sweep
 
 # The committed report (tests check it equals the regenerated one).
 block-update: $(BLK)/block.md

@@ -50,20 +50,23 @@ verilog:
 # user + system of all children) of the tt driver calibration, then of the tt Liberty of each cell
 # from a clean characterization folder with that calibration (target: the function file's
 # liberty_cpu_s, else BENCH_CHAR_S), then of the CI stages (.ci/stages) in a clean copy of the tree
-# (the flow scripts write under their own tree's build/), against BENCH_CI_WALL_S and BENCH_CI_CPU_S.
+# taken first, with ../shared beside it as CI has it (the flow scripts write under their own
+# tree's build/), against BENCH_CI_WALL_S and BENCH_CI_CPU_S; then the block sweep (mk/block.mk)
+# and reports/block.md, which includes its record (the copy must not see either half-written).
 BENCH_CHAR_S    := 60
 BENCH_CI_WALL_S := 900
 BENCH_CI_CPU_S  := 5400
 bench: $(foreach c,$(CELLS),$(call lib_netlist,$c) $(call lib_lef,$c))
-	@set -e; d=$$(mktemp -d); nproc > $$d/cores; mkdir -p $$d/char $$d/ci; \
+	@set -e; d=$$(mktemp -d); nproc > $$d/cores; mkdir -p $$d/char $$d/ci $$d/copy; \
+	tar -C . --exclude=./build --exclude=./.git -cf - . | tar -C $$d/copy -xf - ; ln -s $$(cd .. && pwd)/shared $$d/shared; \
 	/usr/bin/time -f '%e %U %S' -o $$d/driver.time $(TCLSH) flow/driver.tcl tt -out $$d/char/driver.tcl > $$d/char.log; \
 	$(foreach c,$(CELLS),/usr/bin/time -f '%e %U %S' -o $$d/char_$c.time sh -c "$(TCLSH) flow/characterize.tcl $c -corner tt \
 	  -netlist $(call lib_netlist,$c) -driver $$d/char/driver.tcl -out $$d/char/$c.char.tcl >> $$d/char.log && \
 	  $(TCLSH) flow/liberty.tcl tt $c -chardir $$d/char -lef $c=$(call lib_lef,$c) -out $$d/$c.lib >> $$d/char.log"; \
 	  echo "bench: tt Liberty of $c: $$(cat $$d/char_$c.time)";) \
-	mkdir -p $$d/copy; tar -C . --exclude=./build --exclude=./.git -cf - . | tar -C $$d/copy -xf - ; \
 	rc=0; bash $$d/copy/.ci/stages > $$d/stages.log 2>&1 || rc=$$?; tail -12 $$d/stages.log; \
 	cp $$d/copy/build/ci/*.time $$d/copy/build/ci/*.rc $$d/copy/build/ci/total.wall $$d/ci/; \
 	$(TCLSH) flow/benchreport.tcl -dir $$d -char-cpu $(BENCH_CHAR_S) -ci-wall $(BENCH_CI_WALL_S) -ci-cpu $(BENCH_CI_CPU_S); \
 	if [ $$rc != 0 ]; then echo "bench: the CI stages failed (exit $$rc; the report says so), see $$d/stages.log"; exit 1; fi; \
 	rm -rf $$d
+	$(MAKE) block-sweep block-update

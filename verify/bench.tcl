@@ -269,7 +269,7 @@ proc measure {wdir cfg func edges} {
         # each stimulus (block) has its own transient
         if {[dict get $e block] ne $blk} {
             set blk [dict get $e block]
-            set w [vsim::read_tran [file join $wdir tran_$blk.txt] [expr {3 * $vsim::seg_ns}]]
+            set w [vsim::read_tran [file join $wdir tran_$blk.txt] [expr {2 * $vsim::seg_ns}]]
             set time [lmap t [dict get $w time] { expr {$t * 1e9} }]
             set ipd [col $w i(VPD)]; set ibd [col $w i(VBD)]; set igd [col $w i(VGD)]
             set supply [lmap a $ipd b $ibd { expr {-($a + $b)} }]

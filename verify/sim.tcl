@@ -157,7 +157,9 @@ proc ::vsim::inv_tables {kitlib inv} {
 
 # The list of measured edges: for every input, every state of the other inputs, a rise then
 # a fall, each stimulus its own transient (block) from the operating point at its side state
-# with the measured input low: a settle segment, then the two measured edges. Returns {edges
+# with the measured input low: the two measured edges, each in a segment of its own (a settle
+# segment before them waited on a circuit already at its operating point: the same figures to
+# every digit on utfa_fa_mirror_1 at tt, a third of the time steps saved). Returns {edges
 # tstop}: edges a list of dicts {input I dir rise|fall side {pin val ...} block K t0 SEGSTART}
 # (t0 within the block), tstop a block's length (ns). (One transient over every stimulus stopped
 # ngspice 45 some 490 ns in, "Timestep too small", on the drivers alone with no cell in the deck;
@@ -172,13 +174,13 @@ proc ::vsim::schedule {inputs} {
         for {set s 0} {$s < (1 << $n)} {incr s} {
             set side {}
             for {set j 0} {$j < $n} {incr j} { dict set side [lindex $others $j] [expr {($s >> ($n - 1 - $j)) & 1}] }
-            foreach dir {rise fall} t0 [list $seg_ns [expr {2 * $seg_ns}]] {
+            foreach dir {rise fall} t0 [list 0 $seg_ns] {
                 lappend edges [dict create input $in dir $dir side $side block $k t0 $t0]
             }
             incr k
         }
     }
-    return [list $edges [expr {3 * $seg_ns}]]
+    return [list $edges [expr {2 * $seg_ns}]]
 }
 
 # PWL points (s, V) of pin PIN in the block of the rise edge E: the side value from the start,
@@ -190,7 +192,7 @@ proc ::vsim::pwl {pin e vdd ramp} {
         return [list 0 $v]
     }
     set pts [list 0 0]
-    foreach t [list [expr {$seg_ns + $edge_ns}] [expr {2 * $seg_ns + $edge_ns}]] a [list 0 $vdd] b [list $vdd 0] {
+    foreach t [list $edge_ns [expr {$seg_ns + $edge_ns}]] a [list 0 $vdd] b [list $vdd 0] {
         lappend pts [format %.6g [expr {$t * 1e-9}]] $a [format %.6g [expr {($t + $ramp) * 1e-9}]] $b
     }
     return $pts

@@ -105,7 +105,9 @@ proc swing_simulate {cell netlist corner cols walk dir} {
     file mkdir $dir
     utfa_write [file join $dir .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
     set d "* swing bench $cell $corner\n.include [vsim::models [dict get $c model_section] [list [utfa_read $netlist]]]\n"
-    append d ".temp [dict get $c temperature]\n.option gmin=1e-15 method=gear\n.include [file normalize $netlist]\n"
+    # the step follows the waveforms (trtol 1, reltol 1e-5) below 20 ps: the fixed 5 ps of before
+    # took utfa_cmp42_1's walk (483 ns at tt, 805 ns at ss) the longest run of the tests
+    append d ".temp [dict get $c temperature]\n.option gmin=1e-15 method=gear trtol=1 reltol=1e-5\n.include [file normalize $netlist]\n"
     append d "VP p 0 $vdd\nVG g 0 0\n"
     foreach p $ins k [lsearch -all $ins *] {
         set bit [expr {$n - 1 - $k}]
@@ -123,7 +125,7 @@ proc swing_simulate {cell netlist corner cols walk dir} {
     foreach o [dict get $func outputs] { append d "CL_$o o_$o 0 [spec datasheet_point load]p\n" }
     set probes [lmap x $cols { expr {$x in [dict get $func outputs] ? "v(o_$x)" : "v(x1.[string tolower $x])"} }]
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    append d "tran 1p [format %.6g [expr {[llength $walk] * $per * 1e-9}]] 0 5p\nwrdata walk.txt [join $probes] i(VP)\ndestroy all\n"
+    append d "tran 1p [format %.6g [expr {[llength $walk] * $per * 1e-9}]] 0 20p\nwrdata walk.txt [join $probes] i(VP)\ndestroy all\n"
     # DC: the walk's sources are at state 0 at t = 0; the series sources add each state's inputs
     for {set s 0} {$s < (1 << $n)} {incr s} {
         foreach p $ins k [lsearch -all $ins *] { append d "alter VS_$p dc = [expr {(($s >> ($n - 1 - $k)) & 1) * $vdd}]\n" }
