@@ -540,8 +540,10 @@ proc run_sessions {dir name net ctls} {
 
 # The grid's control lines for GROUPS split over sessions run side by side, ::char_per_session
 # stimuli a session (a five-input cell's 35 tabulated stimuli took half an hour in one; the count
-# follows from the cell alone, so the split, and with it the tables, is the same on any machine):
-# a list of control-line lists, the first with PRE in front.
+# follows from the cell alone, so the split, and with it the tables, is the same on any machine;
+# utfa_cmp42_1 at tt: 12 sessions of 3 took 562 s of CPU and 96 s wall, 4 of 9 530 s and 161 s, so
+# a few more sessions than cores costs little): a list of control-line lists, the first with PRE
+# in front.
 set ::char_per_session 3
 proc grid_parts {groups pre slews loads vdd cidle drv} {
     set n [expr {max(1, ([llength [stimuli $groups]] + $::char_per_session - 1) / $::char_per_session)}]

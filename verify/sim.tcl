@@ -32,7 +32,7 @@ namespace eval ::vsim {
     # ...), one per this many stimuli, each writing its waveforms into the bench folder: a
     # five-input cell's 80 stimuli took 36 minutes in one session at ss. The count follows from the
     # cell alone, so the figures are the same on any machine.
-    variable per_part 3
+    variable per_part 8
 }
 
 # The kit's combined model library, section MODEL, cut down to the kit devices (sky130_fd_pr__*)

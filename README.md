@@ -232,7 +232,7 @@ inputs reach sources and drains and draw current from their driver).
   and, for a worst-state transition table, in the largest-transition state.
 - The bench (`verify/bench.tcl`) runs each stimulus as its own transient from the operating point
   (one transient over 80 stimuli stopped ngspice 45 near 490 ns with "Timestep too small"), the
-  transients dealt round-robin to sessions side by side, one per three stimuli (`vsim::per_part`;
+  transients dealt round-robin to sessions side by side, one per eight stimuli (`vsim::per_part`;
   its own runner, not the characterizer's), with a fixed 2 ps maximum step; the leakage instance
   has a session of its own, and the models are the kit's library cut down to the devices the deck
   names (`vsim::models`, its own code). A kit counterpart's bench depends only on the kit netlist,
