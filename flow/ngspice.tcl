@@ -12,7 +12,8 @@
 # sixteenth of the old decks' maximum step: delays within 0.24 %, transitions 2.3 %, energies
 # 0.7 %, pin charge 0.8 %, pin slew 0.12 %; the old decks 0.8 %, 2.4 %, 1.8 %, and up to 4x on
 # the pin charge and slew of a fast input edge where a large load had set a 50 ps maximum step.
-# CPU per transient: 0.34 x the old decks' (reltol 1e-5: 0.40 x; bypass alone saves 7 %).
+# CPU on that sample: 5.4 s against 13.7 s for the old decks, both on these models (reltol 1e-5
+# without bypass: 6.6 s).
 proc ngs_header {corner} {
     set c [spec corners $corner]
     return [join [list \

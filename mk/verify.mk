@@ -70,7 +70,8 @@ endef
 $(foreach c,$(CELLS),$(eval $(call VERIFY_CELL,$c)))
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call VERIFY_CELL_CORNER,$c,$k))))
 VERIFY_KITRUNS := $(shell $(TCLSH) verify/kitruns.tcl $(CELLS))
-$(foreach k,$(CORNERS),$(foreach i,$(shell seq 1 3 $(words $(VERIFY_KITRUNS))),$(eval $(call VERIFY_KIT_CORNER,$(word $i,$(VERIFY_KITRUNS)),$(word $(shell echo $$(($i + 1))),$(VERIFY_KITRUNS)),$k,$(word $(shell echo $$(($i + 2))),$(VERIFY_KITRUNS))))))
+kitrun = $(word $2,$(subst :, ,$1))
+$(foreach k,$(CORNERS),$(foreach r,$(VERIFY_KITRUNS),$(eval $(call VERIFY_KIT_CORNER,$(call kitrun,$r,1),$(call kitrun,$r,2),$k,$(call kitrun,$r,3)))))
 $(foreach c,$(CELLS),$(foreach m,$(VERIFY_KITS_$c),$(if $(wildcard cells/$c/$m.sp),$(eval $(call VERIFY_COMPOSITE,$c,$m)))))
 
 $(BUILD)/compare/%.pex.spice: flow/kit_extract.tcl flow/common.tcl

@@ -206,4 +206,45 @@ test kit-cells-extracted-into-build {
     assert {![llength [glob -nocomplain -directory [file join $kd gds] *.ext]]} "an .ext was written under PDK_ROOT"
 }
 
+# A kit counterpart's bench run is shared (verify/kitruns.tcl, mk/verify.mk) only between cells
+# that agree on what it simulates: the kit netlist (a composite is the cell's own), the pin map,
+# inputs, outputs and functions; each sharing cell's results are its source's. A copy of the
+# list whose second full adder has another pin map (or function) gets a run of its own.
+proc kitruns {cells} { lmap r [exec tclsh [file join $::utfa::root verify kitruns.tcl] {*}$cells] { split $r : } }
+test kit_runs_shared_only_where_the_simulation_is_the_same {
+    set shared 0
+    foreach r [kitruns [utfa_cells]] {
+        lassign $r c k src
+        if {$src eq $c} continue
+        incr shared
+        set fc [cell_func_of $c]; set fs [cell_func_of $src]
+        foreach key {inputs outputs functions} { assert {[dict get $fc $key] eq [dict get $fs $key]} "$c shares $src's $k run with another $key" }
+        assert {[dict get $fc compare $k] eq [dict get $fs compare $k]} "$c shares $src's $k run with another pin map"
+        assert {![file exists [file join [utfa_cellsrc $c] $k.sp]]} "$c shares a composite $k"
+        foreach corner [spec ci_corners] {
+            set a [file join $::utfa::build compare $c $k $corner results.tcl]
+            assert {[utfa_read $a] eq [utfa_read [file join $::utfa::build compare $src $k $corner results.tcl]]} "$a is not $src's run"
+        }
+    }
+    assert {$shared} "no cell of the list shares a kit run (the full adders should)"
+}
+test kit_run_of_a_cell_that_differs_is_its_own {
+    # the first cell that shares a run, with one pin of its map changed in a copy of its function file
+    foreach r [kitruns [utfa_cells]] { lassign $r c k src; if {$src ne $c} break }
+    assert {$src ne $c} "no shared run"
+    set d [scratch kitrun]
+    set f [cell_func_of $c]
+    dict set f compare $k [dict merge [dict get $f compare $k] [list X_PLANT [lindex [dict get $f inputs] 0]]]
+    set ff [utfa_write [file join $d $c.func.tcl] "dict set cell_func $c [list $f]\n"]
+    # kitruns reads a cell's function from its folder: a copy of the project's cells with the changed file
+    set proj [file join $d proj]
+    file mkdir $proj/cells $proj/flow $proj/spec $proj/verify
+    foreach x [list flow/common.tcl spec/utfa_spec.tcl verify/kitruns.tcl Makefile] { file copy [file join $::utfa::root $x] [file join $proj $x] }
+    foreach cc [utfa_cells] { file copy [file join $::utfa::root cells $cc] [file join $proj cells $cc] }
+    file copy -force $ff [file join $proj cells $c $c.func.tcl]
+    set rows [lmap r [exec tclsh [file join $proj verify kitruns.tcl] {*}[utfa_cells]] { split $r : }]
+    set mine [lsearch -inline -index 1 -exact [lsearch -all -inline -index 0 -exact $rows $c] $k]
+    assert {[lindex $mine 2] eq $c} "$c with another pin map still shares: $mine"
+}
+
 done_tests

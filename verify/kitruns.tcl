@@ -4,7 +4,7 @@
 # only on the kit netlist (or the cell's composite of kit cells), the pin map of the cell's `compare` entry and the cell's inputs, outputs
 # and functions (its stimuli and what is measured), so cells that agree on all of these (the full
 # adders beside fa_1, maj3_1 and xor3_1) share one run, the first such cell's in the list.
-#   tclsh verify/kitruns.tcl CELL ...   prints "CELL KIT SOURCE" per cell and counterpart
+#   tclsh verify/kitruns.tcl CELL ...   prints "CELL:KIT:SOURCE" per cell and counterpart
 source [file join [file dirname [info script]] .. flow common.tcl]
 
 set seen [dict create]
@@ -16,6 +16,6 @@ foreach cell $argv {
         set net [expr {[file exists $sp] ? [utfa_read $sp] : ""}]
         set key [list $kit $net $map [dict get $f inputs] [dict get $f outputs] [dict get $f functions]]
         if {![dict exists $seen $key]} { dict set seen $key $cell }
-        puts "$cell $kit [dict get $seen $key]"
+        puts "$cell:$kit:[dict get $seen $key]"
     }
 }
