@@ -64,5 +64,5 @@ From the committed record reports/block_sweep.rec.
 
 | netlist | highest clean util % | placed util there | first failing util % | why |
 |---|---|---|---|---|
-| utfa | 92 | 0.923 | 94 | stopped before detailed routing ended: [ERROR DPL-0036] Detailed placement failed. (9 instances without a legal place) (global placement utilisation 98.466 %) |
+| utfa | 92 | 0.923 | 94 | stopped before detailed routing ended: [ERROR DPL-0036] Detailed placement failed. (5 instances without a legal place) (global placement utilisation 98.466 %) |
 | kit | 90 | 0.908 | 92 | stopped before detailed routing ended: [ERROR DPL-0036] Detailed placement failed. (4 instances without a legal place) (global placement utilisation 96.477 %) |
