@@ -2,7 +2,7 @@
 # wrong-pair cell, route gate limits, zero DRT violations, first-iteration pin figures, DRC and
 # LVS of the merged GDS with planted faults, the bench record, and a report that carries the
 # measured figures. Reads build/block/ (made by make).
-# shard: 4 (tests/run.tcl runs this file as 4 processes side by side, lib.tcl test_mine)
+# shard: 8 (tests/run.tcl runs this file as 8 processes side by side, lib.tcl test_mine)
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow blocklib.tcl]
 source [file join $::utfa::root flow rowaudit.tcl]

@@ -3,7 +3,7 @@
 # spacing/width faults just below and at the li1 and met1 rules, npc.4 and poly.7 shapes just past
 # and at their rules, and sky130A.lydrc runs that did not check the layout (properties of the
 # gates, not of a cell: planted in the first cell of the list).
-# shard: 4 (tests/run.tcl runs this file as 4 processes side by side, lib.tcl test_mine)
+# shard: 6 (tests/run.tcl runs this file as 6 processes side by side, lib.tcl test_mine)
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow physical.tcl]
 source [file join $::utfa::root flow kdeck.tcl]
