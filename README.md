@@ -29,9 +29,13 @@ OpenSTA, Yosys, Icarus Verilog) and `$PDK_ROOT/sky130A`, prints `UNMET.md`, then
 `.ci/stages`: `make -j cells`, then `make -j char`, `make -j verify` and `make -j block` side by
 side, then the test command above, and prints at its end the wall and CPU seconds of each stage
 and the closing line once more (a stage of make that failed counts as a failure there).
-`reports/bench.md` (`make bench`) holds the measured figures: the CI's wall time on this machine's
-cores and its CPU seconds in total, which bound the wall time on a machine with fewer cores (on
-2 cores, at least the CPU total / 2). Every package named in the requirements was served; none
+`reports/bench.md` (`make bench`) holds the measured figures: on this machine's 8 cores the CI took
+788 s wall and 5387 s CPU (cells 90 s wall / 471 s CPU, then char 467 / 1824, verify 528 / 1523
+and block 507 / 518 side by side, then the tests 171 / 1052), against 15 min wall and 90 min CPU;
+the CPU total bounds the wall time on a machine with fewer cores: on 2 cores at least 5387 / 2 s,
+45 min, within the spec's `ci_minutes` of 60 by CPU alone. The margin on the CPU is thin: two
+earlier `make bench` runs of the same decks measured 5121 s and 5867 s (CPU figures on this
+machine move by up to a quarter from run to run). Every package named in the requirements was served; none
 was replaced.
 
 ## Layout of the repository
