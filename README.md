@@ -33,9 +33,9 @@ and the closing line once more (a stage of make that failed counts as a failure 
 788 s wall and 5387 s CPU (cells 90 s wall / 471 s CPU, then char 467 / 1824, verify 528 / 1523
 and block 507 / 518 side by side, then the tests 171 / 1052), against 15 min wall and 90 min CPU;
 the CPU total bounds the wall time on a machine with fewer cores: on 2 cores at least 5387 / 2 s,
-45 min, within the spec's `ci_minutes` of 60 by CPU alone. The margin on the CPU is thin: two
-earlier `make bench` runs of the same decks measured 5121 s and 5867 s (CPU figures on this
-machine move by up to a quarter from run to run). Every package named in the requirements was served; none
+45 min, within the spec's `ci_minutes` of 60 by CPU alone. The margin on the CPU is thin: the
+`make bench` run before it, on the same decks, measured 5121 s (one test failing there), and a
+cell's tt Liberty moved between 58 and 76 s of CPU over three runs of the same decks. Every package named in the requirements was served; none
 was replaced.
 
 ## Layout of the repository
