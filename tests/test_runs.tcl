@@ -50,21 +50,17 @@ set deck "tran 1e-12 2e-09 0 1e-12\nmeas tran x\ntran 1e-12 3e-09 0 1e-12\n"
 test ngs_incomplete_passes_a_whole_run {
     assert {[ngs_incomplete $deck "T 2e-09 2.00000E-09\nR a 1\nT 3e-09 3.00000E-09\n"] eq ""}
 }
-test ngs_incomplete_fails_a_transient_that_stopped_early {
-    set why [ngs_incomplete $deck "T 2e-09 2.00000E-09\nT 3e-09 1.5E-09\n"]
-    assert {[string match "a transient to 3e-09 s ended at 1.5E-09 s" $why]} $why
-}
-test ngs_incomplete_fails_a_missing_transient {
-    set why [ngs_incomplete $deck "T 2e-09 2.00000E-09\n"]
-    assert {[string match "1 transients reported their end, of 2 to 2 in the deck" $why]} $why
-}
-test ngs_incomplete_fails_an_unparsed_end {
-    set why [ngs_incomplete $deck "T 2e-09 2.00000E-09\nT 3e-09 \$&ngs_end\n"]
-    assert {[string match "a transient to 3e-09 s ended at*" $why]} $why
-}
-test ngs_incomplete_names_an_abort {
-    set why [ngs_incomplete $deck "T 2e-09 2.00000E-09\ndoAnalyses: TRAN:  Timestep too small; time = 5e-11\nT 3e-09 3E-09\n"]
-    assert {[string match "Timestep too small; time = 5e-11" $why]} $why
+# each way a run can fall short, with the reason ngs_incomplete must give
+foreach {name text want} {
+    a_transient_that_stopped_early "T 2e-09 2.00000E-09\nT 3e-09 1.5E-09\n" "a transient to 3e-09 s ended at 1.5E-09 s"
+    a_missing_transient "T 2e-09 2.00000E-09\n" "1 transients reported their end, of 2 to 2 in the deck"
+    an_unparsed_end "T 2e-09 2.00000E-09\nT 3e-09 \$&ngs_end\n" "a transient to 3e-09 s ended at*"
+    an_abort "T 2e-09 2.00000E-09\ndoAnalyses: TRAN:  Timestep too small; time = 5e-11\nT 3e-09 3E-09\n" "Timestep too small; time = 5e-11"
+} {
+    test ngs_incomplete_fails_$name {
+        set why [ngs_incomplete $deck [subst -nocommands -novariables $text]]
+        assert {[string match $want $why]} $why
+    }
 }
 
 # The bench's reader of a waveform file, cut just before and at its stop time.
