@@ -5,6 +5,8 @@
 # bad nets and bad elements in the JSON (netgen always exits 0), and no signal label that
 # names two unconnected pieces (ext2spice would merge them by name and hide the open). A failed
 # extraction, a netgen that fails or a report or JSON it did not finish is a FAIL with its reason.
+# A FAIL also lists each property error netgen reports and each top-cell pin it matched to a pin
+# of another name.
 # Usage: tclsh flow/lvs.tcl CELL ?-gds PATH | -mag PATH? ?-cdl PATH? ?-out DIR?
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] extract.tcl]
@@ -23,6 +25,26 @@ proc repeated_signal_labels {mag} {
     return $bad
 }
 
+# The reasons netgen gives in its report TEXT: each property error (the device pair, the property,
+# both values, netgen's delta and cutoff) and each top-cell pin it matched to another name, e.g.
+#   sky130_fd_pr__nfet_01v8:9 vs. sky130_fd_pr__nfet_01v8:MN0:
+#    w circuit1: 0.65   circuit2: 0.66   (delta=1.53%, cutoff=1%)
+#   A                                          |COUT **Mismatch**
+proc netgen_reasons {text} {
+    set why {}; set pair ""
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+ vs\. \S+):$} $line -> pair]} continue
+        if {$pair ne "" && [regexp {^ (\S+ circuit1: .*\S)} $line -> p]} {
+            lappend why "property error: $pair: [regsub -all {\s+} $p { }]"; continue
+        }
+        set pair ""
+        if {[regexp {^(.*\S)\s*\|(.*\S) \*\*Mismatch\*\*} $line -> a b]} {
+            lappend why "pin mismatch: layout $a, schematic $b"
+        }
+    }
+    return $why
+}
+
 # Read netgen's report and JSON; return a list of reasons it is not a clean match.
 proc lvs_verdict {report json} {
     set why {}
@@ -34,6 +56,7 @@ proc lvs_verdict {report json} {
         lappend why "netgen: [lindex $finals end]"
     }
     if {[string match "*Property errors*" $text]} { lappend why "property errors" }
+    lappend why {*}[netgen_reasons $text]
     if {![file exists $json] || [catch {json::json2dict [utfa_read $json]} cs]} {
         return [lappend why "netgen's JSON is missing or unreadable ($json)"]
     }

@@ -93,6 +93,166 @@ proc pullup_changed {cell from to dir} {
     return [utfa_write [file join $dir $cell.cdl] [join $lines \n]]
 }
 
+# netgen's tolerance of property PROP (w or l) for device MODEL, from the kit's netgen setup file:
+# its blocks `set devices {}`, `lappend devices NAME ...`, then `property "-circuitN $dev"
+# tolerance {w T} {l T}` for each device of the block.
+proc netgen_tolerance {model prop} {
+    set f [file join [utfa_kit] libs.tech netgen sky130A_setup.tcl]
+    set devs {}; set tol {}
+    foreach line [split [utfa_read $f] \n] {
+        if {[regexp {^\s*set devices \{\}} $line]} { set devs {} }
+        if {[regexp {^\s*lappend devices (.*)$} $line -> names]} { lappend devs {*}$names }
+        if {$model in $devs && [regexp {^\s*property "-circuit[12] \$dev" tolerance (.*)$} $line -> pairs]} {
+            foreach pair $pairs { if {[lindex $pair 0] eq $prop} { lappend tol [lindex $pair 1] } }
+        }
+    }
+    assert {[llength [lsort -unique $tol]] == 1} "$f: tolerances of $prop for $model: '$tol', want one"
+    return [lindex $tol 0]
+}
+
+# The first transistor of CDL (a dict as devcount_netlist gives) that netgen merges with no other:
+# the setup file merges devices of one model and L, gate and bulk between the same two nets and
+# adds their W, so a change to one of those would be judged on the sum (or, for L, part them).
+proc lone_device {cell cdl} {
+    set devs [devcount_netlist $cdl $cell]
+    set keys [lmap d $devs {
+        list [dict get $d model] [dict get $d g] [dict get $d b] [lsort [list [dict get $d d] [dict get $d s]]]
+    }]
+    foreach d $devs k $keys {
+        if {[llength [lsearch -all -exact $keys $k]] == 1} { return $d }
+    }
+    error "every transistor of $cdl is in parallel with another"
+}
+
+# The statement of instance NAME in netlist FILE: {first-line lines text}, its `+` lines joined.
+proc cdl_statement {file name} {
+    set hits [lmap {at text} [netlist_lines $file] {
+        if {[regexp {^\s*(\S+)} $text -> first] && $first eq $name} { list $at $text } else continue
+    }]
+    assert {[llength $hits] == 1} "$file: [llength $hits] statements of $name, want one"
+    lassign [lindex $hits 0] at text
+    set lines [split [utfa_read $file] \n]
+    set n 1
+    while {[string index [string trimleft [lindex $lines [expr {$at - 1 + $n}]]] 0] eq "+"} { incr n }
+    return [list $at $n $text]
+}
+
+# Property PROP (w, l) of instance NAME in netlist FILE, a plain number.
+proc cdl_param {file name prop} {
+    set text [lindex [cdl_statement $file $name] 2]
+    assert {[regexp -nocase "\\s$prop=(\\S+)" $text -> v] && [string is double -strict $v]} "$file: $name has no plain $prop=: $text"
+    return $v
+}
+
+# A copy of netlist FILE in DIR (same file name) with property PROP of instance NAME set to VALUE.
+proc cdl_with {file name prop value dir} {
+    lassign [cdl_statement $file $name] at n text
+    assert {[regsub -nocase "(\\s$prop=)\\S+" $text "\\1$value" new] == 1} "$file: $name has no $prop="
+    set lines [lreplace [split [utfa_read $file] \n] [expr {$at - 1}] [expr {$at + $n - 2}] $new]
+    return [utfa_write [file join $dir [file tail $file]] [join $lines \n]]
+}
+
+# {w W l L}: the layout's W and L that netgen holds CDL device NAME of CELL against, as its report
+# prints them (6 significant digits), read from the property errors of LVS on a copy with that
+# device's W and L doubled; netgen names a schematic X instance without its X. Kept per device.
+set layout_wl_seen [dict create]
+proc layout_wl {cell name} {
+    if {[dict exists $::layout_wl_seen $cell $name]} { return [dict get $::layout_wl_seen $cell $name] }
+    set d [scratch lvs_layout_wl/$cell]
+    set f [file join [utfa_cellsrc $cell] $cell.cdl]
+    foreach p {w l} { set f [cdl_with $f $name $p [expr {2 * [cdl_param $f $name $p]}] $d] }
+    set out [must_fail tclsh [file join $::flow lvs.tcl] $cell -cdl $f -out $d]
+    set wl [dict create]
+    foreach {- p v} [regexp -all -inline -line "property error: \\S+ vs\\. \\S+:[string range $name 1 end]: (w|l) circuit1: (\\S+) " $out] {
+        dict set wl $p $v
+    }
+    assert {[dict size $wl] == 2} "no w and l property errors of $name with both doubled: $out"
+    dict set ::layout_wl_seen $cell $name $wl
+    return $wl
+}
+
+# A copy of CELL's CDL in DIR with property PROP (w or l) of its first lone device K times netgen's
+# tolerance off the layout's value, in netgen's measure. Returns {path device layout-value}.
+# Measured with netgen 1.5.321: a W or L fails when 2|a - b| / (a + b) > tolerance, the difference
+# over the mean of the two values and not strict (layout 0.65: 0.6565326 and 0.6435324 pass,
+# 0.6565327 and 0.6435323 fail, about 0.65 x 1.005 / 0.995 and 0.65 x 0.995 / 1.005; W 199 against
+# 201, exactly 1 %, passes). The value is written with 10 digits; the layout's value comes from
+# netgen's report with 6 (up to 5e-6 of itself off, which moves netgen's measure by as much: 5e-4
+# of a 1 % tolerance), so K = 1 +- 0.01 keeps 20 x that away from the limit.
+proc cdl_off_tolerance {cell prop k dir} {
+    set cdl [file join [utfa_cellsrc $cell] $cell.cdl]
+    set dev [lone_device $cell $cdl]
+    set name [dict get $dev name]
+    set ref [dict get [layout_wl $cell $name] $prop]
+    set tol [netgen_tolerance [dict get $dev model] $prop]
+    set v [format %.10g [expr {$ref * (2 + $k * $tol) / (2 - $k * $tol)}]]
+    return [list [cdl_with $cdl $name $prop $v $dir] $name $ref]
+}
+
+# The logic check cannot see a CDL change that keeps the wiring: it simulates the extraction (which
+# the LVS run in DIR wrote again from the same GDS: byte for byte the built one) and reads the CDL
+# only for the pass nodes it probes (the same in CDL); so the built reports stand, and they pass.
+proc logic_check_unchanged {cell cdl dir} {
+    foreach f [list $cell.pex.spice $cell.lvs.spice] {
+        assert {[utfa_read [file join $dir $f]] eq [utfa_read [built $cell $f]]} "$f differs from the built one"
+    }
+    assert {[pass_nodes $cell $cdl] eq [pass_nodes $cell]} "the pass nodes of $cdl differ"
+    foreach c [dict keys [spec corners]] {
+        set rpt [utfa_read [built $cell sim.$c.rpt]]
+        assert {[string match "logic check $cell at $c: pass*" $rpt]} $rpt
+    }
+}
+
+# The ports of .subckt CELL in netlist FILE, in order.
+proc cdl_ports {file cell} {
+    set line [lsearch -inline -regexp [lmap {at t} [netlist_lines $file] {set t}] "(?i)^\\s*\\.subckt\\s+$cell\\s"]
+    lrange [lsearch -all -inline -not [regexp -all -inline {\S+} $line] *=*] 2 end
+}
+
+# The first two signal pins of CELL, in the order of its .subckt line, that a CDL cannot exchange
+# and still describe the layout: two inputs the function is not symmetric in, or an input and an
+# output (the output's driver would sit on the input pin). Two inputs the function is symmetric in
+# may be drawn symmetric too, and exchanging them is then no fault.
+proc swap_pins {cell ports} {
+    set f [utfa_func $cell]
+    set ins [dict get $f inputs]
+    set sig [lmap p $ports { if {$p in $ins || $p in [dict get $f outputs]} { set p } else continue }]
+    foreach a $sig {
+        foreach b [lrange $sig [expr {[lsearch -exact $sig $a] + 1}] end] {
+            if {($a in $ins) != ($b in $ins)} { return [list $a $b] }
+            if {$a in $ins && $b in $ins && ![catch {check_input_swap "" $f [list $a $b]}]} { return [list $a $b] }
+        }
+    }
+    error "$cell has no two pins to exchange"
+}
+
+# A copy of CELL's CDL in DIR with the names of two pins (swap_pins) exchanged on every line of its
+# .subckt (the .subckt line, *.PININFO, the devices): the same schematic with the two pins trading
+# places. Returns {path a b}. Reordering the .subckt line alone is no swap here: netgen matches the
+# top cell's pins by name (measured: such a copy matches) and the flow reads no CDL pin order.
+proc cdl_pins_swapped {cell dir} {
+    set src [file join [utfa_cellsrc $cell] $cell.cdl]
+    set ports [cdl_ports $src $cell]
+    lassign [swap_pins $cell $ports] a b
+    set in 0
+    set lines [lmap line [split [utfa_read $src] \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s" $line]} { set in 1 }
+        if {$in} {
+            set line [join [lmap t [split $line " "] {
+                regexp {^([^:=]*)(.*)$} $t -> n rest
+                expr {$n eq $a ? "$b$rest" : ($n eq $b ? "$a$rest" : $t)}
+            }] " "]
+        }
+        if {[regexp -nocase {^\s*\.ends} $line]} { set in 0 }
+        set line
+    }]
+    set cdl [utfa_write [file join $dir $cell.cdl] [join $lines \n]]
+    set want [lmap p $ports { expr {$p eq $a ? $b : ($p eq $b ? $a : $p)} }]
+    assert {[cdl_ports $cdl $cell] eq $want} "the copy's ports are not $ports with $a and $b exchanged: [cdl_ports $cdl $cell]"
+    assert {[devcount_netlist $cdl $cell] ne [devcount_netlist $src $cell]} "exchanging $a and $b changed no device"
+    return [list $cdl $a $b]
+}
+
 foreach cell $cells {
     test faults_file/$cell { cell_faults $cell }
 
@@ -128,6 +288,38 @@ foreach cell $cells {
         lassign [faulty_mag $cell two_labels output_split] d mag
         set out [must_fail tclsh [file join $flow lvs.tcl] $cell -mag $mag -out $d]
         assert {[string match "*labelled more than once*" $out]} $out
+    }
+
+    # One device's W, then its L (the first device netgen merges with no other), set 1.01 x the kit's
+    # tolerance off the layout's in netgen's measure (cdl_off_tolerance) fails with netgen's property
+    # error; the device count and the logic check, which that cannot change, still pass. 0.99 x passes.
+    foreach prop {w l} {
+        test lvs_fails_with_one_device_${prop}_just_past_the_tolerance/$cell {
+            set d [scratch ${prop}_past/$cell]
+            lassign [cdl_off_tolerance $cell $prop 1.01 $d] cdl name ref
+            set out [must_fail tclsh [file join $flow lvs.tcl] $cell -cdl $cdl -out $d]
+            set errs [regexp -all -inline -line {property error: .*} $out]
+            assert {[llength $errs] == 1 && [string match "property error: * vs. *:[string range $name 1 end]: $prop circuit1: $ref circuit2: * (delta=*" [lindex $errs 0]]} $out
+            must_pass tclsh [file join $flow devcount.tcl] $cell -cdl $cdl
+            logic_check_unchanged $cell $cdl $d
+        }
+        test lvs_passes_with_one_device_${prop}_just_inside_the_tolerance/$cell {
+            set d [scratch ${prop}_inside/$cell]
+            set cdl [lindex [cdl_off_tolerance $cell $prop 0.99 $d] 0]
+            set out [must_pass tclsh [file join $flow lvs.tcl] $cell -cdl $cdl -out $d]
+            assert {[string match "*LVS $cell: Circuits match uniquely*" $out]} $out
+        }
+    }
+
+    # Two pins exchanged in the CDL (cdl_pins_swapped): netgen matches the nets and names the pins.
+    test lvs_fails_with_two_pins_swapped_in_the_cdl/$cell {
+        set d [scratch cdl_pins_swapped/$cell]
+        lassign [cdl_pins_swapped $cell $d] cdl a b
+        set out [must_fail tclsh [file join $flow lvs.tcl] $cell -cdl $cdl -out $d]
+        assert {[string match "*netgen: Final result: Top level cell failed pin matching.*" $out]} $out
+        foreach {x y} [list $a $b $b $a] {
+            assert {[string match "*pin mismatch: layout $x, schematic $y\n*" "$out\n"]} $out
+        }
     }
 
     # Device count (make's devcount.ok gate): the cell passes; one device short or over fails.
