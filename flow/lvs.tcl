@@ -3,13 +3,16 @@
 # view that ships) against the hand-written CDL, with netgen.
 # Pass only on "Circuits match uniquely." as the last final result, no property errors, empty
 # bad nets and bad elements in the JSON (netgen always exits 0), and no signal label that
-# names two unconnected pieces (ext2spice would merge them by name and hide the open). A failed
+# names two unconnected pieces (ext2spice would merge them by name and hide the open), and the
+# ports of the CDL's .subckt line in the order of the extraction's (netgen matches the top cell's
+# pins by name, so it would pass two ports exchanged in that line alone). A failed
 # extraction, a netgen that fails or a report or JSON it did not finish is a FAIL with its reason.
 # A FAIL also lists each property error netgen reports and each top-cell pin it matched to a pin
 # of another name.
 # Usage: tclsh flow/lvs.tcl CELL ?-gds PATH | -mag PATH? ?-cdl PATH? ?-out DIR?
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] extract.tcl]
+source [file join [file dirname [info script]] devcount.tcl]   ;# netlist_lines
 package require json
 
 # Signal names labelled more than once in a .mag (power nets may have one label per rail).
@@ -23,6 +26,38 @@ proc repeated_signal_labels {mag} {
         if {$n > 1 && $name ni {VGND VNB VPB VPWR}} { lappend bad $name }
     }
     return $bad
+}
+
+# The ports of .subckt CELL in netlist FILE, in order (`+` continuation lines joined, name=value
+# parameters left out). An error if FILE is missing or has no .subckt CELL line.
+proc subckt_ports {file cell} {
+    if {![file isfile $file]} { error "no file $file" }
+    foreach {at line} [netlist_lines $file] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $w 0] .subckt] && [string equal -nocase [lindex $w 1] $cell]} {
+            return [lrange [lsearch -all -inline -not -glob $w *=*] 2 end]
+        }
+    }
+    error "$file has no .subckt $cell line"
+}
+
+# Reasons the ports of .subckt CELL in the schematic CDL are not those of the LAYOUT netlist in the
+# same order; none = the same. Magic writes the extraction's ports in the order of the port indices
+# the painting script gives them (the spec's pin order), and a netlist with no .subckt CELL line is
+# a reason too.
+proc port_order {cell cdl layout} {
+    set why {}
+    foreach {what file} [list schematic $cdl layout $layout] {
+        if {[catch {subckt_ports $file $cell} p]} {
+            lappend why "port order: $what: $p"
+        } else {
+            set ports($what) $p
+        }
+    }
+    if {![llength $why] && $ports(schematic) ne $ports(layout)} {
+        lappend why "port order: schematic $ports(schematic) vs layout $ports(layout)"
+    }
+    return $why
 }
 
 # The reasons netgen gives in its report TEXT: each property error (the device pair, the property,
@@ -79,6 +114,7 @@ proc lvs_cell {cell kind path cdl out} {
     set why {}
     foreach name [repeated_signal_labels [file join $out extract $cell.mag]] { lappend why "signal $name is labelled more than once" }
     foreach name [split_labels $log] { lappend why "label $name is attached to unconnected pieces" }
+    lappend why {*}[port_order $cell $cdl [file join $out $cell.lvs.spice]]
     if {[catch {utfa_run [file join $out lvs.netgen.log] netgen -batch lvs \
             "[file join $out $cell.lvs.spice] $cell" "$cdl $cell" \
             [file join [utfa_kit] libs.tech/netgen/sky130A_setup.tcl] $report -json} err]} {

@@ -4,7 +4,7 @@
 # shard: cell (tests/run.tcl runs this file once per cell of the list, side by side)
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow devcount.tcl]
-source [file join $::utfa::root flow lvs.tcl]   ;# lvs_verdict
+source [file join $::utfa::root flow lvs.tcl]   ;# lvs_verdict, subckt_ports, port_order
 set flow [file join $::utfa::root flow]
 set cells [test_cells]
 
@@ -203,12 +203,6 @@ proc logic_check_unchanged {cell cdl dir} {
     }
 }
 
-# The ports of .subckt CELL in netlist FILE, in order.
-proc cdl_ports {file cell} {
-    set line [lsearch -inline -regexp [lmap {at t} [netlist_lines $file] {set t}] "(?i)^\\s*\\.subckt\\s+$cell\\s"]
-    lrange [lsearch -all -inline -not [regexp -all -inline {\S+} $line] *=*] 2 end
-}
-
 # The first two signal pins of CELL, in the order of its .subckt line, that a CDL cannot exchange
 # and still describe the layout: two inputs the function is not symmetric in, or an input and an
 # output (the output's driver would sit on the input pin). Two inputs the function is symmetric in
@@ -228,11 +222,11 @@ proc swap_pins {cell ports} {
 
 # A copy of CELL's CDL in DIR with the names of two pins (swap_pins) exchanged on every line of its
 # .subckt (the .subckt line, *.PININFO, the devices): the same schematic with the two pins trading
-# places. Returns {path a b}. Reordering the .subckt line alone is no swap here: netgen matches the
-# top cell's pins by name (measured: such a copy matches) and the flow reads no CDL pin order.
+# places. Returns {path a b}. (Two ports exchanged in the .subckt line alone, cdl_header_swapped,
+# netgen calls a match: it matches the top cell's pins by name; lvs.tcl's port order check fails it.)
 proc cdl_pins_swapped {cell dir} {
     set src [file join [utfa_cellsrc $cell] $cell.cdl]
-    set ports [cdl_ports $src $cell]
+    set ports [subckt_ports $src $cell]
     lassign [swap_pins $cell $ports] a b
     set in 0
     set lines [lmap line [split [utfa_read $src] \n] {
@@ -248,9 +242,29 @@ proc cdl_pins_swapped {cell dir} {
     }]
     set cdl [utfa_write [file join $dir $cell.cdl] [join $lines \n]]
     set want [lmap p $ports { expr {$p eq $a ? $b : ($p eq $b ? $a : $p)} }]
-    assert {[cdl_ports $cdl $cell] eq $want} "the copy's ports are not $ports with $a and $b exchanged: [cdl_ports $cdl $cell]"
+    assert {[subckt_ports $cdl $cell] eq $want} "the copy's ports are not $ports with $a and $b exchanged: [subckt_ports $cdl $cell]"
     assert {[devcount_netlist $cdl $cell] ne [devcount_netlist $src $cell]} "exchanging $a and $b changed no device"
     return [list $cdl $a $b]
+}
+
+# A copy of CELL's CDL in DIR with the first two ports of its .subckt line exchanged and no other
+# change (asserted). Returns {path ports}, PORTS the copy's.
+proc cdl_header_swapped {cell dir} {
+    set src [file join [utfa_cellsrc $cell] $cell.cdl]
+    set lines [split [utfa_read $src] \n]
+    set n [lsearch -regexp $lines "(?i)^\\s*\\.subckt\\s+$cell\\s"]
+    assert {$n >= 0} "no .subckt $cell line in $src"
+    set line [lindex $lines $n]
+    assert {[regsub {^(\s*\S+\s+\S+\s+)(\S+)(\s+)(\S+)} $line {\1\4\3\2} new]} "fewer than two ports on: $line"
+    set cdl [utfa_write [file join $dir $cell.cdl] [join [lreplace $lines $n $n $new] \n]]
+    set copy [split [utfa_read $cdl] \n]
+    set differ [lmap a $lines b $copy i [lsearch -all $lines *] { if {$a ne $b} { set i } else continue }]
+    assert {$differ eq [list $n]} "the copy differs from $src in lines $differ, not in line [expr {$n + 1}] alone"
+    set ports [subckt_ports $src $cell]
+    set want [list [lindex $ports 1] [lindex $ports 0] {*}[lrange $ports 2 end]]
+    assert {[lindex $ports 0] ne [lindex $ports 1] && [subckt_ports $cdl $cell] eq $want} \
+        "the copy's ports are not $ports with the first two exchanged: [subckt_ports $cdl $cell]"
+    return [list $cdl $want]
 }
 
 foreach cell $cells {
@@ -320,6 +334,18 @@ foreach cell $cells {
         foreach {x y} [list $a $b $b $a] {
             assert {[string match "*pin mismatch: layout $x, schematic $y\n*" "$out\n"]} $out
         }
+    }
+
+    # The CDL's .subckt line with its first two ports exchanged and nothing else (cdl_header_swapped):
+    # netgen, matching the top cell's pins by name, calls it a match; the port order check fails it.
+    test lvs_fails_with_two_ports_swapped_in_the_subckt_line/$cell {
+        set d [scratch cdl_header_swapped/$cell]
+        lassign [cdl_header_swapped $cell $d] cdl ports
+        set out [must_fail tclsh [file join $flow lvs.tcl] $cell -cdl $cdl -out $d]
+        set layout [subckt_ports [built $cell $cell.lvs.spice] $cell]
+        assert {[string match "*LVS $cell: FAIL\n  port order: schematic $ports vs layout $layout\n*" "$out\n"]} $out
+        assert {[lindex [regexp -all -inline {Final result: [^\n]*} [utfa_read [file join $d lvs.out]]] end] eq "Final result: Circuits match uniquely."} \
+            "netgen did not match the copy: the port order check is not what fails it"
     }
 
     # Device count (make's devcount.ok gate): the cell passes; one device short or over fails.
@@ -513,6 +539,34 @@ test lvs_fails_on_a_netgen_report_cut_before_its_final_result {
     assert {[string match "*LVS $cell: FAIL*netgen wrote no final result*" $out]} $out
     set rpt [utfa_read [file join $d lvs.out]]
     assert {[string length $rpt] > 100 && ![string match "*Final result*" $rpt]} "the report was not cut: $rpt"
+}
+
+# A CDL copy without its .subckt CELL line, and a layout netlist without one: LVS fails and says so.
+test lvs_fails_with_no_subckt_line {
+    set d [scratch no_subckt_line]
+    set src [file join [utfa_cellsrc $cell] $cell.cdl]
+    set lines [split [utfa_read $src] \n]
+    set n [lsearch -regexp $lines "(?i)^\\s*\\.subckt\\s+$cell\\s"]
+    assert {$n >= 0 && [string index [string trimleft [lindex $lines $n+1]] 0] ne "+"} "no one-line .subckt $cell in $src"
+    set cdl [utfa_write [file join $d $cell.cdl] [join [lreplace $lines $n $n] \n]]
+    set out [must_fail tclsh [file join $flow lvs.tcl] $cell -cdl $cdl -out $d]
+    assert {[string match "*LVS $cell: FAIL*\n  port order: schematic: $cdl has no .subckt $cell line\n*" "$out\n"]} $out
+    set layout [utfa_write [file join $d layout.spice] [string map [list ".subckt $cell " ".subckt other "] [utfa_read [built $cell $cell.lvs.spice]]]]
+    set why [port_order $cell $src $layout]
+    assert {$why eq [list "port order: layout: $layout has no .subckt $cell line"]} $why
+}
+
+# The CDL's .subckt line continued on `+` lines (split after each of its first two ports): the same
+# ports in the same order, LVS passes.
+test lvs_passes_with_the_subckt_line_continued {
+    set d [scratch subckt_line_continued]
+    set src [file join [utfa_cellsrc $cell] $cell.cdl]
+    set text [utfa_read $src]
+    assert {[regsub -nocase -line "^(\\s*\\.subckt\\s+$cell\\s+\\S+)\\s+(\\S+)\\s+" $text "\\1\n+ \\2\n+ " cont]} "no .subckt $cell line with two ports in $src"
+    set cdl [utfa_write [file join $d $cell.cdl] $cont]
+    assert {[subckt_ports $cdl $cell] eq [subckt_ports $src $cell]} "the continued line reads as [subckt_ports $cdl $cell]"
+    set out [must_pass tclsh [file join $flow lvs.tcl] $cell -cdl $cdl -out $d]
+    assert {[string match "*LVS $cell: Circuits match uniquely*" $out]} $out
 }
 
 test unknown_option_is_bad_input {

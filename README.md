@@ -79,9 +79,13 @@ committed views come from `make -k` and then the refresh targets of "After chang
    again) on a Magic that exits non-zero, an input Magic cannot read, a script that stops early or a
    netlist without the cell's devices; LVS then reports FAIL with that reason. Pass is netgen's last
    `Final result` being `Circuits match uniquely.`, no property errors, empty bad nets and elements in
-   its JSON, and no signal labelled twice or on unconnected pieces in the cell read back from the GDS;
-   a report cut before its final result fails. A FAIL lists netgen's property errors (device pair,
-   property, both values, its delta and cutoff) and each pin it matched to a pin of another name.
+   its JSON, no signal labelled twice or on unconnected pieces in the cell read back from the GDS,
+   and the ports of the CDL's `.subckt CELL` line (`+` continuations joined) in the order of the
+   extraction's, which Magic writes in the order of the port indices the painting script gives
+   (netgen matches the top cell's pins by name and would pass two ports exchanged in that line); a
+   netlist with no `.subckt CELL` line and a report cut before its final result fail. A FAIL lists
+   netgen's property errors (device pair, property, both values, its delta and cutoff) and each pin
+   it matched to a pin of another name.
    `flow/devcount.tcl CELL` counts the transistors of the CDL and of the extraction against the
    spec's `device_counts` where it names the cell, else the function's `devices`. For a cell the
    spec names, the restoring inverters are found from each output back (a complementary pair on
