@@ -10,7 +10,8 @@ namespace eval utfa {
     # sky130A rules used when placing shapes (um)
     variable R [dict create \
         cont 0.17  cont_space 0.17  diff_encl 0.06  gate_cont 0.055  poly_w 0.15 \
-        endcap 0.13  pc_pad_x 0.05  pc_pad_y 0.08  li_w 0.17  li_ext 0.08  mcon_encl 0.06]
+        endcap 0.13  pc_pad_x 0.05  pc_pad_y 0.08  li_w 0.17  li_ext 0.08  mcon_encl 0.06 \
+        poly_space 0.21  diff_end 0.04  sd_ext 0.25  poly_diff 0.075]
 }
 
 proc utfa::rule {name} { variable R; dict get $R $name }
@@ -92,6 +93,82 @@ proc utfa::strip {kind y0 y1 xs gates} {
     rect $diff [expr {[lindex $xs 0] - $e}] $y0 [expr {[lindex $xs end] + $e}] $y1
     set hw [expr {[rule poly_w] / 2.0}]
     foreach g $gates { rect $fet [expr {$g - $hw}] $y0 [expr {$g + $hw}] $y1 }
+}
+
+# ---- Device chains: devices sharing diffusion, laid out from an ordered list ----
+# SEQ alternates the nets of the diffusion nodes and the gates between them, left to right:
+# {net0 gate1 net1 gate2 ... netN}. A node net "-" is a series node with no contact, so its two gates
+# close up to the poly spacing; a contacted node keeps the contact and its gate spacing either side. A
+# gate entry is a name, or {name y0 y1} for a device whose diffusion spans y0..y1 instead of BAND (an
+# output device wider than the stack beside it): its extra diffusion reaches the source/drain length past
+# its gate, so the next gate moves out to keep poly-to-diffusion spacing (poly.7, poly.4 of the kit decks).
+# X0: the first node's contact column. KIND n|p. Paints diffusion and the gates; poly beyond the band,
+# contacts and wiring are the caller's. Returns {nodes {{x net} ...} gates {{x name y0 y1} ...}}.
+proc utfa::chain {kind x0 band seq} {
+    if {[llength $seq] % 2 != 1} { error "utfa::chain: SEQ must alternate nodes and gates: $seq" }
+    lassign $band b0 b1
+    set hw [expr {[rule poly_w] / 2.0}]
+    set ng [expr {[rule cont] / 2.0 + [rule gate_cont] + $hw}]          ;# contact column to gate centre
+    set open [expr {[rule poly_w] + [rule poly_space]}]                   ;# gate pitch over an open node
+    set wide [expr {$hw + [rule sd_ext] + [rule poly_diff] + $hw}]       ;# gate to next gate past a notch
+    set end [expr {[rule cont] / 2.0 + [rule diff_end]}]                 ;# contact column to diffusion end
+    set gates {}; set nodes [list [list $x0 [lindex $seq 0]]]
+    set x $x0; set prev ""
+    foreach {g net} [lrange $seq 1 end] {
+        lassign [concat $g $b0 $b1] name y0 y1
+        set ext [list $y0 $y1]
+        if {$prev eq ""} {
+            set gx [expr {$x + $ng}]
+        } else {
+            set lastnet [lindex $nodes end 1]
+            set step [expr {$lastnet eq "-" ? $open : 2 * $ng}]
+            if {$ext ne [lindex $prev 1]} {
+                if {$lastnet eq "-"} { error "utfa::chain: devices of different widths across open node: $seq" }
+                set step [expr {max($step, $wide)}]
+            }
+            set gx [expr {[lindex $prev 0] + $step}]
+            lset nodes end 0 [expr {$lastnet eq "-" ? ([lindex $prev 0] + $gx) / 2.0 : $gx - $ng}]
+        }
+        lappend gates [list $gx $name $y0 $y1]
+        set x [expr {$gx + ($net eq "-" ? $open / 2.0 : $ng)}]
+        lappend nodes [list $x $net]
+        set prev [list $gx $ext]
+    }
+    chain_paint $kind $b0 $b1 $gates $nodes $end
+    return [dict create nodes $nodes gates $gates]
+}
+
+# Diffusion of a chain: the band from end to end, and each device wider than the band its own
+# rectangle reaching the source/drain length past its gate (the chain's ends past the end contacts).
+proc utfa::chain_paint {kind b0 b1 gates nodes end} {
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set fet  [expr {$kind eq "n" ? "scnfet" : "scpfethvt"}]
+    set xa [expr {[lindex $nodes 0 0] - $end}]
+    set xb [expr {[lindex $nodes end 0] + $end}]
+    rect $diff $xa $b0 $xb $b1
+    set sd [expr {[rule poly_w] / 2.0 + [rule sd_ext]}]
+    foreach g $gates {
+        lassign $g gx name y0 y1
+        if {$y0 != $b0 || $y1 != $b1} {
+            rect $diff [expr {max($xa, $gx - $sd)}] $y0 [expr {min($xb, $gx + $sd)}] $y1
+        }
+        gate $fet $gx $y0 $y1
+    }
+}
+
+# The contacted nodes of a chain (utfa::chain's result CH) whose net is NET: their x.
+proc utfa::chain_x {ch net} {
+    set xs {}
+    foreach n [dict get $ch nodes] { if {[lindex $n 1] eq $net} { lappend xs [lindex $n 0] } }
+    return $xs
+}
+
+# A device folded into FINGERS parallel fingers of gate GATE between nets A and B, as a chain list
+# (A GATE B GATE A ...): an x2 or x4 output stage drawn by utfa::chain.
+proc utfa::fold {a gate b fingers} {
+    set seq [list $a]
+    for {set i 0} {$i < $fingers} {incr i} { lappend seq $gate [expr {$i % 2 ? $a : $b}] }
+    return $seq
 }
 
 # Poly column at X from Y0 to Y1 (extend past the diffusion by the end cap yourself).
@@ -283,27 +360,32 @@ proc utfa::hints_join {args} {
 # - Row S's channel carries CIN (c' to z; its pin at the left end) between the Z arcs / SUMB layers;
 #   SUMB reaches the SUM inverter by a wall at isum, so no li1 crosses it. Row C's channel holds the
 #   X arcs, the COUTB wall and COUTB's strap to the COUT inverter.
-# The COUT inverter's p device grows up into the zone and the SUM inverter's into row S's channel.
+# The COUT inverter's p device grows past its core band, the SUM inverter's into row S's channel.
 # Series orders (a CDL follows): COUTB-p(B)-s-q(A)-GND and SUMB-x(A)-s1-y(B)-s2-z(CIN)-GND.
 
 # The stage's geometry (local x, um) as a dict of name -> value; the drawing procs unpack it.
 proc utfa::mirror_geom {} {
     set W [expr {10 * [t site_width]}]
-    set WnC 0.42; set WnS 0.42   ;# n core widths; p core bands are fixed at 0.585 by the zone
+    set WnC 0.42; set WnS 0.42   ;# n core widths (the kit's least nfet_01v8 width)
+    # p core widths, 0.5 rather than the 0.585 the bands once took: less input capacitance and energy
+    # for delay the cell has to spare (issue 13). Row C's band gives up its top, row S's its bottom,
+    # so each row's contacts keep their distance to the zone's tracks.
+    set WpC 0.5; set WpS 0.5
+    set WnI 0.45; set WpI 0.65   ;# COUT inverter (its output delay has the most to spare)
     # x of contact columns and gates, row C then row S
     lassign {1.48 1.765 2.0 2.24 2.605 2.845 3.085 3.30 3.515 3.73 3.945 4.16} \
         cCOUT gIC cG1 gQ gP cCB gCI cX1 gA cG2 gB cX2
     lassign {0.26 0.475 0.69 0.905 1.12 1.335 1.55 1.765 2.0 2.24 2.605 3.085 3.30 3.73 3.945} \
         sG0 gC_ sZ1 gB_ sG2 gA_ sZ3 gCO sSB gx gy gz sG4 gIS sSUM
     # y of the bands (row C bottom, row S top)
-    set nC0 0.235; set nC1 [expr {$nC0 + $WnC}]; set nCi 0.885     ;# icout n top
-    set pC0 1.485; set pC1 2.07;  set pCi 2.41                      ;# icout p top
-    set pS0 3.05;  set pS1 3.635; set pSi 3.955                     ;# isum p top
+    set nC0 0.235; set nC1 [expr {$nC0 + $WnC}]; set nCi [expr {$nC0 + $WnI}]   ;# icout n top
+    set pC0 1.485; set pC1 [expr {$pC0 + $WpC}]; set pCi [expr {$pC0 + $WpI}]   ;# icout p top
+    set pS1 3.635; set pS0 [expr {$pS1 - $WpS}]; set pSi 3.955                  ;# isum p top
     set pSb 3.235                                                   ;# isum p bottom (clears b's pad)
     set nS1 5.205; set nS0 [expr {$nS1 - $WnS}]; set nSi 4.555      ;# isum n bottom
     # li1 levels
     set yXn  {0.715 0.885}    ;# Xn arc (row C, low)
-    set yXp  {1.42 1.59}      ;# Xp arc (row C, high)
+    set yXp  {1.415 1.585}    ;# Xp arc (row C, high)
     set yCB  {1.075 1.245}    ;# COUTB strap to the COUT inverter's poly contact
     set ySC  {1.965 2.135}    ;# row C VPWR strap
     set yB   {2.305 2.475}    ;# zone track B
@@ -321,8 +403,8 @@ proc utfa::mirror_geom {} {
     return [concat {*}[lmap v [info locals] {list $v [set $v]}]]
 }
 
-# Diffusion and gates: core bands, the inverters taller or grown (icout n W 0.65, p 0.925 into the
-# zone; isum p 0.72 into row S's channel, n 0.65).
+# Diffusion and gates: core bands, the inverters taller or grown (icout n WnI, p WpI; isum p 0.72 into
+# row S's channel, n 0.65).
 proc utfa::mirror_devices {} {
     set g [mirror_geom]; dict with g {}
     rect ndiff [expr {$cCOUT - $e}] $nC0 [expr {$cX2 + $e}] $nC1
@@ -368,7 +450,9 @@ proc utfa::mirror_rowc {} {
     set g [mirror_geom]; dict with g {}
     foreach x [list $cG1 $cG2] {
         cut ndiffc $x $nB; li $x 0.0 [expr {$nB + 0.25}]
-        cut pdiffc $x $pT; li $x [expr {$pT - 0.08}] [hi $ySC]
+        # li1 0.08 past the contact on both sides in x (li.5), up into the strap, as the X arc
+        # passes just under the contact
+        cut pdiffc $x $pT; rect locali [expr {$x - 0.165}] $pT [expr {$x + 0.165}] [hi $ySC]
     }
     cut ndiffc $cCOUT [expr {$nCi - 0.23}]
     cut pdiffc $cCOUT $pB; cut pdiffc $cCOUT [expr {$pB + 0.34}]
@@ -423,7 +507,7 @@ proc utfa::mirror_rows {} {
     cut ndiffc $sSUM 4.795
     li $sSUM [expr {$sT - 0.08}] 5.045
     rect locali 0.175 [lo $yMid] [expr {$gz + 0.165}] [hi $yMid]
-    li 0.26 3.53 4.72
+    li 0.26 3.615 4.72   ;# CIN's pin column, clear of the VPWR contact's li1 below it
 }
 
 # Paint the stage with its left edge at X0; returns its implant hints for utfa::finish. They reach

@@ -43,9 +43,9 @@ was replaced.
 | where | what |
 |---|---|
 | `spec/utfa_spec.tcl` | the customer's figures, copied by `make spec` from `../shared/spec/`; every script reads its numbers from it |
-| `tech/utfa_draw.tcl` | drawing primitives (rails, wells, transistor strips, contacts, pins, boundary, and the mirror full-adder stage that two cells repeat) for the Magic Tcl cell scripts |
+| `tech/utfa_draw.tcl` | drawing primitives (rails, wells, transistor strips, contacts, pins, boundary, and the mirror full-adder stage that two cells repeat) for the Magic Tcl cell scripts; `utfa::chain` lays out devices sharing diffusion from an ordered list of nets and gates (open series nodes close up, a wider output device keeps the source/drain and poly rules), `utfa::fold` gives the list of a folded output device (tests/test_draw.tcl) |
 | `tech/utfa_dh.lef` | the `SITE utfa_dh` LEF |
-| `cells/CELL/` | a cell's sources: `CELL.tcl` (Magic painting script), `CELL.cdl` (hand-written schematic), `CELL.v` (Verilog model with specify), `CELL.func.tcl` (function, kit counterparts `compare`, figure `targets`), `CELL.faults.tcl` (planted-fault sites the tests damage; optional `input_swap`, two inputs not symmetric in the function whose pin labels a damaged copy exchanges); generated and committed: `CELL.lef`, `CELL.datasheet.md` |
+| `cells/CELL/` | a cell's sources: `CELL.tcl` (Magic painting script), `CELL.cdl` (schematic written apart from the layout), `CELL.v` (Verilog model with specify), `CELL.func.tcl` (function, kit counterparts `compare`, figure `targets`), `CELL.faults.tcl` (planted-fault sites the tests damage; optional `input_swap`, two inputs not symmetric in the function whose pin labels a damaged copy exchanges); generated and committed: `CELL.lef`, `CELL.datasheet.md` |
 | `lib/` | Liberty per corner, from the project's own ngspice runs |
 | `flow/` | one Tcl script per job, each runnable by hand with a cell name, e.g. `tclsh flow/lvs.tcl utfa_ha_1`; the characterizer that writes the Liberty is `flow/characterize.tcl`, `flow/ngspice.tcl`, `flow/liberty.tcl` |
 | `verify/` | the independent bench that checks the Liberty, the datasheets and writes `reports/compare.md`: its own decks, measurements and Liberty reader, sharing no code with the characterizer (of `flow/` it uses only `common.tcl`; `tests/test_separation.tcl` holds it to that) |
