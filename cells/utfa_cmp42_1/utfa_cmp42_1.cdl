@@ -1,4 +1,5 @@
-* utfa_cmp42_1: 4:2 compressor, X1+X2+X3+X4+CIN = SUM + 2 (CARRY + COUT), 56T. Written by hand.
+* utfa_cmp42_1: 4:2 compressor, X1+X2+X3+X4+CIN = SUM + 2 (CARRY + COUT), 56T. Schematic written apart from
+* the layout. Widths (issue 13): n 0.42, p 0.5 in the stages; COUT and CARRY inverters n 0.45, p 0.65.
 * Topology: two 28T mirror full-adder stages in a chain (the textbook 4:2).
 *   Stage 1: A=X1 B=X2 C=X3 -> COUT = maj(X1,X2,X3) (independent of CIN, so a column's COUT feeds
 *            the next column's CIN without a ripple) and S1 = X1^X2^X3.
@@ -18,14 +19,14 @@ XMN2 COUTB X3 X_1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN3 COUTB X2 S_1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN4 S_1 X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * stage 1 carry stage, p (mirror)
-XMP0 XP_1 X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP1 XP_1 X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP2 COUTB X3 XP_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP3 COUTB X2 SP_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP4 SP_1 X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
+XMP0 XP_1 X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP1 XP_1 X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP2 COUTB X3 XP_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP3 COUTB X2 SP_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP4 SP_1 X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
 * stage 1 COUT inverter
-XMN5 COUT COUTB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP5 COUT COUTB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.925 l=0.15
+XMN5 COUT COUTB VGND VNB sky130_fd_pr__nfet_01v8 w=0.45 l=0.15
+XMP5 COUT COUTB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 * stage 1 sum stage, n
 XMN6 Z_1 X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN7 Z_1 X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -35,13 +36,13 @@ XMN10 S1B X1 S1_1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN11 S1_1 X2 S2_1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN12 S2_1 X3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * stage 1 sum stage, p (mirror)
-XMP6 ZP_1 X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP7 ZP_1 X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP8 ZP_1 X3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP9 S1B COUTB ZP_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP10 S1B X1 S1P_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP11 S1P_1 X2 S2P_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP12 S2P_1 X3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
+XMP6 ZP_1 X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP7 ZP_1 X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP8 ZP_1 X3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP9 S1B COUTB ZP_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP10 S1B X1 S1P_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP11 S1P_1 X2 S2P_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP12 S2P_1 X3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
 * stage 1 S1 inverter (drives stage 2's C gates)
 XMN13 S1 S1B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP13 S1 S1B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.72 l=0.15
@@ -52,14 +53,14 @@ XMN16 CARRYB S1 X_2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN17 CARRYB CIN S_2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN18 S_2 X4 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * stage 2 carry stage, p (mirror)
-XMP14 XP_2 CIN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP15 XP_2 X4 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP16 CARRYB S1 XP_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP17 CARRYB CIN SP_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP18 SP_2 X4 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
+XMP14 XP_2 CIN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP15 XP_2 X4 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP16 CARRYB S1 XP_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP17 CARRYB CIN SP_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP18 SP_2 X4 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
 * stage 2 CARRY inverter
-XMN19 CARRY CARRYB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP19 CARRY CARRYB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.925 l=0.15
+XMN19 CARRY CARRYB VGND VNB sky130_fd_pr__nfet_01v8 w=0.45 l=0.15
+XMP19 CARRY CARRYB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 * stage 2 sum stage, n
 XMN20 Z_2 X4 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN21 Z_2 CIN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -69,13 +70,13 @@ XMN24 SUMB X4 S1_2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN25 S1_2 CIN S2_2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN26 S2_2 S1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * stage 2 sum stage, p (mirror)
-XMP20 ZP_2 X4 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP21 ZP_2 CIN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP22 ZP_2 S1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP23 SUMB CARRYB ZP_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP24 SUMB X4 S1P_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP25 S1P_2 CIN S2P_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
-XMP26 S2P_2 S1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.585 l=0.15
+XMP20 ZP_2 X4 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP21 ZP_2 CIN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP22 ZP_2 S1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP23 SUMB CARRYB ZP_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP24 SUMB X4 S1P_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP25 S1P_2 CIN S2P_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+XMP26 S2P_2 S1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
 * stage 2 SUM inverter
 XMN27 SUM SUMB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP27 SUM SUMB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.72 l=0.15
