@@ -97,9 +97,16 @@ append t "From the committed record [string map $rel [dict get $o -sweep]].\n\n"
 set rows {}
 foreach n {utfa kit} {
     set c [get $sw $n clean]
-    lappend rows [list $n $c [get $sw $n runs $c placed_util] [get $sw $n fail] [get $sw $n why]]
+    set core($n) [get $sw $n runs $c core_area]
+    lappend rows [list $n $c $core($n) [get $sw $n runs $c placed_util] [get $sw $n fail] [get $sw $n why]]
 }
-append t [table {netlist {highest clean util %} {placed util there} {first failing util %} why} $rows]
+append t [table {netlist {highest clean util %} {core um2 there} {placed util there} {first failing util %} why} $rows]
+# The block designer's figure: the smallest core each netlist routes clean in, Utfa over kit.
+if {[string is double -strict $core(utfa)] && [string is double -strict $core(kit)] && $core(kit) > 0} {
+    append t "\nSmallest clean core, Utfa / kit: [format %.3f [expr {$core(utfa) / $core(kit)}]]\n"
+} else {
+    lappend missing "core area of the highest clean route in [dict get $o -sweep]"
+}
 utfa_write [dict get $o -out] $t
 
 set tt "# $name block: wall seconds per step (this build; not committed)\n\n"

@@ -54,7 +54,7 @@ for {set u $from} {$u <= $to} {incr u $step} {
     set log [expr {[file exists $dir/route.log] ? [utfa_read $dir/route.log] : $msg}]
     set w [sweep_why $rec $log]
     set fig [dict create why $w]
-    foreach k {drt_violations pin_noap drt0073 grt_overflow placed_util drt_iterations wall_s} {
+    foreach k {drt_violations pin_noap drt0073 grt_overflow core_area placed_util drt_iterations wall_s} {
         dict set fig $k [expr {[dict exists $rec $k] ? [dict get $rec $k] : "none"}]
     }
     dict set runs $u $fig

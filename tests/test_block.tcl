@@ -440,6 +440,25 @@ test bench_record_is_consistent {
     }
 }
 
+# The report's Utfa/kit ratio of the smallest clean core is the sweep record's two core areas divided,
+# and a record without the core area of its highest clean route makes the report fail, not print "?".
+test report_ratio_of_the_smallest_clean_cores {
+    set rec [utfa_read [file join $::utfa::root reports block_sweep.rec]]
+    foreach n {utfa kit} { set core($n) [dict get $rec $n runs [dict get $rec $n clean] core_area] }
+    set t [utfa_read [file join $::utfa::build block block.md]]
+    assert {[regexp {Smallest clean core, Utfa / kit: (\S+)} $t -> r]} "no ratio line in block.md"
+    assert {$r eq [format %.3f [expr {$core(utfa) / $core(kit)}]]} "ratio $r, record $core(utfa) / $core(kit)"
+}
+test report_fails_without_the_core_area_of_the_clean_route {
+    set d [scratch sweep_nocore]
+    set rec [utfa_read [file join $::utfa::root reports block_sweep.rec]]
+    set c [dict get $rec kit clean]
+    dict unset rec kit runs $c core_area
+    utfa_write $d/sweep.rec $rec
+    set out [must_fail tclsh $::flow/blockreport.tcl -sweep $d/sweep.rec -out $d/block.md -times $d/times.md]
+    assert {[string match "*core area of the highest clean route*" $out]} $out
+}
+
 test committed_report_is_the_regenerated_one {
     set f [file join $::utfa::root reports block.md]
     assert {[utfa_read $f] eq [utfa_read [file join $::utfa::build block block.md]]} \
