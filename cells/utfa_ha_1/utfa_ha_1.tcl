@@ -1,94 +1,216 @@
-# utfa_ha_1: half adder on the double-height template, painted by Magic Tcl.
-# Bottom row: nand2(A,B) -> MAJB and the COUT inverter. Top row: oai21 -> SUMB = !((A|B)&MAJB)
-# and the SUM inverter. A, B and MAJB gates run the full height, so each input has one poly
-# column serving both rows; A and B take their contacts in the top row, MAJB in the bottom.
+# utfa_ha_1: half adder on the double-height template in 5 sites (2.30 um), painted by Magic Tcl.
+# The kit ha_1's 14 devices: MAJB = nand2(A,B), COUT = inv(MAJB), SUMB = oai21(A,B,MAJB) =
+# !((A|B)&MAJB), SUM = inv(SUMB) (the CDL beside this script lists them).
+# Row split: the bottom row holds the nand2 and the COUT inverter, the top row the oai21 and the SUM
+# inverter; each row is one n and one p diffusion strip on shared gate columns:
+#   bottom n  MAJB | a | (N1) | b | VGND | majb | COUT
+#          p  VPWR | a | MAJB | b | VPWR | majb | COUT
+#   top    p  VPWR | a | (P) | b | SUMB | majb | VPWR | sumb | SUM
+#          n  M | a | SUMB | b | M | majb | VGND | sumb | SUM               (gates in lower case)
+# The a, b and majb gates are poly columns through both rows, so the rows meet in poly alone and no
+# li1 crosses the VPWR rail. Series orders: nand2 MAJB-A-N1-B-VGND, oai21 pull-up VPWR-A-P-B-SUMB
+# (N1 and P are shared diffusion without a contact). The oai21 pull-down puts A || B at SUMB and
+# MAJB at VGND: that order chains it with the SUM inverter in one strip. The kit's order (MAJB at
+# SUMB) needs a third n strip; the one split of it that fits 5 sites parts MAJB's device from the
+# A || B pair, and their shared node would have to cross both p rows in li1: however the p devices
+# are placed, the p rows leave no way across for it and for the output that then has to cross too.
+# The order used costs M charging through A and B while MAJB is low (a slower SUMB rise).
+# Width: four contacted gates at the 0.43 minimum pitch leave 0.045 um, spent widening one pitch
+# per row to 0.475, the least that lets a strip change width between two gates (0.25 source/drain
+# past the wide gate, poly.7; 0.075 to the narrow gate's poly, poly.4): majb->sumb in the top row
+# (the oai21's n and p each have one width, the inverter its own), b->majb in the bottom row (the
+# majb column jogs by 0.045 under the rail). The wider majb->sumb pitch also lets the sumb contact
+# sit 0.055 left of its gate, 0.21 clear of the majb column and 0.17 from the SUM wall.
+# Widths, chosen on the independent bench beside the extracted kit ha_1 (tt and ss; each output's
+# worst delay <= 0.85 x ha_1's and the energy with the driver's <= ha_1's both bind): nand2 n 0.5,
+# p 0.8 (it raises MAJB on both outputs' paths); COUT inverter n 0.42, p 0.85 and SUM inverter n
+# 0.42, p 0.85 (their rise drives the load); oai21 n 0.42, p 0.5. The old cell's 0.65 / 1.0
+# everywhere ran at 0.72-0.79 x ha_1's delay for 1.27 x its energy; these trade that speed for
+# energy and keep about 3 % margin on both limits: oai21 p 0.45 would save 1.4 % more energy but
+# take SUM to 0.86 x at ss; nand2 p 0.75 saves 1 % and leaves SUM at 0.84 x.
+# M (two n drains with SUMB's contact between them) is joined on met1 over its band; the A pin
+# sits in the top row's channel, B in the bottom row's, COUT and SUM on li1 walls at the right.
 # Needs ::utfa_root (project) and ::utfa_out (output folder); see flow/paint.tcl.
 source [file join $::utfa_root tech utfa_draw.tcl]
-utfa::begin utfa_ha_1 6 [file join $::utfa_root spec utfa_spec.tcl]
+utfa::begin utfa_ha_1 5 [file join $::utfa_root spec utfa_spec.tcl]
+set W $utfa::width
 utfa::rails
+utfa::shorthands
 
-# Contact columns k0..k4 and gate columns: A, B, MAJB (full height), SB (top row only).
-# Pitch 0.44 by default; 0.54 around MAJB and SB, whose contacts sit beside the gate.
-lassign {0.435 0.875 1.365 1.905 2.395} k0 k1 k2 k3 k4
-lassign {0.655 1.095 1.635 2.175} gA gB gM gS
-# Device bands (W: n 0.65, p 1.0) and poly-contact heights, mirrored about mid-height.
-lassign {0.235 0.885} bn0 bn1
-lassign {1.485 2.485} bp0 bp1
-lassign {2.955 3.955} tp0 tp1
-lassign {4.555 5.205} tn0 tn1
-set yb 1.16 ;# bottom-row poly contacts
-set yt 4.28 ;# top-row poly contacts
+# ---- device widths (um); each strip steps once, where its pitch is widened for it
+set w [dict create nn 0.5 np 0.8 cn 0.42 cp 0.85 on 0.42 op 0.5 sn 0.42 sp 0.85]
+dict with w {}
+
+# ---- x of contact columns (k*) and gate columns (g*)
+lassign {0.27 0.485 0.70 0.915} k0 gA k1 gB
+lassign {1.13 1.345 1.58 1.82 2.035} k2t gMt k3t gS k4  ;# top row: majb->sumb pitch 0.475
+lassign {1.15 1.39 1.605} k2b gMb k3b                    ;# bottom row: b->majb pitch 0.475
+set e 0.125 ;# diffusion past an end contact's centre (0.04 beside it)
+
+# A width step between two gates 0.475 apart: 0.25 past the wide gate (poly.7, source/drain
+# length) and 0.075 short of the narrow one's poly (poly.4).
+proc ha_step_x {gl gr wl wr} {
+    expr {$wl >= $wr ? $gl + 0.075 + 0.25 : $gr - 0.075 - 0.25}
+}
+set sxb [ha_step_x $gB $gMb $np $cp]   ;# bottom p
+set sxn [ha_step_x $gB $gMb $nn $cn]   ;# bottom n
+set sxt [ha_step_x $gMt $gS $op $sp]   ;# top p
+set sxu [ha_step_x $gMt $gS $on $sn]   ;# top n
+
+# ---- bands (y, um)
+set bn0 0.235; set bnA [expr {$bn0 + $nn}]; set bnC [expr {$bn0 + $cn}]
+set bp1 2.485; set bpA [expr {$bp1 - $np}]; set bpC [expr {$bp1 - $cp}]
+set tp0 2.955; set tpO [expr {$tp0 + $op}]; set tpS [expr {$tp0 + $sp}]
+set tn1 5.205; set tnO [expr {$tn1 - $on}]; set tnS [expr {$tn1 - $sn}]
 
 utfa::pwell -0.085 1.0
 utfa::pwell 4.44 5.525
 
-# Bottom row: MAJB A N1 B VGND MAJB' COUT (n) / VPWR A MAJB B VPWR MAJB' COUT (p)
-utfa::strip n $bn0 $bn1 [list $k0 $k1 $k2 $k3] [list $gA $gB $gM]
-utfa::strip p $bp0 $bp1 [list $k0 $k1 $k2 $k3] [list $gA $gB $gM]
-# Top row: M A SUMB B M MAJB' VGND SB SUM (n) / VPWR A P B SUMB MAJB' VPWR SB SUM (p)
-utfa::strip p $tp0 $tp1 [list $k0 $k1 $k2 $k3 $k4] [list $gA $gB $gM $gS]
-utfa::strip n $tn0 $tn1 [list $k0 $k1 $k2 $k3 $k4] [list $gA $gB $gM $gS]
+# ---- diffusion: each strip WL wide left of its step at XS, WR right of it, from its rail-side edge
+# Y towards the channel (DIR +1 up, -1 down)
+proc ha_strip {layer x0 xs x1 y wl wr dir} {
+    foreach {xa xb w} [list $x0 $xs $wl $xs $x1 $wr] {
+        R $layer $xa [expr {min($y, $y + $dir * $w)}] $xb [expr {max($y, $y + $dir * $w)}]
+    }
+}
+ha_strip ndiff [expr {$k0 - $e}] $sxn [expr {$k3b + $e}] $bn0 $nn $cn 1
+ha_strip pdiff [expr {$k0 - $e}] $sxb [expr {$k3b + $e}] $bp1 $np $cp -1
+ha_strip pdiff [expr {$k0 - $e}] $sxt [expr {$k4 + $e}] $tp0 $op $sp 1
+ha_strip ndiff [expr {$k0 - $e}] $sxu [expr {$k4 + $e}] $tn1 $on $sn -1
 
-foreach g [list $gA $gB $gM] { utfa::poly $g 0.105 5.335 }
-utfa::poly $gS 2.825 5.335
+# ---- gates
+foreach g [list $gA $gB] {
+    gate scnfet $g $bn0 $bnA;    gate scpfethvt $g $bpA $bp1
+    gate scpfethvt $g $tp0 $tpO; gate scnfet $g $tnO $tn1
+}
+gate scnfet $gMb $bn0 $bnC;    gate scpfethvt $gMb $bpC $bp1
+gate scpfethvt $gMt $tp0 $tpO; gate scnfet $gMt $tnO $tn1
+gate scpfethvt $gS $tp0 $tpS;  gate scnfet $gS $tnS $tn1
 
-# --- bottom row wiring
-utfa::dcont n $k0 0.335 0.845                   ;# MAJB
-utfa::dcont n $k2 0.335 0.505                   ;# VGND
-utfa::li $k2 0.0 0.585
-utfa::dcont p $k0 1.525 2.375                   ;# VPWR
-utfa::li $k0 1.56 2.72
-utfa::dcont p $k1 1.525 2.375                   ;# MAJB
-utfa::dcont p $k2 1.575 2.425                   ;# VPWR
-utfa::li $k2 1.575 2.72
-utfa::dcont n $k3 0.335 0.845                   ;# COUT
-utfa::dcont p $k3 1.525 2.375
-utfa::li $k3 0.255 2.455
-# MAJB: n drain, p drain and the MAJB poly contact on one strap between the bands
-utfa::pc [expr {$gM - 0.12}] $yb $gM
-utfa::li $k0 0.255 1.245
-utfa::li $k1 1.075 2.455
-utfa::lih $k0 [expr {$gM - 0.12}] 1.075 1.245
+# ---- contact rows and levels (y, um)
+set yB [expr {max($bnA, $bnC) + 0.19 + 0.085}]   ;# b and majb poly contacts, 0.19 over the n diff.
+set bLo [expr {min($yB - 0.165, 0.765)}]         ;# B's pin: its contact and the 0.85, 1.19 tracks
+set bHi [expr {max($yB + 0.165, 1.275)}]
+set yS [expr {$bHi + 0.255}]                     ;# MAJB strap, 0.17 over B's pin
+set yV [expr {$yS + 0.335}]                      ;# lowest bottom VPWR cut (li1 0.17 over the strap)
+set yT [expr {max($tpO, $tpS) + 0.235 + 0.085}]  ;# a and sumb poly contacts (PSDM 0.11 clear)
+set yC 4.93                                      ;# top row n contacts of M (and their mcons)
+if {$yB + 0.085 + 0.235 > min($bpA, $bpC) || $yT + 0.085 + 0.19 > min($tnO, $tnS)} {
+    error "widths leave no room for the poly contacts between the bands"
+}
 
-# --- top row wiring
-utfa::dcont p $k0 3.015 3.525                   ;# VPWR
-utfa::li $k0 2.72 3.605
-utfa::dcont p $k2 3.055 3.565                   ;# SUMB
-utfa::dcont p $k3 3.015 3.185                   ;# VPWR
-utfa::li $k3 2.72 3.185
-utfa::dcont p $k4 3.065 3.915                   ;# SUM
-utfa::dcont n $k0 4.85 5.02                     ;# M
-utfa::dcont n $k1 4.595 4.765                   ;# SUMB
-utfa::dcont n $k2 4.85 5.02                     ;# M
-utfa::dcont n $k3 4.85 5.02                     ;# VGND
-utfa::li $k3 4.77 5.44
-utfa::dcont n $k4 4.595 5.105                   ;# SUM
-utfa::li $k4 2.985 5.185
-# M: the two drains of the A||B pull-down, joined on the outer side of the n band
-utfa::li $k0 4.77 5.185
-utfa::li $k2 4.77 5.185
-utfa::lih $k0 $k2 5.015 5.185
-# SUMB: n drain (k1), p drain (k2) and the SUM inverter's gate on a strap inside the p band
-utfa::li $k1 3.435 4.845
-utfa::lih $k1 [expr {$gS - 0.12}] 3.435 3.605
-utfa::pc [expr {$gS - 0.12}] $yt $gS
-utfa::li [expr {$gS - 0.12}] 3.435 4.365
-# Inputs: poly contacts in the top row, each pin reaching down to a second met1 track
-utfa::pc [expr {$gA - 0.12}] $yt $gA
-utfa::li [expr {$gA - 0.12}] 3.825 4.365
-utfa::pc [expr {$gB + 0.12}] $yt $gB
-utfa::li [expr {$gB + 0.12}] 3.825 4.365
+# A column of contact cuts of KIND at X from Y0 up, as many as fit below Y1 at pitch 0.34.
+proc ha_cuts {kind x y0 y1} {
+    for {set y $y0} {$y + 0.17 <= $y1 + 1e-6} {set y [expr {$y + 0.34}]} { utfa::cut $kind $x $y }
+}
 
-# --- pins (spec pin order: inputs, outputs, VGND VNB VPB VPWR)
-utfa::pin A 1 input [expr {$gA - 0.205}] 3.825 [expr {$gA - 0.035}] 4.365
-utfa::pin B 2 input [expr {$gB + 0.035}] 3.825 [expr {$gB + 0.205}] 4.365
-utfa::pin COUT 3 output [expr {$k3 - 0.085}] 0.255 [expr {$k3 + 0.085}] 2.455
-utfa::pin SUM 4 output [expr {$k4 - 0.085}] 2.985 [expr {$k4 + 0.085}] 5.185
+# ---- poly: a and b columns full height; majb full height, jogging 0.045 under the VPWR rail (0.475
+# from b in the bottom row, 0.43 in the top); sumb in the top row only
+foreach g [list $gA $gB] { utfa::poly $g 0.105 5.335 }
+utfa::poly $gMb 0.105 2.795
+utfa::poly $gMt 2.645 5.335
+utfa::poly $gS [expr {$tp0 - 0.13}] 5.335
+# poly contacts: b on its column and majb right of its column, side by side over the n band; a left
+# of its column; sumb 0.21 clear of the majb column (its licon 0.055 left of the sumb gate's centre)
+set xM [expr {$gMb + 0.19}]; set xSB [expr {$gS - 0.055}]
+R poly [expr {$gB - 0.135}] [expr {$yB - 0.165}] [expr {$gB + 0.135}] [expr {$yB + 0.165}]
+pcon $gB $yB 0 0
+R poly [expr {$gMb - 0.075}] [expr {$yB - 0.165}] [expr {$xM + 0.135}] [expr {$yB + 0.165}]
+pcon $xM $yB 0 0
+R poly [expr {$k0 - 0.135}] [expr {$yT - 0.165}] [expr {$gA + 0.075}] [expr {$yT + 0.165}]
+pcon $k0 $yT 0 0
+R poly [expr {$xSB - 0.135}] [expr {$yT - 0.165}] [expr {$xSB + 0.135}] [expr {$yT + 0.165}]
+pcon $xSB $yT 0 0
+
+# ---- bottom row: n  MAJB | a | (N1) | b | VGND | majb | COUT
+#                  p  VPWR | a | MAJB | b | VPWR | majb | COUT
+ha_cuts ndiffc $k0 0.335 [expr {$bnA - 0.06}]                  ;# MAJB
+ha_cuts ndiffc $k2b 0.295 0.465                                 ;# VGND (low: b's contact is above)
+L $k2b 0.0 0.545
+ha_cuts ndiffc $k3b 0.335 [expr {$bnC - 0.06}]                 ;# COUT
+ha_cuts pdiffc $k0 [expr {max($bpA + 0.06, $yV)}] 2.425             ;# VPWR
+L $k0 [expr {max($bpA + 0.06, $yV) - 0.08}] 2.72
+ha_cuts pdiffc $k1 [expr {$bpA + 0.06}] 2.375                ;# MAJB (li1 0.17 off the VPWR strap)
+ha_cuts pdiffc $k2b [expr {max($bpA + 0.06, $bpC + 0.06, $yV)}] 2.425 ;# VPWR
+L $k2b [expr {max($bpA + 0.06, $bpC + 0.06, $yV) - 0.08}] 2.72
+ha_cuts pdiffc $k3b [expr {max($bpC + 0.06, $yS + 0.335)}] 2.375 ;# COUT (li1 0.08 past the jog)
+# MAJB: n drain up, p drain down, both onto the strap, which the majb poly contact rises to
+L $k0 0.255 [expr {$yS + 0.085}]
+L $k1 [expr {$yS - 0.085}] 2.455
+R locali [expr {$k0 - 0.085}] [expr {$yS - 0.085}] [expr {$xM + 0.085}] [expr {$yS + 0.085}]
+L $xM [expr {$yB - 0.165}] [expr {$yS + 0.085}]
+# B: the b contact and the pin on its column, over the 0.85 and 1.19 tracks
+L $gB $bLo $bHi
+# COUT: drains on k3, joined by a wall 0.17 right of the majb contact and its riser
+set xCo [expr {$xM + 0.34}]
+set cLo [expr {$yB - 0.335}]; set cHi [expr {$yS + 0.255}]
+L $k3b 0.255 $cLo
+L $k3b $cHi 2.455
+R locali [expr {$k3b - 0.085}] [expr {$cLo - 0.17}] [expr {$xCo + 0.085}] $cLo
+R locali [expr {$k3b - 0.085}] $cHi [expr {$xCo + 0.085}] [expr {$cHi + 0.17}]
+L $xCo [expr {$cLo - 0.17}] [expr {$cHi + 0.17}]
+
+# ---- top row: p  VPWR | a | (P) | b | SUMB | majb | VPWR | sumb | SUM
+#               n  M | a | SUMB | b | M | majb | VGND | sumb | SUM
+set ySt 3.435 ;# SUMB strap (0.17 over the VPWR contacts' li1)
+ha_cuts pdiffc $k0 3.015 3.185                                       ;# VPWR, one cut low
+L $k0 2.72 3.265
+ha_cuts pdiffc $k2t 3.055 [expr {$tpO - 0.06}]                       ;# SUMB
+L $k2t 2.975 [expr {$ySt + 0.17}]
+ha_cuts pdiffc $k3t 3.015 3.185                                      ;# VPWR, one cut low
+L $k3t 2.72 3.265
+ha_cuts pdiffc $k4 3.015 3.185                                       ;# SUM, li1 across the cut
+R locali [expr {$k4 - 0.165}] 3.015 [expr {$k4 + 0.165}] 3.185
+# SUMB: strap from the n drain's column to the sumb contact's column (the spine)
+R locali [expr {$k1 - 0.085}] $ySt [expr {$xSB + 0.085}] [expr {$ySt + 0.17}]
+L $xSB $ySt [expr {$yT + 0.165}]
+L $k1 $ySt 5.095
+# A: the a contact and the pin at k0, on the 3.57, 3.91 and 4.25 tracks
+L $k0 3.485 4.335
+# SUM: wall from the p cut's li1 to the n drain
+set xSu [expr {$W - 0.17}]
+L $xSu 3.015 5.095
+# n contacts
+foreach x [list $k0 $k1 $k2t] {
+    ha_cuts ndiffc $x [expr {$yC - 0.085}] [expr {$yC + 0.085}]
+    L $x [expr {$yC - 0.165}] [expr {$yC + 0.165}]
+}
+ha_cuts ndiffc $k3t [expr {max($tnO, $tnS) + 0.06}] 5.145            ;# VGND
+L $k3t [expr {max($tnO, $tnS) - 0.02}] 5.44
+ha_cuts ndiffc $k4 [expr {$yC - 0.085}] [expr {$yC + 0.085}]         ;# SUM
+L $k4 [expr {$yC - 0.165}] [expr {$yC + 0.165}]
+# M: the two n drains of the A || B pull-down, joined on met1 over the band (SUMB's contact between
+# them and the VGND strap above leave li1 no way round)
+foreach x [list $k0 $k2t] { mcon $x $yC }
+R metal1 [expr {$k0 - 0.145}] [expr {$yC - 0.115}] [expr {$k2t + 0.145}] [expr {$yC + 0.115}]
+
+# ---- pins (spec pin order: inputs, outputs, VGND VNB VPB VPWR)
+utfa::pin A 1 input [expr {$k0 - 0.085}] 3.80 [expr {$k0 + 0.085}] 4.30
+utfa::pin B 2 input [expr {$gB - 0.085}] [expr {$yB - 0.2}] [expr {$gB + 0.085}] [expr {$yB + 0.2}]
+utfa::pin COUT 3 output [expr {$xCo - 0.085}] [expr {$cLo - 0.1}] \
+    [expr {$xCo + 0.085}] [expr {$cHi + 0.1}]
+utfa::pin SUM 4 output [expr {$xSu - 0.085}] 4.20 [expr {$xSu + 0.085}] 4.70
 utfa::supplies 5
 
-utfa::finish $::utfa_out {
-    NSDM {0 -0.19 W 1.015  0 4.425 W 5.63}
-    PSDM {0 1.355 W 4.085}
-    HVTP {0 1.25 W 4.19}
-    NPC  {0 0.975 W 1.345  0 4.095 W 4.465}
+# ---- implants: NSDM / PSDM 0.125 around their diffusion (PSDM stepped with it, 0.11 clear of
+# the poly contacts), HVTP over both p rows, NPC over the poly contacts in full-width bands that
+# cover 0.975-1.345 and 4.095-4.465 too, the kit's NPC rows in a row pair, so that the two meet at
+# the cell edge without a sliver under npc.1's 0.27
+set psd {}
+if {$np >= $cp} {
+    lappend psd 0 [expr {$bpA - 0.125}] [expr {$sxb + 0.125}] 2.72  0 [expr {$bpC - 0.125}] $W 2.72
+} else {
+    lappend psd 0 [expr {$bpA - 0.125}] $W 2.72  [expr {$sxb - 0.125}] [expr {$bpC - 0.125}] $W 2.72
 }
+if {$op >= $sp} {
+    lappend psd 0 2.72 [expr {$sxt + 0.125}] [expr {$tpO + 0.125}]  0 2.72 $W [expr {$tpS + 0.125}]
+} else {
+    lappend psd 0 2.72 $W [expr {$tpO + 0.125}]  [expr {$sxt - 0.125}] 2.72 $W [expr {$tpS + 0.125}]
+}
+utfa::finish $::utfa_out [list \
+    NSDM [list 0 -0.19 $W [expr {max($bnA, $bnC) + 0.125}] \
+               0 [expr {min($tnO, $tnS) - 0.125}] $W 5.63] \
+    PSDM $psd \
+    HVTP [list 0 [expr {min($bpA, $bpC) - 0.185}] $W [expr {max($tpO, $tpS) + 0.185}]] \
+    NPC  [list 0 [expr {min($yB - 0.185, 0.975)}] $W [expr {max($yB + 0.185, 1.345)}] \
+               0 [expr {min($yT - 0.185, 4.095)}] $W [expr {max($yT + 0.185, 4.465)}]]]

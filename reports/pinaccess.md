@@ -6,8 +6,8 @@ the pin's li1 clear of the cell's other met1. The gate wants 2 or more on every 
 
 | cell | pin | tracks | track y (um) |
 |---|---|---|---|
-| utfa_ha_1 | A | 2 | 3.910, 4.250 |
-| utfa_ha_1 | B | 2 | 3.910, 4.250 |
+| utfa_ha_1 | A | 3 | 3.570, 3.910, 4.250 |
+| utfa_ha_1 | B | 2 | 0.850, 1.190 |
 | utfa_ha_1 | COUT | 6 | 0.510, 0.850, 1.190, 1.530, 1.870, 2.210 |
 | utfa_ha_1 | SUM | 6 | 3.230, 3.570, 3.910, 4.250, 4.590, 4.930 |
 | utfa_fa_mirror_1 | A | 6 | 0.510, 0.850, 1.190, 1.530, 1.870, 2.210 |
