@@ -98,27 +98,31 @@ proc utfa::strip {kind y0 y1 xs gates} {
 # ---- Device chains: devices sharing diffusion, laid out from an ordered list ----
 # SEQ alternates the nets of the diffusion nodes and the gates between them, left to right:
 # {net0 gate1 net1 gate2 ... netN}. A node net "-" is a series node with no contact, so its two gates
-# close up to the poly spacing; a contacted node keeps the contact and its gate spacing either side. A
-# gate entry is a name, or {name y0 y1} for a device whose diffusion spans y0..y1 instead of BAND (an
-# output device wider than the stack beside it): its extra diffusion reaches the source/drain length past
-# its gate, so the next gate moves out to keep poly-to-diffusion spacing (poly.7, poly.4 of the kit decks).
-# X0: the first node's contact column. KIND n|p. Paints diffusion and the gates; poly beyond the band,
-# contacts and wiring are the caller's. Returns {nodes {{x net} ...} gates {{x name y0 y1} ...}}.
-proc utfa::chain {kind x0 band seq} {
+# close up to the poly spacing; "=NAME" is one with no contact that keeps the contacted pitch (the
+# other strip of the row contacts its node there, on the same gate columns). A gate entry is a name,
+# or {name y0 y1} for a device whose diffusion spans y0..y1 instead of BAND (a wider or narrower
+# device): past a width step the next gate moves out so the wider diffusion keeps the source/drain
+# length past its gate and the poly-to-diffusion spacing to the next gate (poly.7, poly.4 of the kit
+# decks), and the contact column sits in the middle of the widened pitch.
+# X0: the first node's contact column. KIND n|p. AT: the gate columns of the row's other strip, to
+# share them (each pitch at least this strip's own). Paints diffusion and the gates; poly beyond the
+# band, contacts and wiring are the caller's. Returns {nodes {{x net} ...} gates {{x name y0 y1} ...}}.
+proc utfa::chain {kind x0 band seq {at {}}} {
     if {[llength $seq] % 2 != 1} { error "utfa::chain: SEQ must alternate nodes and gates: $seq" }
     lassign $band b0 b1
     set hw [expr {[rule poly_w] / 2.0}]
     set ng [expr {[rule cont] / 2.0 + [rule gate_cont] + $hw}]          ;# contact column to gate centre
     set open [expr {[rule poly_w] + [rule poly_space]}]                   ;# gate pitch over an open node
-    set wide [expr {$hw + [rule sd_ext] + [rule poly_diff] + $hw}]       ;# gate to next gate past a notch
+    set wide [expr {$hw + [rule sd_ext] + [rule poly_diff] + $hw}]       ;# gate to next gate past a step
     set end [expr {[rule cont] / 2.0 + [rule diff_end]}]                 ;# contact column to diffusion end
     set gates {}; set nodes [list [list $x0 [lindex $seq 0]]]
-    set x $x0; set prev ""
+    set prev ""
     foreach {g net} [lrange $seq 1 end] {
         lassign [concat $g $b0 $b1] name y0 y1
         set ext [list $y0 $y1]
         if {$prev eq ""} {
-            set gx [expr {$x + $ng}]
+            set gx [expr {$x0 + $ng}]
+            if {[llength $at] && abs([lindex $at 0] - $gx) > 1e-6} { error "utfa::chain: first gate at [lindex $at 0], not $gx" }
         } else {
             set lastnet [lindex $nodes end 1]
             set step [expr {$lastnet eq "-" ? $open : 2 * $ng}]
@@ -127,19 +131,26 @@ proc utfa::chain {kind x0 band seq} {
                 set step [expr {max($step, $wide)}]
             }
             set gx [expr {[lindex $prev 0] + $step}]
-            lset nodes end 0 [expr {$lastnet eq "-" ? ([lindex $prev 0] + $gx) / 2.0 : $gx - $ng}]
+            if {[llength $at]} {
+                set want [lindex $at [llength $gates]]
+                if {$want < $gx - 1e-6} { error "utfa::chain: gate $name at $want, less than $step past the last" }
+                set gx $want
+            }
+            # the node between the two gates: in the middle (on the 5 nm grid, to the left)
+            lset nodes end 0 [expr {floor(([lindex $prev 0] + $gx) / 2.0 / 0.005 + 1e-6) * 0.005}]
         }
         lappend gates [list $gx $name $y0 $y1]
-        set x [expr {$gx + ($net eq "-" ? $open / 2.0 : $ng)}]
-        lappend nodes [list $x $net]
+        lappend nodes [list [expr {$gx + ($net eq "-" ? $open / 2.0 : $ng)}] $net]
         set prev [list $gx $ext]
     }
-    chain_paint $kind $b0 $b1 $gates $nodes $end
-    return [dict create nodes $nodes gates $gates]
+    set steps [chain_paint $kind $b0 $b1 $gates $nodes $end]
+    return [dict create nodes $nodes gates $gates steps $steps]
 }
 
-# Diffusion of a chain: the band from end to end, and each device wider than the band its own
-# rectangle reaching the source/drain length past its gate (the chain's ends past the end contacts).
+# Diffusion of a chain: the band from end to end, and each device of another width its own rectangle
+# reaching the source/drain length past its gate, or to the chain's end past an end device. Returns
+# the x of each width step, where such a rectangle meets the band inside the chain (implant hints
+# follow the diffusion there).
 proc utfa::chain_paint {kind b0 b1 gates nodes end} {
     set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
     set fet  [expr {$kind eq "n" ? "scnfet" : "scpfethvt"}]
@@ -147,13 +158,20 @@ proc utfa::chain_paint {kind b0 b1 gates nodes end} {
     set xb [expr {[lindex $nodes end 0] + $end}]
     rect $diff $xa $b0 $xb $b1
     set sd [expr {[rule poly_w] / 2.0 + [rule sd_ext]}]
-    foreach g $gates {
+    set last [expr {[llength $gates] - 1}]
+    set steps {}
+    foreach g $gates i [lsearch -all $gates *] {
         lassign $g gx name y0 y1
         if {$y0 != $b0 || $y1 != $b1} {
-            rect $diff [expr {max($xa, $gx - $sd)}] $y0 [expr {min($xb, $gx + $sd)}] $y1
+            set l [expr {$i == 0 ? $xa : max($xa, $gx - $sd)}]
+            set r [expr {$i == $last ? $xb : min($xb, $gx + $sd)}]
+            rect $diff $l $y0 $r $y1
+            if {$l > $xa} { lappend steps $l }
+            if {$r < $xb} { lappend steps $r }
         }
         gate $fet $gx $y0 $y1
     }
+    return $steps
 }
 
 # The contacted nodes of a chain (utfa::chain's result CH) whose net is NET: their x.

@@ -21,12 +21,12 @@ module utfa_fa_mirror_1 (
     xor (SUM, A, B, CIN);
     specify
         // BEGIN specify (generated)
-        (A => COUT) = (0.236, 0.358);
-        (A => SUM) = (0.514, 0.397);
-        (B => COUT) = (0.242, 0.354);
-        (B => SUM) = (0.515, 0.409);
-        (CIN => COUT) = (0.232, 0.328);
-        (CIN => SUM) = (0.482, 0.436);
+        (A => COUT) = (0.257, 0.397);
+        (A => SUM) = (0.524, 0.442);
+        (B => COUT) = (0.261, 0.392);
+        (B => SUM) = (0.524, 0.451);
+        (CIN => COUT) = (0.252, 0.362);
+        (CIN => SUM) = (0.487, 0.482);
         // END specify
     endspecify
 endmodule

@@ -41,23 +41,7 @@ utfa::shorthands
 set w [dict create nn 0.5 np 0.8 cn 0.42 cp 0.85 on 0.42 op 0.5 sn 0.42 sp 0.85]
 dict with w {}
 
-# ---- x of contact columns (k*) and gate columns (g*)
-lassign {0.27 0.485 0.70 0.915} k0 gA k1 gB
-lassign {1.13 1.345 1.58 1.82 2.035} k2t gMt k3t gS k4  ;# top row: majb->sumb pitch 0.475
-lassign {1.15 1.39 1.605} k2b gMb k3b                    ;# bottom row: b->majb pitch 0.475
-set e 0.125 ;# diffusion past an end contact's centre (0.04 beside it)
-
-# A width step between two gates 0.475 apart: 0.25 past the wide gate (poly.7, source/drain
-# length) and 0.075 short of the narrow one's poly (poly.4).
-proc ha_step_x {gl gr wl wr} {
-    expr {$wl >= $wr ? $gl + 0.075 + 0.25 : $gr - 0.075 - 0.25}
-}
-set sxb [ha_step_x $gB $gMb $np $cp]   ;# bottom p
-set sxn [ha_step_x $gB $gMb $nn $cn]   ;# bottom n
-set sxt [ha_step_x $gMt $gS $op $sp]   ;# top p
-set sxu [ha_step_x $gMt $gS $on $sn]   ;# top n
-
-# ---- bands (y, um)
+# ---- bands (y, um): each strip from its rail-side edge towards the channel
 set bn0 0.235; set bnA [expr {$bn0 + $nn}]; set bnC [expr {$bn0 + $cn}]
 set bp1 2.485; set bpA [expr {$bp1 - $np}]; set bpC [expr {$bp1 - $cp}]
 set tp0 2.955; set tpO [expr {$tp0 + $op}]; set tpS [expr {$tp0 + $sp}]
@@ -66,26 +50,22 @@ set tn1 5.205; set tnO [expr {$tn1 - $on}]; set tnS [expr {$tn1 - $sn}]
 utfa::pwell -0.085 1.0
 utfa::pwell 4.44 5.525
 
-# ---- diffusion: each strip WL wide left of its step at XS, WR right of it, from its rail-side edge
-# Y towards the channel (DIR +1 up, -1 down)
-proc ha_strip {layer x0 xs x1 y wl wr dir} {
-    foreach {xa xb w} [list $x0 $xs $wl $xs $x1 $wr] {
-        R $layer $xa [expr {min($y, $y + $dir * $w)}] $xb [expr {max($y, $y + $dir * $w)}]
-    }
-}
-ha_strip ndiff [expr {$k0 - $e}] $sxn [expr {$k3b + $e}] $bn0 $nn $cn 1
-ha_strip pdiff [expr {$k0 - $e}] $sxb [expr {$k3b + $e}] $bp1 $np $cp -1
-ha_strip pdiff [expr {$k0 - $e}] $sxt [expr {$k4 + $e}] $tp0 $op $sp 1
-ha_strip ndiff [expr {$k0 - $e}] $sxu [expr {$k4 + $e}] $tn1 $on $sn -1
-
-# ---- gates
-foreach g [list $gA $gB] {
-    gate scnfet $g $bn0 $bnA;    gate scpfethvt $g $bpA $bp1
-    gate scpfethvt $g $tp0 $tpO; gate scnfet $g $tnO $tn1
-}
-gate scnfet $gMb $bn0 $bnC;    gate scpfethvt $gMb $bpC $bp1
-gate scpfethvt $gMt $tp0 $tpO; gate scnfet $gMt $tnO $tn1
-gate scpfethvt $gS $tp0 $tpS;  gate scnfet $gS $tnS $tn1
+# ---- devices: one chain a row and band (tech/utfa_draw.tcl utfa::chain). Each strip steps its width
+# once, and the chain widens that pitch to 0.475 (0.25 source/drain past the wider gate, poly.7;
+# 0.075 to the other gate's poly, poly.4); the top row's n strip keeps the p strip's gate columns.
+set x0 0.27
+set bn [utfa::chain n $x0 [list $bn0 $bnC] [list MAJB [list a $bn0 $bnA] =N1 [list b $bn0 $bnA] VGND majb COUT]]
+set bp [utfa::chain p $x0 [list $bpA $bp1] [list VPWR a MAJB b VPWR [list majb $bpC $bp1] COUT]]
+set tp [utfa::chain p $x0 [list $tp0 $tpO] [list VPWR a =P b SUMB majb VPWR [list sumb $tp0 $tpS] SUM]]
+proc gate_xs {ch} { lmap g [dict get $ch gates] { lindex $g 0 } }
+set tn [utfa::chain n $x0 [list $tnO $tn1] [list M a SUMB b M majb VGND [list sumb $tnS $tn1] SUM] [gate_xs $tp]]
+if {[gate_xs $bn] ne [gate_xs $bp]} { error "bottom row: n and p gate columns differ" }
+lassign [gate_xs $bn] gA gB gMb
+lassign [lmap n [dict get $bn nodes] { lindex $n 0 }] k0 k1 k2b k3b
+lassign [gate_xs $tp] - - gMt gS
+lassign [lmap n [dict get $tp nodes] { lindex $n 0 }] - - k2t k3t k4
+set sxb [lindex [dict get $bp steps] 0]   ;# where each p strip changes width (for PSDM)
+set sxt [lindex [dict get $tp steps] 0]
 
 # ---- contact rows and levels (y, um)
 set yB [expr {max($bnA, $bnC) + 0.19 + 0.085}]   ;# b and majb poly contacts, 0.19 over the n diff.

@@ -19,10 +19,10 @@ module utfa_ha_1 (
     xor (SUM, A, B);
     specify
         // BEGIN specify (generated)
-        (A => COUT) = (0.193, 0.183);
-        (A => SUM) = (0.276, 0.227);
-        (B => COUT) = (0.193, 0.196);
-        (B => SUM) = (0.295, 0.227);
+        (A => COUT) = (0.211, 0.204);
+        (A => SUM) = (0.293, 0.297);
+        (B => COUT) = (0.211, 0.218);
+        (B => SUM) = (0.311, 0.289);
         // END specify
     endspecify
 endmodule

@@ -36,8 +36,8 @@ Placed utilisation: every instance (taps and antenna diodes included) over the c
 
 | netlist | util % | core um2 | placed util | DRT violations | #stdCellPinNoAp | DRT-0073 | GRT overflow | violations after iteration 1 | of them at adder pins | DRT iterations |
 |---|---|---|---|---|---|---|---|---|---|---|
-| utfa | 65 | 4694.5024 | 0.66 | 0 | 0 | 0 | 0 | 7 | 0 | 4 |
-| utfa | 80 | 3806.1504 | 0.809 | 0 | 0 | 0 | 0 | 5 | 0 | 4 |
+| utfa | 65 | 4624.4352 | 0.662 | 0 | 0 | 0 | 0 | 0 | 0 | 2 |
+| utfa | 80 | 3773.6192 | 0.805 | 0 | 0 | 0 | 0 | 6 | 0 | 4 |
 | kit | 65 | 4001.3376 | 0.661 | 0 | 0 | 0 | 0 | 10 | 0 | 4 |
 | kit | 80 | 3243.1104 | 0.81 | 0 | 0 | 0 | 0 | 13 | 5 | 4 |
 
@@ -51,8 +51,8 @@ group on) on the merged GDS; Magic extraction + netgen LVS.
 
 | netlist | util % | tt setup / hold slack | ss setup / hold slack | tt power mW | DRC Magic / sky130A_mr.drc / sky130A.lydrc | LVS |
 |---|---|---|---|---|---|---|
-| utfa | 65 | 12.8629 / 0.4123 | 7.3626 / 1.1345 | 0.5653 | 0 / 0 / 0 | match |
-| utfa | 80 | 12.7831 / 0.3869 | 7.2122 / 1.0903 | 0.5838 | 0 / 0 / 0 | match |
+| utfa | 65 | 12.4708 / 0.3797 | 6.8565 / 1.0964 | 0.5524 | 0 / 0 / 0 | match |
+| utfa | 80 | 12.4084 / 0.3883 | 6.7279 / 1.1056 | 0.5684 | 0 / 0 / 0 | match |
 | kit | 65 | 11.811 / 0.3588 | 2.6044 / 1.0805 | 0.4544 | 0 / 0 / 0 | match |
 | kit | 80 | 11.8415 / 0.3562 | 2.6652 / 1.0754 | 0.4641 | 0 / 0 / 0 | match |
 
@@ -62,7 +62,9 @@ Routes at 80 % and up in steps of 2 (route.tcl -sweep 1, seed 42, the same flow)
 the first that does not route clean (clean: zero final DRT violations and zero pin-access failures).
 From the committed record reports/block_sweep.rec.
 
-| netlist | highest clean util % | placed util there | first failing util % | why |
-|---|---|---|---|---|
-| utfa | 92 | 0.923 | 94 | stopped before detailed routing ended: [ERROR DPL-0036] Detailed placement failed. (5 instances without a legal place) (global placement utilisation 98.466 %) |
-| kit | 90 | 0.908 | 92 | stopped before detailed routing ended: [ERROR DPL-0036] Detailed placement failed. (4 instances without a legal place) (global placement utilisation 96.477 %) |
+| netlist | highest clean util % | core um2 there | placed util there | first failing util % | why |
+|---|---|---|---|---|---|
+| utfa | 90 | 3363.2256 | 0.903 | 92 | stopped before detailed routing ended: [ERROR DPL-0036] Detailed placement failed. (2 instances without a legal place) (global placement utilisation 97.440 %) |
+| kit | 90 | 2890.272 | 0.908 | 92 | stopped before detailed routing ended: [ERROR DPL-0036] Detailed placement failed. (3 instances without a legal place) (global placement utilisation 96.477 %) |
+
+Smallest clean core, Utfa / kit: 1.164

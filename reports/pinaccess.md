@@ -13,7 +13,7 @@ the pin's li1 clear of the cell's other met1. The gate wants 2 or more on every 
 | utfa_fa_mirror_1 | A | 6 | 0.510, 0.850, 1.190, 1.530, 1.870, 2.210 |
 | utfa_fa_mirror_1 | B | 6 | 0.510, 0.850, 1.190, 1.530, 1.870, 2.210 |
 | utfa_fa_mirror_1 | CIN | 3 | 3.910, 4.250, 4.590 |
-| utfa_fa_mirror_1 | COUT | 4 | 0.850, 1.190, 1.530, 1.870 |
+| utfa_fa_mirror_1 | COUT | 5 | 0.510, 0.850, 1.190, 1.530, 1.870 |
 | utfa_fa_mirror_1 | SUM | 5 | 3.570, 3.910, 4.250, 4.590, 4.930 |
 | utfa_fa_hyba_1 | A | 5 | 0.850, 1.190, 1.530, 1.870, 2.210 |
 | utfa_fa_hyba_1 | B | 2 | 1.870, 2.210 |
@@ -31,5 +31,5 @@ the pin's li1 clear of the cell's other met1. The gate wants 2 or more on every 
 | utfa_cmp42_1 | X4 | 6 | 0.510, 0.850, 1.190, 1.530, 1.870, 2.210 |
 | utfa_cmp42_1 | CIN | 6 | 0.510, 0.850, 1.190, 1.530, 1.870, 2.210 |
 | utfa_cmp42_1 | SUM | 5 | 3.570, 3.910, 4.250, 4.590, 4.930 |
-| utfa_cmp42_1 | CARRY | 4 | 0.850, 1.190, 1.530, 1.870 |
-| utfa_cmp42_1 | COUT | 4 | 0.850, 1.190, 1.530, 1.870 |
+| utfa_cmp42_1 | CARRY | 5 | 0.510, 0.850, 1.190, 1.530, 1.870 |
+| utfa_cmp42_1 | COUT | 5 | 0.510, 0.850, 1.190, 1.530, 1.870 |

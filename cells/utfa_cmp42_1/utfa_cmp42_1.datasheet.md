@@ -10,76 +10,76 @@ Characterization: each input is driven by a kit cell (an active driver) through 
 
 | figure | unit | tt | ss |
 |---|---|---|---|
-| delay X1->SUM rise | ps | 820.5 | 1704.7 |
-| delay X1->SUM fall | ps | 818.8 | 1665.3 |
-| delay X2->SUM rise | ps | 832.3 | 1723.0 |
-| delay X2->SUM fall | ps | 820.6 | 1683.5 |
-| delay X3->SUM rise | ps | 859.3 | 1791.1 |
-| delay X3->SUM fall | ps | 822.0 | 1752.0 |
-| delay X4->SUM rise | ps | 513.5 | 1025.5 |
-| delay X4->SUM fall | ps | 397.1 | 820.8 |
-| delay CIN->SUM rise | ps | 515.2 | 1012.3 |
-| delay CIN->SUM fall | ps | 408.6 | 838.6 |
-| delay X1->CARRY rise | ps | 697.5 | 1337.8 |
-| delay X1->CARRY fall | ps | 666.5 | 1389.2 |
-| delay X2->CARRY rise | ps | 699.4 | 1325.0 |
-| delay X2->CARRY fall | ps | 678.3 | 1407.4 |
-| delay X3->CARRY rise | ps | 665.5 | 1259.7 |
-| delay X3->CARRY fall | ps | 705.2 | 1475.5 |
-| delay X4->CARRY rise | ps | 237.0 | 390.4 |
-| delay X4->CARRY fall | ps | 357.7 | 708.0 |
-| delay CIN->CARRY rise | ps | 241.5 | 384.0 |
-| delay CIN->CARRY fall | ps | 353.5 | 688.0 |
-| delay X1->COUT rise | ps | 235.7 | 387.3 |
-| delay X1->COUT fall | ps | 357.7 | 707.9 |
-| delay X2->COUT rise | ps | 241.5 | 384.0 |
-| delay X2->COUT fall | ps | 353.8 | 688.5 |
-| delay X3->COUT rise | ps | 232.0 | 379.1 |
-| delay X3->COUT fall | ps | 327.6 | 631.6 |
-| energy X1->SUM rise | fJ | 29.743 | 22.000 |
-| energy X1->SUM fall | fJ | 47.559 | 34.988 |
-| energy X2->SUM rise | fJ | 28.374 | 21.128 |
-| energy X2->SUM fall | fJ | 46.668 | 33.941 |
-| energy X3->SUM rise | fJ | 27.761 | 21.001 |
-| energy X3->SUM fall | fJ | 45.773 | 33.250 |
-| energy X4->SUM rise | fJ | 19.312 | 14.259 |
-| energy X4->SUM fall | fJ | 24.804 | 18.519 |
-| energy CIN->SUM rise | fJ | 18.371 | 13.721 |
-| energy CIN->SUM fall | fJ | 23.699 | 17.301 |
-| energy X1->CARRY rise | fJ | 23.744 | 17.667 |
-| energy X1->CARRY fall | fJ | 28.226 | 21.077 |
-| energy X2->CARRY rise | fJ | 22.841 | 17.086 |
-| energy X2->CARRY fall | fJ | 27.790 | 20.560 |
-| energy X3->CARRY rise | fJ | 21.392 | 16.092 |
-| energy X3->CARRY fall | fJ | 27.344 | 20.214 |
-| energy X4->CARRY rise | fJ | 7.915 | 6.067 |
-| energy X4->CARRY fall | fJ | 19.312 | 14.259 |
-| energy CIN->CARRY rise | fJ | 8.576 | 6.571 |
-| energy CIN->CARRY fall | fJ | 18.371 | 13.721 |
-| energy X1->COUT rise | fJ | 19.918 | 14.828 |
-| energy X1->COUT fall | fJ | 29.743 | 22.000 |
-| energy X2->COUT rise | fJ | 20.466 | 15.244 |
-| energy X2->COUT fall | fJ | 28.374 | 21.128 |
-| energy X3->COUT rise | fJ | 20.259 | 15.219 |
-| energy X3->COUT fall | fJ | 26.203 | 19.637 |
-| leakage min | nW | 0.01092 | 0.001939 |
-| leakage avg | nW | 0.01323 | 0.002554 |
-| leakage max | nW | 0.01687 | 0.003455 |
-| input capacitance X1 | fF | 7.515 | 7.021 |
-| input capacitance X2 | fF | 6.818 | 6.437 |
-| input capacitance X3 | fF | 5.259 | 4.915 |
-| input capacitance X4 | fF | 7.533 | 7.039 |
-| input capacitance CIN | fF | 6.821 | 6.440 |
-| driver energy X1 | fJ | 24.472 | 18.061 |
-| driver energy X2 | fJ | 22.109 | 16.492 |
-| driver energy X3 | fJ | 17.049 | 12.601 |
-| driver energy X4 | fJ | 24.534 | 18.107 |
-| driver energy CIN | fJ | 22.116 | 16.498 |
+| delay X1->SUM rise | ps | 869.0 | 1740.3 |
+| delay X1->SUM fall | ps | 872.1 | 1772.6 |
+| delay X2->SUM rise | ps | 878.2 | 1751.4 |
+| delay X2->SUM fall | ps | 881.4 | 1783.6 |
+| delay X3->SUM rise | ps | 908.5 | 1823.2 |
+| delay X3->SUM fall | ps | 911.6 | 1854.9 |
+| delay X4->SUM rise | ps | 523.5 | 1013.6 |
+| delay X4->SUM fall | ps | 442.0 | 876.2 |
+| delay CIN->SUM rise | ps | 523.8 | 998.0 |
+| delay CIN->SUM fall | ps | 451.1 | 887.1 |
+| delay X1->CARRY rise | ps | 724.5 | 1381.0 |
+| delay X1->CARRY fall | ps | 744.1 | 1484.9 |
+| delay X2->CARRY rise | ps | 725.0 | 1366.1 |
+| delay X2->CARRY fall | ps | 753.3 | 1496.0 |
+| delay X3->CARRY rise | ps | 687.6 | 1296.5 |
+| delay X3->CARRY fall | ps | 783.5 | 1567.8 |
+| delay X4->CARRY rise | ps | 258.7 | 454.0 |
+| delay X4->CARRY fall | ps | 396.7 | 755.4 |
+| delay CIN->CARRY rise | ps | 260.9 | 445.4 |
+| delay CIN->CARRY fall | ps | 391.9 | 734.5 |
+| delay X1->COUT rise | ps | 257.6 | 451.2 |
+| delay X1->COUT fall | ps | 396.7 | 755.2 |
+| delay X2->COUT rise | ps | 260.9 | 445.4 |
+| delay X2->COUT fall | ps | 392.3 | 735.1 |
+| delay X3->COUT rise | ps | 252.3 | 442.8 |
+| delay X3->COUT fall | ps | 361.8 | 673.1 |
+| energy X1->SUM rise | fJ | 27.966 | 20.806 |
+| energy X1->SUM fall | fJ | 45.401 | 33.619 |
+| energy X2->SUM rise | fJ | 26.730 | 19.951 |
+| energy X2->SUM fall | fJ | 44.269 | 32.425 |
+| energy X3->SUM rise | fJ | 27.571 | 20.863 |
+| energy X3->SUM fall | fJ | 43.446 | 31.778 |
+| energy X4->SUM rise | fJ | 17.774 | 13.223 |
+| energy X4->SUM fall | fJ | 23.810 | 17.864 |
+| energy CIN->SUM rise | fJ | 16.949 | 12.729 |
+| energy CIN->SUM fall | fJ | 22.473 | 16.510 |
+| energy X1->CARRY rise | fJ | 22.018 | 16.454 |
+| energy X1->CARRY fall | fJ | 26.425 | 19.820 |
+| energy X2->CARRY rise | fJ | 21.167 | 15.884 |
+| energy X2->CARRY fall | fJ | 25.871 | 19.232 |
+| energy X3->CARRY rise | fJ | 19.822 | 14.950 |
+| energy X3->CARRY fall | fJ | 25.456 | 18.915 |
+| energy X4->CARRY rise | fJ | 7.263 | 5.564 |
+| energy X4->CARRY fall | fJ | 17.774 | 13.223 |
+| energy CIN->CARRY rise | fJ | 7.903 | 6.042 |
+| energy CIN->CARRY fall | fJ | 16.949 | 12.729 |
+| energy X1->COUT rise | fJ | 18.732 | 13.981 |
+| energy X1->COUT fall | fJ | 27.966 | 20.806 |
+| energy X2->COUT rise | fJ | 19.259 | 14.371 |
+| energy X2->COUT fall | fJ | 26.730 | 19.951 |
+| energy X3->COUT rise | fJ | 19.054 | 14.338 |
+| energy X3->COUT fall | fJ | 24.715 | 18.550 |
+| leakage min | nW | 0.01073 | 0.002146 |
+| leakage avg | nW | 0.01456 | 0.0032 |
+| leakage max | nW | 0.02003 | 0.004639 |
+| input capacitance X1 | fF | 7.230 | 6.787 |
+| input capacitance X2 | fF | 6.586 | 6.240 |
+| input capacitance X3 | fF | 5.031 | 4.726 |
+| input capacitance X4 | fF | 7.248 | 6.805 |
+| input capacitance CIN | fF | 6.589 | 6.243 |
+| driver energy X1 | fJ | 23.552 | 17.462 |
+| driver energy X2 | fJ | 21.373 | 15.997 |
+| driver energy X3 | fJ | 16.311 | 12.117 |
+| driver energy X4 | fJ | 23.609 | 17.508 |
+| driver energy CIN | fJ | 21.381 | 16.004 |
 | area | um2 | 50.0480 | 50.0480 |
 | devices | - | 56 | 56 |
 
 Swing and settling (extracted cell, every corner; swing.md has each input state). Pass nodes: none (every gate is driven by a complementary stage).
 
-- tt (1.80 V): outputs settle by 1.092 ns, supply current by 1.318 ns (limit 2.0 ns); lowest high / highest low level (V): SUM 1.800 / 0.000; CARRY 1.800 / 0.000; COUT 1.800 / 0.000.
-- ss (1.60 V): outputs settle by 2.121 ns, supply current by 2.400 ns (limit 4.0 ns); lowest high / highest low level (V): SUM 1.600 / 0.000; CARRY 1.600 / 0.000; COUT 1.600 / 0.000.
-- ff (1.95 V): outputs settle by 0.806 ns, supply current by 1.004 ns (limit 2.0 ns); lowest high / highest low level (V): SUM 1.950 / 0.000; CARRY 1.950 / 0.000; COUT 1.950 / 0.000.
+- tt (1.80 V): outputs settle by 1.141 ns, supply current by 1.387 ns (limit 2.0 ns); lowest high / highest low level (V): SUM 1.800 / 0.000; CARRY 1.800 / 0.000; COUT 1.800 / 0.000.
+- ss (1.60 V): outputs settle by 2.153 ns, supply current by 2.431 ns (limit 4.0 ns); lowest high / highest low level (V): SUM 1.600 / 0.000; CARRY 1.600 / 0.000; COUT 1.600 / 0.000.
+- ff (1.95 V): outputs settle by 0.832 ns, supply current by 1.042 ns (limit 2.0 ns); lowest high / highest low level (V): SUM 1.950 / 0.000; CARRY 1.950 / 0.000; COUT 1.950 / 0.000.

@@ -10,44 +10,44 @@ Characterization: each input is driven by a kit cell (an active driver) through 
 
 | figure | unit | tt | ss |
 |---|---|---|---|
-| delay A->COUT rise | ps | 235.7 | 387.3 |
-| delay A->COUT fall | ps | 357.6 | 707.4 |
-| delay B->COUT rise | ps | 241.5 | 384.0 |
-| delay B->COUT fall | ps | 353.7 | 688.4 |
-| delay CIN->COUT rise | ps | 232.0 | 379.1 |
-| delay CIN->COUT fall | ps | 327.6 | 631.8 |
-| delay A->SUM rise | ps | 513.6 | 1024.8 |
-| delay A->SUM fall | ps | 397.1 | 820.6 |
-| delay B->SUM rise | ps | 515.5 | 1012.3 |
-| delay B->SUM fall | ps | 408.8 | 838.1 |
-| delay CIN->SUM rise | ps | 481.6 | 947.4 |
-| delay CIN->SUM fall | ps | 435.9 | 905.2 |
-| energy A->COUT rise | fJ | 8.060 | 6.153 |
-| energy A->COUT fall | fJ | 19.375 | 14.212 |
-| energy B->COUT rise | fJ | 8.591 | 6.555 |
-| energy B->COUT fall | fJ | 18.037 | 13.363 |
-| energy CIN->COUT rise | fJ | 8.392 | 6.550 |
-| energy CIN->COUT fall | fJ | 15.868 | 11.890 |
-| energy A->SUM rise | fJ | 19.375 | 14.212 |
-| energy A->SUM fall | fJ | 24.530 | 18.268 |
-| energy B->SUM rise | fJ | 18.037 | 13.363 |
-| energy B->SUM fall | fJ | 23.692 | 17.262 |
-| energy CIN->SUM rise | fJ | 15.868 | 11.890 |
-| energy CIN->SUM fall | fJ | 22.782 | 16.548 |
-| leakage min | nW | 0.005456 | 0.0009704 |
-| leakage avg | nW | 0.00661 | 0.001278 |
-| leakage max | nW | 0.008434 | 0.001728 |
-| input capacitance A | fF | 7.502 | 7.009 |
-| input capacitance B | fF | 6.819 | 6.441 |
-| input capacitance CIN | fF | 5.265 | 4.921 |
-| driver energy A | fJ | 24.428 | 18.026 |
-| driver energy B | fJ | 22.105 | 16.491 |
-| driver energy CIN | fJ | 17.068 | 12.618 |
+| delay A->COUT rise | ps | 257.5 | 451.1 |
+| delay A->COUT fall | ps | 396.7 | 754.7 |
+| delay B->COUT rise | ps | 260.9 | 447.0 |
+| delay B->COUT fall | ps | 392.2 | 735.0 |
+| delay CIN->COUT rise | ps | 252.5 | 442.8 |
+| delay CIN->COUT fall | ps | 361.9 | 673.3 |
+| delay A->SUM rise | ps | 523.6 | 1012.6 |
+| delay A->SUM fall | ps | 442.0 | 876.0 |
+| delay B->SUM rise | ps | 524.1 | 998.2 |
+| delay B->SUM fall | ps | 451.3 | 886.6 |
+| delay CIN->SUM rise | ps | 486.8 | 928.8 |
+| delay CIN->SUM fall | ps | 481.5 | 957.6 |
+| energy A->COUT rise | fJ | 7.408 | 5.650 |
+| energy A->COUT fall | fJ | 17.822 | 13.166 |
+| energy B->COUT rise | fJ | 7.916 | 6.026 |
+| energy B->COUT fall | fJ | 16.573 | 12.338 |
+| energy CIN->COUT rise | fJ | 7.717 | 6.015 |
+| energy CIN->COUT fall | fJ | 14.562 | 10.954 |
+| energy A->SUM rise | fJ | 17.822 | 13.166 |
+| energy A->SUM fall | fJ | 23.535 | 17.608 |
+| energy B->SUM rise | fJ | 16.573 | 12.338 |
+| energy B->SUM fall | fJ | 22.467 | 16.466 |
+| energy CIN->SUM rise | fJ | 14.562 | 10.954 |
+| energy CIN->SUM fall | fJ | 21.613 | 15.812 |
+| leakage min | nW | 0.005362 | 0.001074 |
+| leakage avg | nW | 0.007278 | 0.0016 |
+| leakage max | nW | 0.01001 | 0.002318 |
+| input capacitance A | fF | 7.217 | 6.773 |
+| input capacitance B | fF | 6.588 | 6.243 |
+| input capacitance CIN | fF | 5.038 | 4.732 |
+| driver energy A | fJ | 23.505 | 17.424 |
+| driver energy B | fJ | 21.375 | 15.996 |
+| driver energy CIN | fJ | 16.331 | 12.136 |
 | area | um2 | 25.0240 | 25.0240 |
 | devices | - | 28 | 28 |
 
 Swing and settling (extracted cell, every corner; swing.md has each input state). Pass nodes: none (every gate is driven by a complementary stage).
 
-- tt (1.80 V): outputs settle by 0.746 ns, supply current by 0.975 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.800 / 0.000; SUM 1.800 / 0.000.
-- ss (1.60 V): outputs settle by 1.357 ns, supply current by 1.639 ns (limit 4.0 ns); lowest high / highest low level (V): COUT 1.600 / 0.000; SUM 1.600 / 0.000.
-- ff (1.95 V): outputs settle by 0.576 ns, supply current by 0.775 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.950 / 0.000; SUM 1.950 / 0.000.
+- tt (1.80 V): outputs settle by 0.756 ns, supply current by 0.984 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.800 / 0.000; SUM 1.800 / 0.000.
+- ss (1.60 V): outputs settle by 1.344 ns, supply current by 1.625 ns (limit 4.0 ns); lowest high / highest low level (V): COUT 1.600 / 0.000; SUM 1.600 / 0.000.
+- ff (1.95 V): outputs settle by 0.578 ns, supply current by 0.777 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.950 / 0.000; SUM 1.950 / 0.000.

@@ -10,34 +10,34 @@ Characterization: each input is driven by a kit cell (an active driver) through 
 
 | figure | unit | tt | ss |
 |---|---|---|---|
-| delay A->COUT rise | ps | 193.2 | 310.3 |
-| delay A->COUT fall | ps | 182.7 | 285.7 |
-| delay B->COUT rise | ps | 192.7 | 312.8 |
-| delay B->COUT fall | ps | 196.0 | 307.1 |
-| delay A->SUM rise | ps | 276.3 | 465.9 |
-| delay A->SUM fall | ps | 227.3 | 384.6 |
-| delay B->SUM rise | ps | 295.3 | 491.0 |
-| delay B->SUM fall | ps | 226.5 | 365.8 |
-| energy A->COUT rise | fJ | 11.798 | 9.309 |
-| energy A->COUT fall | fJ | 16.475 | 12.572 |
-| energy B->COUT rise | fJ | 12.817 | 9.929 |
-| energy B->COUT fall | fJ | 18.285 | 13.736 |
-| energy A->SUM rise | fJ | 16.475 | 12.572 |
-| energy A->SUM fall | fJ | 20.912 | 15.394 |
-| energy B->SUM rise | fJ | 18.285 | 13.736 |
-| energy B->SUM fall | fJ | 18.581 | 14.111 |
-| leakage min | nW | 0.005858 | 0.0008034 |
-| leakage avg | nW | 0.007212 | 0.001005 |
-| leakage max | nW | 0.008547 | 0.001207 |
-| input capacitance A | fF | 4.107 | 3.794 |
-| input capacitance B | fF | 4.602 | 4.247 |
-| driver energy A | fJ | 13.209 | 9.644 |
-| driver energy B | fJ | 14.949 | 10.898 |
-| area | um2 | 15.0144 | 15.0144 |
+| delay A->COUT rise | ps | 210.7 | 348.5 |
+| delay A->COUT fall | ps | 204.2 | 328.7 |
+| delay B->COUT rise | ps | 211.0 | 353.0 |
+| delay B->COUT fall | ps | 218.4 | 352.8 |
+| delay A->SUM rise | ps | 292.6 | 514.1 |
+| delay A->SUM fall | ps | 296.9 | 546.8 |
+| delay B->SUM rise | ps | 311.2 | 541.4 |
+| delay B->SUM fall | ps | 288.8 | 522.0 |
+| energy A->COUT rise | fJ | 9.037 | 7.081 |
+| energy A->COUT fall | fJ | 12.781 | 9.745 |
+| energy B->COUT rise | fJ | 9.634 | 7.485 |
+| energy B->COUT fall | fJ | 13.996 | 10.555 |
+| energy A->SUM rise | fJ | 12.781 | 9.745 |
+| energy A->SUM fall | fJ | 15.052 | 11.191 |
+| energy B->SUM rise | fJ | 13.996 | 10.555 |
+| energy B->SUM fall | fJ | 13.932 | 10.595 |
+| leakage min | nW | 0.005441 | 0.0009394 |
+| leakage avg | nW | 0.007164 | 0.00141 |
+| leakage max | nW | 0.00908 | 0.002006 |
+| input capacitance A | fF | 3.170 | 2.956 |
+| input capacitance B | fF | 3.409 | 3.156 |
+| driver energy A | fJ | 10.197 | 7.518 |
+| driver energy B | fJ | 11.077 | 8.099 |
+| area | um2 | 12.5120 | 12.5120 |
 | devices | - | 14 | 14 |
 
 Swing and settling (extracted cell, every corner; swing.md has each input state). Pass nodes: none (every gate is driven by a complementary stage).
 
-- tt (1.80 V): outputs settle by 0.489 ns, supply current by 0.668 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.800 / 0.000; SUM 1.800 / 0.000.
-- ss (1.60 V): outputs settle by 0.744 ns, supply current by 0.964 ns (limit 4.0 ns); lowest high / highest low level (V): COUT 1.600 / 0.000; SUM 1.600 / 0.000.
-- ff (1.95 V): outputs settle by 0.423 ns, supply current by 0.582 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.950 / 0.000; SUM 1.950 / 0.000.
+- tt (1.80 V): outputs settle by 0.520 ns, supply current by 0.712 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.800 / 0.000; SUM 1.800 / 0.000.
+- ss (1.60 V): outputs settle by 0.823 ns, supply current by 1.062 ns (limit 4.0 ns); lowest high / highest low level (V): COUT 1.600 / 0.000; SUM 1.600 / 0.000.
+- ff (1.95 V): outputs settle by 0.438 ns, supply current by 0.608 ns (limit 2.0 ns); lowest high / highest low level (V): COUT 1.950 / 0.000; SUM 1.950 / 0.000.
