@@ -3,8 +3,10 @@
 # Characterize one cell at one corner: the grid's stimuli dealt round-robin to ngspice sessions
 # run side by side, one per ::char_per_session (3) stimuli (a fixed split: the tables are the same on any machine; a
 # worst-side-state cell first has one screening session):
-#   tclsh flow/characterize.tcl CELL ?-corner tt? ?-netlist PATH? ?-func PATH? ?-driver PATH? ?-swing PATH? ?-out FILE?
-#   (-swing: the logic check's swing data, default build/cells/CELL/swing.CORNER.tcl where it exists)
+#   tclsh flow/characterize.tcl CELL ?-corner tt? ?-netlist PATH? ?-driver PATH? ?-out FILE?
+# The function is the cell's own (cells/CELL/CELL.func.tcl) and the settle time the logic check's
+# swing data (build/cells/CELL/swing.CORNER.tcl, flow/simulate.tcl): every cell has both, so
+# either missing or garbled is bad input, never "no settle time".
 # Writes a Tcl dict (FILE, default build/char/CORNER/CELL.char.tcl) that flow/liberty.tcl reads:
 # leakage per input state, input pin caps, and per timing group 7x7 delay, transition and
 # internal-energy tables. Arcs and unateness come from the cell's function, not from a list.
@@ -121,14 +123,28 @@ proc cell_groups {inputs functions} {
 set ::settle_extra 0.0
 proc settle_ns {load_pf vdd} { expr {(1.0 + 80.0 * $load_pf) * 1.8 / $vdd + $::settle_extra} }
 
-# Extra settle time (ns) from the swing data of the cell's logic check (flow/simulate.tcl) at this
-# corner: 1.2 x its worst output settle, less what settle_ns already gives at the datasheet load.
-proc settle_extra {file vdd} {
-    if {$file eq "" || ![file exists $file]} { return 0.0 }
+# Extra settle time (ns) from the swing data FILE of CELL's logic check (flow/simulate.tcl) at
+# CORNER: 1.2 x its worst output settle, less what settle_ns already gives at the datasheet load.
+# The logic check writes the file for every cell and corner, so a file that is missing, garbled
+# or of another cell or corner is bad input: taking it as "no settle time" would silently shorten
+# the windows of a cell with a slow pass node.
+proc settle_extra {file cell corner vdd} {
+    if {![file exists $file]} {
+        utfa_die "no swing data of $cell at $corner (the logic check's settle time, flow/simulate.tcl): run the cell's logic check first" $file
+    }
     set swing {}
-    if {[catch {source $file}] || ![dict exists $swing worst_output_settle_ns]} { utfa_die "no worst_output_settle_ns" $file }
+    if {[catch {source $file} err]} { utfa_die "swing data does not read: $err" $file }
+    if {[catch {dict size $swing}]} { utfa_die "swing data: `swing` is not a dict" $file }
+    foreach k {cell corner worst_output_settle_ns} {
+        if {![dict exists $swing $k]} { utfa_die "swing data has no $k" $file }
+    }
+    if {[dict get $swing cell] ne $cell || [dict get $swing corner] ne $corner} {
+        utfa_die "swing data of [dict get $swing cell] at [dict get $swing corner], not $cell at $corner" $file
+    }
+    set w [dict get $swing worst_output_settle_ns]
+    if {![string is double -strict $w] || $w < 0} { utfa_die "swing data: worst_output_settle_ns '$w' is not a time" $file }
     set base [expr {(1.0 + 80.0 * [spec datasheet_point load]) * 1.8 / $vdd}]
-    return [expr {max(0.0, 1.2 * [dict get $swing worst_output_settle_ns] - $base)}]
+    return [expr {max(0.0, 1.2 * $w - $base)}]
 }
 
 # Per input P: the ideal ramp vin_P into the driver xdrv_P, whose output dr_P carries the wire
@@ -581,11 +597,10 @@ proc char_worst {dir cell net lkctl groups slews loads vdd cidle drv inputs outp
 }
 
 proc main {argv} {
-    if {![llength $argv]} { utfa_die "usage: characterize.tcl CELL ?-corner C? ?-netlist F? ?-func F? ?-driver F? ?-swing F? ?-out F?" }
+    if {![llength $argv]} { utfa_die "usage: characterize.tcl CELL ?-corner C? ?-netlist F? ?-driver F? ?-out F?" }
     set cell [lindex $argv 0]
     set src [utfa_cellsrc $cell]
-    set opt [dict create -corner tt -netlist [file join [utfa_celldir $cell] $cell.pex.spice] \
-        -func [file join $src $cell.func.tcl] -driver "" -swing "" -out ""]
+    set opt [dict create -corner tt -netlist [file join [utfa_celldir $cell] $cell.pex.spice] -driver "" -out ""]
     foreach {k v} [lrange $argv 1 end] {
         if {![dict exists $opt $k]} { utfa_die "unknown option $k" }
         dict set opt $k $v
@@ -602,12 +617,10 @@ proc main {argv} {
     set cidle [spec datasheet_point load]
     set drvfile [utfa_opt $opt -driver [file join $::utfa::build char $corner driver.tcl]]
     set drv [load_driver $drvfile $corner $slews]
-    set ::settle_extra [settle_extra [utfa_opt $opt -swing [file join $::utfa::build cells $cell swing.$corner.tcl]] $vdd]
+    set ::settle_extra [settle_extra [file join $::utfa::build cells $cell swing.$corner.tcl] $cell $corner $vdd]
 
-    set cell_func {}
-    source [dict get $opt -func]
-    if {![dict exists $cell_func $cell]} { utfa_die "no cell_func $cell" [dict get $opt -func] }
-    set cf [dict get $cell_func $cell]
+    set funcfile [file join $src $cell.func.tcl]
+    set cf [utfa_func $cell $funcfile]
     set inputs [dict get $cf inputs]; set outputs [dict get $cf outputs]
     set functions [dict get $cf functions]
     lassign [ngs_subckt [dict get $opt -netlist] $cell] subckt ports
@@ -616,7 +629,7 @@ proc main {argv} {
     }
     set groups [cell_groups $inputs $functions]
     set mode [expr {[dict exists $cf side_states] ? [dict get $cf side_states] : "every"}]
-    if {$mode ni {every worst}} { utfa_die "side_states is every or worst, not '$mode'" [dict get $opt -func] }
+    if {$mode ni {every worst}} { utfa_die "side_states is every or worst, not '$mode'" $funcfile }
     set net [list $corner $cell $subckt $ports $inputs $outputs $vdd $cidle $drv]
     set dir [file join [file dirname $out] $cell.run]
     file delete -force $dir

@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
 # Gate 7: a Liberty file against its regenerated reference, statement by statement.
-#   tclsh flow/libcompare.tcl A.lib REF.lib ?-rel R? ?-abs NS?
+#   tclsh flow/libcompare.tcl A.lib REF.lib
 # Structure must match exactly (same groups, attributes, order, strings, table sizes); every
 # number of A must lie within rel (spec liberty_regen_rel) of REF's, or, for delay and
-# transition tables, within abs ns (spec liberty_regen_abs_ns).
-# Exit 0 = match, 1 = differs (each difference printed), 2 = bad input.
+# transition tables, within abs ns (spec liberty_regen_abs_ns). The tolerances are the spec's
+# alone: the tests plant damaged Liberty copies against them, never other limits.
+# Exit 0 = match, 1 = differs (a line "libcompare: FAIL WHERE: why" per difference), 2 = bad input.
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] libparse.tcl]
 
@@ -15,12 +16,9 @@ proc is_time {path} {
 }
 
 proc main {argv} {
-    if {[llength $argv] < 2} { utfa_die "usage: libcompare.tcl A.lib REF.lib ?-rel R? ?-abs NS?" }
+    if {[llength $argv] != 2} { utfa_die "usage: libcompare.tcl A.lib REF.lib" }
     lassign $argv fa fb
     set rel [spec tolerances liberty_regen_rel]; set abs [spec tolerances liberty_regen_abs_ns]
-    foreach {k v} [lrange $argv 2 end] {
-        switch -- $k { -rel { set rel $v } -abs { set abs $v } default { utfa_die "unknown option $k" } }
-    }
     set a [lib_statements [utfa_read $fa] $fa]
     set b [lib_statements [utfa_read $fb] $fb]
     foreach s $b {
@@ -34,10 +32,10 @@ proc main {argv} {
     }
     foreach sa $a sb $b {
         if {$sa eq "" || $sb eq ""} break
-        lassign $sa pa na aa; lassign $sb pb nb ab lb
+        lassign $sa pa na aa la; lassign $sb pb nb ab lb
         set where "[join $lb /]/$nb"
         if {$pa ne $pb || $na ne $nb} {
-            lappend bad "structure: '[join $pa /]/$na' against '$where'"
+            lappend bad "structure: '[join $la /]/$na' against '$where'"
             break
         }
         set va [stmt_values {*}$aa]; set vb [stmt_values {*}$ab]
@@ -50,7 +48,8 @@ proc main {argv} {
                 incr nnum
                 set d [expr {abs($x - $y)}]
                 if {$d > $rel * abs($y) && !([is_time $pb] && $d <= $abs)} {
-                    lappend bad "$where\[$k\]: $x against $y"
+                    set off [expr {$y == 0 ? "" : [format " (%+.2f %%)" [expr {100.0 * ($x - $y) / abs($y)}]]}]
+                    lappend bad "$where\[$k\]: $x against $y$off, beyond rel $rel[expr {[is_time $pb] ? " and abs $abs ns" : ""}]"
                 }
             } elseif {$x ne $y} {
                 lappend bad "$where\[$k\]: '$x' against '$y'"
@@ -58,7 +57,7 @@ proc main {argv} {
             incr k
         }
     }
-    foreach m [lrange $bad 0 19] { puts "libcompare: $m" }
+    foreach m [lrange $bad 0 19] { puts "libcompare: FAIL $m" }
     if {[llength $bad] > 20} { puts "libcompare: ... [expr {[llength $bad] - 20}] more" }
     puts "libcompare: $fa against $fb: $nnum numbers, [llength $bad] differences (rel $rel, abs $abs ns)"
     exit [expr {[llength $bad] ? 1 : 0}]

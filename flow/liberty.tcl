@@ -130,7 +130,8 @@ proc lib_cell {ch area} {
     foreach o [dict get $ch outputs] {
         append t "        pin (\"$o\") {\n            direction : \"output\";\n"
         append t "            function : \"([dict get $ch functions $o])\";\n"
-        append t "            max_capacitance : [num [lindex $loads end]];\n"
+        # the largest load characterized, whatever the index's order
+        append t "            max_capacitance : [num [tcl::mathfunc::max {*}$loads]];\n"
         append t "            power_down_function : \"(!VPWR + VGND)\";\n"
         append t "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
         set ind "                "
@@ -206,4 +207,5 @@ proc must_exist {f} {
     return $f
 }
 
-main $argv
+# Sourced by the tests for its procs; run as a script it writes the Liberty.
+if {[file normalize [info script]] eq [file normalize $::argv0]} { main $argv }

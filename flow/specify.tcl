@@ -57,6 +57,40 @@ proc replace_block {vtext vfile lines} {
     return [join $out \n]
 }
 
+# The lines between the specify markers of a Verilog text (replace_block has checked they are there).
+proc block_lines {vtext} {
+    set out {}; set in 0
+    foreach line [split $vtext \n] {
+        if {[string match "*// BEGIN specify*" $line]} { set in 1; continue }
+        if {[string match "*// END specify*" $line]} break
+        if {$in} { lappend out [string trim $line] }
+    }
+    return $out
+}
+
+# What differs between the specify lines HAVE (the Verilog's) and WANT (from the Liberty): one
+# reason per path, naming both delays; other lines differing are named as they are.
+proc path_differences {have want} {
+    set re {^\((\S+ => \S+)\) = \((\S+), (\S+)\);$}
+    foreach side {have want} {
+        set paths($side) [dict create]; set other($side) {}
+        foreach l [set $side] {
+            if {[regexp $re $l -> p r f]} { dict set paths($side) $p [list $r $f] } else { lappend other($side) $l }
+        }
+    }
+    set out {}
+    dict for {p d} $paths(want) {
+        if {![dict exists $paths(have) $p]} { lappend out "($p): no path in the Verilog, the Liberty gives ([join $d {, }])"; continue }
+        set h [dict get $paths(have) $p]
+        if {$h ne $d} { lappend out "($p) = ([join $h {, }]) in the Verilog, the Liberty gives ([join $d {, }])" }
+    }
+    dict for {p h} $paths(have) {
+        if {![dict exists $paths(want) $p]} { lappend out "($p) = ([join $h {, }]) in the Verilog, but the Liberty has no such arc" }
+    }
+    foreach l $other(have) { if {$l ni $other(want)} { lappend out "line '$l' in the Verilog is not a generated path" } }
+    return $out
+}
+
 proc main {argv} {
     set cell [lindex $argv 0]
     if {$cell eq "" || [string match -* $cell]} { utfa_die "usage: specify.tcl CELL ?-lib P? ?-v P? ?-out P? ?-check?" }
@@ -79,7 +113,11 @@ proc main {argv} {
     if {![info exists ind]} { utfa_die "no `// BEGIN specify` line" $v }
     set new [replace_block $vtext $v [specify_lines $lib $cell $ind]]
     if {$check} {
-        if {$new ne $vtext} { puts "specify: $v differs from the delays in $lib (run make verilog)"; exit 1 }
+        if {$new ne $vtext} {
+            foreach d [path_differences [block_lines $vtext] [block_lines $new]] { puts "specify: FAIL $v: $d" }
+            puts "specify: $v differs from the delays in $lib (run make verilog)"
+            exit 1
+        }
         puts "specify: $v matches $lib"
         exit 0
     }

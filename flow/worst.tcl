@@ -69,6 +69,9 @@ proc pick_cover {groups needs ttol etol} {
         foreach g $groups { dict set count [stimulus_of $g] 0 }
         foreach k $open { foreach gi [dict get $cand $k] { dict incr count [stimulus_of [lindex $groups $gi]] } }
         set best [argmax [lmap {s n} $count { list $s $n }]]
+        # every open need has a candidate, so the best stimulus covers one at least; one that
+        # covers none would be chosen again and again
+        if {[dict get $count $best] < 1} { error "pick_cover: no stimulus covers the open needs [lrange $open 0 2]" }
         lappend chosen $best
         set open [lmap k $open {
             if {$best in [lmap gi [dict get $cand $k] { stimulus_of [lindex $groups $gi] }]} continue

@@ -51,34 +51,57 @@ test every-row-has-real-numbers {
 }
 
 # Damaged copies of the committed report against itself: a figure 1.1 % off either way fails,
-# 0.9 % off passes (the tolerance's own side); a non-number fails.
+# 0.9 % off passes (the tolerance's own side); a non-number fails. Each failure is the gate's one
+# FAIL line naming the section, the row and why.
+# A copy with column COL of the first row matching ROW (a glob) changed by F: a factor, or =TEXT
+# for a literal. Returns {file section label old new}.
 proc damaged {name row col f} {
     set lines [split [utfa_read $::report] \n]
     set i [lsearch -glob $lines "| $row |*"]
     assert {$i >= 0} "no row $row"
+    set sec [lindex [lsearch -all -inline -glob [lrange $lines 0 $i] "## *"] end]
     set cells [split [lindex $lines $i] |]
     set v [string trim [lindex $cells $col]]
-    # F: a factor, or =TEXT for a literal
     set new [if {[string match =* $f]} { string range $f 1 end } else { format %.6g [expr {$v * $f}] }]
     lset cells $col " $new "
     lset lines $i [join $cells |]
     set d [scratch $name]
-    utfa_write [file join $d compare.md] [join $lines \n]
+    list [utfa_write [file join $d compare.md] [join $lines \n]] $sec [string trim [lindex $cells 1]] $v $new
+}
+# The gate on damaged copy DMG (from damaged) must fail on that figure alone: a line
+# "FAIL SECTION LABEL: NEW vs OLD (limit L UNIT)" with L the tolerance of OLD, or for a
+# non-number "FAIL SECTION LABEL: 'NEW' is not a real number".
+proc diff_fails {dmg} {
+    lassign $dmg f sec label old new
+    set out [must_fail $::tcl $::cmp -diff $f $::report]
+    set fails [lsearch -all -inline -glob [split $out \n] "FAIL *"]
+    assert {[llength $fails] == 1 && [string match "*\ncompare -diff: 1 problems*" "\n$out"]} "not one FAIL line: $out"
+    set l [lindex $fails 0]
+    set head "FAIL $sec $label: "
+    assert {[string first $head $l] == 0} "FAIL line '$l' does not name '$sec $label'"
+    set why [string range $l [string length $head] end]
+    if {![string is double -strict $new] || [regexp -nocase {nan|inf} $new]} {
+        assert {$why eq "'$new' is not a real number"} "reason '$why'"
+        return
+    }
+    assert {[regexp {^(\S+) vs (\S+) \(limit (\S+) (\S+)\)$} $why -> u v lim unit]} "reason '$why'"
+    set floor [expr {$unit eq "ps" ? [spec tolerances liberty_regen_abs_ns] * 1e3 : 0.0}]
+    assert {$u eq $new && $v eq $old && abs($lim - max($::rel * abs($old), $floor)) < 1e-9 * abs($old)} "reason '$why': want $new vs $old, limit [expr {max($::rel * abs($old), $floor)}]"
 }
 # (the first row of each kind; ROW is a glob pattern)
 foreach row {"delay *" "leakage avg" "energy *" "driver energy *" "total energy (driver included)" "PDP"} {
     test "limits $row" {
         foreach f [list [expr {1 + $rel + 0.001}] [expr {1 - $rel - 0.001}]] {
-            must_fail $tcl $cmp -diff [damaged out-$f $row 3 $f] $report
+            diff_fails [damaged out-$f $row 3 $f]
         }
         foreach f [list [expr {1 + $rel - 0.001}] [expr {1 - $rel + 0.001}]] {
-            must_pass $tcl $cmp -diff [damaged in-$f $row 3 $f] $report
+            must_pass $tcl $cmp -diff [lindex [damaged in-$f $row 3 $f] 0] $report
         }
     }
 }
 test non-number-fails {
-    must_fail $tcl $cmp -diff [damaged nan "leakage avg" 4 =nan] $report
-    must_fail $tcl $cmp -diff [damaged dash "leakage avg" 4 =-] $report
+    diff_fails [damaged nan "leakage avg" 4 =nan]
+    diff_fails [damaged dash "leakage avg" 4 =-]
 }
 
 # The summary: a section for each kit cell that two or more cells of the list are compared with
@@ -181,6 +204,7 @@ test composite-wired-by-pin-name {
     utfa_write $d/short.sp ".subckt comp [join $nodes]\nXA [join [lrange $nodes 1 end]] $k\n.ends comp\n"
     set rc [catch {exec tclsh [file join $::utfa::root flow kit_composite.tcl] $c comp -sp $d/short.sp -out $d/short.spice 2>@1} out opts]
     assert {$rc && [lindex [dict get $opts -errorcode] end] == 2} "a node short: $out"
+    assert {[string match "utfa: $d/short.sp:*: XA has [expr {[llength $nodes] - 1}] nodes, the kit's $k [llength $kp] pins*" $out]} "a node short: $out"
 }
 
 test kit-cells-extracted-into-build {

@@ -102,6 +102,17 @@ proc swap2 {a b g} {
 proc set_attr {name old new g} { regsub "(${name}\\s*:\\s*\"?)${old}(\"?\\s*;)" $g "\\1[string map {\\ \\\\ & \\&} $new]\\2" }
 proc set_value {new g} { regsub {(value\s*:\s*)[-0-9.eE+]+} $g "\\1$new" }
 proc set_cap {attr new g} { regsub "(\\m$attr\\s*:\\s*)\[-0-9.eE+\]+" $g "\\1$new" }
+# Group text G without its table KIND.
+proc drop_table {kind g} {
+    lassign [group $g [whole $g] "$kind\\s*\\(\[^)\]*\\)"] s e
+    string replace $g $s $e
+}
+# Run the gate with ARGS; it must stop as bad input (exit 2) with the one line MSG.
+proc bad_input {msg args} {
+    set rc [catch {exec $::tcl $::bench {*}$args} out opts]
+    assert {$rc && [lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" && [lindex [dict get $opts -errorcode] 2] == 2} "not bad input (exit 2): $out"
+    assert {$out eq $msg} "message '$out', want '$msg'"
+}
 
 # Write TEXT as a damaged copy and run the check on it; returns {exit-code output}.
 proc run_copy {cell corner name text} {
@@ -483,6 +494,19 @@ foreach cell $cells {
         must_catch $cell $corner resim-min [edit $text [arc $text $cell $ro $ri timing $kwhen $ksense] [list map_table $kind [list scale $k]]] "$tag $kind $kname"
     }
 
+    # missing input is a failure naming the file, never a pass or a skip: a Liberty without the
+    # cell is bad input; one whose internal_power group lacks its rise_power table fails that row
+    test $corner-liberty-without-cell-or-table/$cell {
+        set sp [cellspan $text $cell]
+        set f [utfa_write [file join [scratch $cell-$corner-nocell] damaged.lib] [string replace $text {*}$sp]]
+        bad_input "utfa: $f: no cell $cell in Liberty" $cell -corner $corner -nosim -lib $f
+        lassign [run_copy $cell $corner norisepower [edit $text [arc $text $cell $out0 $in0 internal_power] [list drop_table rise_power]]] rc out
+        assert {$rc != 0} "a Liberty without a rise_power table passed the gate"
+        row_is $out "rise_power $in0->$out0" FAIL
+        set line [lsearch -inline -glob [split $out \n] "FAIL  rise_power $in0->$out0 *"]
+        assert {[regexp {\mmissing +- +no rise_power table$} $line]} "row: $line"
+    }
+
     # the datasheet: a figure doubled in a copy must fail the bench check
     test $corner-damaged-datasheet-fails/$cell {
         set d [scratch $cell-$corner-datasheet]
@@ -497,6 +521,34 @@ foreach cell $cells {
         utfa_write [file join $d ds.md] $t
         set out [must_fail $tcl $bench $cell -corner $corner -nosim -lib $libf -datasheet [file join $d ds.md]]
         row_is $out "datasheet [string trim [lindex $cells_ 1]]" FAIL
+    }
+  }
+
+  # The bench results the check reads (-nosim): missing, garbled, or of another corner is bad input
+  # naming the file. A gate's own limits: on the first cell of the list.
+  if {[test_once]} {
+    test bench-results-missing-or-garbled/$cell {
+        set rc0 [lindex [spec ci_corners] 0]
+        set oc [lindex [spec ci_corners] 1]
+        set d [scratch $cell-results]
+        set rf [file join $d results.tcl]
+        set bargs [list $cell -corner $rc0 -nosim -out $d -lib [file join $::utfa::build lib utfa__[spec corners $rc0 liberty].lib]]
+        bad_input "utfa: $rf: no bench results (run without -nosim first)" {*}$bargs
+        utfa_write $rf "set bench \{meta \{corner $rc0\n"
+        bad_input "utfa: $rf: bench results do not read: missing close-brace" {*}$bargs
+        utfa_write $rf "set bench nothing\n"
+        bad_input "utfa: $rf: bench results: `bench` is not a results dict" {*}$bargs
+        set rres [bench_results $cell $rc0]
+        utfa_write $rf "set bench [list [dict remove $rres leak]]\n"
+        bad_input "utfa: $rf: bench results have no leak" {*}$bargs
+        utfa_write $rf "set bench [list [dict replace $rres edges {}]]\n"
+        bad_input "utfa: $rf: bench results have no edges or no leakage" {*}$bargs
+        assert {$oc ne ""} "one CI corner: no other corner's results to plant"
+        file copy -force [file join $::utfa::build bench $cell $oc results.tcl] $rf
+        bad_input "utfa: $rf: bench results have corner '$oc', not $rc0" {*}$bargs
+        # the same file in its place passes
+        file copy -force [file join $::utfa::build bench $cell $rc0 results.tcl] $rf
+        must_pass $tcl $bench {*}$bargs
     }
   }
 

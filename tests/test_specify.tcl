@@ -47,12 +47,62 @@ proc inverted_model {t cell} {
     error "the model of $cell has no gate primitive or assign to invert"
 }
 
-# The Verilog of C with the rise delay of its first path changed by DELTA ns.
+# The Verilog of C with the rise delay of its first path changed by DELTA ns:
+# {file in out rise fall}, the path and its delays as committed.
 proc shifted_v {c name delta} {
     set t [utfa_read [vfile $c]]
-    regexp {\(\S+ => \S+\) = \(([0-9.]+), } $t -> r
+    regexp {\((\S+) => (\S+)\) = \(([0-9.]+), ([0-9.]+)\)} $t -> in out r f
     set t [regsub {(\(\S+ => \S+\) = \()[0-9.]+, } $t "\\1[format %.3f [expr {$r + $delta}]], "]
-    return [utfa_write [file join [scratch $name] $c.v] $t]
+    list [utfa_write [file join [scratch $name] $c.v] $t] $in $out $r $f
+}
+
+# The committed specify paths of C: {in out rise fall} each.
+proc paths_of {c} {
+    lmap {- in out r f} [regexp -all -inline {\((\S+) => (\S+)\) = \(([0-9.]+), ([0-9.]+)\);} [utfa_read [vfile $c]]] { list $in $out $r $f }
+}
+
+# specify -check's reasons in TEXT: {in out vr vf lr lf} per FAIL line (Verilog's and Liberty's
+# delays); any other FAIL line is an error.
+proc check_fails {text} {
+    set got {}
+    foreach l [split $text \n] {
+        if {![string match "specify: FAIL *" $l]} continue
+        assert {[regexp {^specify: FAIL \S+: \((\S+) => (\S+)\) = \(([0-9.]+), ([0-9.]+)\) in the Verilog, the Liberty gives \(([0-9.]+), ([0-9.]+)\)$} $l -> in out vr vf lr lf]} "unexpected line: $l"
+        lappend got [list $in $out $vr $vf $lr $lf]
+    }
+    assert {[llength $got]} "no FAIL line: $text"
+    assert {[string match "*specify: * differs from the delays in *" $text]} "no verdict: $text"
+    return $got
+}
+
+# specsim's timing problems in TEXT (it prints the first 20): {in out edge got liberty} per line;
+# other problem lines are an error.
+proc sim_fails {text} {
+    set got {}
+    foreach l [split $text \n] {
+        if {![string match "specsim: *" $l] || [regexp {^specsim: \S+: \d+ states, \d+ output changes timed, \d+ problems$} $l]} continue
+        assert {[regexp {^specsim: (\S+) -> (\S+) (rise|fall) at \+([0-9.]+) ns, Liberty says ([0-9.]+) ns$} $l -> in o e g w]} "unexpected line: $l"
+        lappend got [list $in $o $e $g $w]
+    }
+    assert {[regexp {(\d+) output changes timed, (\d+) problems} $text -> - np] && [llength $got] == min($np, 20) && $np > 0} "problem count: $text"
+    return $got
+}
+
+# A Liberty of one made-up cell: output Y of input A in two `when` groups (B and !B), each with
+# constant cell_rise / cell_fall tables: DELAYS is {rise fall} of the first group, then the second.
+proc when_lib {delays} {
+    set i1 [join [spec liberty slew_index] ", "]; set i2 [join [spec liberty load_index] ", "]
+    set row "\"[join [lrepeat [llength [spec liberty load_index]] @] ", "]\""
+    set t "library (made_up_lib) \{\n  cell (made_up) \{\n    pin (Y) \{\n      direction : output;\n"
+    foreach when {B !B} d $delays {
+        append t "      timing () \{\n        related_pin : \"A\";\n        when : \"$when\";\n"
+        foreach k {cell_rise cell_fall} v $d {
+            set vals [join [lrepeat [llength [spec liberty slew_index]] [string map [list @ $v] $row]] ", "]
+            append t "        $k (t) \{\n          index_1 (\"$i1\");\n          index_2 (\"$i2\");\n          values ($vals);\n        \}\n"
+        }
+        append t "      \}\n"
+    }
+    append t "    \}\n  \}\n\}\n"
 }
 
 foreach c $cells {
@@ -67,23 +117,39 @@ foreach c $cells {
         assert {[regexp {(\d+) output changes timed, 0 problems} $out -> n] && $n > 0} $out
     }
 
-    # the datasheet-point entry of the cell's cell_rise tables halved: its committed .v no longer matches
+    # the datasheet-point entry of the cell's cell_rise tables halved: its committed .v no longer
+    # matches, each path's rise named with the Liberty's half (its fall as it was), and Icarus
+    # times every rising output at twice what the Liberty says (1 ps of rounding each)
     test planted_liberty_delay_halved/$c {
         set f [utfa_write [file join [scratch halved/$c] [file tail $::tt]] [halved_lib [utfa_read $::tt] $c]]
-        must_fail tclsh $::spec_tcl $c -lib $f -check
-        must_fail tclsh $::sim_tcl $c -lib $f -dir [scratch halved_sim/$c]
+        set got [check_fails [must_fail tclsh $::spec_tcl $c -lib $f -check]]
+        assert {[llength $got] == [llength [paths_of $c]]} "[llength $got] paths named, the Verilog has [llength [paths_of $c]]: $got"
+        foreach p [paths_of $c] g $got {
+            lassign $p in out r fl
+            lassign $g gin gout vr vf lr lf
+            assert {$gin eq $in && $gout eq $out && $vr == $r && $vf == $fl && $lf == $fl && abs($lr - $r / 2.0) <= 0.001} "path $p: named as $g"
+        }
+        set sim [sim_fails [must_fail tclsh $::sim_tcl $c -lib $f -dir [scratch halved_sim/$c]]]
+        foreach x $sim {
+            lassign $x in out e g w
+            assert {$e eq "rise" && abs($g - 2 * $w) <= 0.0015} "specsim on the halved Liberty: $x"
+        }
     }
 
-    # 1 ps is the limit: a path 1 ps off still simulates within it, 2 ps does not;
-    # the text check catches both.
+    # 1 ps is the limit: a path 1 ps off still simulates within it, 2 ps does not (either way,
+    # every rising output of that path named); the text check names the path at 1 ps already.
     test planted_verilog_delay/$c {
-        set v1 [shifted_v $c v1ps/$c 0.001]
-        must_fail tclsh $::spec_tcl $c -v $v1 -check
+        lassign [shifted_v $c v1ps/$c 0.001] v1 in out r fl
+        set got [check_fails [must_fail tclsh $::spec_tcl $c -v $v1 -check]]
+        assert {$got eq [list [list $in $out [format %.3f [expr {$r + 0.001}]] $fl $r $fl]]} "1 ps on ($in => $out): $got"
         must_pass tclsh $::sim_tcl $c -v $v1 -dir [scratch sim1ps/$c]
-        set v2 [shifted_v $c v2ps/$c 0.002]
-        must_fail tclsh $::sim_tcl $c -v $v2 -dir [scratch sim2ps/$c]
-        set vm [shifted_v $c vm2ps/$c -0.002]
-        must_fail tclsh $::sim_tcl $c -v $vm -dir [scratch simm2ps/$c]
+        foreach d {0.002 -0.002} {
+            lassign [shifted_v $c v${d}ps/$c $d] v in out r fl
+            set sim [sim_fails [must_fail tclsh $::sim_tcl $c -v $v -dir [scratch sim${d}ps/$c]]]
+            foreach x $sim {
+                assert {$x eq [list $in $out rise [format %.3f [expr {$r + $d}]] $r]} "$d ns on ($in => $out): $x"
+            }
+        }
     }
 
     test planted_verilog_function/$c {
@@ -93,11 +159,34 @@ foreach c $cells {
     }
 }
 
+# The worst over an arc's `when` groups, rise and fall each, whichever group holds it: a made-up
+# Liberty whose larger rise is in the first group and larger fall in the second, then the groups
+# in the other order.
+source $spec_tcl
+test worst_over_when_groups {
+    set d [scratch when]
+    foreach order {{{0.300 0.100} {0.200 0.400}} {{0.200 0.400} {0.300 0.100}}} {
+        set f [utfa_write [file join $d [join [join $order] _].lib] [when_lib $order]]
+        set got [specify_lines $f made_up ""]
+        assert {$got eq [list "(A => Y) = (0.300, 0.400);"]} "groups $order: $got"
+    }
+}
+
 test bad_input_exit_2 {
     set c [lindex $::cells 0]
     set f [utfa_write [file join [scratch nomarker] $c.v] "module $c; endmodule\n"]
     set rc [catch {exec tclsh $::spec_tcl $c -v $f -check} out opts]
-    assert {$rc && [lindex [dict get $opts -errorcode] 2] == 2} "no markers: $out"
+    assert {$rc && [lindex [dict get $opts -errorcode] 2] == 2 && $out eq "utfa: $f: no `// BEGIN specify` line"} "no markers: $out"
+    # a Liberty without the cell: both the specify writer and the simulation say so, naming the file
+    set t [utfa_read $::tt]
+    set a [string first "    cell (\"$c\")" $t]
+    set b [string first "\n    cell (" $t [expr {$a + 1}]]
+    assert {$a > 0 && $b > $a} "no cell $c followed by another in $::tt"
+    set f [utfa_write [file join [scratch nocell] [file tail $::tt]] [string replace $t $a $b]]
+    foreach cmd [list [list $::spec_tcl $c -lib $f -check] [list $::sim_tcl $c -lib $f -dir [scratch nocell_sim]]] {
+        set rc [catch {exec tclsh {*}$cmd} out opts]
+        assert {$rc && [lindex [dict get $opts -errorcode] 2] == 2 && $out eq "utfa: $f: no timing groups for cell $c"} "[file tail [lindex $cmd 0]] without the cell: $out"
+    }
 }
 
 done_tests

@@ -333,15 +333,31 @@ proc measure {wdir cfg func edges} {
     return $res
 }
 
+# The results a simulation wrote (-nosim): missing, garbled, or of another netlist or corner is
+# bad input naming the file (checking a Liberty against nothing would be no check at all).
+proc bench_results_file {rfile subckt corner} {
+    if {![file exists $rfile]} { utfa_die "no bench results (run without -nosim first)" $rfile }
+    set bench {}
+    if {[catch {source $rfile} err]} { utfa_die "bench results do not read: $err" $rfile }
+    if {[catch {dict size $bench}] || ![dict exists $bench meta]} { utfa_die "bench results: `bench` is not a results dict" $rfile }
+    foreach k {edges leak errors} {
+        if {![dict exists $bench $k]} { utfa_die "bench results have no $k" $rfile }
+    }
+    if {![llength [dict get $bench edges]] || ![llength [dict get $bench leak]]} { utfa_die "bench results have no edges or no leakage" $rfile }
+    foreach k {subckt corner} want [list $subckt $corner] {
+        if {![dict exists $bench meta $k] || [dict get $bench meta $k] ne $want} {
+            utfa_die "bench results have $k '[expr {[dict exists $bench meta $k] ? [dict get $bench meta $k] : ""}]', not $want" $rfile
+        }
+    }
+    return $bench
+}
+
 lassign [bench_args $argv] cell opts
 set rfile [file join [dict get $opts out] results.tcl]
 if {[dict get $opts sim]} {
     set res [bench_simulate $cell $opts]
 } else {
-    if {![file exists $rfile]} { utfa_die "no bench results (run without -nosim first)" $rfile }
-    set bench {}
-    source $rfile
-    set res $bench
+    set res [bench_results_file $rfile [dict get $opts subckt] [dict get $opts corner]]
 }
 if {![dict get $opts check]} {
     puts "bench [dict get $opts subckt] [dict get $opts corner]: simulated, results in $rfile"

@@ -253,7 +253,9 @@ proc ::vcheck::check_power {lib res} {
             foreach edge {rise fall} {
                 set tab [lindex [vlib::groups $pg ${edge}_power] 0]
                 set cs [lmap c $all { if {[dict get $c odir] eq $edge} { set c } else continue }]
-                if {$tab eq "" || ![llength $cs]} continue
+                if {![llength $cs]} continue
+                # the bench sees this output edge: a group without its table is a failure, not a skip
+                if {$tab eq ""} { row "${edge}_power $name" missing - 0 "no ${edge}_power table"; incr n; continue }
                 set t [vlib::table $lib $tab]
                 set lv [tcl::mathfunc::max {*}[lmap c $cs { expr {[vlib::lookup $t [expr {[dict get $c slew] / $tu}] $load] * $eu} }]]
                 set bv [tcl::mathfunc::max {*}[lmap c $cs { dict get $c energy }]]

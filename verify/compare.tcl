@@ -24,7 +24,8 @@ source [file join $::utfa::root verify ds.tcl]
 proc results {file} {
     if {![file exists $file]} { utfa_die "no bench results (make bench runs)" $file }
     set bench {}
-    source $file
+    if {[catch {source $file} err]} { utfa_die "bench results do not read: $err" $file }
+    if {[catch {dict get $bench errors}]} { utfa_die "bench results: `bench` is not a results dict" $file }
     if {[llength [dict get $bench errors]]} { utfa_die "bench errors: [dict get $bench errors]" $file }
     return $bench
 }
