@@ -7,6 +7,13 @@ TCLSH   := tclsh
 NPROC   := $(shell nproc)
 export TMPDIR ?= /tmp
 
+# A target whose recipe failed is deleted (if the recipe changed it), so the next `make` runs the
+# recipe again instead of taking a failed run's output for a pass: e.g. flow/lvs.tcl writes
+# lvs.rpt with its FAIL reasons and exits 1. The reports a gate keeps for reading are no targets
+# (drc.rpt beside the drc.ok stamp, lvs.out, gate8.txt) and stay; `make bench` is phony and keeps
+# reports/bench.md of a failed CI run on purpose, which records it as not met.
+.DELETE_ON_ERROR:
+
 # The cell list: adding a cell is its folder under cells/ plus one line here.
 # (Every make rule and test loops over it; Tcl reads it with utfa_cells in flow/common.tcl.)
 CELLS :=

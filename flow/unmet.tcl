@@ -21,12 +21,12 @@
 # not built has exactly one row whose first column is the item id and whose third says "not built
 # yet"; a built item has none. An item line that does not parse, or an UNMET.md row that names no
 # item and no figure (or has not the table's four columns), is bad input naming the file and line.
-#   tclsh flow/unmet.tcl ?-project DIR? ?-unmet FILE? ?-compare FILE? ?-items FILE? ?-bench FILE? ?-func-CELL FILE ...?
-#   exit 0 pass, 1 fail, 2 bad input
-# -project: the project folder whose Makefile (cell list, CORNERS, make targets), cells/, lib/,
-# .ci/run and reports are judged (default this one); -unmet, -compare, -items and -bench default to
-# its UNMET.md, reports/compare.md, spec/requirement_items.tcl and reports/bench.md.
-# (-func-CELL: read CELL's targets from FILE instead of its function file; the tests plant targets so.)
+#   tclsh flow/unmet.tcl ?-project DIR? ?-unmet FILE? ?-compare FILE? ?-items FILE? ?-bench FILE?
+#   exit 0 pass, 1 fail, 2 bad input (a missing compare or bench report among it)
+# -project: the project folder whose Makefile (cell list, CORNERS, make targets), cells/ (function
+# files, LEFs), lib/, .ci/run and reports are judged (default this one); -unmet, -compare, -items
+# and -bench default to its UNMET.md, reports/compare.md, spec/requirement_items.tcl and
+# reports/bench.md.
 source [file join [file dirname [info script]] common.tcl]
 
 # Ratio tables of a compare report: dict "CELL / KIT" -> figure -> {corner value ...}.
@@ -60,21 +60,22 @@ proc figure_columns {file} {
 }
 
 # Ratios per CI corner (3 decimals) of target `delay_to {OUT KIT KITOUT LIMIT}` of CELL, from the
-# figure columns COLS.
-proc delay_to_ratios {cell t cols} {
+# figure columns COLS of the compare report REPORT (named when a figure is missing).
+proc delay_to_ratios {cell t cols {report "the compare report"}} {
     lassign $t out kit kout
     lmap c [spec ci_corners] {
         foreach {who fig} [list $cell "worst delay ->$out" $kit "worst delay ->$kout"] {
-            if {![dict exists $cols "$who $c" $fig]} { utfa_die "no '$fig' figure of $who at $c in the compare report" }
+            if {![dict exists $cols "$who $c" $fig]} { utfa_die "no '$fig' figure of $who at $c" $report }
         }
         format %.3f [expr {double([dict get $cols "$cell $c" "worst delay ->$out"]) / [dict get $cols "$kit $c" "worst delay ->$kout"]}]
     }
 }
 
-# Target `delay_to` of CELL: {key reached met}.
-proc delay_to {cell t cols} {
+# Target `delay_to` of CELL: {key reached met}; met when the largest ratio over the CI corners is
+# within the limit.
+proc delay_to {cell t cols {report "the compare report"}} {
     lassign $t out kit kout lim
-    set vals [delay_to_ratios $cell $t $cols]
+    set vals [delay_to_ratios $cell $t $cols $report]
     list "$out delay / $kit $kout" "[join $vals { / }] x $kit $kout (limit $lim)" [expr {[tcl::mathfunc::max {*}$vals] <= $lim}]
 }
 
@@ -94,19 +95,23 @@ set ::target_kinds {
     pdp    {PDP pdp}
 }
 
-# {key reached-text met} for every target of CELL (its function file, or FUNC); COLS: the
-# report's figure columns (figure_columns), for `delay_to`.
-proc cell_targets {cell ratios {func ""} {cols ""}} {
+# {key reached-text met} for every target of CELL in project PROJ (its function file and, for
+# `sites`, its LEF, both in PROJ/cells/CELL/), the ratios read from the compare report REPORT; a
+# ratio target is met when the largest ratio over the CI corners (and its figures) is within it.
+proc cell_targets {proj cell report} {
+    set ratios [ratio_tables $report]
+    set cols [figure_columns $report]
     set out {}
-    set t [dict get [utfa_func $cell $func] targets]
+    set src [file join $proj cells $cell]
+    set ffile [file join $src $cell.func.tcl]
+    set t [dict get [utfa_func $cell $ffile] targets]
     foreach kind [dict keys $t] {
         if {$kind ni {sites delay_to} && ![dict exists $::target_kinds $kind]} {
-            utfa_die "$cell: unknown target kind $kind (known: sites delay_to [dict keys $::target_kinds])" \
-                [expr {$func eq "" ? [file join [utfa_cellsrc $cell] $cell.func.tcl] : $func}]
+            utfa_die "$cell: unknown target kind $kind (known: sites delay_to [dict keys $::target_kinds])" $ffile
         }
     }
     if {[dict exists $t sites]} {
-        set lef [file join [utfa_cellsrc $cell] $cell.lef]
+        set lef [file join $src $cell.lef]
         if {![regexp {SIZE\s+(\S+)\s+BY} [utfa_read $lef] -> w]} { utfa_die "no SIZE" $lef }
         set n [expr {round($w / [spec template site_width])}]
         lappend out [list area "$n sites" [expr {$n <= [dict get $t sites]}]]
@@ -115,17 +120,17 @@ proc cell_targets {cell ratios {func ""} {cols ""}} {
         if {![dict exists $t $kind]} continue
         lassign $how pattern key
         lassign [dict get $t $kind] kit lim
-        if {![dict exists $ratios "$cell / $kit"]} { utfa_die "no ratio table $cell / $kit in the compare report" }
+        if {![dict exists $ratios "$cell / $kit"]} { utfa_die "no ratio table $cell / $kit" $report }
         set tab [dict get $ratios "$cell / $kit"]
         set figs [dict keys $tab $pattern]
-        if {![llength $figs]} { utfa_die "no '$pattern' row in the ratio table $cell / $kit of the compare report" }
+        if {![llength $figs]} { utfa_die "no '$pattern' row in the ratio table $cell / $kit" $report }
         foreach fig $figs {
             set vals [dict values [dict get $tab $fig]]
             set met [expr {[tcl::mathfunc::max {*}$vals] <= $lim}]
             lappend out [list [expr {$key eq "" ? $fig : $key}] "[join $vals { / }] x $kit (limit $lim)" $met]
         }
     }
-    if {[dict exists $t delay_to]} { lappend out [delay_to $cell [dict get $t delay_to] $cols] }
+    if {[dict exists $t delay_to]} { lappend out [delay_to $cell [dict get $t delay_to] $cols $report] }
     return $out
 }
 
@@ -286,10 +291,8 @@ proc unmet_table {file} {
 
 if {[info script] eq $::argv0} {
     set o [dict create -project $::utfa::root -unmet "" -compare "" -items "" -bench ""]
-    set funcs [dict create]
     foreach {k v} $argv {
-        if {[regexp {^-func-(.+)$} $k -> c]} { dict set funcs $c $v; continue }
-        if {![dict exists $o $k]} { utfa_die "unknown option $k (known: [dict keys $o] -func-CELL)" $::argv0 }
+        if {![dict exists $o $k]} { utfa_die "unknown option $k (known: [dict keys $o])" $::argv0 }
         if {$v eq ""} { utfa_die "option $k needs a value" $::argv0 }
         dict set o $k $v
     }
@@ -302,8 +305,10 @@ if {[info script] eq $::argv0} {
     foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} { unset -nocomplain ::env($v) }
     set cells [utfa_cells [file join $proj Makefile]]
     set items [requirement_items [dict get $o -items]]
-    set ratios [ratio_tables [dict get $o -compare]]
-    set cols [figure_columns [dict get $o -compare]]
+    # the reports every verdict below rests on: without one there is no verdict, only bad input
+    foreach {k what target} {-compare "the compare report" verify-update -bench "the bench report" bench} {
+        if {![file exists [dict get $o $k]]} { utfa_die "missing file ($what; `make $target` writes it)" [dict get $o $k] }
+    }
     set table [unmet_table [dict get $o -unmet]]
     set bench [bench_rows [dict get $o -bench]]
     set ids [lmap i $items { dict get $i id }]
@@ -323,9 +328,8 @@ if {[info script] eq $::argv0} {
     }
     set bad {}
     foreach cell $cells {
-        set func [expr {[dict exists $funcs $cell] ? [dict get $funcs $cell] : [file join $proj cells $cell $cell.func.tcl]}]
-        if {![dict exists [utfa_func $cell $func] targets]} continue
-        foreach t [cell_targets $cell $ratios $func $cols] {
+        if {![dict exists [utfa_func $cell [file join $proj cells $cell $cell.func.tcl]] targets]} continue
+        foreach t [cell_targets $proj $cell [dict get $o -compare]] {
             lassign $t key reached met
             set has [llength [lsearch -all -glob $rows "$cell $key*"]]
             puts "unmet: $cell $key: $reached: [expr {$met ? "met" : "NOT met"}], UNMET.md rows $has"

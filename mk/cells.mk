@@ -2,6 +2,9 @@
 # schematic and the extracted layout (devcount.ok exists only while it passes); logic check with
 # settling per spec corner (sim.CORNER.rpt), which also writes the swing data (swing.CORNER.tcl);
 # build/swing.md gathers them (flow/swingreport.tcl), `make swing-update` commits it to reports/.
+# A failed LVS or logic check leaves neither its report nor the netlists it wrote (the Makefile's
+# .DELETE_ON_ERROR), so the next make runs it again; its reasons are in make's output, netgen's
+# own report in lvs.out.
 SIM_CORNERS := $(shell echo 'source spec/utfa_spec.tcl; puts [dict keys [dict get $$utfa_spec corners]]' | $(TCLSH))
 CELL_DEPS := tech/utfa_draw.tcl spec/utfa_spec.tcl flow/common.tcl
 

@@ -13,7 +13,8 @@ lib_name = $(shell echo 'source spec/utfa_spec.tcl; puts [dict get $$utfa_spec c
 $(foreach c,$(CORNERS),$(eval LIB_NAME_$c := $(call lib_name,$c)))
 LIB_FILES := $(foreach c,$(CORNERS),$(BUILD)/lib/utfa__$(LIB_NAME_$c).lib)
 
-# The extracted netlist once the cell flow makes it; until then the hand CDL stands in.
+# The extracted netlist once the cell flow makes it; until then the CDL (the schematic written apart
+# from the layout) stands in.
 lib_netlist = $(if $(or $(wildcard mk/cells.mk),$(wildcard $(BUILD)/cells/$1/$1.pex.spice)),$(BUILD)/cells/$1/$1.pex.spice,cells/$1/$1.cdl)
 # Area from the regenerated LEF (mk/lef.mk), or the committed one when there is no layout.
 lib_lef = $(if $(or $(wildcard mk/cells.mk),$(wildcard $(BUILD)/cells/$1/$1.mag)),$(BUILD)/cells/$1/$1.lef,cells/$1/$1.lef)

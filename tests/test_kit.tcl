@@ -1,4 +1,5 @@
-# An unknown or empty kit stops every flow with "nokit"; no step writes under $PDK_ROOT.
+# An unknown or empty kit stops every flow with "nokit"; no step writes under $PDK_ROOT. The
+# made-up kit is an empty folder named nokit.
 source [file join [file dirname [info script]] lib.tcl]
 set flow [file join $::utfa::root flow]
 
@@ -10,19 +11,27 @@ proc with_kit {root args} {
     return [list $rc $out]
 }
 
+# An empty folder NAME/nokit in this file's scratch space, for PDK_ROOT.
+proc nokit {name} {
+    set d [file join [scratch $name] nokit]
+    file mkdir $d
+    return $d
+}
+
 test nokit_for_an_empty_kit_folder {
-    set empty [scratch empty_kit]
+    set empty [nokit kit_flows]
     foreach job {paint extract lvs simulate} {
         lassign [with_kit $empty tclsh [file join $flow $job.tcl] [lindex [utfa_cells] 0] -out [scratch out_$job]] rc out
         assert {$rc != 0} "$job passed with an empty kit"
-        assert {[string match "*nokit*" $out]} "$job did not say nokit: $out"
+        # the error line, not the folder's name in it, must say it
+        assert {[string match "*utfa: nokit: *" $out]} "$job did not say nokit: $out"
     }
 }
 
 test nokit_for_make_with_an_empty_kit {
-    set empty [scratch empty_kit_make]
+    set empty [nokit kit_make]
     lassign [with_kit $empty make -C $::utfa::root -s kitcheck] rc out
-    assert {$rc != 0 && [string match "*nokit*" $out]} $out
+    assert {$rc != 0 && [string match "*utfa: nokit: *" $out]} $out
 }
 
 test nothing_written_under_the_kit {

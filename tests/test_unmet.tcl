@@ -1,8 +1,12 @@
 # UNMET.md lists exactly the cell targets not met and the requirement items not built
 # (flow/unmet.tcl), and the gate fails on damaged copies: a missed target's row removed, a row
-# added for a met target, and a ratio just past its limit (at the limit it is met). The same plants
-# for every target kind (sites, delay, energy, pdp, delay_to), each planted on a copy of a cell's
-# function file (-func-CELL), met and missed. The requirement items' plants are below.
+# added for a met target, a ratio just past its limit (at the limit it is met), past it at one CI
+# corner and under it at the others (each corner in turn: the largest over the corners is judged,
+# so a gate that took the least or one corner fails the test), the compare report missing. The
+# same plants for every target kind (sites, delay, energy, pdp, delay_to), met and missed, each in a
+# project copy (the gate's -project) whose function file of one cell carries the planted targets.
+# Every plant asserts the gate's own FAIL line and its reason (bad input: its error line naming the
+# file, exit 2). The requirement items' plants are below.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow unmet.tcl]
 
@@ -26,13 +30,33 @@ proc gate_bad {where reason args} {
     assert {[string first "utfa: $where: $reason" $out] >= 0} "no 'utfa: $where: $reason' in: [string range $out end-600 end]"
 }
 
+# A project copy: scratch NAME with every top-level entry of the project linked but build, .git
+# and those of OWN, which the caller makes.
+proc project_copy {name {own {}}} {
+    set d [scratch proj-$name]
+    foreach e [glob -nocomplain -tails -directory $::utfa::root * .*] {
+        if {$e in {. .. build .git} || $e in $own} continue
+        file link -symbolic [file join $d $e] [file join $::utfa::root $e]
+    }
+    return $d
+}
+# In project copy D, folder SUB made real (a link there is removed first), its entries linked to
+# the project's.
+proc own_dir {d sub} {
+    if {![catch {file type [file join $d $sub]} t] && $t eq "link"} { file delete [file join $d $sub] }
+    file mkdir [file join $d $sub]
+    foreach e [glob -nocomplain -tails -directory [file join $::utfa::root $sub] * .*] {
+        if {$e in {. ..}} continue
+        file link -symbolic [file join $d $sub $e] [file join $::utfa::root $sub $e]
+    }
+}
+
 set unmet [file join $::utfa::root UNMET.md]
 set report [file join $::utfa::root reports compare.md]
-set cols0 [figure_columns $report]
 set judged {}
 foreach c [utfa_cells] {
     if {[dict exists [utfa_func $c] targets]} {
-        foreach t [cell_targets $c [ratio_tables $report] "" $cols0] { lappend judged $c {*}$t }
+        foreach t [cell_targets $::utfa::root $c $report] { lappend judged $c {*}$t }
     }
 }
 
@@ -40,7 +64,6 @@ foreach c [utfa_cells] {
 proc kind_of {key} {
     if {$key eq "pdp"} { return pdp }
     if {$key eq "area"} { return area }
-    if {[string match "* delay / *" $key]} { return delay_to }
     if {[string match "* delay / *" $key]} { return delay_to }
     expr {[string match "worst delay*" $key] ? "delay" : "energy"}
 }
@@ -61,10 +84,10 @@ foreach {c key reached met} $judged {
         set i [lsearch -glob $lines "| $c $key*"]
         if {$i >= 0} {
             set lines [lreplace $lines $i $i]
-            set why [list "$c $key is not met (" {"and UNMET.md has no row for it"}]
+            set why [list "$c $key is not met ($reached)" {"and UNMET.md has no row for it"}]
         } else {
             lappend lines "| $c $key | planted | $reached | - |"
-            set why [list "$c $key is met (" {"but UNMET.md lists it"}]
+            set why [list "$c $key is met ($reached)" {"but UNMET.md lists it"}]
         }
         set f [utfa_write [file join [scratch row] UNMET.md] [join $lines \n]]
         gate_fails {*}$why -unmet $f
@@ -87,22 +110,36 @@ test ratio_at_and_past_the_limit {
         set i [string first "| [ratio_row $key] |" $text $at]
         set e [string first \n $text $i]
         set n [llength [lrange [split [string range $text $i $e-1] |] 3 end-1]]
-        set row "| [ratio_row $key] | - | [join [lrepeat $n [format %.3f $v]] { | }] |"
+        set vals [lrepeat $n [format %.3f $v]]
+        set row "| [ratio_row $key] | - | [join $vals { | }] |"
         utfa_write $d/compare_$v.md [string replace $text $i $e-1 $row]
         if {$verdict eq "must_pass"} {
             must_pass tclsh $::job -unmet $d/UNMET.md -compare $d/compare_$v.md
         } else {
-            gate_fails "$c $key is not met (" {"and UNMET.md has no row for it"} -unmet $d/UNMET.md -compare $d/compare_$v.md
+            gate_fails "$c $key is not met ([join $vals { / }] x $kit (limit $lim))" {"and UNMET.md has no row for it"} \
+                -unmet $d/UNMET.md -compare $d/compare_$v.md
         }
     }
 }
 
-# Each target kind planted on a copy of the function file of the first cell with a kit
-# counterpart: the limit at the reached figure (met) and just below it (missed).
+# The compare report missing is bad input naming it: given by -compare, and as the default
+# reports/compare.md of a project copy without one.
+test compare_report_missing {
+    set f [file join [scratch compare-missing] compare.md]
+    gate_bad $f "missing file (the compare report; `make verify-update` writes it)" -compare $f
+    set d [project_copy compare-missing reports]
+    own_dir $d reports
+    file delete [file join $d reports compare.md]
+    gate_bad [file join $d reports compare.md] "missing file (the compare report" -project $d
+}
+
+# Each target kind planted in a project copy whose function file of the first cell with a kit
+# counterpart carries it: the limit at the reached figure (met) and just below it (missed).
 foreach c0 [utfa_cells] { if {[dict exists [utfa_func $c0] compare]} break }
 set func0 [utfa_func $c0]
 set kit0 [lindex [dict keys [dict get $func0 compare]] 0]
 set ratios0 [ratio_tables $report]
+set cols0 [figure_columns $report]
 # a delay_to target for C0: its first output over the first kit cell's column in the report with
 # that output (any section's), limit set per case
 set out0 [lindex [dict get $func0 outputs] 0]
@@ -111,10 +148,16 @@ foreach col [dict keys $cols0] {
     if {$who ni [utfa_cells] && [dict exists $cols0 $col "worst delay ->$out0"]} break
 }
 set dt0 [list $out0 $who $out0]
-# a copy of C0's function file with targets T
+# A project copy (scratch proj-func-NAME) whose function file of C0 has targets T, everything else
+# the project's; returns its folder, for the gate's -project.
 proc func_copy {name t} {
-    set f [dict replace $::func0 targets $t]
-    utfa_write [file join [scratch func-$name] $::c0.func.tcl] "[list dict set cell_func $::c0 $f]\n"
+    set d [project_copy func-$name cells]
+    own_dir $d cells
+    own_dir $d [file join cells $::c0]
+    set f [file join $d cells $::c0 $::c0.func.tcl]
+    file delete $f
+    utfa_write $f "[list dict set cell_func $::c0 [dict replace $::func0 targets $t]]\n"
+    return $d
 }
 # a copy of UNMET.md with a row for each of KEYS of cell C0 (besides its own rows)
 proc unmet_with {name keys} {
@@ -135,51 +178,55 @@ proc reached {kind} {
     assert {[llength $vals]} "no $kind row in the ratio table $::c0 / $::kit0"
     return [tcl::mathfunc::max {*}$vals]
 }
-# A copy of the report whose first ratio row of KIND (for C0 / KIT0) is V passes with the
-# function copy FM (limit V); 0.001 above it fails.
-proc ratio_limit {kind v fm} {
-    global c0 kit0 ratios0 report job
-    set text [utfa_read $report]
-    set a [string first "| ratio $c0 / $kit0 |" $text]
-    set fig [lindex [dict keys [dict get $ratios0 "$c0 / $kit0"] [lindex [dict get $::target_kinds $kind] 0]] 0]
-    set i [string first "| $fig |" $text $a]
-    set e [string first \n $text $i]
-    set ncol [llength [lrange [split [string range $text $i $e-1] |] 3 end-1]]
-    foreach x [list $v [expr {$v + 0.001}]] verdict {must_pass must_fail} {
-        set d [scratch $kind-limit-$x]
-        set row "| $fig | - | [join [lrepeat $ncol [format %.3f $x]] { | }] |"
-        utfa_write $d/compare.md [string replace $text $i $e-1 $row]
-        if {$verdict eq "must_pass"} {
-            must_pass tclsh $job -func-$c0 $fm -compare $d/compare.md
-        } else {
-            gate_fails "$c0 [expr {$kind eq "pdp" ? "pdp" : $fig}] is not met (" {"and UNMET.md has no row for it"} -func-$c0 $fm -compare $d/compare.md
-        }
-    }
-}
-# delay_to: C0's figure in its own first section set to V (then V + 0.001) x the kit cell's, per
-# corner, with the function copy FM (limit V): at the limit it passes, just past it fails.
-proc delay_to_limit {v fm} {
-    global c0 dt0 cols0 report job
-    lassign $dt0 out kit kout
+# A copy (scratch NAME) of the report in which the first figure of ratio KIND of C0 (delay,
+# energy, pdp: its first ratio row in the table C0 / KIT0; delay_to: C0's own bench figure over
+# the kit cell's, at each corner) is VALS, one per CI corner in the spec's order, with limit LIM.
+# Returns {file key reached}: the gate's UNMET key of that figure and the reached text it prints.
+proc target_report {kind name vals lim} {
+    global c0 kit0 ratios0 dt0 cols0 report
     set lines [split [utfa_read $report] \n]
-    set s [lsearch -glob $lines "## $c0 vs *"]
-    set h [lsearch -start $s -glob $lines "| figure | unit |*"]
-    set r [lsearch -start $s -glob $lines "| worst delay ->$out |*"]
-    set head [lmap x [lrange [split [lindex $lines $h] |] 1 end-1] { string trim $x }]
-    foreach x [list $v [expr {$v + 0.001}]] verdict {must_pass must_fail} {
+    set corners [spec ci_corners]
+    if {$kind eq "delay_to"} {
+        lassign $dt0 out kit kout
+        set s [lsearch -glob $lines "## $c0 vs *"]
+        set h [lsearch -start $s -glob $lines "| figure | unit |*"]
+        set r [lsearch -start $s -glob $lines "| worst delay ->$out |*"]
+        set head [lmap x [lrange [split [lindex $lines $h] |] 1 end-1] { string trim $x }]
         set row [split [lindex $lines $r] |]
-        foreach c [spec ci_corners] {
+        foreach c $corners x $vals {
             set k [expr {[lsearch -exact $head "$c0 $c"] + 1}]
+            assert {$k > 0} "no column '$c0 $c' in the report's section $c0 vs ..."
             lset row $k " [format %.6g [expr {$x * [dict get $cols0 "$kit $c" "worst delay ->$kout"]}]] "
         }
-        set d [scratch delay_to-limit-$x]
-        utfa_write $d/compare.md [join [lreplace $lines $r $r [join $row |]] \n]
-        if {$verdict eq "must_pass"} {
-            must_pass tclsh $job -func-$c0 $fm -compare $d/compare.md
-        } else {
-            gate_fails "$c0 $out delay / $kit $kout is not met (" {"and UNMET.md has no row for it"} -func-$c0 $fm -compare $d/compare.md
+        set key "$out delay / $kit $kout"
+        set reached "[join $vals { / }] x $kit $kout (limit $lim)"
+    } else {
+        set fig [lindex [dict keys [dict get $ratios0 "$c0 / $kit0"] [lindex [dict get $::target_kinds $kind] 0]] 0]
+        set t [lsearch -glob $lines "| ratio $c0 / $kit0 |*"]
+        set r [lsearch -start $t -glob $lines "| $fig |*"]
+        set head [lmap x [lrange [split [lindex $lines $t] |] 3 end-1] { string trim $x }]
+        set row [split [lindex $lines $r] |]
+        set shown {}
+        foreach c $head {
+            set i [lsearch -exact $corners $c]
+            assert {$i >= 0} "corner column $c of the ratio table $c0 / $kit0 is no CI corner ($corners)"
+            lset row [expr {[llength $shown] + 3}] " [lindex $vals $i] "
+            lappend shown [lindex $vals $i]
         }
+        set key [expr {$kind eq "pdp" ? "pdp" : $fig}]
+        set reached "[join $shown { / }] x $kit0 (limit $lim)"
     }
+    set f [utfa_write [file join [scratch $kind-$name] compare.md] [join [lreplace $lines $r $r [join $row |]] \n]]
+    list $f $key $reached
+}
+# With the function copy FM (limit V of KIND): the figure at V at every corner passes, V + 0.001
+# at every corner fails with the gate's reason.
+proc limit_cases {kind v fm} {
+    set n [llength [spec ci_corners]]
+    lassign [target_report $kind limit-at [lrepeat $n [format %.3f $v]] $v] f
+    must_pass tclsh $::job -project $fm -compare $f
+    lassign [target_report $kind limit-past [lrepeat $n [format %.3f [expr {$v + 0.001}]]] $v] f key reached
+    gate_fails "$::c0 $key is not met ($reached)" {"and UNMET.md has no row for it"} -project $fm -compare $f
 }
 foreach kind {sites delay energy pdp delay_to} {
     test "kind/$kind" {
@@ -188,24 +235,50 @@ foreach kind {sites delay energy pdp delay_to} {
         set below [switch $kind { sites { expr {$v - 1} } delay_to { list {*}$dt0 [expr {$v - 0.001}] } default { list $kit0 [expr {$v - 0.001}] } }]
         # met at the limit: no row passes, a row for each of its figures fails
         set fm [func_copy $kind-met [list $kind $at]]
-        set keys [lmap t [cell_targets $c0 $ratios0 $fm $cols0] { lindex $t 0 }]
+        set targets [cell_targets $fm $c0 $report]
+        set keys [lmap t $targets { lindex $t 0 }]
         assert {[llength $keys]} "no target of kind $kind judged"
-        foreach t [cell_targets $c0 $ratios0 $fm $cols0] { assert {[lindex $t 2]} "$kind at its own figure is not met: $t" }
-        must_pass tclsh $job -func-$c0 $fm
-        foreach k $keys {
-            gate_fails "$c0 $k is met (" {"but UNMET.md lists it"} -func-$c0 $fm -unmet [unmet_with $kind-met-[incr n] [list $k]]
+        foreach t $targets { assert {[lindex $t 2]} "$kind at its own figure is not met: $t" }
+        must_pass tclsh $job -project $fm
+        foreach t $targets {
+            lassign $t k reached
+            gate_fails "$c0 $k is met ($reached)" {"but UNMET.md lists it"} -project $fm -unmet [unmet_with $kind-met-[incr n] [list $k]]
         }
         # missed just below: rows for all of its figures pass, each row removed fails
         set fx [func_copy $kind-missed [list $kind $below]]
-        set missed [lmap t [cell_targets $c0 $ratios0 $fx $cols0] { if {![lindex $t 2]} { lindex $t 0 } else continue }]
+        set missed [lmap t [cell_targets $fx $c0 $report] { if {![lindex $t 2]} { set t } else continue }]
         assert {[llength $missed]} "$kind just below its figure is met"
-        must_pass tclsh $job -func-$c0 $fx -unmet [unmet_with $kind-all $missed]
-        foreach k $missed {
-            gate_fails "$c0 $k is not met (" {"and UNMET.md has no row for it"} \
-                -func-$c0 $fx -unmet [unmet_with $kind-less-[incr n] [lsearch -all -inline -exact -not $missed $k]]
+        set mkeys [lmap t $missed { lindex $t 0 }]
+        must_pass tclsh $job -project $fx -unmet [unmet_with $kind-all $mkeys]
+        foreach t $missed {
+            lassign $t k reached
+            gate_fails "$c0 $k is not met ($reached)" {"and UNMET.md has no row for it"} \
+                -project $fx -unmet [unmet_with $kind-less-[incr n] [lsearch -all -inline -exact -not $mkeys $k]]
         }
         # a ratio just past the limit in a copy of the report fails; at the limit it passes
-        if {$kind eq "delay_to"} { delay_to_limit $v $fm } elseif {$kind ne "sites"} { ratio_limit $kind $v $fm }
+        if {$kind ne "sites"} { limit_cases $kind $v $fm }
+    }
+}
+
+# The largest ratio over the CI corners is judged: with the limit at V, the figure just past V at
+# one corner and well under it at the others fails, for each corner in turn (the case of the first
+# corner above the last, and of the last above the first); at V at one corner and under it at the
+# others it passes. A gate that judged the least ratio, or one corner's, passes one of the fails.
+foreach kind {delay energy pdp delay_to} {
+    test "max_over_corners/$kind" {
+        set corners [spec ci_corners]
+        set nc [llength $corners]
+        assert {$nc >= 2} "the spec has [llength $corners] CI corner(s) ($corners): nothing to take the largest of"
+        set v [reached $kind]
+        set fm [func_copy $kind-corners [list $kind [list {*}[expr {$kind eq "delay_to" ? $dt0 : $kit0}] $v]]]
+        set under [lrepeat $nc [format %.3f [expr {$v - 0.05}]]]
+        for {set i 0} {$i < $nc} {incr i} {
+            set c [lindex $corners $i]
+            lassign [target_report $kind $c-at [lreplace $under $i $i [format %.3f $v]] $v] f
+            must_pass tclsh $job -project $fm -compare $f
+            lassign [target_report $kind $c-past [lreplace $under $i $i [format %.3f [expr {$v + 0.001}]]] $v] f key reached
+            gate_fails "$c0 $key is not met ($reached)" {"and UNMET.md has no row for it"} -project $fm -compare $f
+        }
     }
 }
 
@@ -218,12 +291,15 @@ test delay_to_of_whole_figures {
 }
 
 test unknown_target_kind_is_bad_input {
-    set f [func_copy bogus {speed {x 1}}]
-    gate_bad $f "$c0: unknown target kind speed" -func-$c0 $f
+    set d [func_copy bogus {speed {x 1}}]
+    gate_bad [file join $d cells $c0 $c0.func.tcl] "$c0: unknown target kind speed" -project $d
 }
 
+# Options the gate does not know are bad input, the former test-only -func-CELL among them: a
+# function file is planted only in a project copy.
 test unknown_option_is_bad_input {
     gate_bad $job "unknown option -bogus" -bogus 1
+    gate_bad $job "unknown option -func-$c0" -func-$c0 [file join [utfa_cellsrc $c0] $c0.func.tcl]
 }
 
 # ---- Requirement items (spec/requirement_items.tcl) -----------------------------------------
@@ -256,24 +332,6 @@ proc item_lines {lines id} { lsearch -all -regexp $lines "^\\|\\s*[regsub -all {
 proc unmet_lines {name lines} { utfa_write [file join [scratch unmet-$name] UNMET.md] "[join $lines \n]\n" }
 proc unmet_list {} { split [string trimright [utfa_read $::unmet] \n] \n }
 
-# A project copy: scratch NAME with every top-level entry of the project linked but build, .git
-# and those of OWN, which the caller makes.
-proc project_copy {name {own {}}} {
-    set d [scratch proj-$name]
-    foreach e [glob -nocomplain -tails -directory $::utfa::root * .*] {
-        if {$e in {. .. build .git} || $e in $own} continue
-        file link -symbolic [file join $d $e] [file join $::utfa::root $e]
-    }
-    return $d
-}
-# In project copy D, folder SUB made real, its entries linked to the project's.
-proc own_dir {d sub} {
-    file mkdir [file join $d $sub]
-    foreach e [glob -nocomplain -tails -directory [file join $::utfa::root $sub] * .*] {
-        if {$e in {. ..}} continue
-        file link -symbolic [file join $d $sub $e] [file join $::utfa::root $sub $e]
-    }
-}
 # A copy of the Makefile in D with TEXT appended.
 proc makefile_copy {d text} {
     utfa_write [file join $d Makefile] "[utfa_read [file join $::utfa::root Makefile]]\n$text"

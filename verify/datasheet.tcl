@@ -5,7 +5,7 @@
 # datasheet point. The bench (verify/bench.tcl -datasheet) checks each figure by simulation.
 #   tclsh verify/datasheet.tcl CELL ?-lib-CORNER P ...? ?-lef P? ?-cdl P? ?-o FILE?
 # Defaults: the committed lib/utfa__<liberty>.lib, cells/CELL/CELL.lef, cells/CELL/CELL.cdl;
-# output build/verify/CELL/CELL.datasheet.md (`make datasheet-update` copies it to cells/CELL/).
+# output build/verify/CELL/CELL.datasheet.md (`make verify-update` copies it to cells/CELL/).
 # Exit 0 written, 2 bad input.
 source [file join [file dirname [info script]] .. flow common.tcl]
 source [file join $::utfa::root verify lib.tcl]

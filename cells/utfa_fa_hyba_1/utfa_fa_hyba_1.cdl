@@ -1,5 +1,6 @@
 * utfa_fa_hyba_1: hybrid full adder, 10T sum + modified-Shannon 2T carry (12-device core) plus four
-* restoring inverters. SUM = A xor B xor CIN, COUT = maj(A,B,CIN). Written by hand.
+* restoring inverters. SUM = A xor B xor CIN, COUT = maj(A,B,CIN). Schematic written
+* apart from the layout.
 * H = A xor B from a 4-device double-pass XOR (full swing, needs BB = !B); HB = !H.
 * Carry: N0 = H ? CIN : A (two lvt nMOS); COUTB = inv(N0), COUT = inv(COUTB): two inverters, since
 * a 2-device mux of true signals gives the carry's own polarity.

@@ -1,5 +1,6 @@
 * utfa_fa_hybb_1: hybrid full adder, XOR/XNOR sum + Shannon (transmission-gate) carry (16-device
-* core) plus three restoring inverters. SUM = A xor B xor CIN, COUT = maj(A,B,CIN). Written by hand.
+* core) plus three restoring inverters. SUM = A xor B xor CIN, COUT = maj(A,B,CIN). Schematic written
+* apart from the layout.
 * H = A xor B from a 4-device double-pass XOR (full swing, needs BB = !B); HB = !H.
 * Sum: SUMB = CIN xnor H from the same double-pass structure (full swing); SUM = inv(SUMB).
 * Carry: N0 = H ? CIN : A through two transmission gates (full swing); COUTB = inv(N0) and

@@ -21,7 +21,10 @@ Tests — every gate and its planted faults (ends with `N passed, M failed`):
 `make` is four stages (the `Makefile`'s phony targets): `cells` (paint, LVS, device count, logic
 check, LEF, pin access, DRC, XOR), then `char` (Liberty), `verify` (independent bench, comparison
 with the kit, datasheets) and `block` (the routed block and its sign-off), which need only the
-cells and run side by side.
+cells and run side by side. A recipe that fails leaves no target it wrote (`.DELETE_ON_ERROR` in the
+`Makefile`; `tests/test_runner.tcl` fails an LVS in a project copy to show it), so the next `make`
+runs it again rather than passing on a failed run's output; the reports a gate keeps for reading
+(`drc.rpt` beside the `drc.ok` stamp, netgen's `lvs.out`) are no targets and stay.
 
 `bash .ci/run` installs what is missing (Debian: tcl, tcllib, make, time, bc; PyPI: klayout for
 `$PYTHON_EXE`), checks the machine's tools (Magic, netgen, ngspice, KLayout, OpenROAD,
@@ -35,7 +38,7 @@ and block 507 / 518 side by side, then the tests 171 / 1052), against 15 min wal
 the CPU total bounds the wall time on a machine with fewer cores: on 2 cores at least 5387 / 2 s,
 45 min, within the spec's `ci_minutes` of 60 by CPU alone. The margin on the CPU is thin: the
 `make bench` run before it, on the same decks, measured 5121 s (one test failing there), and a
-cell's tt Liberty moved between 58 and 76 s of CPU over three runs of the same decks. Every package named in the requirements was served; none
+cell's tt Liberty moved between 58 and 76 s of CPU over three `make bench` runs of the same decks. Every package named in the requirements was served; none
 was replaced.
 
 ## Layout of the repository
@@ -47,7 +50,7 @@ was replaced.
 | `tech/utfa_dh.lef` | the `SITE utfa_dh` LEF |
 | `cells/CELL/` | a cell's sources: `CELL.tcl` (Magic painting script), `CELL.cdl` (schematic written apart from the layout), `CELL.v` (Verilog model with specify), `CELL.func.tcl` (function, kit counterparts `compare`, figure `targets`), `CELL.faults.tcl` (planted-fault sites the tests damage; optional `input_swap`, two inputs not symmetric in the function whose pin labels a damaged copy exchanges); generated and committed: `CELL.lef`, `CELL.datasheet.md` |
 | `lib/` | Liberty per corner, from the project's own ngspice runs |
-| `flow/` | one Tcl script per job, each runnable by hand with a cell name, e.g. `tclsh flow/lvs.tcl utfa_ha_1`; the characterizer that writes the Liberty is `flow/characterize.tcl`, `flow/ngspice.tcl`, `flow/liberty.tcl` |
+| `flow/` | one Tcl script per job, each runnable on its own with a cell name, e.g. `tclsh flow/lvs.tcl utfa_ha_1`; the characterizer that writes the Liberty is `flow/characterize.tcl`, `flow/ngspice.tcl`, `flow/liberty.tcl` |
 | `verify/` | the independent bench that checks the Liberty, the datasheets and writes `reports/compare.md`: its own decks, measurements and Liberty reader, sharing no code with the characterizer (of `flow/` it uses only `common.tcl`; `tests/test_separation.tcl` holds it to that) |
 | `blocks/` | the block of spec `block name`, `blocks/utfa_mac8/`: its generator `gen.tcl` (which cell goes where, and why) writes the Utfa netlist, which places every cell of the list, and the same netlist on kit cells; the behavioural model and test bench |
 | `mk/` | the Makefile's rules, one file per area |
@@ -70,8 +73,8 @@ committed views come from `make -k` and then the refresh targets of "After chang
 1. `flow/paint.tcl CELL` — Magic runs `cells/CELL/CELL.tcl` and writes `build/cells/CELL/CELL.{mag,gds}`.
 2. `flow/lvs.tcl CELL` — Magic extraction of the GDS that ships (`flow/extract.tcl`: a fresh Magic
    reads `build/cells/CELL/CELL.gds` back and extracts it, with `extract path` and `extract do local`:
-   nothing is written under `$PDK_ROOT`) and netgen against the hand CDL; the same extraction writes
-   `CELL.pex.spice` with parasitics, which the logic check and the Liberty simulate. A `.mag` can
+   nothing is written under `$PDK_ROOT`) and netgen against the CDL (the schematic written apart from
+   the layout); the same extraction writes `CELL.pex.spice` with parasitics, which the logic check and the Liberty simulate. A `.mag` can
    connect through shapes Magic writes no GDS for (a contact drawn 0.165 um wide, below licon.1, has
    no cut in the GDS), so the `.mag` itself is never extracted: `-mag PATH` (the tests' damaged
    copies) is first written to a GDS by Magic and read back; `-gds PATH` takes a GDS. Extraction
@@ -111,8 +114,10 @@ committed views come from `make -k` and then the refresh targets of "After chang
    that one line set true (nothing is written under `$PDK_ROOT`), and the gate runs the copy only
    while it equals the kit's file but for that line. A deck's run counts only if its report is
    whole, names the layout's top cell and lists the categories of every rule group (npc.4 and
-   poly.7 exist only when the front-end group ran). The copy takes 4.1-5.3 s of CPU per layout
-   here (one core, although the file asks for `threads(4)`): 26-29 s per cell, its six layouts.
+   poly.7 exist only when the front-end group ran). The copy takes 3.9-4.6 s of CPU per layout
+   here (one core, although the file asks for `threads(4)`): 25-27 s per cell, its six layouts
+   (GNU time on each `klayout -b -r build/klayout/sky130A_feol.lydrc -rd input=GDS -rd report=DB`
+   that `tclsh flow/kdrc.tcl CELL` runs, every cell of the list).
 5. Beside the kit: the independent bench runs on each kit cell of the function file's `compare`
    entry (kit pin -> cell pin; a kit cell with fewer outputs, such as maj3_1 for COUT, is compared on
    those), Magic-extracted from the kit GDS. An entry may instead name a composite of kit cells,
@@ -125,7 +130,8 @@ committed views come from `make -k` and then the refresh targets of "After chang
    (sites; `delay` / `energy` (driver included) / `pdp` ratio limits to a kit counterpart; and
    `delay_to {OUT KIT KITOUT LIMIT}`, the cell's worst delay to OUT over kit cell KIT's worst delay
    to KITOUT, each from its own bench column of the report) are judged by `flow/unmet.tcl` against
-   that report: `UNMET.md` must list exactly the targets not met.
+   that report, each ratio by its largest over the CI corners: `UNMET.md` must list exactly the
+   targets not met (`tests/test_unmet.tcl` plants targets in project copies, the gate's `-project`).
 
 `make bench` writes `reports/bench.md` (`flow/benchreport.tcl`): the CPU and wall seconds of the
 tt driver calibration, of the tt Liberty of each cell from a clean characterization folder (target
@@ -162,7 +168,8 @@ in `build/block/NETLIST_UTIL/` (`mk/block.mk`; the block's name and folder come 
 5. `flow/blockgds.tcl`, `flow/blockdrc.tcl`, `flow/blocklvs.tcl` — the merged GDS (the block's own
    pins drawn on their metal, `flow/pinmetal.py`), Magic `drc(full)` and the kit's two KLayout decks
    (`sky130A_mr.drc` and the `sky130A.lydrc` copy with its front-end group on, as for a cell; the
-   copy takes about 36 s of CPU on a merged block, the other deck 4.5 s), Magic extraction and
+   copy takes 45 s of CPU on the Utfa block at 80 % and 78 s on the kit block, the other deck 4.8
+   and 4.9 s: GNU time on each klayout run of `tclsh flow/blockdrc.tcl NETLIST 80`), Magic extraction and
    netgen LVS against the routed netlist.
 
 `flow/blockreport.tcl` writes `build/block/block.md` (`make block-update` commits it as
@@ -193,7 +200,8 @@ inputs reach sources and drains and draw current from their driver).
   equals the index slew; Cw = 0 where even Cw = 0 is slower (the fast end: 12-13 ps at tt, 19-20 ps
   at ss). The kit buffers pull up 2.5-3.6x weaker than they pull down into a large load, so one Cw
   gives, at the 1.5 ns index, rise pin slews of 2.1 ns (tt) / 2.35 ns (ss) and fall pin slews of
-  0.87 / 0.65 ns.
+  0.86 / 0.65 ns (these figures: the calibrations `make char` writes, `build/char/CORNER/driver.tcl`
+  from `tclsh flow/driver.tcl CORNER`).
 - Measured in each transient (per input and side state, index slew and load; per cell and corner
   the stimuli are dealt round-robin to ngspice sessions run side by side, one thread each, one
   session per three stimuli, a split fixed by the cell so that the Liberty is the same on any
@@ -203,12 +211,14 @@ inputs reach sources and drains and draw current from their driver).
 - The decks (`flow/ngspice.tcl`): the models are the kit's combined library cut down to the
   standard-cell FETs (`build/char/models/SECTION.lib`: its parameter files as they are, of
   `models_fet.spice` only the `.subckt` blocks of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and
-  pfet_01v8_hvt; the same results to every digit, read in 0.1 s instead of about 3 s a session).
+  pfet_01v8_hvt; the same model text, read in 0.04 s of CPU instead of 3.8 s a session: GNU time
+  on `ngspice -b` of one nfet's operating point with `.include build/char/models/tt.lib` and with
+  the kit's `.lib .../combined/sky130.lib.spice tt`, whose drain currents agree to every printed digit).
   The time step follows the waveforms (`trtol=1 reltol=2e-5 bypass=1`) below a maximum of a
-  fiftieth of the transient: against a reference with a sixteenth of the old fixed steps (49
-  points of utfa_fa_mirror_1 at tt), delays within 0.24 %, transitions 2.3 %, energies 0.7 %,
-  pin charge 0.8 %; the old decks, with a maximum step set from the load, were off by up to 4x on
-  a fast input edge's pin charge and slew beside a large load. Every session is held to having
+  fiftieth of the transient. It replaced a maximum step set from the load, which was the less
+  accurate on a fast input edge's pin charge and slew beside a large load; the two were compared
+  once, on utfa_fa_mirror_1 at tt, against a reference with a sixteenth of the old fixed steps, by a
+  script that is not in the tree, so no figure of that comparison is given here. Every session is held to having
   finished: a run that exits non-zero, prints "Timestep too small" or "simulation(s) aborted",
   or has a transient whose last time point ("T stop end" lines) falls short of its stop time,
   fails (the logic check and the bench have checks of their own; `tests/test_runs.tcl` plants a
@@ -232,7 +242,8 @@ inputs reach sources and drains and draw current from their driver).
   internal energy, each the largest within the regen tolerance (`liberty_regen_rel`, 0.5 ps for
   times: many states tie, a side input the arc cannot see changes nothing), sharing stimuli where
   it can (a greedy set cover); then only the picked stimuli are tabulated on the grid (35 of 80
-  for the 4:2 compressor's extraction at tt). Its Liberty has one timing group per (input, output,
+  for the 4:2 compressor's extraction at tt: 80 screening transients and 35 x 49 = 1715 tabulated
+  ones in the decks `make char` writes, `build/char/tt/utfa_cmp42_1.run/`). Its Liberty has one timing group per (input, output,
   sense) and one internal_power per (input, output), no `when`, each table with a comment naming
   its side state; input capacitance is the largest over every state at the screening point. The
   independent bench confirms it: for such a group a row `worst state cell_rise|cell_fall ...`
@@ -240,7 +251,7 @@ inputs reach sources and drains and draw current from their driver).
   the delay tolerance, and the re-simulated arc is run in the slowest state of each output edge
   and, for a worst-state transition table, in the largest-transition state.
 - The bench (`verify/bench.tcl`) runs each stimulus as its own transient from the operating point
-  (one transient over 80 stimuli stopped ngspice 45 near 490 ns with "Timestep too small"), the
+  (one transient over all 80 stimuli of a former bench stopped ngspice 45 with "Timestep too small"), the
   transients dealt round-robin to sessions side by side, one per eight stimuli (`vsim::per_part`;
   its own runner, not the characterizer's), with a fixed 2 ps maximum step; the leakage instance
   has a session of its own, and the models are the kit's library cut down to the devices the deck
