@@ -82,7 +82,7 @@ proc ngs_write_atomic {file text} {
     file rename -force $tmp $file
 }
 
-# The subckt CELL from a netlist file (extracted .spice or hand CDL) as text, plus its ports.
+# The subckt CELL from a netlist file (extracted .spice or the CDL schematic) as text, plus its ports.
 # Copying only .subckt..ends keeps a stray .end or other cells out of the deck.
 proc ngs_subckt {file cell} {
     set text [utfa_read $file]

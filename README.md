@@ -232,7 +232,8 @@ inputs reach sources and drains and draw current from their driver).
 - Loads and windows: the outputs an edge switches carry the point's load, the others the datasheet
   load (a pass-transistor cell can glitch them, and that energy is the arc's). A cell whose logic
   check measured a slow settling (a degraded pass node) gets that time in its windows, counted from
-  the pin's full settling (`settle_extra`, from `build/cells/CELL/swing.CORNER.tcl`).
+  the pin's full settling (`settle_extra`, from `build/cells/CELL/swing.CORNER.tcl`, which every
+  cell's logic check writes: characterization stops with the file's name where it is missing or garbled).
 - Side states: by default every side state that sensitizes an arc is its own timing group with
   `when`, all tabulated (12 stimuli x 49 points for a full adder). A cell whose function file says
   `side_states worst` (a five-input cell has 80 stimuli) is characterized in two steps
