@@ -69,3 +69,12 @@ proc blk_views {ext} {
 proc blk_dir {which util {sweep 0}} {
     file join $::utfa::build block {*}[expr {$sweep ? "sweep" : ""}] ${which}_$util
 }
+
+# Magic script lines that read GDS and quit at once, printing "UTFA no top cell", unless it holds a
+# cell TOP: `load` of a missing cell makes an empty one, which has no DRC errors and no devices, so
+# a gate must not go on to judge it. blk_magic_notop says whether a Magic log LOG shows that stop.
+proc blk_magic_gds {gds top} {
+    return "gds read [list $gds]
+if {\[lsearch -exact \[cellname list allcells\] [list $top]\] < 0} { puts \"UTFA no top cell\"; quit -noprompt }\n"
+}
+proc blk_magic_notop {log} { regexp -line {^UTFA no top cell$} $log }

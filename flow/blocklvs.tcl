@@ -4,9 +4,12 @@
 # fill/tap removed) + the kit spice + every Utfa cell's CDL (-cdl takes a list).
 #   tclsh flow/blocklvs.tcl NETLIST UTIL ?-gds F? ?-ref F? ?-cdl F? ?-out DIR?
 # Pass = netgen's last "Final result" is "Circuits match uniquely.", no property errors and
-# empty badnets/badelements in its JSON (netgen always exits 0). Exit 0 pass, 1 fail, 2 bad input.
+# empty badnets/badelements in its JSON (netgen always exits 0); a FAIL names the nets netgen could
+# not match. A GDS without the top cell fails unextracted; a reference without the top module or a
+# CDL without a .subckt is bad input. Exit 0 pass, 1 fail, 2 bad input.
 set here [file dirname [file normalize [info script]]]
 source [file join $here blocklib.tcl]
+package require json
 
 set which [lindex $argv 0]; set util [lindex $argv 1]
 lassign [blk_netlist $which] - top
@@ -17,6 +20,13 @@ foreach k {-gds -ref -cdl} {
     dict set o $k [lmap f [dict get $o $k] { file normalize $f }]
     foreach f [dict get $o $k] { if {![file exists $f]} { utfa_die "missing input" $f } }
 }
+# netgen takes a reference without the top module (an empty file, say) and only then finds nothing
+# to compare: the reference must define it, and each CDL a subcircuit
+set ref [dict get $o -ref]
+if {![regexp "(^|\n)\\s*module\\s+$top\\M" [utfa_read $ref]]} { utfa_die "the reference netlist defines no module $top" $ref }
+foreach f [dict get $o -cdl] {
+    if {![regexp -nocase -line {^\s*\.subckt\s} [utfa_read $f]]} { utfa_die "the CDL defines no .subckt" $f }
+}
 set kit [utfa_kit]
 set out [file normalize [dict get $o -out]]
 set edir [file join $out lvs_magic]; file delete -force $edir; file mkdir $edir
@@ -25,9 +35,8 @@ set lay [file join $edir $top.spice]
 # Magic: the device-less cells (fill, tap, generated vias) become LEFview, i.e. abstract
 set gds [dict get $o -gds]
 set t0 [clock milliseconds]
-set log [utfa_magic $edir lvs_extract [subst -nocommands {
-    cd $edir
-    gds read $gds
+set script "cd [list $edir]\n[blk_magic_gds $gds $top]"
+append script [subst -nocommands {
     foreach c [cellname list allcells] {
         if {[regexp {__(fill|tapvpwrvgnd|decap)_|^VIA_} \$c]} {
             load \$c
@@ -46,7 +55,9 @@ set log [utfa_magic $edir lvs_extract [subst -nocommands {
     ext2spice lvs
     ext2spice blackbox on
     ext2spice -o $lay
-}]]
+}]
+set log [utfa_magic $edir lvs_extract $script]
+if {[blk_magic_notop $log]} { puts "blocklvs $which $util: FAIL\nnot extracted: no cell $top in $gds"; exit 1 }
 if {![file exists $lay]} { puts "blocklvs $which $util: FAIL\nno extracted netlist; Magic log $edir/lvs_extract.magic.log"; exit 1 }
 
 # netgen: reference = kit spice + Utfa CDL + the routed Verilog, all in one netlist set
@@ -66,10 +77,14 @@ set finals [regexp -all -inline -line {^Final result:.*$} $text]
 if {![llength $finals]} { lappend bad "no Final result in $res" } \
 elseif {![string match "*Circuits match uniquely.*" [lindex $finals end]]} { lappend bad [lindex $finals end] }
 if {[regexp {Property errors} $text]} { lappend bad "property errors" }
-if {![file exists $json]} { lappend bad "no JSON $json" } else {
-    set j [utfa_read $json]
-    foreach k {badnets badelements} {
-        if {[regexp "\"$k\":\\s*\\\[\\s*\[^\\\]\\s\]" $j]} { lappend bad "$k not empty in $json" }
+# per circuit, the names of the nets (elements) netgen could not match, on both sides
+if {![file exists $json] || [catch {json::json2dict [utfa_read $json]} circuits]} { lappend bad "no readable JSON $json" } else {
+    foreach c $circuits {
+        foreach k {badnets badelements} {
+            if {![dict exists $c $k] || ![llength [dict get $c $k]]} continue
+            set names [lsort -unique [concat {*}[lmap e [dict get $c $k] { concat {*}[lmap side $e { lmap x $side { lindex $x 0 } }] }]]]
+            lappend bad "$k in [expr {[dict exists $c name] ? [join [lsort -unique [dict get $c name]] /] : "?"}]: [join $names {, }]"
+        }
     }
 }
 utfa_write [file join $out lvs.rec] [dict create result [expr {[llength $bad] ? "fail" : "match"}] \

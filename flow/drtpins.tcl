@@ -5,16 +5,24 @@
 # in for them), on any layer: a marker over a pin is a clash at that pin's access.
 #   tclsh flow/drtpins.tcl -odb F -rpt F ?-masters LIST?   prints "drtpins VIOLATIONS AT_ADDER_PINS"
 # Inside openroad (route.tcl sources it): `drtpins RPT MASTERS` on the loaded block returns the
-# pair. A missing report (the iteration never ran: routing had converged) counts 0 0.
+# pair. A missing report is an error, never a zero: detailed_route writes one (empty when clean)
+# for every iteration it runs, and route.tcl looks for it only when iteration 1 ran. So is a report
+# whose violations do not each come with one box read.
 set ::drtpins_lib 1
 
-# Boxes {x0 y0 x1 y1} (DEF units) of a DRT report.
+# Boxes {x0 y0 x1 y1} (DEF units) of a DRT report: one per violation.
 proc drtpins_boxes {rpt dbu} {
+    if {![file exists $rpt]} { error "drtpins: missing report $rpt" }
     set fh [open $rpt]; set t [read $fh]; close $fh
     set num {\s*(-?[\d.]+)\s*}
-    lmap {- x0 y0 x1 y1} [regexp -all -inline "bbox = \\($num,$num\\) - \\($num,$num\\)" $t] {
+    set boxes [lmap {- x0 y0 x1 y1} [regexp -all -inline "bbox = \\($num,$num\\) - \\($num,$num\\)" $t] {
         lmap v [list $x0 $y0 $x1 $y1] { expr {round($v * $dbu)} }
+    }]
+    set n [regexp -all -line {^violation type:} $t]
+    if {$n != [llength $boxes] || ($n == 0 && [string trim $t] ne "")} {
+        error "drtpins: $rpt: $n violations but [llength $boxes] boxes read"
     }
+    return $boxes
 }
 
 # Signal pin shapes {x0 y0 x1 y1} of every instance of MASTERS, placed (orientation applied).
@@ -42,7 +50,6 @@ proc drtpins_shapes {masters} {
 }
 
 proc drtpins {rpt masters} {
-    if {![file exists $rpt]} { return {0 0} }
     set dbu [[ord::get_db_block] getDbUnitsPerMicron]
     set boxes [drtpins_boxes $rpt $dbu]
     set shapes [drtpins_shapes $masters]

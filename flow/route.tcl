@@ -1,6 +1,6 @@
 # Job: place and route the block (spec `block name`) with a plain OpenROAD Tcl flow.
 #   tclsh flow/route.tcl NETLIST UTIL ?-verilog P? ?-site LEF? ?-lef LEF? ?-lib LIB? ?-sdc F?
-#                        ?-out DIR? ?-threads N? ?-aspect R? ?-density D? ?-relog LOG? ?-sweep 0|1?
+#                        ?-out DIR? ?-threads N? ?-aspect R? ?-density D? ?-sweep 0|1?
 # NETLIST = utfa | kit, UTIL = a percentage from spec `block utilisations`. Outputs in
 # build/block/<NETLIST>_<UTIL>/: placed.def, final.{def,odb,v}, route.log, drt.rpt-<i>.rpt (the
 # violations after DRT iteration i), route.rec (a Tcl dict of the figures, with the violations
@@ -10,7 +10,7 @@
 # -sweep 1 (make bench only) takes any whole UTIL from 1 to 99 and writes under
 # build/block/sweep/<NETLIST>_<UTIL>/.
 # Run by tclsh, this file resolves inputs and starts openroad on itself (env UTFA_ROUTE_CFG).
-# -relog LOG judges an existing openroad log instead of routing (writes route.rec in -out).
+# Sourced (by the tests), it defines route_opts (the options) and route_gate (the verdict on a log).
 # Utfa inputs: the committed tech/utfa_dh.lef, cells/CELL/CELL.lef of every cell (-lef takes a
 # list) and lib/ (tt).
 set here [file dirname [file normalize [info script]]]
@@ -48,7 +48,10 @@ proc or_flow {cfg} {
     file delete {*}[glob -nocomplain [file join $out drt.rpt*]]
     detailed_route -or_seed $seed \
         -output_drc [file join $out drt.rpt] -drc_report_iter_step 1 -verbose 1
-    lassign [drtpins [file join $out drt.rpt-1.rpt] $adders] n hit
+    # the report of iteration 1 exists once that iteration ran (empty when it left no violation);
+    # none when routing stopped clean after iteration 0 (route_gate holds the log to that)
+    set rpt1 [file join $out drt.rpt-1.rpt]
+    lassign [expr {[file exists $rpt1] ? [drtpins $rpt1 $adders] : {none none}}] n hit
     puts "UTFA drt_iter1 $n"
     puts "UTFA drt_iter1_adder $hit"
     # placed utilisation: every instance (taps and diodes included) over the core, before fill
@@ -202,58 +205,78 @@ proc route_figures {log} {
     return $r
 }
 
-set which [lindex $argv 0]; set util [lindex $argv 1]
-lassign [blk_netlist $which] vdef top
-set kit [utfa_kit]
-set sc [file join $kit libs.ref sky130_fd_sc_hd]
-set tt [lindex [spec block signoff_corners] 0]
-# Core aspect (height / width), the same for both netlists: a square core at 80 % left one
-# 10-site utfa_fa_mirror_1 without a legal place (DPL-0036); at 0.7, 0.85 and 1.5 the legaliser
-# needs rip-up and replace, which does not repeat run to run (one failure seen); at 1.2 every
-# cell of both netlists finds its place by the first search at both densities.
-set o [blk_opts [dict create -verilog $vdef -out "" -threads 2 -aspect 1.2 -density "" -relog "" -sweep 0 \
-    -site [file join $::utfa::root tech utfa_dh.lef] \
-    -lef [blk_views lef] \
-    -lib [file join $::utfa::root lib utfa__[spec corners $tt liberty].lib] \
-    -sdc [blk_sdc]] [lrange $argv 2 end]]
-set sweep [dict get $o -sweep]
-if {$sweep ni {0 1}} { utfa_die "-sweep takes 0 or 1, not '$sweep'" }
-if {$sweep ? !([string is integer -strict $util] && $util >= 1 && $util <= 99) : $util ni [spec block utilisations]} {
-    utfa_die "UTIL must be [expr {$sweep ? "a whole percentage from 1 to 99" : "one of [spec block utilisations]"}], not '$util'"
+# The gate's verdict on LOG, openroad's log of or_flow for NETLIST at UTIL: its figures with RUN (a
+# dict: rc and err, openroad's exit; wall_s; inputs) go to OUT/route.rec; returns {ok text}, ok 1 for
+# a pass, text "route NETLIST UTIL: pass (...)" or "route NETLIST UTIL: FAIL" and one reason a line.
+# The route below calls it on the log it just wrote; tests source this file and call it on damaged
+# copies of a routed log.
+proc route_gate {which util log out run} {
+    if {![file exists $log]} { error "route_gate: missing log $log" }
+    set r [route_figures [utfa_read $log]]
+    dict set r wall_s [dict get $run wall_s]
+    dict set r inputs [dict get $run inputs]
+    utfa_write [file join $out route.rec] $r
+    set bad {}
+    if {[dict get $run rc]} { lappend bad "openroad failed: [string range [dict get $run err] 0 300]" }
+    if {[dict get $r drt_violations] ne "0"} { lappend bad "detailed-route violations: [dict get $r drt_violations]" }
+    if {[dict get $r pin_noap] ne "0" || [dict get $r drt0073]} { lappend bad "pin access: #stdCellPinNoAp [dict get $r pin_noap], DRT-0073 x[dict get $r drt0073]" }
+    if {[dict get $r antenna_nets] ne "0"} { lappend bad "antenna violations after repair: [dict get $r antenna_nets] nets" }
+    # detailed_route writes the report of every iteration it runs (empty when clean): once iteration
+    # 1 ran, its figures must have been read (or_flow prints none for a missing report)
+    foreach k {drt_iter1 drt_iter1_adder} {
+        if {[dict get $r drt_iterations] >= 2 && ![string is integer -strict [dict get $r $k]]} {
+            lappend bad "iteration 1 ran but its report was not read: $k [dict get $r $k]"
+        }
+    }
+    if {$which eq "utfa" && [dict get $r rowaudit] ne "0"} { lappend bad "row audit: [dict get $r rowaudit] [join [dict get $r rowfaults] {; }]" }
+    if {[llength $bad]} { return [list 0 "route $which $util: FAIL\n[join $bad \n]"] }
+    list 1 "route $which $util: pass ([dict get $r drt_violations] violations, overflow [dict get $r grt_overflow], core [dict get $r core_area] um2)"
 }
-dict set o -out [utfa_opt $o -out [blk_dir $which $util $sweep]]
-foreach k {-verilog -site -lef -lib} { foreach f [dict get $o $k] { if {![file exists $f]} { utfa_die "missing input" $f } } }
-if {![file exists [dict get $o -sdc]]} { file mkdir [file join $::utfa::build block]; blk_run [file join $::utfa::build block sdc.log] tclsh [file join $here sdc.tcl] write -out [dict get $o -sdc] }
-set out [dict get $o -out]; file mkdir $out
-set cfg [dict create util $util aspect [dict get $o -aspect] density [dict get $o -density] \
-    top $top out $out seed [spec block seed] audit [expr {$which eq "utfa"}] adders [blk_adders] \
-    verilog [dict get $o -verilog] sdc [dict get $o -sdc] \
-    lefs [list [file join $sc techlef sky130_fd_sc_hd__nom.tlef] [file join $sc lef sky130_fd_sc_hd.lef] \
-              [dict get $o -site] {*}[dict get $o -lef]] \
-    libs [list [file join $sc lib [spec corners $tt kit_liberty].lib] [dict get $o -lib]]]
-utfa_write [file join $out route.cfg] $cfg
-set ::env(UTFA_ROUTE_CFG) [file join $out route.cfg]
-set log [file join $out route.log]
-if {[dict get $o -relog] ne ""} {
-    # judge an existing log only (tests feed damaged copies this way)
-    set log [dict get $o -relog]; set rc 0
-    if {![file exists $log]} { utfa_die "missing log" $log }
-} else {
+
+# NETLIST UTIL ?-key value ...? resolved over the defaults: {NETLIST UTIL TOP OPTIONS}; bad input exits 2.
+proc route_opts {argv} {
+    set which [lindex $argv 0]; set util [lindex $argv 1]
+    lassign [blk_netlist $which] vdef top
+    set tt [lindex [spec block signoff_corners] 0]
+    # Core aspect (height / width), the same for both netlists: a square core at 80 % left one
+    # 10-site utfa_fa_mirror_1 without a legal place (DPL-0036); at 0.7, 0.85 and 1.5 the legaliser
+    # needs rip-up and replace, which does not repeat run to run (one failure seen); at 1.2 every
+    # cell of both netlists finds its place by the first search at both densities.
+    set o [blk_opts [dict create -verilog $vdef -out "" -threads 2 -aspect 1.2 -density "" -sweep 0 \
+        -site [file join $::utfa::root tech utfa_dh.lef] \
+        -lef [blk_views lef] \
+        -lib [file join $::utfa::root lib utfa__[spec corners $tt liberty].lib] \
+        -sdc [blk_sdc]] [lrange $argv 2 end]]
+    set sweep [dict get $o -sweep]
+    if {$sweep ni {0 1}} { utfa_die "-sweep takes 0 or 1, not '$sweep'" }
+    if {$sweep ? !([string is integer -strict $util] && $util >= 1 && $util <= 99) : $util ni [spec block utilisations]} {
+        utfa_die "UTIL must be [expr {$sweep ? "a whole percentage from 1 to 99" : "one of [spec block utilisations]"}], not '$util'"
+    }
+    dict set o -out [utfa_opt $o -out [blk_dir $which $util $sweep]]
+    foreach k {-verilog -site -lef -lib} { foreach f [dict get $o $k] { if {![file exists $f]} { utfa_die "missing input" $f } } }
+    list $which $util $top $o
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "route.tcl"} {
+    lassign [route_opts $argv] which util top o
+    set sc [file join [utfa_kit] libs.ref sky130_fd_sc_hd]
+    set tt [lindex [spec block signoff_corners] 0]
+    if {![file exists [dict get $o -sdc]]} { file mkdir [file join $::utfa::build block]; blk_run [file join $::utfa::build block sdc.log] tclsh [file join $here sdc.tcl] write -out [dict get $o -sdc] }
+    set out [dict get $o -out]; file mkdir $out
+    set cfg [dict create util $util aspect [dict get $o -aspect] density [dict get $o -density] \
+        top $top out $out seed [spec block seed] audit [expr {$which eq "utfa"}] adders [blk_adders] \
+        verilog [dict get $o -verilog] sdc [dict get $o -sdc] \
+        lefs [list [file join $sc techlef sky130_fd_sc_hd__nom.tlef] [file join $sc lef sky130_fd_sc_hd.lef] \
+                  [dict get $o -site] {*}[dict get $o -lef]] \
+        libs [list [file join $sc lib [spec corners $tt kit_liberty].lib] [dict get $o -lib]]]
+    utfa_write [file join $out route.cfg] $cfg
+    set ::env(UTFA_ROUTE_CFG) [file join $out route.cfg]
+    set log [file join $out route.log]
     set t0 [clock milliseconds]
     set rc [catch {blk_run $log openroad -no_init -exit -threads [dict get $o -threads] [file join $here route.tcl]} err]
-    set wall [blk_since $t0]
+    set run [dict create rc $rc err $err wall_s [blk_since $t0] inputs [dict create site [dict get $o -site] \
+        lef [dict get $o -lef] lib [dict get $o -lib] aspect [dict get $o -aspect] verilog [dict get $o -verilog]]]
+    lassign [route_gate $which $util $log $out $run] ok text
+    puts $text
+    exit [expr {!$ok}]
 }
-set r [route_figures [utfa_read $log]]
-dict set r wall_s [expr {[info exists wall] ? $wall : "none"}]
-dict set r inputs [dict create site [dict get $o -site] lef [dict get $o -lef] lib [dict get $o -lib] aspect [dict get $o -aspect] \
-    verilog [dict get $o -verilog]]
-utfa_write [file join $out route.rec] $r
-
-set bad {}
-if {$rc} { lappend bad "openroad failed: [string range $err 0 300]" }
-if {[dict get $r drt_violations] ne "0"} { lappend bad "detailed-route violations: [dict get $r drt_violations]" }
-if {[dict get $r pin_noap] ne "0" || [dict get $r drt0073]} { lappend bad "pin access: #stdCellPinNoAp [dict get $r pin_noap], DRT-0073 x[dict get $r drt0073]" }
-if {[dict get $r antenna_nets] ne "0"} { lappend bad "antenna violations after repair: [dict get $r antenna_nets] nets" }
-if {$which eq "utfa" && [dict get $r rowaudit] ne "0"} { lappend bad "row audit: [dict get $r rowaudit] [join [dict get $r rowfaults] {; }]" }
-if {[llength $bad]} { puts "route $which $util: FAIL\n[join $bad \n]"; exit 1 }
-puts "route $which $util: pass ([dict get $r drt_violations] violations, overflow [dict get $r grt_overflow], core [dict get $r core_area] um2)"

@@ -3,8 +3,10 @@
 # Per sign-off corner c (spec block signoff_corners): Liberty = kit spec(corners c kit_liberty)
 # + Utfa lib/utfa__<liberty>.lib; RC rules =
 # rules.openrcx.sky130A.<spec block corner_rc c>.calibre. Writes <c>.spef, sta.log and sta.rec
-# (a Tcl dict: sdc, and per corner rc, rules, Liberty files, setup/hold slack, limit
-# violations; total power at the first corner), which tests/test_sdc.tcl compares with the spec.
+# (a Tcl dict: sdc, and per corner rc, rules, Liberty files, setup/hold slack and per limit check
+# the pin of least slack; the limit violations over the corners; total power at the first corner),
+# which tests/test_sdc.tcl compares with the spec. A limit (max transition, capacitance, fanout: the
+# SDC's from the spec, or a tighter one of a Liberty pin) is judged in every corner on its own.
 # Power: OpenSTA report_power with the SDC's clock and every data input at activity A
 # (set_power_activity -input -activity A: transitions per clock period; default 0.2).
 # Every instance must have a Liberty cell: a master without one (a cell not characterized yet)
@@ -47,8 +49,15 @@ proc or_sta {cfg} {
     set_power_activity -input -activity $activity
     puts "UTFA power $pc"
     report_power -scene $pc -digits 6
-    report_check_types -max_slew -max_capacitance -max_fanout -violators
-    puts "UTFA limits [sta::max_slew_violation_count] [sta::max_capacitance_violation_count] [sta::max_fanout_violation_count]"
+    # per corner, the pin of least slack of each limit check (its limit, value and slack, MET or
+    # VIOLATED); then every violator and the violation counts over the corners
+    dict for {c r} $corners {
+        puts "UTFA limits $c"
+        report_check_types -scenes $c -max_slew -max_capacitance -max_fanout -digits 4
+    }
+    puts "UTFA limits end"
+    report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4
+    puts "UTFA limit_counts [sta::max_slew_violation_count] [sta::max_capacitance_violation_count] [sta::max_fanout_violation_count]"
 }
 
 if {[info commands read_spef] ne "" && [info exists ::env(UTFA_STA_CFG)]} {
@@ -114,11 +123,32 @@ foreach c [dict keys $corners] {
     }
     dict set rec corners $c spef [file join $out $c.spef]
 }
+# the limits of every corner: the pin of least slack per check, a FAIL line per corner and check
+# that OpenSTA marks VIOLATED; a check with no line in a corner's report was not made there
+set flagged 0
+foreach c [dict keys $corners] {
+    set from [string first "UTFA limits $c\n" $text]
+    set to [string first "\nUTFA limits " $text [expr {$from + 1}]]
+    set part [expr {$from < 0 || $to < 0 ? "" : [string range $text $from $to]}]
+    foreach {kind title} {max_transition {max slew} max_capacitance {max capacitance} max_fanout {max fanout}} {
+        if {![regexp "\n$title\n\nPin\[^\n\]*\n-+\n(\\S+) +(\\S+) +(\\S+) +(\\S+)? *\\((MET|VIOLATED)\\)" $part -> pin l v sl tag]} {
+            dict set rec corners $c limits $kind none
+            lappend bad "$c $kind: not checked (no '$title' line in the report of corner $c)"
+            continue
+        }
+        # OpenSTA leaves some slacks blank (a fanout of 10 over a limit of 9 printed none): the
+        # slack of a max check is its limit less its value
+        if {$sl eq ""} { set sl [expr {$l - $v}] }
+        dict set rec corners $c limits $kind [dict create pin $pin limit $l value $v slack $sl]
+        if {$tag ne "MET"} { lappend bad "$c $kind: $pin $v over its limit $l (slack $sl)"; incr flagged }
+    }
+}
 set lim none
-regexp {UTFA limits (\d+) (\d+) (\d+)} $text -> s cap fo
+regexp {UTFA limit_counts (\d+) (\d+) (\d+)} $text -> s cap fo
 if {[info exists s]} { set lim [list max_transition $s max_capacitance $cap max_fanout $fo] }
 dict set rec limit_violations $lim
-if {$lim eq "none" || $s + $cap + $fo} { lappend bad "limit violations: $lim" }
+# the counts over every corner agree with the corners' own lines, or the gate fails on them
+if {$lim eq "none" || ($s + $cap + $fo && !$flagged)} { lappend bad "limit violations: $lim" }
 utfa_write [file join $out sta.rec] $rec
 if {[llength $bad]} { puts "sta $which $util: FAIL\n[join $bad \n]"; exit 1 }
 puts "sta $which $util: pass ([join [lmap c [dict keys $corners] {format "%s setup %s hold %s" $c [dict get $rec corners $c setup_slack] [dict get $rec corners $c hold_slack]}] {, }])"

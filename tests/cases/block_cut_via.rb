@@ -1,6 +1,6 @@
-# KLayout (klayout -zz -r): copy $input to $output without the first li1-met1 via instance
-# (a cell named VIA_L1M1*) of the top cell: a routed signal loses its contact to a cell pin.
-# For tests/test_block.tcl (LVS must then fail).
+# Deliberate test damage (tests/test_block.tcl), not a design: klayout -zz -r copies $input to
+# $output without the first li1-met1 via instance (a cell named VIA_L1M1*) of the top cell, so a
+# routed signal loses its contact to a cell pin; block LVS must then fail naming the nets.
 ly = RBA::Layout.new
 ly.read($input)
 top = ly.top_cell
