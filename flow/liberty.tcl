@@ -49,6 +49,9 @@ proc lib_header {name corner} {
     }
     append h "    slew_derate_from_library : [dict get $L slew_derate_from_library];\n"
     append h "    default_max_transition : [dict get $L default_max_transition];\n"
+    # Each input pin one fanout load, as the kit's libraries declare (default_fanout_load 1.0): without
+    # it OpenSTA counts a Utfa input as no load at all and the block's max_fanout limit sees none.
+    append h "    default_fanout_load : 1.0;\n"
     append h "    nom_process : 1;\n    nom_temperature : $temp;\n    nom_voltage : $vdd;\n"
     append h "    operating_conditions (\"$oc\") {\n        process : 1;\n        temperature : $temp;\n"
     append h "        voltage : $vdd;\n        tree_type : \"balanced_tree\";\n    }\n"
