@@ -255,6 +255,10 @@ proc read_run {cell corner out scratch} {
     list $sim [run_icarus $cell $func $walk $scratch $corner]
 }
 
+# The worse of two levels A and B of a node whose DC level is DC (supply VDD): the lower where the
+# node is high, the higher where it is low (the swing data keeps the worst level over transitions).
+proc worse_level {dc a b vdd} { expr {$dc > $vdd / 2 ? min($a, $b) : max($a, $b)} }
+
 # The verdict on a run (SIM from run_spice, MODEL from run_icarus) with the limits SETTLE (ns,
 # below the walk's period) and SUPPLY (uA): {why rows swing}.
 proc logic_verdict {cell corner sim model settle supply} {
@@ -291,7 +295,7 @@ proc logic_verdict {cell corner sim model settle supply} {
             set nv [lreplace $vals $nout $nout]
             set dcv [lreplace [lindex [dict get $sim dc] $s] $nout $nout]
             set w [expr {[dict exists $worst $s] ? [dict get $worst $s] : $nv}]
-            dict set worst $s [lmap a $w b $nv d $dcv { expr {$d > $vdd / 2 ? min($a, $b) : max($a, $b)} }]
+            dict set worst $s [lmap a $w b $nv d $dcv { worse_level $d $a $b $vdd }]
         }
         lappend rows [format "%3d  %-8s %s  settle %.4f %.4f ns" $s $m [join [lmap x [lrange $vals 0 $nout-1] {format %.3f $x}] " "] \
                           [expr {$tout * 1e9}] [expr {$tcur * 1e9}]]

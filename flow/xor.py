@@ -7,11 +7,14 @@
 #          single-row kit cell that has diff and poly, at every site offset along the row, both
 #          clipped to the kit cell's outline window (so a kit cell copied into one row is found).
 # Candidates must first agree on every layer's bounding box; only those are XORed.
-# Prints "MATCH kind kitcell orientation [row r x um]" per equal pair, then a "SUMMARY" line.
+# Prints "MATCH kind kitcell orientation [row r x um]" per equal pair and "DIFF kind kitcell
+# orientation [row r x um] layers L,..." per XORed pair that differs (the layers whose XOR is not
+# empty: a near copy shows what keeps it from being equal), then a "SUMMARY" line.
 import sys
 import klayout.db as db
 
 LAYERS = [(65, 20), (65, 44), (66, 20), (67, 20), (68, 20)]  # diff tap poly li1 met1
+NAMES = ["diff", "tap", "poly", "li1", "met1"]
 OUTLINE = (81, 4)
 ORIENT = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
 
@@ -51,8 +54,9 @@ def union_bbox(regs):
     return b
 
 
-def equal(a, b):
-    return all((ra ^ rb).is_empty() for ra, rb in zip(a, b))
+def differing(a, b):
+    """The names of the layers on which region lists A and B differ."""
+    return [n for n, ra, rb in zip(NAMES, a, b) if not (ra ^ rb).is_empty()]
 
 
 def main():
@@ -97,12 +101,15 @@ def main():
             windows.setdefault((kbox.width(), signature(clip, db.Point(0, 0))), []).append(
                 (k.name, o, clip))
 
-    matches, xors = [], 0
+    matches, diffs, xors = [], [], 0
     ub = union_bbox(mine)
     for kname, o, tr in whole.get(signature(mine, ub.p1), []):
         xors += 1
         shift = db.Trans(ub.left - union_bbox(tr).left, ub.bottom - union_bbox(tr).bottom)
-        if equal(mine, [r.transformed(shift) for r in tr]):
+        d = differing(mine, [r.transformed(shift) for r in tr])
+        if d:
+            diffs.append("DIFF whole %s %s layers %s" % (kname, o, ",".join(d)))
+        else:
             matches.append("MATCH whole %s %s" % (kname, o))
 
     rows = box.height() // row
@@ -121,9 +128,13 @@ def main():
                 clip = [(m & db.Region(win)).transformed(db.Trans(-x, 0)) for m in rowregs]
                 for kname, o, kc in windows.get((w, signature(clip, db.Point(0, 0))), []):
                     xors += 1
-                    if equal(clip, kc):
-                        matches.append("MATCH row %s %s row %d x %.3f" % (kname, o, r, x * ly.dbu))
-    for m in matches:
+                    d = differing(clip, kc)
+                    where = "%s %s row %d x %.3f" % (kname, o, r, x * ly.dbu)
+                    if d:
+                        diffs.append("DIFF row %s layers %s" % (where, ",".join(d)))
+                    else:
+                        matches.append("MATCH row %s" % where)
+    for m in matches + diffs:
         print(m)
     print("SUMMARY kit_cells %d xor_pairs %d matches %d rows %d" % (kits, xors, len(matches), rows))
 

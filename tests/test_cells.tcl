@@ -1,11 +1,13 @@
-# Gates 4 and 5 on every cell of the list: LVS against the hand CDL, the device count, and the
-# extracted cell's logic check against the Verilog model; each with damaged copies that must fail,
-# at the sites of the cell's cells/CELL/CELL.faults.tcl.
+# Gates 4 and 5 on every cell of the list: LVS against the hand CDL (with its net-name and
+# contact-column checks), the device count, and the extracted cell's logic check against the
+# Verilog model at every corner; each with damaged copies that must fail with the gate's FAIL line
+# and reason, at the sites of the cell's cells/CELL/CELL.faults.tcl or found in its built views.
 # shard: cell (tests/run.tcl runs this file once per cell of the list, side by side)
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow devcount.tcl]
-source [file join $::utfa::root flow lvs.tcl]   ;# lvs_verdict, subckt_ports, port_order
+source [file join $::utfa::root flow lvs.tcl]   ;# lvs_verdict, subckt_ports, port_order, contact_rules, phys_py
 set flow [file join $::utfa::root flow]
+set py [phys_python]
 set cells [test_cells]
 
 # A damaged copy of CELL's layout in scratch NAME with the erases and labels of fault KEY.
@@ -267,6 +269,115 @@ proc cdl_header_swapped {cell dir} {
     return [list $cdl $want]
 }
 
+# The reason lines of a gate's failing run OUT (from must_fail), after its FAIL line HEAD: each with
+# its two leading spaces; an error if OUT does not start with HEAD.
+proc fail_reasons {out head} {
+    set lines [split [string trim [regsub {\nchild process exited abnormally$} $out ""]] \n]
+    assert {[lindex $lines 0] eq $head} "no FAIL line '$head':\n$out"
+    lrange $lines 1 end
+}
+
+# The diffusion contact columns of CELL's built GDS as flow/contacts.py lists them (the gate's own
+# engine, with the gate's rule values): {x y0 y1 kind cuts fit bottoms} each, in um.
+proc contact_columns_of {cell} {
+    set res [phys_py contacts.py [built $cell $cell.gds] $cell {*}[contact_rules]]
+    lmap {- x y0 y1 kind n m at} [regexp -all -inline -line {^COLUMN x (\S+) y (\S+) (\S+) kind (\S+) cuts (\d+) fit (\d+) at (\S+)$} $res] {
+        list $x $y0 $y1 $kind $n $m [split $at ,]
+    }
+}
+
+# A copy of CELL's layout in scratch NAME with the top cut of its first column of two or more cuts
+# drawn as diffusion and li1 instead (a cut line deleted from the painting script leaves just that:
+# the column's li1 and diffusion are drawn apart from its cuts). Returns {dir mag column}.
+proc lost_cut_mag {cell name} {
+    set d [scratch $name/$cell]
+    foreach col [contact_columns_of $cell] {
+        lassign $col x y0 y1 kind n m at
+        if {$n < 2} continue
+        set c [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+        set h [expr {[lindex [contact_rules] 0] / 2.0}]
+        set b [lindex $at end]
+        set box [list [format %.3f [expr {$x - $h}]] $b [format %.3f [expr {$x + $h}]] [format %.3f [expr {$b + 2 * $h}]]]
+        set paints [lmap r [contact_residues $c] { list $r {*}$box }]
+        return [list $d [damage_mag $cell [built $cell $cell.mag] $d [list [list $c {*}$box]] {} $paints] $col]
+    }
+    error "$cell has no contact column of two or more cuts"
+}
+
+# A copy of CELL's layout in DIR with two internal nets named: MODE swap gives each the other's
+# schematic name, MODE same its own. The nets are the first two of the built lvs.nets (netgen's
+# match of every layout net) that are no port of the CDL and can carry a li1 label: a labelled net
+# (its label's text changed) or one with Magic's name a_X_Y# (X, Y: the node's lower left point,
+# in the .mag's units) on source/drain diffusion that holds a cut (a label added on li1 over the
+# cut: a label on diffusion does not survive Magic's GDS write and read). Returns
+# {dir mag {layout schematic new} ...}.
+proc named_nets_mag {cell name mode} {
+    set d [scratch $name/$cell]
+    set src [built $cell $cell.mag]
+    set ports [subckt_ports [file join [utfa_cellsrc $cell] $cell.cdl] $cell]
+    set cands {}
+    foreach line [split [utfa_read [built $cell lvs.nets]] \n] {
+        if {[string match #* $line] || [llength $line] != 2} continue
+        lassign $line l sch
+        if {$sch ni $ports && $sch ne "-"} { lappend cands $l $sch }
+    }
+    # the .mag's unit: the cell's height in um over its FIXED_BBOX height in .mag units
+    assert {[regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} [utfa_read $src] -> - b0 - b1]} "no FIXED_BBOX in $src"
+    set unit [expr {2.0 * [spec template row_height] / ($b1 - $b0)}]
+    set labelled [lmap l [mag_labels $src] { lindex $l 0 }]
+    # where each candidate can be named: "label" or the point on li1 (um) over a cut of its diffusion
+    set script {
+import re, sys
+import klayout.db as db
+src, name, unit = sys.argv[1:4]
+ly = db.Layout(); ly.read(src)
+cell = ly.cell(name)
+def reg(l, d):
+    li = ly.find_layer(l, d)
+    return db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+sd, cuts = reg(65, 20) - reg(66, 20), reg(66, 44)
+for layout in sys.argv[4:]:
+    m = re.match(r"^a_(n?\d+)_(n?\d+)#$", layout)
+    if not m:
+        continue
+    x, y = [(int(v.replace("n", "-")) + 0.5) * float(unit) / ly.dbu for v in m.groups()]
+    p = db.Point(int(round(x)), int(round(y)))
+    for q in sd.each():
+        if q.inside(p):
+            inside = [c.bbox() for c in cuts.each() if not db.Region(c).inside(db.Region(q)).is_empty()]
+            if inside:
+                c = inside[0].center()
+                print("%s %.3f %.3f" % (layout, c.x * ly.dbu, c.y * ly.dbu))
+}
+    set points [dict create]
+    foreach {l x y} [exec $::py - [built $cell $cell.gds] $cell $unit {*}[dict keys $cands] << $script] { dict set points $l [list $x $y] }
+    set chosen {}
+    dict for {l sch} $cands {
+        if {$l in $labelled || [dict exists $points $l]} { lappend chosen $l $sch }
+    }
+    assert {[llength $chosen] >= 4} "$cell: fewer than two internal nets can carry a li1 label: $cands"
+    lassign $chosen la sa lb sb
+    set new [dict create $la [expr {$mode eq "swap" ? $sb : $sa}] $lb [expr {$mode eq "swap" ? $sa : $sb}]]
+    # labels renamed in the .mag's text, then labels added in Magic
+    set lines [lmap line [split [utfa_read $src] \n] {
+        if {[regexp {^([fr]label .* )(\S+)$} $line -> head n] && [dict exists $new $n]} { set line $head[dict get $new $n] }
+        set line
+    }]
+    set mag [utfa_write [file join $d $cell.mag] [join $lines \n]]
+    set adds {}
+    dict for {l n} $new {
+        if {![dict exists $points $l]} continue
+        lassign [dict get $points $l] x y
+        lappend adds [list $n locali [format %.3f [expr {$x - 0.005}]] [format %.3f [expr {$y - 0.005}]] [format %.3f [expr {$x + 0.005}]] [format %.3f [expr {$y + 0.005}]]]
+    }
+    if {[llength $adds]} { set mag [damage_mag $cell $mag $d {} $adds] }
+    set named [lmap l [list $la $lb] { list $l [dict get $cands $l] [dict get $new $l] }]
+    foreach n $named {
+        assert {[lindex $n 2] in [lmap x [mag_labels $mag] { lindex $x 0 }]} "the copy has no label [lindex $n 2]"
+    }
+    return [list $d $mag {*}$named]
+}
+
 foreach cell $cells {
     test faults_file/$cell { cell_faults $cell }
 
@@ -294,14 +405,46 @@ foreach cell $cells {
     test lvs_fails_with_the_inner_node_cut/$cell {
         lassign [faulty_mag $cell inner_cut node_cut] d mag
         set out [must_fail tclsh [file join $flow lvs.tcl] $cell -mag $mag -out $d]
-        assert {[string match "*LVS $cell: FAIL*netgen: Final result: *" $out]} $out
+        assert {[string match "LVS $cell: FAIL\n*  netgen: Final result: *" $out]} $out
+    }
+
+    # A cut of a contact column of two or more drawn as diffusion and li1: netgen matches (the node
+    # keeps its other cut), the contact-column check fails that column alone.
+    test lvs_fails_with_a_cut_of_a_contact_column_lost/$cell {
+        lassign [lost_cut_mag $cell lost_cut] d mag col
+        lassign $col x y0 y1 kind n m
+        set out [must_fail tclsh [file join $flow lvs.tcl] $cell -mag $mag -out $d]
+        set why [fail_reasons $out "LVS $cell: FAIL"]
+        set want "  contacts: column at x $x um on diffusion $y0..$y1 um holds [expr {$n - 1}] licon cuts where $m fit"
+        assert {$why eq [list $want]} "want the one reason '$want':\n$out"
+        assert {[lindex [regexp -all -inline {Final result: [^\n]*} [utfa_read [file join $d lvs.out]]] end] eq "Final result: Circuits match uniquely."} \
+            "netgen did not match the copy: the contact check is not what fails it"
+    }
+
+    # Two internal nets named each with the other's schematic name: netgen matches by topology, the
+    # net-name check fails both; named with their own names, LVS passes (the names land on the nets).
+    test lvs_fails_with_two_internal_net_names_exchanged/$cell {
+        set named [lassign [named_nets_mag $cell net_names_swapped swap] d mag]
+        set out [must_fail tclsh [file join $flow lvs.tcl] $cell -mag $mag -out $d]
+        set why [fail_reasons $out "LVS $cell: FAIL"]
+        set want [lsort [lmap n $named { lassign $n - sch new; string cat "  net names: layout net $new is the schematic's net $sch" }]]
+        assert {[lsort $why] eq $want} "want [join $want {; }]:\n$out"
+    }
+    test lvs_passes_with_internal_nets_named_as_the_schematic/$cell {
+        set named [lassign [named_nets_mag $cell net_names_same same] d mag]
+        set out [must_pass tclsh [file join $flow lvs.tcl] $cell -mag $mag -out $d]
+        assert {[string match "*LVS $cell: Circuits match uniquely*" $out]} $out
+        foreach n $named {
+            lassign $n - sch
+            assert {[regexp -line "^$sch\\s+$sch\$" [utfa_read [file join $d lvs.nets]]]} "$sch is not a layout net named so: [utfa_read [file join $d lvs.nets]]"
+        }
     }
 
     test lvs_rejects_two_labels_of_one_signal/$cell {
         # An output's li1 cut in two and both pieces labelled: netgen alone would call it a match.
         lassign [faulty_mag $cell two_labels output_split] d mag
         set out [must_fail tclsh [file join $flow lvs.tcl] $cell -mag $mag -out $d]
-        assert {[string match "*labelled more than once*" $out]} $out
+        assert {[string match "LVS $cell: FAIL\n*  signal * is labelled more than once*" $out]} $out
     }
 
     # One device's W, then its L (the first device netgen merges with no other), set 1.01 x the kit's
@@ -372,47 +515,84 @@ foreach cell $cells {
         }
     }
 
-    # Settling: the limit moved 2 ps under the cell's worst output settle and under its worst
-    # supply settle fails, each for its own reason; 2 ps over the worst of both passes.
-    test settle_limit_just_past_the_cell_fails/$cell {
-        # the make run's walk (build/cells/CELL/sim/tt), judged again with the limits moved
-        set rpt [utfa_read [built $cell sim.tt.rpt]]
-        assert {[regexp {worst output settle (\S+) ns, worst supply settle (\S+) ns} $rpt -> to ts]} $rpt
-        lassign [read_run $cell tt [file dirname [built $cell sim.tt.rpt]] [scratch settle/$cell]] sim model
-        set supply [spec tolerances logic_settle_supply_ua]
-        foreach {lim why} [list [expr {$to - 0.002}] "outputs settle at" [expr {$ts - 0.002}] "supply current above"] {
-            set v [lindex [logic_verdict $cell tt $sim $model $lim $supply] 0]
-            assert {[string match "*$why*" $v]} "limit $lim ns: [join $v {; }]"
+    # Settling, at every corner: the limit moved 2 ps under the cell's worst output settle, then under
+    # its worst supply settle, fails exactly the steps whose settle time is past it, each for its own
+    # reason, and no other; 2 ps over the worst of both passes.
+    foreach c [dict keys [spec corners]] {
+        test settle_limit_just_past_the_cell_fails/$cell/$c {
+            # the make run's walk (build/cells/CELL/sim/CORNER), judged again with the limits moved
+            set rpt [utfa_read [built $cell sim.$c.rpt]]
+            assert {[regexp {worst output settle (\S+) ns, worst supply settle (\S+) ns} $rpt -> to ts]} $rpt
+            lassign [read_run $cell $c [file dirname [built $cell sim.$c.rpt]] [scratch settle/$cell/$c]] sim model
+            set supply [spec tolerances logic_settle_supply_ua]
+            foreach {lim kind} [list [expr {$to - 0.002}] output [expr {$ts - 0.002}] supply] {
+                lassign [logic_verdict $cell $c $sim $model $lim $supply] v rows
+                # the steps whose output / supply settle time is past the moved limit, from the rows
+                set past [dict create output {} supply {}]; set late {}
+                foreach r [lrange $rows 1 end] k [lsearch -all [lrange $rows 1 end] *] {
+                    assert {[regexp {^\s*(\d+) .* settle (\S+) (\S+) ns$} $r -> st a b]} "row: $r"
+                    if {$a > $lim} { dict lappend past output [expr {$k + 1}]; lappend late $st }
+                    if {$b > $lim} { dict lappend past supply [expr {$k + 1}] }
+                }
+                assert {[llength [dict get $past $kind]]} "limit $lim ns: no step past it in $kind"
+                # exactly those steps fail, each for its own reason; a level at the limit is wrong
+                # only in a state that a late output step enters
+                set seen [dict create output {} supply {}]
+                foreach w $v {
+                    if {[regexp "^$c step (\\d+) \\(state \\d+\\): outputs settle at " $w -> k]} {
+                        dict lappend seen output $k
+                    } elseif {[regexp "^$c step (\\d+) \\(state \\d+\\): supply current above " $w -> k]} {
+                        dict lappend seen supply $k
+                    } elseif {![regexp "^$c state (\\d+): " $w -> st] || $st ni $late} {
+                        error "limit $lim ns: $w"
+                    }
+                }
+                foreach x {output supply} {
+                    assert {[lsort -integer [dict get $seen $x]] eq [lsort -integer [dict get $past $x]]} \
+                        "limit $lim ns: $x failures at steps [dict get $seen $x], past the limit [dict get $past $x]"
+                }
+            }
+            set v [lindex [logic_verdict $cell $c $sim $model [expr {max($to, $ts) + 0.002}] $supply] 0]
+            assert {![llength $v]} "limit 2 ps past the worst: [join $v {; }]"
         }
-        set v [lindex [logic_verdict $cell tt $sim $model [expr {max($to, $ts) + 0.002}] $supply] 0]
-        assert {![llength $v]} "limit 2 ps past the worst: [join $v {; }]"
     }
-    # A restoring node that recovers slowly (200 fF on the input of the first output's deepest
-    # restoring inverter: a pass node where the cell has one) fails by the settle time.
+    # A restoring node that recovers slowly (500 fF on the input of the first output's deepest
+    # restoring inverter: a pass node where the cell has one) fails by the settle time, at every corner.
     test settle_fails_with_a_slow_restoring_node/$cell {
         set sp [built $cell $cell.pex.spice]
         set out0 [lindex [dict get [utfa_func $cell] outputs] 0]
         set net [lindex [dict get [restoring_inverters [devcount_netlist $sp $cell] [list $out0]] $out0] end 0]
         assert {$net ne ""} "$out0 has no restoring inverter"
         set d [scratch slow/$cell]
-        set f [plant_in_subckt $sp $cell "Cslow $net VGND 200f" $d]
-        set out [must_fail tclsh [file join $flow simulate.tcl] $cell -spice $f -corner tt -out $d]
-        assert {[string match "*outputs settle at*" $out]} $out
+        set f [plant_in_subckt $sp $cell "Cslow $net VGND 500f" $d]
+        set out [must_fail tclsh [file join $flow simulate.tcl] $cell -spice $f -corner [dict keys [spec corners]] -out $d]
+        foreach c [dict keys [spec corners]] {
+            set rpt [utfa_read [file join $d sim.$c.rpt]]
+            # the output late, or the inverter it drives conducting past the limit: which shows
+            # depends on the cell and corner (the ff limit is tt's, on faster devices)
+            assert {[string match "logic check $cell at $c: FAIL\n*" $rpt] && [regexp -line "^$c step \\d+ \\(state \\d+\\): (?:outputs settle at|supply current above) " $rpt]} $rpt
+        }
     }
-    # A supply current that never settles: a resistor across the supplies drawing 1.05 x the limit
-    # fails; one drawing 0.4 x the limit passes.
-    test settle_supply_current_just_past_fails/$cell {
-        set sp [built $cell $cell.pex.spice]
-        set i [expr {[spec tolerances logic_settle_supply_ua] * 1e-6}]
-        set vdd [spec corners tt vdd]
-        foreach {k verdict} {1.05 fail 0.4 pass} {
-            set d [scratch leak-$k/$cell]
-            set f [plant_in_subckt $sp $cell "Rleak VPWR VGND [expr {$vdd / ($k * $i)}]" $d]
-            if {$verdict eq "fail"} {
-                set out [must_fail tclsh [file join $flow simulate.tcl] $cell -spice $f -corner tt -out $d]
-                assert {[string match "*supply current above*" $out]} $out
-            } else {
-                must_pass tclsh [file join $flow simulate.tcl] $cell -spice $f -corner tt -out $d
+    # A supply current that never settles, at every corner: a resistor across the supplies drawing
+    # 1.05 x the limit fails for the supply current alone; one drawing 0.4 x the limit passes.
+    foreach c [dict keys [spec corners]] {
+        test settle_supply_current_just_past_fails/$cell/$c {
+            set sp [built $cell $cell.pex.spice]
+            set i [expr {[spec tolerances logic_settle_supply_ua] * 1e-6}]
+            set vdd [spec corners $c vdd]
+            foreach {k verdict} {1.05 fail 0.4 pass} {
+                set d [scratch leak-$k/$cell/$c]
+                set f [plant_in_subckt $sp $cell "Rleak VPWR VGND [expr {$vdd / ($k * $i)}]" $d]
+                if {$verdict eq "fail"} {
+                    set out [must_fail tclsh [file join $flow simulate.tcl] $cell -spice $f -corner $c -out $d]
+                    set rpt [utfa_read [file join $d sim.$c.rpt]]
+                    assert {[string match "logic check $cell at $c: FAIL\n*" $rpt]} $rpt
+                    set why [regexp -all -inline -line "^$c (?:step|state) .*$" $rpt]
+                    assert {[llength $why] && [llength [lsearch -all -not -regexp $why "^$c step \\d+ \\(state \\d+\\): supply current above "]] == 0} \
+                        "want supply-current failures alone: [join $why {; }]"
+                } else {
+                    must_pass tclsh [file join $flow simulate.tcl] $cell -spice $f -corner $c -out $d
+                }
             }
         }
     }
@@ -430,11 +610,15 @@ foreach cell $cells {
         }
     }
 
+    # The inner node cut: at every corner an output at a wrong level by the settle time.
     test logic_fails_with_the_inner_node_cut/$cell {
         lassign [faulty_mag $cell sim_inner_cut node_cut] d mag
         exec tclsh [file join $flow extract.tcl] $cell -mag $mag -out $d
-        set out [must_fail tclsh [file join $flow simulate.tcl] $cell -spice $d/$cell.pex.spice -corner tt -out $d]
-        assert {[string match "*FAIL*" $out]}
+        set out [must_fail tclsh [file join $flow simulate.tcl] $cell -spice $d/$cell.pex.spice -corner [dict keys [spec corners]] -out $d]
+        foreach c [dict keys [spec corners]] {
+            set rpt [utfa_read [file join $d sim.$c.rpt]]
+            assert {[string match "logic check $cell at $c: FAIL\n*" $rpt] && [regexp -line "^$c state \\d+: \\S+ = \\S+ V at \\S+ ns, model \[01\]$" $rpt]} $rpt
+        }
     }
 
     # Two input pins' labels exchanged (a faults file's input_swap): a netgen mismatch, and the
@@ -444,13 +628,16 @@ foreach cell $cells {
         test lvs_fails_with_two_inputs_swapped/$cell {
             lassign [swapped_mag $cell lvs_swap $a $b] d mag
             set out [must_fail tclsh [file join $flow lvs.tcl] $cell -mag $mag -out $d]
-            assert {[string match "*netgen:*" $out]} $out
+            assert {[string match "LVS $cell: FAIL\n*  netgen: Final result: *" $out]} $out
         }
         test logic_fails_with_two_inputs_swapped/$cell {
             lassign [swapped_mag $cell sim_swap $a $b] d mag
             exec tclsh [file join $flow extract.tcl] $cell -mag $mag -out $d
-            set out [must_fail tclsh [file join $flow simulate.tcl] $cell -spice $d/$cell.pex.spice -corner tt -out $d]
-            assert {[regexp {tt state \d+: \S+ = \S+ V at} $out]} $out
+            set out [must_fail tclsh [file join $flow simulate.tcl] $cell -spice $d/$cell.pex.spice -corner [dict keys [spec corners]] -out $d]
+            foreach c [dict keys [spec corners]] {
+                set rpt [utfa_read [file join $d sim.$c.rpt]]
+                assert {[string match "logic check $cell at $c: FAIL\n*" $rpt] && [regexp -line "^$c state \\d+: \\S+ = \\S+ V at \\S+ ns, model \[01\]$" $rpt]} $rpt
+            }
         }
     }
 }
@@ -534,11 +721,30 @@ foreach {case why wrap} {
 # netgen's report cut before its final result: LVS fails for that reason.
 test lvs_fails_on_a_netgen_report_cut_before_its_final_result {
     set d [scratch cut_report]
-    set bin [tool_wrapper $d netgen {sed -i '/Final result/,$d' "$6"}]
+    set bin [tool_wrapper $d netgen "sed -i '/Final result/,\$d' [file join $d lvs.out]"]
     set out [must_fail env PATH=$bin:$::env(PATH) tclsh [file join $flow lvs.tcl] $cell -out $d]
     assert {[string match "*LVS $cell: FAIL*netgen wrote no final result*" $out]} $out
     set rpt [utfa_read [file join $d lvs.out]]
     assert {[string length $rpt] > 100 && ![string match "*Final result*" $rpt]} "the report was not cut: $rpt"
+}
+
+# netgen's JSON cut in half: LVS fails for that reason, although the report says the circuits match.
+test lvs_fails_on_a_netgen_json_cut_in_half {
+    set d [scratch cut_json]
+    set j [file join $d lvs.json]
+    set bin [tool_wrapper $d netgen "head -c \$((\$(stat -c %s $j) / 2)) $j > $j.cut && mv $j.cut $j"]
+    set out [must_fail env PATH=$bin:$::env(PATH) tclsh [file join $flow lvs.tcl] $cell -out $d]
+    assert {[string match "LVS $cell: FAIL\n  netgen's JSON is missing or unreadable ($j)*" $out]} $out
+    assert {[lindex [regexp -all -inline {Final result: [^\n]*} [utfa_read [file join $d lvs.out]]] end] eq "Final result: Circuits match uniquely."} \
+        "the report does not say the circuits match: the JSON is not what fails it"
+}
+
+# netgen's session cut before it lists its net matches (it stops after LVS): LVS fails for that reason.
+test lvs_fails_when_netgen_lists_no_net_matches {
+    set d [scratch no_net_matches]
+    set bin [tool_wrapper $d netgen "sed -i '/^UTFA_NETS_END/d' [file join $d lvs.netgen.log]"]
+    set out [must_fail env PATH=$bin:$::env(PATH) tclsh [file join $flow lvs.tcl] $cell -out $d]
+    assert {[string match "LVS $cell: FAIL\n  net names: netgen did not report its net matches (*lvs.netgen.log)*" $out]} $out
 }
 
 # A CDL copy without its .subckt CELL line, and a layout netlist without one: LVS fails and says so.

@@ -2,7 +2,8 @@
 # sky130A_mr.drc and sky130A.lydrc with FEOL on) on every cell and its context layouts, planted
 # spacing/width faults just below and at the li1 and met1 rules, npc.4 and poly.7 shapes just past
 # and at their rules, and sky130A.lydrc runs that did not check the layout (properties of the
-# gates, not of a cell: planted in the first cell of the list).
+# gates, not of a cell: planted in the first cell of the list). Each planted fault fails with the
+# gate's FAIL line and the rule named on the row of the layout it was planted in.
 # shard: 6 (tests/run.tcl runs this file as 6 processes side by side, lib.tcl test_mine)
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::utfa::root flow physical.tcl]
@@ -96,6 +97,39 @@ foreach c $cells {
     }
 }
 
+# The rows of a drc report: {layout top verdict {why count ...}} per layout, WHY Magic's message.
+proc drc_rows {rpt} {
+    set rows {}
+    foreach line [lrange [split [utfa_read $rpt] \n] 1 end] {
+        if {[regexp {^(\S+)\s+(\S+)\s+(ok|FAIL|NOT CHECKED)} $line -> l top v]} {
+            lappend rows [list $l $top $v {}]
+        } elseif {[regexp {^\s+(\d+)\s+(.+)$} $line -> k why] && [llength $rows]} {
+            lset rows end 3 [list {*}[lindex $rows end 3] $why $k]
+        }
+    }
+    return $rows
+}
+
+# A planted fault seen by Magic: OUT (drc.tcl's output) ends in its FAIL line, and the row of
+# LAYOUT in OUTDIR/drc.rpt is FAIL with an error of rule TAG ("(TAG)" ends Magic's message).
+proc drc_names {out outdir cell layout tag} {
+    assert {[regexp -line "^drc: $cell FAILED\$" $out]} "no FAIL line:\n$out"
+    foreach r [drc_rows $outdir/drc.rpt] {
+        if {[lindex $r 0] ne $layout} continue
+        set whys [dict keys [lindex $r 3]]
+        assert {[lindex $r 2] eq "FAIL" && [llength [lsearch -all -glob $whys "*($tag)"]]} "drc.rpt row $layout: [lrange $r 2 end]"
+        return
+    }
+    error "drc.rpt has no row $layout:\n[utfa_read $outdir/drc.rpt]"
+}
+# The same for the kit decks: the FAIL line, and the row of LAYOUT on DECK in OUTDIR/kdrc.rpt FAIL
+# with items of rule TAG.
+proc kdrc_names {out outdir cell layout deck tag} {
+    assert {[regexp -line "^kdrc: $cell FAILED\$" $out]} "no FAIL line:\n$out"
+    lassign [kdrc_row $outdir/kdrc.rpt $layout $deck] - - - verdict items
+    assert {$verdict eq "FAIL" && [dict exists $items $tag]} "kdrc.rpt row $layout $deck: $verdict $items"
+}
+
 # layer -> {gds layer, Magic rule tag, deck rule tag} per kind
 set tags {
     li1  {ld 67/20 space {li.3 li.3}   width {li.1 li.1}}
@@ -110,9 +144,9 @@ foreach layer {li1 met1} {
             exec $py $plant $gds $cell $d/c.gds [dict get $tags $layer ld] $kind $v
             lassign [dict get $tags $layer $kind] mtag ktag
             set out [must_fail {*}[flow drc $cell -gds $d/c.gds -out $d -contexts taps]]
-            assert {[string match "*($mtag)*" [utfa_read $d/drc.rpt]]} "Magic did not name $mtag:\n$out"
+            drc_names $out $d $cell taps $mtag
             set out [must_fail {*}[flow kdrc $cell -gds $d/c.gds -out $d -contexts cell]]
-            assert {[regexp -line "^\\s+\\d+\\s+$ktag\$" [utfa_read $d/kdrc.rpt]]} "deck did not name $ktag:\n$out"
+            kdrc_names $out $d $cell cell sky130A_mr.drc $ktag
         }
         test ${layer}_${kind}_at_rule_passes {
             set v [format %.3f [dict get $::rules $layer/$kind]]
@@ -218,9 +252,9 @@ test contexts_see_the_cells_errors {
     set d [scratch ctx_cell_error]
     exec $py $plant $gds $cell $d/c.gds 67/20 space 0.165
     set out [must_fail {*}[flow drc $cell -gds $d/c.gds -out $d -contexts taps]]
-    assert {[string match "*(li.3)*" [utfa_read $d/drc.rpt]]} $out
+    drc_names $out $d $cell taps li.3
     set out [must_fail {*}[flow kdrc $cell -gds $d/c.gds -out $d -contexts inv]]
-    assert {[string match "*li.3*" [utfa_read $d/kdrc.rpt]]} $out
+    kdrc_names $out $d $cell inv sky130A_mr.drc li.3
 }
 
 # A li1 rect just right of the outline is clean alone; its left-right mirror in the abutment array
@@ -231,8 +265,10 @@ foreach {name v verdict} {abutment_below_rule_fails 0.16 must_fail abutment_at_r
         set d [scratch $name]
         exec $py $plant $gds $cell $d/c.gds 67/20 abut $v
         must_pass {*}[flow drc $cell -gds $d/c.gds -out $d/alone -contexts taps]
-        $verdict {*}[flow drc $cell -gds $d/c.gds -out $d -contexts array]
-        $verdict {*}[flow kdrc $cell -gds $d/c.gds -out $d -contexts array]
+        set out [$verdict {*}[flow drc $cell -gds $d/c.gds -out $d -contexts array]]
+        if {$verdict eq "must_fail"} { drc_names $out $d $cell array li.3 }
+        set out [$verdict {*}[flow kdrc $cell -gds $d/c.gds -out $d -contexts array]]
+        if {$verdict eq "must_fail"} { kdrc_names $out $d $cell array sky130A_mr.drc li.3 }
     }
 }
 
@@ -257,8 +293,10 @@ foreach {name v verdict} {rows_below_rule_fails 0.165 must_fail rows_at_rule_pas
         exec $py $plant $gds $cell $d/c.gds 67/20 rows $v
         must_pass {*}[flow drc $cell -gds $d/c.gds -out $d/alone -contexts taps]
         must_pass {*}[flow kdrc $cell -gds $d/c.gds -out $d/alone -contexts cell]
-        $verdict {*}[flow drc $cell -gds $d/c.gds -out $d -contexts rows]
-        $verdict {*}[flow kdrc $cell -gds $d/c.gds -out $d -contexts rows]
+        set out [$verdict {*}[flow drc $cell -gds $d/c.gds -out $d -contexts rows]]
+        if {$verdict eq "must_fail"} { drc_names $out $d $cell rows li.3 }
+        set out [$verdict {*}[flow kdrc $cell -gds $d/c.gds -out $d -contexts rows]]
+        if {$verdict eq "must_fail"} { kdrc_names $out $d $cell rows sky130A_mr.drc li.3 }
     }
 }
 
@@ -268,11 +306,17 @@ test top_cell_is_checked {
     set d [scratch topcell]
     file copy $gds $d/c.gds
     set out [must_fail {*}[flow kdrc utfa_no_such_cell -gds $d/c.gds -out $d -contexts cell]]
+    assert {[regexp -line {^kdrc: utfa_no_such_cell FAILED$} $out]} "no FAIL line:\n$out"
     assert {[regexp {utfa_no_such_cell not found|not utfa_no_such_cell} $out]} $out
     # sky130A.lydrc has no top-cell switch: it checks the GDS's own top cell, which is not the one named
     assert {[string match "*sky130A.lydrc: report is for top cell '$cell', not utfa_no_such_cell*" $out]} $out
+    foreach f {sky130A_mr.drc sky130A.lydrc} {
+        assert {[lindex [kdrc_row $d/kdrc.rpt cell $f] 3] eq "NOT CHECKED"} "kdrc.rpt row cell $f: [kdrc_row $d/kdrc.rpt cell $f]"
+    }
     set out [must_fail {*}[flow drc utfa_no_such_cell -gds $d/c.gds -out $d -contexts cell]]
-    assert {[string match "*did not complete*" $out]} $out
+    assert {[regexp -line {^drc: utfa_no_such_cell FAILED$} $out]} "no FAIL line:\n$out"
+    assert {[string match "*drc: cell: Magic did not complete the check of utfa_no_such_cell*" $out]} $out
+    assert {[lindex [lindex [drc_rows $d/drc.rpt] 0] 2] eq "NOT CHECKED"} [utfa_read $d/drc.rpt]
 }
 
 test unknown_kit_is_nokit {
@@ -284,8 +328,11 @@ test unknown_kit_is_nokit {
 }
 
 test bad_option_is_bad_input {
-    set rc [catch {exec tclsh {*}[lrange [flow drc $cell -bogus 1] 1 end] 2>@1} out opts]
-    assert {$rc && [lindex [dict get $opts -errorcode] end] == 2} "expected exit 2: $out"
+    foreach job {drc kdrc} {
+        set rc [catch {exec tclsh {*}[lrange [flow $job $cell -bogus 1] 1 end] 2>@1} out opts]
+        assert {$rc && [lindex [dict get $opts -errorcode] end] == 2} "$job: expected exit 2: $out"
+        assert {[string match "*unknown option -bogus*" $out]} "$job: $out"
+    }
 }
 
 done_tests
