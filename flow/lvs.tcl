@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # LVS of a cell: the extraction of its GDS (flow/extract.tcl: the GDS read back into Magic, the
-# view that ships) against the hand-written CDL, with netgen.
+# view that ships) against the CDL (a schematic written apart from the layout), with netgen.
 # Pass only on "Circuits match uniquely." as the last final result, no property errors, empty
 # bad nets and bad elements in the JSON (netgen always exits 0), and no signal label that
 # names two unconnected pieces (ext2spice would merge them by name and hide the open), and the

@@ -13,7 +13,8 @@ $(BUILD)/cells/$(1)/$(1).gds $(BUILD)/cells/$(1)/$(1).mag &: cells/$(1)/$(1).tcl
 	$(TCLSH) flow/paint.tcl $(1)
 
 $(BUILD)/cells/$(1)/lvs.rpt $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/$(1).lvs.spice &: \
-		$(BUILD)/cells/$(1)/$(1).gds cells/$(1)/$(1).cdl flow/lvs.tcl flow/extract.tcl flow/devcount.tcl flow/common.tcl
+		$(BUILD)/cells/$(1)/$(1).gds cells/$(1)/$(1).cdl flow/lvs.tcl flow/extract.tcl flow/devcount.tcl flow/contacts.py \
+		flow/physical.tcl flow/common.tcl
 	$(TCLSH) flow/lvs.tcl $(1)
 
 $(BUILD)/cells/$(1)/devcount.ok: cells/$(1)/$(1).cdl $(BUILD)/cells/$(1)/$(1).lvs.spice cells/$(1)/$(1).func.tcl \

@@ -1,4 +1,4 @@
-# Gates 4 and 5 on every cell of the list: LVS against the hand CDL (with its net-name and
+# Gates 4 and 5 on every cell of the list: LVS against the CDL schematic (with its net-name and
 # contact-column checks), the device count, and the extracted cell's logic check against the
 # Verilog model at every corner; each with damaged copies that must fail with the gate's FAIL line
 # and reason, at the sites of the cell's cells/CELL/CELL.faults.tcl or found in its built views.

@@ -88,7 +88,12 @@ committed views come from `make -k` and then the refresh targets of "After chang
    (netgen matches the top cell's pins by name and would pass two ports exchanged in that line); a
    netlist with no `.subckt CELL` line and a report cut before its final result fail. A FAIL lists
    netgen's property errors (device pair, property, both values, its delta and cutoff) and each pin
-   it matched to a pin of another name.
+   it matched to a pin of another name. After a unique match the same netgen session asks `matching
+   node` for each layout net: a net a label names must match the schematic net of that name (Magic's
+   own `#` names are exempt; every match is listed in `lvs.nets`). `flow/contacts.py` reads the GDS:
+   each diffusion contact column must hold as many cuts as fit where its diffusion and li1 overlap,
+   by the kit Magic tech file's licon and li1 rules (`contacts.rpt` lists every column); a lost cut
+   fails LVS with that reason.
    `flow/devcount.tcl CELL` counts the transistors of the CDL and of the extraction against the
    spec's `device_counts` where it names the cell, else the function's `devices`. For a cell the
    spec names, the restoring inverters are found from each output back (a complementary pair on
