@@ -507,6 +507,16 @@ foreach cell $cells {
         assert {[regexp {\mmissing +- +no rise_power table$} $line]} "row: $line"
     }
 
+    # the datasheet from a Liberty whose internal_power group lacks its rise_power table: the
+    # generator stops naming the group and writes no datasheet (it once left the row out)
+    test $corner-datasheet-needs-every-table/$cell {
+        set d [scratch $cell-$corner-ds-notable]
+        set f [utfa_write [file join $d damaged.lib] [edit $text [arc $text $cell $out0 $in0 internal_power] [list drop_table rise_power]]]
+        set out [must_fail $tcl [file join $::utfa::root verify datasheet.tcl] $cell -lib-$corner $f -o [file join $d ds.md]]
+        assert {[string match "*$out0's internal_power group related to $in0 has no rise_power table*" $out]} $out
+        assert {![file exists [file join $d ds.md]]} "a datasheet was written"
+    }
+
     # the datasheet: a figure doubled in a copy must fail the bench check
     test $corner-damaged-datasheet-fails/$cell {
         set d [scratch $cell-$corner-datasheet]

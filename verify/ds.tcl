@@ -50,7 +50,8 @@ proc ::vds::figures {lib func} {
                     foreach g [vlib::groups [dict get $pins $out] $gtype] {
                         if {[vlib::attr $g related_pin] ne $in} continue
                         set tab [lindex [vlib::groups $g $tpre$edge$tsuf] 0]
-                        if {$tab eq ""} continue
+                        # a group without its table is a broken Liberty, not a row to leave out
+                        if {$tab eq ""} { error "datasheet: $out's $gtype group related to $in has no $tpre$edge$tsuf table" }
                         set u [expr {$kind eq "delay" ? $tu : $eu}]
                         lappend vals [expr {[vlib::lookup [vlib::table $lib $tab] $x $y] * $u * $scale}]
                     }
