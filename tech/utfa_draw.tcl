@@ -174,12 +174,8 @@ proc utfa::chain_paint {kind b0 b1 gates nodes end} {
     return $steps
 }
 
-# The contacted nodes of a chain (utfa::chain's result CH) whose net is NET: their x.
-proc utfa::chain_x {ch net} {
-    set xs {}
-    foreach n [dict get $ch nodes] { if {[lindex $n 1] eq $net} { lappend xs [lindex $n 0] } }
-    return $xs
-}
+# The x of a chain's gates or nodes (utfa::chain's result CH; WHAT gates|nodes), left to right.
+proc utfa::chain_xs {ch what} { lmap e [dict get $ch $what] { lindex $e 0 } }
 
 # A device folded into FINGERS parallel fingers of gate GATE between nets A and B, as a chain list
 # (A GATE B GATE A ...): an x2 or x4 output stage drawn by utfa::chain.

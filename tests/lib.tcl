@@ -65,6 +65,42 @@ proc scratch {name} {
     return $d
 }
 
+# A scratch copy of the project (build/ and .git left out) made of symbolic links, in which the
+# relative paths OWN are the test's own: the folders on the way to each are real folders whose other
+# entries are links, an owned folder is a real folder of links (the test replaces what it damages),
+# an owned file is left for the test to write. A flow script finds the project from its own folder,
+# so a script run from the copy must sit in a real folder (own `flow`) to use the copy's files.
+proc project_copy {name own} {
+    set d [scratch $name]
+    project_link $::utfa::root $d $own {build .git}
+    return $d
+}
+proc project_link {src dst own skip} {
+    file mkdir $dst
+    foreach e [glob -nocomplain -tails -directory $src * .*] {
+        if {$e in {. ..} || $e in $skip} continue
+        set sub {}; set mine 0
+        foreach o $own {
+            set parts [file split $o]
+            if {[lindex $parts 0] ne $e} continue
+            set mine 1
+            if {[llength $parts] > 1} { lappend sub [file join {*}[lrange $parts 1 end]] }
+        }
+        set s [file join $src $e]
+        if {!$mine} { file link -symbolic [file join $dst $e] $s; continue }
+        if {[file isdirectory $s]} { project_link $s [file join $dst $e] $sub {} }
+    }
+}
+# Make folder REL of copy D the test's own after the copy was made: a link there becomes a real
+# folder of links (a folder already its own stays as it is).
+proc project_own {d rel} {
+    set p [file join $d $rel]
+    if {[catch {file type $p} t]} { file mkdir $p; return }
+    if {$t ne "link"} return
+    file delete $p
+    project_link [file join $::utfa::root $rel] $p {} {}
+}
+
 proc assert {cond {msg ""}} {
     if {![uplevel 1 [list expr $cond]]} {
         error [expr {$msg eq "" ? "assertion failed: $cond" : $msg}]

@@ -20,15 +20,13 @@ proc chain_of {seq {band {0.2 0.62}}} {
     return $ch
 }
 proc rects {layer} { lmap r $::painted { expr {[lindex $r 0] eq $layer ? [lrange $r 1 end] : [continue]} } }
-proc gate_x {ch} { lmap g [dict get $ch gates] { lindex $g 0 } }
-proc node_x {ch} { lmap n [dict get $ch nodes] { lindex $n 0 } }
 
 test chain_contacted_nodes_sit_at_the_contacted_pitch {
     set ch [chain_of {A g1 B g2 C}]
     set step [expr {$::K(licon) + 2 * $::K(licon_gate) + $::K(poly)}]
-    lassign [gate_x $ch] g1 g2
+    lassign [utfa::chain_xs $ch gates] g1 g2
     assert {abs($g2 - $g1 - $step) < $::eps} "gate pitch [expr {$g2 - $g1}], want $step"
-    lassign [node_x $ch] n0 n1 n2
+    lassign [utfa::chain_xs $ch nodes] n0 n1 n2
     assert {abs($n1 - $n0 - $step) < $::eps && abs($n2 - $n1 - $step) < $::eps} "nodes $n0 $n1 $n2"
     # every contact column clears both neighbouring gates by the licon-to-gate rule
     foreach n [list $n0 $n1 $n2] {
@@ -41,20 +39,20 @@ test chain_contacted_nodes_sit_at_the_contacted_pitch {
 
 test chain_open_node_closes_the_gates_to_poly_spacing {
     set ch [chain_of {A g1 - g2 C}]
-    lassign [gate_x $ch] g1 g2
+    lassign [utfa::chain_xs $ch gates] g1 g2
     set want [expr {$::K(poly) + $::K(poly_space)}]
     assert {abs($g2 - $g1 - $want) < $::eps} "gate pitch over the open node [expr {$g2 - $g1}], want $want"
-    lassign [node_x $ch] n0 n1
+    lassign [utfa::chain_xs $ch nodes] n0 n1
     assert {abs($n1 - ($g1 + $g2) / 2) < $::eps} "open node at $n1, not between its gates"
 }
 
 test chain_ends_enclose_their_contacts {
     set ch [chain_of {A g1 B}]
     lassign [lindex [rects ndiff] 0] x0 y0 x1 y1
-    lassign [node_x $ch] n0 n1
+    lassign [utfa::chain_xs $ch nodes] n0 n1
     set e [expr {$::K(licon) / 2 + $::K(diff_licon)}]
     assert {abs($n0 - $e - $x0) < $::eps && abs($n1 + $e - $x1) < $::eps} "diffusion $x0..$x1 for contacts at $n0, $n1"
-    lassign [gate_x $ch] g1
+    lassign [utfa::chain_xs $ch gates] g1
     assert {$g1 - $::K(poly) / 2 - $x0 >= $::K(sd) - $::eps} "source/drain length at the end [expr {$g1 - $::K(poly) / 2 - $x0}]"
 }
 
@@ -63,7 +61,7 @@ test chain_ends_enclose_their_contacts {
 test chain_wide_device_keeps_sd_length_and_poly_to_diffusion {
     foreach seq {{A {g1 0.2 0.9} B g2 C} {A g1 B {g2 0.2 0.9} C}} {
         set ch [chain_of $seq]
-        lassign [gate_x $ch] g1 g2
+        lassign [utfa::chain_xs $ch gates] g1 g2
         set wide [lmap r [rects ndiff] { expr {[lindex $r 3] > 0.62 + $::eps ? $r : [continue]} }]
         assert {[llength $wide] == 1} "$seq: wide rectangles $wide"
         lassign [lindex $wide 0] x0 y0 x1 y1

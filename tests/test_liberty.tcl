@@ -382,15 +382,12 @@ test max_capacitance_from_load_index {
 
 # The characterizer needs the logic check's settle time (swing data) of the cell and corner:
 # missing, garbled, or another cell's or corner's is bad input naming the file, never "no settle
-# time". Run in a scratch copy of the tree (flow, spec, the cell's folder) whose build/ holds the
-# planted swing file, so that the characterizer looks for it where it always does; it stops before
-# any simulation. The real swing data of every cell and corner reads.
+# time". Run in a scratch copy of the project (tests/lib.tcl project_copy, flow and the cell's folder
+# its own) whose build/ holds the planted swing file, so that the characterizer looks for it where it
+# always does; it stops before any simulation. The real swing data of every cell and corner reads.
 foreach cell $cells {
     test swing_data_required/$cell {
-        set d [scratch swing/$::cell]
-        foreach x {flow spec} { file copy [file join $::utfa::root $x] [file join $d $x] }
-        file mkdir [file join $d cells]
-        file copy [file join $::utfa::root cells $::cell] [file join $d cells $::cell]
+        set d [project_copy swing/$::cell [list flow [file join cells $::cell]]]
         set other [lindex [lsearch -all -inline -exact -not $::cells $::cell] 0]
         foreach c $::corners {
             set real [file join $::utfa::build cells $::cell swing.$c.tcl]

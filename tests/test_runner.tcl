@@ -27,26 +27,12 @@ test unsharded_file_runs_whole {
     assert {[llength [regexp -all -inline -line {^PASS } $out]] == 8} $out
 }
 
-# Links in folder DST to every entry of folder SRC but those of SKIP.
-proc link_into {src dst skip} {
-    file mkdir $dst
-    foreach e [glob -nocomplain -tails -directory $src * .*] {
-        if {$e in {. ..} || $e in $skip} continue
-        file link -symbolic [file join $dst $e] [file join $src $e]
-    }
-}
 # A project copy in scratch NAME for make, all of it links to the project's files but build and
 # .git (left out) and the first cell's CDL (for the caller to write): flow/ and cells/ are real
 # folders, as a flow script finds the project from its own folder and must write the copy's build/.
 proc make_copy {name} {
-    set d [scratch $name]
-    set r $::utfa::root
     set c0 [lindex [utfa_cells] 0]
-    link_into $r $d {build .git flow cells}
-    link_into [file join $r flow] [file join $d flow] {}
-    link_into [file join $r cells] [file join $d cells] [list $c0]
-    link_into [file join $r cells $c0] [file join $d cells $c0] [list $c0.cdl]
-    return $d
+    project_copy $name [list flow [file join cells $c0 $c0.cdl]]
 }
 # make TARGET in folder D, on its own (not one of a calling make's jobs): {exit-status output}
 proc make_in {d target} {

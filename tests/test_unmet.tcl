@@ -30,26 +30,6 @@ proc gate_bad {where reason args} {
     assert {[string first "utfa: $where: $reason" $out] >= 0} "no 'utfa: $where: $reason' in: [string range $out end-600 end]"
 }
 
-# A project copy: scratch NAME with every top-level entry of the project linked but build, .git
-# and those of OWN, which the caller makes.
-proc project_copy {name {own {}}} {
-    set d [scratch proj-$name]
-    foreach e [glob -nocomplain -tails -directory $::utfa::root * .*] {
-        if {$e in {. .. build .git} || $e in $own} continue
-        file link -symbolic [file join $d $e] [file join $::utfa::root $e]
-    }
-    return $d
-}
-# In project copy D, folder SUB made real (a link there is removed first), its entries linked to
-# the project's.
-proc own_dir {d sub} {
-    if {![catch {file type [file join $d $sub]} t] && $t eq "link"} { file delete [file join $d $sub] }
-    file mkdir [file join $d $sub]
-    foreach e [glob -nocomplain -tails -directory [file join $::utfa::root $sub] * .*] {
-        if {$e in {. ..}} continue
-        file link -symbolic [file join $d $sub $e] [file join $::utfa::root $sub $e]
-    }
-}
 
 set unmet [file join $::utfa::root UNMET.md]
 set report [file join $::utfa::root reports compare.md]
@@ -127,8 +107,7 @@ test ratio_at_and_past_the_limit {
 test compare_report_missing {
     set f [file join [scratch compare-missing] compare.md]
     gate_bad $f "missing file (the compare report; `make verify-update` writes it)" -compare $f
-    set d [project_copy compare-missing reports]
-    own_dir $d reports
+    set d [project_copy proj-compare-missing reports]
     file delete [file join $d reports compare.md]
     gate_bad [file join $d reports compare.md] "missing file (the compare report" -project $d
 }
@@ -151,9 +130,7 @@ set dt0 [list $out0 $who $out0]
 # A project copy (scratch proj-func-NAME) whose function file of C0 has targets T, everything else
 # the project's; returns its folder, for the gate's -project.
 proc func_copy {name t} {
-    set d [project_copy func-$name cells]
-    own_dir $d cells
-    own_dir $d [file join cells $::c0]
+    set d [project_copy proj-func-$name [list [file join cells $::c0]]]
     set f [file join $d cells $::c0 $::c0.func.tcl]
     file delete $f
     utfa_write $f "[list dict set cell_func $::c0 [dict replace $::func0 targets $t]]\n"
@@ -387,9 +364,8 @@ test items/row_not_saying_not_built_yet {
 # built, so its row must go; without the row the copy passes.
 test items/cell_list_adds_a_cell {
     set c [dict get [unbuilt_of cell] args]
-    set d [project_copy cell {Makefile cells}]
+    set d [project_copy proj-cell {Makefile cells}]
     makefile_copy $d "CELLS += $c\n"
-    own_dir $d cells
     utfa_write [file join $d cells $c $c.func.tcl] "dict set cell_func $c {inputs {A} outputs {Y} functions {Y A}}\n"
     gate_fails "item $c is built (in the cell list, with cells/$c/)" {"but UNMET.md has a row for it"} -project $d
     set lines [unmet_list]
@@ -407,9 +383,8 @@ test items/cell_list_adds_a_cell {
 test items/swing_stated {
     set it [unbuilt_of swing]
     set id [dict get $it id]; set c [dict get $it args]
-    set d [project_copy swing {Makefile cells}]
+    set d [project_copy proj-swing {Makefile cells}]
     makefile_copy $d "CELLS += $c\n"
-    own_dir $d cells
     set ks [dict keys [spec corners]]
     set func [file join $d cells $c $c.func.tcl]
     set sw [join [lmap k $ks { list $k {Y 0.5} }]]
@@ -430,14 +405,14 @@ test items/target_built {
     set it [unbuilt_of target]
     set id [dict get $it id]
     set files [lrange [dict get $it args] 1 end]
-    set d [project_copy target {Makefile}]
+    set d [project_copy proj-target {Makefile}]
     makefile_copy $d [noop_rules [lindex [dict get $it args] 0]]
     set out [must_pass tclsh $job -project $d]
     if {[llength $files]} {
         assert {[string match "*item $id (*not built (make -n * runs, but no [lindex $files 0])*" $out]} "the rule alone: [string range $out end-800 end]"
         foreach f $files {
             set top [lindex [file split $f] 0]
-            if {[file type [file join $d $top]] eq "link"} { file delete [file join $d $top]; own_dir $d $top }
+            project_own $d $top
             utfa_write [file join $d $f] "planted\n"
         }
     }
@@ -450,11 +425,11 @@ test items/corner_built {
     set it [unbuilt_of corner]
     set id [dict get $it id]; set k [dict get $it args]
     set lib lib/utfa__[spec corners $k liberty].lib
-    set d [project_copy corner {Makefile}]
+    set d [project_copy proj-corner {Makefile}]
     makefile_copy $d "CORNERS += $k\n"
     set out [must_pass tclsh $job -project $d]
     assert {[string first "item $id (corner $k): not built ($k is in CORNERS, but no $lib)" $out] >= 0} [string range $out end-800 end]
-    file delete [file join $d lib]; own_dir $d lib
+    project_own $d lib
     utfa_write [file join $d $lib] "planted\n"
     gate_fails "item $id is built ($k in CORNERS, $lib exists)" {"but UNMET.md has a row for it"} -project $d
     # the Liberty alone, the corner not in CORNERS, builds nothing
@@ -467,7 +442,7 @@ test items/corner_built {
 test items/ci_stages_built {
     set it [unbuilt_of ci]
     set id [dict get $it id]; set stages [dict get $it args]
-    set d [project_copy ci {Makefile .ci}]
+    set d [project_copy proj-ci {Makefile .ci/run}]
     makefile_copy $d [noop_rules $stages]
     set run [file join $d .ci run]
     set ci [string trimright [utfa_read [file join $::utfa::root .ci run]] \n]

@@ -57,13 +57,12 @@ set x0 0.27
 set bn [utfa::chain n $x0 [list $bn0 $bnC] [list MAJB [list a $bn0 $bnA] =N1 [list b $bn0 $bnA] VGND majb COUT]]
 set bp [utfa::chain p $x0 [list $bpA $bp1] [list VPWR a MAJB b VPWR [list majb $bpC $bp1] COUT]]
 set tp [utfa::chain p $x0 [list $tp0 $tpO] [list VPWR a =P b SUMB majb VPWR [list sumb $tp0 $tpS] SUM]]
-proc gate_xs {ch} { lmap g [dict get $ch gates] { lindex $g 0 } }
-set tn [utfa::chain n $x0 [list $tnO $tn1] [list M a SUMB b M majb VGND [list sumb $tnS $tn1] SUM] [gate_xs $tp]]
-if {[gate_xs $bn] ne [gate_xs $bp]} { error "bottom row: n and p gate columns differ" }
-lassign [gate_xs $bn] gA gB gMb
-lassign [lmap n [dict get $bn nodes] { lindex $n 0 }] k0 k1 k2b k3b
-lassign [gate_xs $tp] - - gMt gS
-lassign [lmap n [dict get $tp nodes] { lindex $n 0 }] - - k2t k3t k4
+set tn [utfa::chain n $x0 [list $tnO $tn1] [list M a SUMB b M majb VGND [list sumb $tnS $tn1] SUM] [utfa::chain_xs $tp gates]]
+if {[utfa::chain_xs $bn gates] ne [utfa::chain_xs $bp gates]} { error "bottom row: n and p gate columns differ" }
+lassign [utfa::chain_xs $bn gates] gA gB gMb
+lassign [utfa::chain_xs $bn nodes] k0 k1 k2b k3b
+lassign [utfa::chain_xs $tp gates] - - gMt gS
+lassign [utfa::chain_xs $tp nodes] - - k2t k3t k4
 set sxb [lindex [dict get $bp steps] 0]   ;# where each p strip changes width (for PSDM)
 set sxt [lindex [dict get $tp steps] 0]
 
